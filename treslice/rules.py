@@ -44,6 +44,7 @@ RULES = {
     # metal1
     "m1_width": Rule("M1.a", 160, "Metal1 width"),
     "m1_space": Rule("M1.b", 180, "Metal1 space"),
+    "m1_wide_space": Rule("M1.e", 220, "Metal1 space beside a line wider than 0.3 um"),
     "m1_cont_endcap": Rule("M1.c1", 50, "Metal1 endcap enclosure of Cont"),
     "m1_area": Rule("M1.d", 90000, "Metal1 area in nm2"),
 

@@ -37,6 +37,8 @@ TIE_CONT_PITCH = SITE_WIDTH
 
 # metal1 tracks: pitch 420 at offset 0, wires only on the inner six
 M1_TRACKS = tuple(TRACK_PITCH_Y * k for k in range(2, 8))
+M1_TRACK_LOW = M1_TRACKS[0]
+M1_TRACK_HIGH = M1_TRACKS[-1]
 
 # metal2 tracks: pitch 480 at offset 0, pins on inner tracks only
 M2_PITCH = SITE_WIDTH
@@ -106,3 +108,83 @@ def inner_tracks(sites):
 
 def sites_for(width):
     return -(-width // SITE_WIDTH)
+
+
+def constants():
+    return {name: value for name, value in globals().items() if name.isupper() and isinstance(value, int)}
+
+
+def check(values=None):
+    """Every rule that the frame must keep, as (limit name, margin in nm); a
+    negative margin is a broken rule. values may move any constant."""
+    v = constants()
+    v.update(values or {})
+    space = rule("m1_space")
+    low, middle, high = _channel(v)
+    wire, pad = v["WIRE_HEIGHT"] // 2, v["PAD_HEIGHT"] // 2
+    tie_low = v["VSS_Y"] + v["TIE_HALF_HEIGHT"]
+    tie_high = v["VDD_Y"] - v["TIE_HALF_HEIGHT"]
+    nmos_top = v["NMOS_BOTTOM"] + v["NMOS_WIDTH_MAX"]
+    pmos_bottom = v["PMOS_TOP"] - v["PMOS_WIDTH_MAX"]
+    rail = v["RAIL_WIDTH"] // 2
+    return [
+        ("row height, 9 tracks", 0 if v["ROW_HEIGHT"] == v["ROW_TRACKS"] * v["TRACK_PITCH_Y"] else -1),
+        ("NW.c pmos in nwell", v["PMOS_BOTTOM"] - v["NWELL_BOTTOM"] - rule("nwell_pmos_enclosure")),
+        ("NW.d nmos to nwell", v["NWELL_BOTTOM"] - v["NMOS_TOP"] - rule("nwell_nmos_space")),
+        ("NW.e nwell over the VDD tie", v["NWELL_TOP"] - (v["VDD_Y"] + v["TIE_HALF_HEIGHT"])
+         - rule("nwell_tie_enclosure")),
+        ("NW.e nwell beyond the side edge", v["NWELL_OVERHANG"] - rule("nwell_tie_enclosure")),
+        ("pSD.i psd below the pmos", v["PMOS_BOTTOM"] - v["PSD_BOTTOM"] - rule("psd_pgate_enclosure")),
+        ("pSD.i psd above the pmos", v["PSD_TOP"] - v["PMOS_TOP"] - rule("psd_pgate_enclosure")),
+        ("pSD.d1 psd to the VDD tie", tie_high - v["PSD_TOP"] - rule("psd_nactiv_nwell_space")),
+        ("pSD.j psd to the nmos", v["PSD_BOTTOM"] - v["NMOS_TOP"] - rule("psd_ngate_space")),
+        ("pSD.j VSS tie psd to the nmos", v["NMOS_BOTTOM"] - v["PSD_TIE_COVER"] - rule("psd_ngate_space")),
+        ("pSD.c1 psd over the VSS tie", v["PSD_TIE_COVER"] - v["TIE_HALF_HEIGHT"]
+         - rule("psd_pactiv_enclosure_pwell")),
+        ("Gat.c poly below the nmos", v["NMOS_BOTTOM"] - v["POLY_LOW"] - rule("poly_endcap")),
+        ("Gat.c poly above the pmos", v["POLY_HIGH"] - v["PMOS_TOP"] - rule("poly_endcap")),
+        ("Gat.d poly to the VSS tie", v["POLY_LOW"] - tie_low - rule("poly_active_space")),
+        ("Gat.d poly to the VDD tie", tie_high - v["POLY_HIGH"] - rule("poly_active_space")),
+        ("Cnt.c tie contact in its activ", v["TIE_HALF_HEIGHT"] - rule("cont_size") // 2
+         - rule("cont_active_enclosure")),
+        ("nmos within its region", v["NMOS_TOP"] - nmos_top),
+        ("pmos within its region", pmos_bottom - v["PMOS_BOTTOM"]),
+        ("M1.b nmos strip to the lowest level", low - wire - _strip_top(v) - space),
+        ("M1.b lowest to middle level", middle - pad - (low + wire) - space),
+        ("M1.b middle to highest level", high - wire - (middle + pad) - space),
+        ("M1.b highest level to the pmos strip", _strip_bottom(v) - (high + wire) - space),
+        ("Cnt.e gate contact to the nmos", middle - rule("cont_size") // 2 - nmos_top
+         - rule("poly_cont_active_space")),
+        ("Cnt.e gate contact to the pmos", pmos_bottom - (middle + rule("cont_size") // 2)
+         - rule("poly_cont_active_space")),
+        ("M1.e lowest level off the rail-side track", low - wire - (v["VSS_Y"] + rail) - rule("m1_wide_space")),
+        ("M1.e highest level off the rail-side track", v["VDD_Y"] - rail - (high + wire) - rule("m1_wide_space")),
+        ("levels within the six usable tracks", min(low - v["M1_TRACK_LOW"], v["M1_TRACK_HIGH"] - high)),
+        ("M2.a pin width", v["PIN_WIDTH"] - rule("m2_width")),
+        ("M2.d pin area", v["PIN_WIDTH"] * v["PIN_MIN_HEIGHT"] - rule("m2_area")),
+        ("Act.b activ off the side edge", 2 * v["EDGE_ACTIV"] - rule("act_space")),
+        ("Gat.b poly off the side edge", 2 * v["EDGE_POLY"] - rule("poly_space")),
+        ("M1.b metal1 off the side edge", 2 * v["EDGE_METAL1"] - rule("m1_space")),
+        ("LU.a tie distance", rule("nwell_tie_distance") - v["TIE_DISTANCE"]),
+        ("LU.b tie distance", rule("substrate_tie_distance") - v["TIE_DISTANCE"]),
+        ("tapless slice within the tie distance", v["TIE_DISTANCE"] - v["TAPLESS_WIDTH"] // 2),
+    ]
+
+
+def _strip_top(v):
+    pitch = rule("cont_size") + rule("cont_space")
+    rows = (v["NMOS_WIDTH_MAX"] - 2 * rule("cont_active_enclosure") + rule("cont_space")) // pitch
+    return v["NMOS_BOTTOM"] + rule("cont_active_enclosure") + (rows - 1) * pitch + rule("cont_size")
+
+
+def _strip_bottom(v):
+    pitch = rule("cont_size") + rule("cont_space")
+    rows = (v["PMOS_WIDTH_MAX"] - 2 * rule("cont_active_enclosure") + rule("cont_space")) // pitch
+    return v["PMOS_TOP"] - rule("cont_active_enclosure") - (rows - 1) * pitch - rule("cont_size")
+
+
+def _channel(v):
+    """The channel levels as channel() places them, from the given constants."""
+    low, middle, high = channel()
+    moved = _strip_top(v) - strip_top(NMOS_WIDTH_MAX)
+    return low + moved, middle + moved, high + moved
