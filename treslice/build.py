@@ -44,6 +44,7 @@ def logic_cell(module):
     shapes.add_all(prim.stack_shapes(stack))
     router.draw(shapes, slice_router, routing)
     check_metal_area(shapes)
+    check_edges(shapes)
     directions = {pin: "INPUT" for pin in circuit.inputs}
     directions.update({pin: "OUTPUT" for pin in circuit.outputs})
     directions.update({"VDD": "INOUT", "VSS": "INOUT"})
@@ -92,6 +93,19 @@ def check_metal_area(shapes):
                 x, y = polygon.points[0]
                 raise prim.LayoutError(f"cell {shapes.name}: {name} piece at ({x:.0f}, {y:.0f}) nm has "
                                        f"{polygon.area():.0f} nm2, under the {limit} nm2 of the area rule")
+
+
+def check_edges(shapes):
+    """Every shape keeps half its space rule from the side edges, so any two cells abut."""
+    keep = {"activ": frame.EDGE_ACTIV, "gatpoly": frame.EDGE_POLY, "metal1": frame.EDGE_METAL1,
+            "metal2": -(-rule("m2_space") // 2 // 5) * 5}
+    for layer, distance in keep.items():
+        for x0, y0, x1, y1 in shapes.rects.get(layer, []):
+            if x0 <= 0 and x1 >= shapes.width:
+                continue
+            if x0 < distance or shapes.width - x1 < distance:
+                raise prim.LayoutError(f"cell {shapes.name}: {layer} at x = {x0} to {x1} nm lies closer than "
+                                       f"{distance} nm to a side edge")
 
 
 def build(cell):

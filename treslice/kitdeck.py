@@ -3,18 +3,23 @@ import json
 import os
 import re
 import sys
+from decimal import Decimal
 from pathlib import Path
 from xml.parsers import expat
 
 from treslice import rules
 
 KIT_DECK = "ihp-sg13g2/libs.tech/klayout/tech/drc"
-MAIN_DECK = "rule_decks/sg13g2_maximal.drc"
+MAXIMAL_DECK = "rule_decks/sg13g2_maximal.drc"
 LAYER_DEFINITIONS = "rule_decks/layers_def.drc"
 VALUE_TABLE = "rule_decks/sg13g2_tech_default.json"
 LAYER_PROPERTIES = "sg13g2.lyp"
 
 CODE_CALL = re.compile(r"\boutput\(\s*(['\"])")
+STRING = r"""(?:"([^"\\\n]*)"|'([^'\\\n]*)')"""
+LITERAL_CALL = re.compile(rf"\boutput\(\s*{STRING}\s*,\s*{STRING}\s*\)")
+DECIMAL = re.compile(r"[0-9]+(?:\.[0-9]+)?")
+TABLE_READ = re.compile(r"\bdrc_rules\s*\[")
 LAYER_CALL = re.compile(r"^\s*(\w+)\s*=\s*(?:get_polygons|labels)\s*\(")
 LAYER_NUMBERS = re.compile(r"\(\s*(\d+)\s*,\s*(\d+)\s*\)\s*(#.*)?$")
 LAYER_SOURCE = re.compile(r"(\d+)/(\d+)(@\d+)?")
@@ -84,12 +89,12 @@ def expand_code(code, text):
     return [code.replace(f"#{{{variable}}}", str(number)) for number in family_numbers(variable, text)]
 
 
-def rule_codes(path):
-    text = read_text(path)
-
+def code_text(path):
     # blank whole-line comments, keeping the line count
-    text = re.sub(r"^[ \t]*#.*$", "", text, flags=re.MULTILINE)
+    return re.sub(r"^[ \t]*#.*$", "", read_text(path), flags=re.MULTILINE)
 
+
+def rule_codes(path, text):
     codes = set()
     for call in CODE_CALL.finditer(text):
         close = text.find(call.group(1), call.end())
@@ -104,17 +109,41 @@ def deck_codes(deck_dir):
     decks = deck_dir / "rule_decks"
     if not decks.is_dir():
         raise DeckError(f"{decks}: no such deck folder")
-    for required in (MAIN_DECK, LAYER_DEFINITIONS):
+    for required in (MAXIMAL_DECK, LAYER_DEFINITIONS):
         if not (deck_dir / required).is_file():
             raise DeckError(f"{deck_dir / required}: missing")
 
+    # codes of the decks that read the value table are checked against it
     codes = set()
+    table_codes = set()
     for path in sorted(decks.glob("*.drc")) + sorted(decks.glob("*/*.drc")):
-        codes |= rule_codes(path)
-    return codes
+        text = code_text(path)
+        found = rule_codes(path, text)
+        codes |= found
+        if TABLE_READ.search(text):
+            table_codes |= found
+    return codes, table_codes
 
 
-# value table
+# values
+
+def message_values(path):
+    text = code_text(path)
+    values = {}
+    for call in LITERAL_CALL.finditer(text):
+        code = call.group(1) if call.group(1) is not None else call.group(2)
+        message = call.group(3) if call.group(3) is not None else call.group(4)
+        if "#{" in code or "#{" in message:
+            continue
+        _, equals, tail = message.rpartition(" = ")
+        if not equals:
+            continue
+        line = line_of(text, call.start())
+        if not DECIMAL.fullmatch(tail.strip()):
+            raise DeckError(f"{path}:{line}: cannot read the value of {code} from {tail.strip()!r}")
+        values.setdefault(code, []).append((Decimal(tail.strip()), line))
+    return values
+
 
 def read_value_table(path):
     text = read_text(path)
@@ -133,7 +162,7 @@ def read_value_table(path):
         raise DeckError(f"{path}:{line_of(text, text.find(name))}: {name} is not a JSON number")
 
     try:
-        document = json.loads(text, object_pairs_hook=unique_keys, parse_constant=refuse_constant)
+        document = json.loads(text, object_pairs_hook=unique_keys, parse_float=Decimal, parse_constant=refuse_constant)
     except json.JSONDecodeError as error:
         raise DeckError(f"{path}:{error.lineno}: {error.msg}") from None
     table = document.get("drc_rules") if isinstance(document, dict) else None
@@ -142,24 +171,56 @@ def read_value_table(path):
     return text, table
 
 
-def value_problems(path, rule_table):
+def in_units(name, value, rule_table):
+    rule = rule_table[name]
+    try:
+        return rules.deck_value_nm(name, {rule.table_key: value}, rule_table)
+    except ValueError:
+        return None
+
+
+def shown(name, value, rule_table):
+    exponent = "2" if name in rules.AREA_RULES else ""
+    nanometres = in_units(name, value, rule_table)
+    if nanometres is None:
+        return f"{value} um{exponent}"
+    return f"{nanometres} nm{exponent}"
+
+
+def value_problems(deck_dir, rule_table, table_codes):
+    path = deck_dir / VALUE_TABLE
     text, table = read_value_table(path)
+    literals = message_values(deck_dir / MAXIMAL_DECK)
     problems = []
     for name, rule in rule_table.items():
+        label = f"{rule.code} ({name})"
+        unit = "nm2" if name in rules.AREA_RULES else "nm"
         key = rule.table_key
-        if key not in table:
-            problems.append(f"{rule.code} ({name}): no entry {key} in the value table")
-            continue
-
-        # deck_value_nm finds the key through the global RULES, so it is handed this rule's entry under that key
-        try:
-            deck = rules.deck_value_nm(name, {rules.RULES[name].table_key: table[key]})
-        except ValueError as error:
+        in_table = key in table
+        if in_table and (isinstance(table[key], bool) or not isinstance(table[key], (int, Decimal))):
             line = line_of(text, last_match(rf'"{re.escape(key)}"\s*:', text).start())
-            raise DeckError(f"{path}:{line}: {error}") from None
-        if deck != rule.value:
-            unit = "nm2" if name in rules.AREA_RULES else "nm"
-            problems.append(f"{rule.code} ({name}): {rule.value} {unit} here, {deck} {unit} in the value table ({key})")
+            raise DeckError(f"{path}:{line}: {key} is not a number")
+
+        # every deck that enforces the rule must use its value
+        found = [(value, f"in the maximal deck (line {line})") for value, line in literals.get(rule.code, [])]
+        if rule.code in table_codes:
+            if in_table:
+                found.insert(0, (table[key], f"in the value table ({key})"))
+            else:
+                problems.append(f"{label}: no entry {key} in the value table")
+        elif not found:
+            problems.append(f"{label}: no value for this rule code in the value table or the maximal deck")
+        for value, where in found:
+            if in_units(name, value, rule_table) != rule.value:
+                problems.append(f"{label}: {rule.value} {unit} here, {shown(name, value, rule_table)} {where}")
+
+        if in_table:
+            for value, line in literals.get(rule.code, []):
+                if Decimal(table[key]) != value:
+                    problems.append(
+                        f"{label}: {shown(name, table[key], rule_table)} in the value table ({key}), "
+                        f"{shown(name, value, rule_table)} in the maximal deck (line {line})"
+                    )
     return problems
 
 
@@ -242,13 +303,14 @@ def check(deck_dir=None, rule_table=None, layer_table=None):
     rule_table = rules.RULES if rule_table is None else rule_table
     layer_table = rules.LAYERS if layer_table is None else layer_table
 
-    codes = deck_codes(deck_dir)
+    codes, table_codes = deck_codes(deck_dir)
     problems = [
         f"{rule.code} ({name}): no deck defines this rule code"
         for name, rule in rule_table.items()
         if rule.code not in codes
     ]
-    problems += value_problems(deck_dir / VALUE_TABLE, rule_table)
+    defined = {name: rule for name, rule in rule_table.items() if rule.code in codes}
+    problems += value_problems(deck_dir, defined, table_codes)
     problems += layer_problems(deck_dir, layer_table)
     return problems
 

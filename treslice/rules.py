@@ -1,9 +1,3 @@
-"""SG13G2 rule values used by the generator, in integer nanometres.
-
-Each entry names the rule code of the kit's KLayout DRC deck (the text of its
-output() call) and the key of the deck's value table where the two differ.
-"""
-
 from dataclasses import dataclass
 
 GRID = 5
@@ -109,13 +103,27 @@ def layer(name):
     return number, datatype
 
 
-def deck_value_nm(name, table):
-    """The value of a rule in the kit's value table, in the units of RULES."""
-    rule = RULES[name]
+def deck_value_nm(name, table, rule_table=None):
+    """The exact value of a rule in a table of deck values in um (um2 for area rules), in the units of RULES.
+
+    The rule is looked up by name in rule_table, or in RULES when none is given.
+    """
+    from decimal import Decimal
+
+    rule = (RULES if rule_table is None else rule_table)[name]
     if rule.table_key not in table:
         raise KeyError(f"rule {rule.code} ({name}): no entry {rule.table_key} in the value table")
     raw = table[rule.table_key]
-    if not isinstance(raw, (int, float)) or isinstance(raw, bool):
+    if isinstance(raw, bool) or not isinstance(raw, (int, float, Decimal)):
         raise ValueError(f"rule {rule.code} ({name}): value {raw!r} is not a number")
-    scale = 1e6 if name in AREA_RULES else 1e3
-    return round(raw * scale)
+
+    # a float is read as the shortest decimal that gives it, so 0.18 is exactly 180 nm and 0.1801 is no whole number
+    exact = Decimal(repr(raw)) if isinstance(raw, float) else Decimal(raw)
+    if not exact.is_finite():
+        raise ValueError(f"rule {rule.code} ({name}): value {raw!r} is not a number")
+    area = name in AREA_RULES
+    scaled = exact.scaleb(6 if area else 3)
+    if scaled != scaled.to_integral_value():
+        unit = "nm2" if area else "nm"
+        raise ValueError(f"rule {rule.code} ({name}): {raw} is not a whole number of {unit}")
+    return int(scaled)

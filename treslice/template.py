@@ -153,9 +153,9 @@ def check(values=None):
         ("M1.b lowest to middle level", middle - pad - (low + wire) - space),
         ("M1.b middle to highest level", high - wire - (middle + pad) - space),
         ("M1.b highest level to the pmos strip", _strip_bottom(v) - (high + wire) - space),
-        ("Cnt.e gate contact to the nmos", middle - rule("cont_size") // 2 - nmos_top
+        ("Cnt.e gate contact to the nmos region", middle - rule("cont_size") // 2 - v["NMOS_TOP"]
          - rule("poly_cont_active_space")),
-        ("Cnt.e gate contact to the pmos", pmos_bottom - (middle + rule("cont_size") // 2)
+        ("Cnt.e gate contact to the pmos region", v["PMOS_BOTTOM"] - (middle + rule("cont_size") // 2)
          - rule("poly_cont_active_space")),
         ("M1.e lowest level off the rail-side track", low - wire - (v["VSS_Y"] + rail) - rule("m1_wide_space")),
         ("M1.e highest level off the rail-side track", v["VDD_Y"] - rail - (high + wire) - rule("m1_wide_space")),

@@ -1,0 +1,35 @@
+# every view of every drawn cell into build/, then the tests and sign-off
+PYTHON ?= python
+TIMED = scripts/timed
+CONFIG = signoff/treslice.toml
+
+.PHONY: all views update-views pytest extract signoff pending test clean
+
+all: views
+
+views:
+	$(TIMED) views $(PYTHON) -m treslice.build --out build
+
+# copies the built LEF, CDL and Verilog to their committed places
+update-views: views
+	cp build/lef/*.lef lef/
+	cp build/cdl/*.cdl cdl/
+	cp build/verilog/*.v verilog/
+
+pytest:
+	$(TIMED) pytest $(PYTHON) -m pytest -q tests
+
+extract: views
+	$(TIMED) extract signoff extract $(CONFIG)
+
+signoff: extract
+	$(TIMED) signoff $(PYTHON) -m treslice.verdict signoff run $(CONFIG); status=$$?; \
+	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
+
+pending:
+	@cat signoff/pending
+
+test: pytest signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,131 @@
+Design review
+=============
+
+The plan was reviewed before any design work by working concrete cases
+through it at the worst corner and recomputing its budgets. Only faults shown
+with a failing case were kept, and the plan was fixed for each. Rows 1 to 11
+come from that review, and rows R2.1 and R2.2 from a second review of the
+plan. Where the fix belongs to later work, the last column names the part of
+the plan that will cover it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 11 29 22
+
+   * - no.
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - 1
+     - The stock flow deletes the block's unloaded spare and tie cells,
+       removes buf_4 and puts kit buffers on the ports. ``routed`` then fails
+       and the gate-level simulation cannot elaborate.
+     - blocks sign-off
+     - Netlist through ``SYNTH_NETLIST_FILES``, ``dont_touch`` on every
+       library instance before floorplan, Icarus with the kit's whole Verilog.
+     - Block step, by a test counting each library cell in the final netlist,
+       and ``routed``.
+   * - 2
+     - Characterising every arc over a 7 x 7 grid with a side-state search per
+       arc takes 69 to 152 min per corner, longer than CI may run.
+     - blocks sign-off
+     - One search transient per input over every side state, merged states,
+       one transient per input, state and grid point, a 5 x 5 grid unless
+       7 x 7 fits, and a counted budget per corner with the 7-3 timed first.
+     - Characterisation, by its printed run count and time.
+   * - 3
+     - Metal1 tracks at 0.42 um and 3.36 um lie 0.12 um from the rails, under
+       M1.b and M1.e. A wire on them breaks drc.
+     - blocks sign-off
+     - No wire on the rail-side tracks. The channel levels lie inside the
+       band of the six usable tracks.
+     - ``tests/test_template.py`` and ``tests/test_router.py`` (no wire on the
+       rail-side tracks), signoff drc.
+   * - 4
+     - At a Metal2 offset of 0.24 um only 87 of 283 kit signal pins have
+       on-track access, against 273 at offset 0. The B pin of sg13g2_and2_1
+       lies between tracks in both cases.
+     - costly
+     - Kit offset 0 and pitch 0.48 um kept, slice pins on inner tracks at
+       x = 0.48 k um.
+     - ``tests/test_router.py`` checks every pin's track. The block's route
+       covers the rest.
+   * - 5
+     - OpenROAD's tapcell at a distance of 36 um leaves a row start 36 um from
+       a tie, against 20 um in LU.a and LU.b.
+     - blocks sign-off
+     - The tie distance is stated on devices (18 um, row ends included), and
+       the tap also serves as end cap.
+     - Tie-distance test on the placed block, drc of ``routed``.
+   * - 6
+     - A 7-3 of 40 to 61 um with ties only at its ends has its centre 20 to
+       30 um from a tie and breaks LU.a in signoff's drc.
+     - blocks sign-off
+     - Slices wider than 32 um carry tie columns.
+     - Tie columns in wide slices, drc of c73_1.
+   * - 7
+     - On a track grid no two Metal1 shapes are 0.18 um apart, so the
+       m1_space fault draws the same GDS and goes uncaught.
+     - blocks sign-off
+     - The channel levels lie at exactly M1.b from the NMOS strips and from
+       each other.
+     - ``tests/test_faults.py`` builds xor2_1 with the patched space and
+       checks that the GDS differs. The m1_space ``[[fault]]`` of
+       ``signoff/treslice.toml``.
+   * - 8
+     - CI failed only on ``SIGNOFF FAIL`` or ``SIGNOFF ERROR``, so a missing,
+       killed or crashed signoff passed.
+     - wrong result
+     - ``treslice/verdict.py`` runs signoff and fails unless it exits 0 with
+       ``SIGNOFF PASS`` or ``SIGNOFF OPEN`` as its last line.
+     - ``tests/test_verdict.py``.
+   * - 9
+     - buf_4, fa_2, c73_1, inv_1 and tiehilo come after the block step, so the
+       first set could not reach a routed block.
+     - costly
+     - A first-set block with the kit's buffer and tie cells, fa_1 on the
+       carry chain and no 7-3. ``routed`` stays pending until the full set.
+     - First-set block run.
+   * - 10
+     - Sign-off repeats uncounted searches (448 runs per corner for the 7-3
+       without ``when``, versus_kit on both sides, every cell rebuilt for each
+       fault), 24 to 47 min in all.
+     - costly
+     - A fault rebuilds only the cell it damages, and the sign-off line is
+       measured and replaces the estimate. The searches of versus_kit are
+       those of R2.2.
+     - Budget record from the first full run.
+   * - 11
+     - An NMOS band from 0.36 um and a PMOS band to 3.42 um broke Gat.d at
+       abutment with the flipped row and pSD.i in drc. Tie contacts off the
+       kit's grid broke CntB.a1 and CntB.b.
+     - blocks sign-off
+     - NMOS band from 0.48 um, PMOS band to 3.30 um, tie contacts on the
+       kit's grid.
+     - The frame constants and ``template.check()``, signoff drc and
+       abutment of every cell.
+   * - R2.1
+     - Ideal input sources flatter a cell whose input drives a pass-gate
+       source or drain, because the source supplies charge that a real
+       driver would have to deliver.
+     - wrong result
+     - versus_kit drives every input on both sides through the kit's
+       sg13g2_buf_1, measures delay from the buffer's input and counts the
+       buffers' supply energy. xor2_1 takes its inputs on gates only.
+     - Not built yet, pending row ``benches:versus_kit``.
+   * - R2.2
+     - The slowest side state found at one grid point is reused at the
+       others, where another state can be slower.
+     - wrong result
+     - versus_kit searches the project's cell at the bench's own ramp and
+       load. Characterisation re-times the slowest few states at the grid's
+       corners and keeps the greatest delay.
+     - Not built yet, pending rows ``benches:versus_kit_states`` and
+       ``char:grid_corners``.
+
+Review of the in-slice Metal2 levels
+------------------------------------
+
+The change is described in *Slice frame*, section *Metal2 inside a slice*, and
+the table of its findings follows.

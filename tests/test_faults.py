@@ -1,0 +1,33 @@
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def patched_copy(tmp_path, patch):
+    copy = tmp_path / "copy"
+    shutil.copytree(ROOT / "treslice", copy / "treslice", ignore=shutil.ignore_patterns("__pycache__"))
+    subprocess.run(["patch", "-p1", "-i", str(ROOT / "tests" / "faults" / patch)], cwd=copy, check=True,
+                   capture_output=True)
+    return copy
+
+
+def build_gds(root, out, cell):
+    subprocess.run([sys.executable, "-m", "treslice.build", "--out", str(out), cell], cwd=root, check=True,
+                   capture_output=True)
+    return (out / "gds" / f"{cell}.gds").read_bytes()
+
+
+def test_m1_space_patch_says_it_is_a_test_bug():
+    first = (ROOT / "tests" / "faults" / "m1_space.patch").read_text().splitlines()[0]
+    assert first.startswith("This is a deliberate test bug")
+
+
+def test_m1_space_changes_the_xor2_gds(tmp_path):
+    copy = patched_copy(tmp_path, "m1_space.patch")
+    assert 'Rule("M1.b", 175,' in (copy / "treslice" / "rules.py").read_text()
+    clean = build_gds(ROOT, tmp_path / "clean", "xor2_1")
+    damaged = build_gds(copy, tmp_path / "damaged", "xor2_1")
+    assert clean != damaged
