@@ -2,6 +2,7 @@
 PYTHON ?= python
 TIMED = scripts/timed
 CONFIG = signoff/treslice.toml
+DRAWN = $(shell $(PYTHON) -c "from treslice.build import CELLS; print(*CELLS)")
 
 .PHONY: all views update-views pytest extract signoff pending test clean
 
@@ -20,7 +21,7 @@ pytest:
 	$(TIMED) pytest $(PYTHON) -m pytest -q tests
 
 extract: views
-	$(TIMED) extract signoff extract $(CONFIG)
+	$(TIMED) extract signoff extract $(CONFIG) $(DRAWN)
 
 signoff: extract
 	$(TIMED) signoff $(PYTHON) -m treslice.verdict signoff run $(CONFIG); status=$$?; \

@@ -65,9 +65,30 @@ def test_verdict_fails(script, reason):
     assert reason in result.stderr
 
 
+def test_signoff_last_line_with_the_design_name_passes():
+    line = "SIGNOFF OPEN treslice (not signed off): 2 passed; open: drc"
+    result = verdict("sh", "-c", f"printf '%s\\n' '{line}'", "signoff/treslice.toml")
+    assert result.returncode == 0, result.stderr
+
+
+@pytest.mark.parametrize("line", [
+    "SIGNOFF OPEN nokit (not signed off): 2 passed",
+    "SIGNOFF PARTIAL treslice (not signed off): 1 passed",
+    "SIGNOFF OPEN treslice(not signed off)",
+    "SIGNOFF OPENtreslice",
+])
+def test_wrong_design_or_verdict_fails(line):
+    result = verdict("sh", "-c", f"printf '%s\\n' '{line}'", "signoff/treslice.toml")
+    assert result.returncode == 1
+    assert "not a verdict" in result.stderr
+
+
 def test_judge():
     assert judge(0, "SIGNOFF PASS") is None
     assert judge(0, "SIGNOFF OPEN") is None
     assert judge(1, "SIGNOFF FAIL") == "exit code 1"
     assert judge(0, "SIGNOFF PASS ") is not None
     assert judge(0, None) == "no output"
+    assert judge(0, "SIGNOFF PASS treslice (signed off)", "treslice") is None
+    assert judge(0, "SIGNOFF PASS treslice", "treslice") is None
+    assert judge(0, "SIGNOFF PASS other", "treslice") is not None

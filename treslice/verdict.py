@@ -1,20 +1,26 @@
 import os
+import re
 import shlex
 import subprocess
 import sys
+from pathlib import Path
 
-VERDICTS = ("SIGNOFF PASS", "SIGNOFF OPEN")
 
+def judge(exit_code, last_line, design=None):
+    """Return None when the run is accepted, otherwise the reason it is not.
 
-def judge(exit_code, last_line):
-    """Return None when the run is accepted, otherwise the reason it is not."""
+    signoff ends with "SIGNOFF OPEN treslice (not signed off): ..."; the
+    verdict may stand alone or be followed by the design's name, and by
+    signoff's own words in parentheses after that.
+    """
     if exit_code < 0:
         return f"killed by signal {-exit_code}"
     if exit_code != 0:
         return f"exit code {exit_code}"
     if not last_line:
         return "no output"
-    if last_line not in VERDICTS:
+    tail = rf"(?: {re.escape(design)}(?: \(.*)?)?" if design else ""
+    if not re.fullmatch(rf"SIGNOFF (?:PASS|OPEN){tail}", last_line):
         return f"last line {last_line!r} is not a verdict"
     return None
 
@@ -55,7 +61,8 @@ def main(arguments):
     except OSError as error:
         reason = f"cannot run: {error.strerror}"
     else:
-        reason = judge(exit_code, last_line)
+        designs = [Path(argument).stem for argument in arguments if argument.endswith(".toml")]
+        reason = judge(exit_code, last_line, designs[0] if designs else None)
         if reason and exit_code != 0 and last_line:
             reason += f", last line {last_line!r}"
 
