@@ -1,9 +1,3 @@
-"""Placement area of each drawn cell against the specification's area rows.
-
-Stands in for signoff's area figure, which takes the bounding box of every
-drawn layer, NWell overhang included.
-"""
-
 import re
 import sys
 import tomllib
@@ -48,7 +42,11 @@ def area_rows(limits_path):
 
 
 def check(lef_dir, limits_path, cells):
-    """(row, cell, area, limit) for every binding area row of a drawn cell."""
+    """(row, cell, area, limit) for every binding area row of a drawn cell.
+
+    This stands in for signoff's area figure, which takes the bounding box of
+    every drawn layer and so counts the NWell beyond the cell's edges.
+    """
     results = []
     for name, cell, limit in area_rows(limits_path):
         if cell not in cells:

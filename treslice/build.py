@@ -1,5 +1,3 @@
-"""Builds every view of the drawn cells: python -m treslice.build [--out build] [CELL ...]"""
-
 import argparse
 import sys
 from pathlib import Path
@@ -26,7 +24,7 @@ def logic_cell(module):
     nets = sorted(net for net in circuit.nets() if net not in ("VDD", "VSS"))
     pins = list(circuit.outputs) + list(circuit.inputs)
     failures = []
-    for stack in prim.candidate_stacks(module.NAME, circuit, module.columns(circuit), max(module.SITES, 1)):
+    for stack in prim.candidate_stacks(module.NAME, circuit, module.columns(circuit)):
         if len(failures) >= PLACEMENT_TRIES:
             raise router.RouteError(f"cell {module.NAME}: no placement of the first {PLACEMENT_TRIES} routes; "
                                     f"the first said: {failures[0]}")

@@ -1,5 +1,3 @@
-"""Devices and nets of a cell, written to CDL from the cell spec."""
-
 from dataclasses import dataclass, field
 
 MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}

@@ -1,5 +1,3 @@
-"""MOS stacks with shared diffusion, contacts, vias, ties and pins, in nm."""
-
 import itertools
 from dataclasses import dataclass, field
 

@@ -1,12 +1,3 @@
-"""The in-slice router.
-
-Metal1 runs on three channel levels between the NMOS and PMOS strips and
-Metal2 on three levels (over the NMOS Cont, in the channel, over the PMOS
-Cont), joined by Metal2 on the inner tracks. Every node and edge of the grid
-graph carries the shapes it would draw, and a net may use it only where
-those shapes keep the space rules to every other net's shapes.
-"""
-
 import math
 from dataclasses import dataclass, field
 
@@ -67,6 +58,12 @@ class Routing:
 
 
 class Router:
+    """Routes a placed stack on a grid graph whose nodes and edges carry the
+    shapes they would draw. Metal1 runs on three channel levels and Metal2 on
+    three levels joined on the inner tracks; a net may use an item only where
+    its shapes keep the space rules to every other net's shapes.
+    """
+
     def __init__(self, cell, stack, nets, pins, fixed_tracks=None):
         self.cell = cell
         self.stack = stack

@@ -1,5 +1,3 @@
-"""The slice frame on the kit's CoreSite, in integer nanometres."""
-
 from .rules import value as rule
 
 SITE_NAME = "CoreSite"

@@ -3,7 +3,6 @@ from ..primitives import Column
 
 NAME = "xor2_1"
 FUNCTION = "X = A ^ B"
-SITES = 0
 
 
 def circuit():
