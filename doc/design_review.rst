@@ -71,8 +71,9 @@ the plan that will cover it.
      - The channel levels lie at exactly M1.b from the NMOS strips and from
        each other.
      - ``tests/test_faults.py`` builds xor2_1 with the patched space and
-       checks that the GDS differs. The m1_space ``[[fault]]`` of
-       ``signoff/treslice.toml``.
+       checks that the GDS differs. The m1_space ``[[fault]]`` fails drc in
+       its copy, but signoff does not credit it while nine cells are not
+       drawn, so it is a listed miss in ``signoff/pending``.
    * - 8
      - CI failed only on ``SIGNOFF FAIL`` or ``SIGNOFF ERROR``, so a missing,
        killed or crashed signoff passed.
