@@ -121,7 +121,17 @@ def test_verify_finds_a_planted_short(routed):
                 if slice_router.graph.nodes[node].get("shapes"))
     tree.add(node)
     with pytest.raises(router.RouteError, match=r"cell xor2_1: nets (A and B|B and A) come closer"):
-        slice_router.verify(planted)
+        slice_router.check_spacing(planted)
+
+
+def test_verify_finds_a_pin_on_two_tracks(routed):
+    slice_router, routing = routed
+    planted = copy.deepcopy(routing)
+    _, edges = planted.nets["A"]
+    other = next(x for x in slice_router.tracks if x != routing.pin_tracks["A"])
+    edges.add((("pin", "A"), ("m2", "mid", other)))
+    with pytest.raises(router.RouteError, match=r"cell xor2_1: net A is not in one piece"):
+        slice_router.check_pieces(planted)
 
 
 @pytest.mark.parametrize("gap, count", [(175, 1), (180, 0)])

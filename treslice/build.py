@@ -23,26 +23,25 @@ def logic_cell(module):
     circuit = module.circuit()
     nets = sorted(net for net in circuit.nets() if net not in ("VDD", "VSS"))
     pins = list(circuit.outputs) + list(circuit.inputs)
-    failures = []
+    # of the placements that route in the fewest sites, the one with the least routed metal
+    failures, routed, tried = [], [], 0
     for stack in prim.candidate_stacks(module.NAME, circuit, module.columns(circuit)):
-        if len(failures) >= PLACEMENT_TRIES:
-            raise router.RouteError(f"cell {module.NAME}: no placement of the first {PLACEMENT_TRIES} routes; "
-                                    f"the first said: {failures[0]}")
+        if routed and stack.sites > routed[0][2].width // frame.SITE_WIDTH:
+            break
+        tried += 1
+        if tried > PLACEMENT_TRIES:
+            break
         slice_router = router.Router(module.NAME, stack, nets, pins, module.PIN_TRACKS)
         try:
             routing = slice_router.route(nets)
-        except router.RouteError as error:
+            shapes = draw(module.NAME, stack, slice_router, routing)
+        except (router.RouteError, prim.LayoutError) as error:
             failures.append(str(error))
             continue
-        break
-    else:
-        raise router.RouteError(f"cell {module.NAME}: no placement routes; the first said: {failures[0]}")
-    shapes = prim.Shapes(module.NAME, stack.width)
-    prim.frame_layers(shapes)
-    shapes.add_all(prim.stack_shapes(stack))
-    router.draw(shapes, slice_router, routing)
-    check_metal_area(shapes)
-    check_edges(shapes)
+        routed.append((slice_router.metal_area(routing), tried, shapes, routing))
+    if not routed:
+        raise router.RouteError(f"cell {module.NAME}: none of {tried} placements routes; the first said: {failures[0]}")
+    _, _, shapes, routing = min(routed, key=lambda item: item[:2])
     directions = {pin: "INPUT" for pin in circuit.inputs}
     directions.update({pin: "OUTPUT" for pin in circuit.outputs})
     directions.update({"VDD": "INOUT", "VSS": "INOUT"})
@@ -55,6 +54,16 @@ def logic_cell(module):
         "routing": routing,
         "circuit": circuit,
     }
+
+
+def draw(name, stack, slice_router, routing):
+    shapes = prim.Shapes(name, stack.width)
+    prim.frame_layers(shapes)
+    shapes.add_all(prim.stack_shapes(stack))
+    router.draw(shapes, slice_router, routing)
+    check_metal_area(shapes)
+    check_edges(shapes)
+    return shapes
 
 
 def tap_cell():

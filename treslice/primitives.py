@@ -236,7 +236,7 @@ def place(name, circuit, columns, min_sites=1):
         for device, limit in ((column.nmos, frame.NMOS_WIDTH_MAX), (column.pmos, frame.PMOS_WIDTH_MAX)):
             if device is not None and device.width > limit:
                 raise LayoutError(f"cell {name}: {device.name} is {device.width} nm wide, over the "
-                                  f"{limit} nm that the channel allows; draw it as parallel fingers")
+                                  f"{limit} nm of its region; draw it as parallel fingers")
     internal = internal_nets(circuit)
     sides = orient(columns)
     gaps, slots = [], []

@@ -208,39 +208,60 @@ class Router:
                 if clash(shapes, fixed_shapes, same_net=False):
                     self.fixed_clashes[key].append((net, fixed_key))
 
-    def _usable(self, net, used, banned):
-        """The subgraph that a net may use, given the items that other nets use."""
-        def free(key):
-            if key in banned:
-                return False
-            for other_net, _ in self.fixed_clashes.get(key, ()):
-                if other_net != net:
-                    return False
-            for other in self.clashes.get(key, ()):
-                owner = used.get(other)
-                if owner is not None and owner != net:
-                    return False
-            owner = self.owner.get(key)
-            return owner is None or owner == net
+    def _free(self, net, used, banned):
+        """A test of whether a net may use a node or an edge, given the items that other nets use."""
+        memo = {}
 
-        nodes = [node for node in self.graph if free(node) and (node[0] != "pin" or node[1] == net)]
-        sub = self.graph.subgraph(nodes)
-        edges = [(a, b) for a, b in sub.edges if free((a, b)) and free((b, a))]
-        return nx.Graph(sub.edge_subgraph(edges)) if edges else nx.Graph()
+        def free(key):
+            if key not in memo:
+                memo[key] = self._item_free(net, used, banned, key)
+            return memo[key]
+
+        def node_free(node):
+            return (node[0] != "pin" or node[1] == net) and free(node)
+
+        def edge_free(a, b):
+            return node_free(a) and node_free(b) and free((a, b)) and free((b, a))
+
+        return node_free, edge_free
+
+    def _item_free(self, net, used, banned, key):
+        if key in banned:
+            return False
+        for other_net, _ in self.fixed_clashes.get(key, ()):
+            if other_net != net:
+                return False
+        for other in self.clashes.get(key, ()):
+            owner = used.get(other)
+            if owner is not None and owner != net:
+                return False
+        owner = self.owner.get(key)
+        return owner is None or owner == net
 
     def _tree(self, net, used, banned):
-        terminals = self.terminals[net]
-        usable = self._usable(net, used, banned)
+        """A Steiner tree by shortest paths from the growing tree; the pin joins
+        last, so that no path runs through its virtual node from track to track."""
+        terminals = sorted(self.terminals[net], key=lambda point: point[0] == "pin")
+        node_free, edge_free = self._free(net, used, banned)
+
+        def weight(pin_allowed):
+            def cost(a, b, data):
+                if not pin_allowed and "pin" in (a[0], b[0]):
+                    return None
+                return data["weight"] if edge_free(a, b) else None
+            return cost
+
         tree = {terminals[0]}
         edges = set()
         for target in terminals[1:]:
             if target in tree:
                 continue
-            if target not in usable or not any(node in usable for node in tree):
+            sources = {node for node in tree if node_free(node) and node[0] != "pin"}
+            if not node_free(target) or not sources:
                 return None
-            sources = {node for node in tree if node in usable}
             try:
-                _, path = nx.multi_source_dijkstra(usable, sources, target=target, weight="weight")
+                _, path = nx.multi_source_dijkstra(self.graph, sources, target=target,
+                                                   weight=weight(target[0] == "pin"))
             except nx.NetworkXNoPath:
                 return None
             edges.update(zip(path, path[1:]))
@@ -337,7 +358,31 @@ class Router:
         self.verify(routing)
         return routing
 
+    def metal_area(self, routing):
+        """Metal1 and Metal2 that the routes add to the strips and gate pads, in nm2."""
+        total = 0
+        for net, (tree, edges) in routing.nets.items():
+            for key, shapes in self._shapes(net, tree, edges):
+                if key[0] in ("strip", "gate"):
+                    continue
+                total += sum((b[2] - b[0]) * (b[3] - b[1]) for layer, b in shapes if layer in ("metal1", "metal2"))
+        return total
+
     def verify(self, routing):
+        self.check_pieces(routing)
+        self.check_spacing(routing)
+
+    def check_pieces(self, routing):
+        """Every net in one piece, joined to at most one pin track."""
+        for net, (tree, edges) in routing.nets.items():
+            piece = nx.Graph()
+            piece.add_nodes_from(node for node in tree if node[0] != "pin")
+            piece.add_edges_from((a, b) for a, b in edges if "pin" not in (a[0], b[0]))
+            pins = [edge for edge in edges if "pin" in (edge[0][0], edge[1][0])]
+            if len(pins) > 1 or (piece.number_of_nodes() and not nx.is_connected(piece)):
+                raise RouteError(f"cell {self.cell}: net {net} is not in one piece")
+
+    def check_spacing(self, routing):
         """No short between nets, and every space in the slice keeps its rule."""
         groups = []
         for net, (tree, edges) in routing.nets.items():

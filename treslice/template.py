@@ -53,9 +53,9 @@ EDGE_ACTIV = -(-rule("act_space") // 2 // 5) * 5
 EDGE_POLY = -(-rule("poly_space") // 2 // 5) * 5
 EDGE_METAL1 = -(-rule("m1_space") // 2 // 5) * 5
 
-# device widths of the _1 output stage, the widest that the channel allows
-NMOS_WIDTH_MAX = 740
-PMOS_WIDTH_MAX = 1120
+# widest single devices, the whole of each region; wider drive uses fingers
+NMOS_WIDTH_MAX = NMOS_TOP - NMOS_BOTTOM
+PMOS_WIDTH_MAX = PMOS_TOP - PMOS_BOTTOM
 
 # channel levels: metal1 wire heights, and the y of the metal2 levels
 WIRE_HEIGHT = rule("m1_width")
