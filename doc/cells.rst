@@ -43,13 +43,13 @@ transistors.
      - pnor
      - A
      - VDD
-     - 1.00
+     - 0.84
    * - MP2
      - pmos
      - nor
      - B
      - pnor
-     - 1.00
+     - 0.84
    * - MN3
      - nmos
      - naoi
@@ -88,10 +88,64 @@ transistors.
      - 1.12
 
 Every device has a length of 0.13 um, with the NMOS bulk on VSS and the PMOS
-bulk on VDD. The models
-are ``sg13_lv_nmos`` and ``sg13_lv_pmos``. The AOI21 has the kit's ``_1``
-output drive. Each NMOS shares a gate column with the PMOS of the same input,
-which gives five columns.
+bulk on VDD. The models are ``sg13_lv_nmos`` and ``sg13_lv_pmos``. The AOI21
+has the kit's ``_1`` output drive. Each NMOS shares a gate column with the
+PMOS of the same input, which gives five columns.
+
+The NOR2 widths were chosen by ``benches/xor2_sizing.py``. It drives A and B
+through the kit's sg13g2_buf_1 from 60 ps ramps, loads X with four
+sg13g2_inv_1, and takes the worst delay of every arc from the buffer's input
+and the mean supply energy of cell and buffers over 64 random vectors (seed
+1). The sweep ran on schematic netlists against the kit's sg13g2_xor2_1, whose
+own NOR2 widths (0.55 and 1.00 um) give ratios of exactly 1.000 there and so
+check the bench. Ratios are ours over the kit's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - NOR2 NMOS / PMOS (um)
+     - delay, typ
+     - energy, typ
+     - delay, slow
+     - energy, slow
+   * - 0.55 / 0.74
+     - 0.981
+     - 0.977
+     - 0.987
+     - 0.977
+   * - 0.55 / 0.84
+     - 0.989
+     - 0.986
+     - 0.988
+     - 0.986
+   * - 0.55 / 1.00
+     - 1.000
+     - 1.000
+     - 1.000
+     - 1.000
+   * - 0.64 / 0.84
+     - 0.976
+     - 0.996
+     - 0.973
+     - 0.996
+   * - 0.74 / 1.00
+     - 0.975
+     - 1.022
+     - 0.971
+     - 1.021
+
+The same bench on the netlists that ``signoff extract`` writes for xor2_1 and
+for the kit's cells ranks the sizes differently, because each size routes
+differently. At typ, 0.55 / 0.74 gave 1.035 and 1.025, 0.55 / 0.84 gave 1.020
+and 1.030, 0.55 / 1.00 gave 1.029 and 1.040, and 0.74 / 1.00 gave 1.001 and
+1.062 (delay and energy). The cell uses 0.55 / 0.84 um, which has the lowest
+product of the two ratios after extraction. Its extracted ratios are 1.020 and
+1.030 at typ and 1.022 and 1.031 at slow, so xor2_1 does not yet meet the
+specification's delay and energy rows. Its schematic ratios lie below 1.0, so
+the loss comes from the layout's parasitics (4.29 fF of extracted wiring in
+all). Both rows stand in ``signoff/pending`` with these figures until the
+comparison bench is built.
 
 The cell is 8 sites wide (3.84 x 3.78 um, 14.5152 um²), the size of the kit's
 sg13g2_xor2_1.

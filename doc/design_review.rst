@@ -128,5 +128,65 @@ the plan that will cover it.
 Review of the in-slice Metal2 levels
 ------------------------------------
 
-The change is described in *Slice frame*, section *Metal2 inside a slice*, and
-the table of its findings follows.
+Full-height contact strips leave the channel between the NMOS and PMOS strips
+as the only place for horizontal Metal1, and xor2_1 did not route on Metal1
+alone in any of its 120 column orders. The router therefore also uses Metal2
+on three horizontal levels inside a slice, as described in *Slice frame*. This
+change was reviewed in the same way as the plan, with OpenROAD, ngspice and
+the kit's deck run on the generated cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 11 29 20
+
+   * - no.
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - M1
+     - A 28-transistor mirror fa_1 in 14 columns has a channel density of at
+       least 5 and did not route in any of its 300 lowest-density orders,
+       with or without pins. Gate pads at 0.51 um pitch close the middle
+       Metal1 level to through wires.
+     - blocks sign-off
+     - Not fixed in this step, which draws no cell of that size. A fourth
+       horizontal level is needed before fa_1, and the placer must search
+       orders of stages over 7 columns.
+     - Pending row ``router:capacity``.
+   * - M2
+     - xor2_1 with the kit's NOR2 widths measured 1.027 to 1.031 in delay and
+       1.042 to 1.046 in energy against sg13g2_xor2_1 after extraction.
+     - blocks sign-off
+     - NOR2 widths from the project's own sweep (0.55 and 0.84 um), pins
+       joined last, least routed metal among the placements. The extracted
+       ratios are now 1.020 to 1.022 and 1.030 to 1.031, still over 1.0.
+     - ``benches/xor2_sizing.py``, pending rows of ``xor2_1_delay_ratio``
+       and ``xor2_1_energy_ratio``.
+   * - M3
+     - The Metal2 bars at y = 0.63 and 3.15 um cross every inner track of
+       xor2_1, so no vertical Metal2 crosses a slice. In a routed 8 x 8
+       multiplier of kit cells with its xor cells swapped for xor2_1, Metal2
+       resources fell from 2364 to 1682 at 60 % utilisation and Metal4 wire
+       rose from 330 to 1468 um at 85 %, with no violation.
+     - costly
+     - None until the fourth Metal1 level of M1 lets the bars go.
+     - Pending row ``router:metal2_bars``, the block step.
+   * - M4
+     - The device limits of 0.74 and 1.12 um rejected devices that the
+       regions hold.
+     - minor
+     - The limits are the regions, 0.96 and 1.24 um.
+     - ``template.check()`` and ``tests/test_template.py``.
+   * - M5
+     - xor2_1 had the kit cell's topology and every one of its widths.
+     - minor
+     - The NOR2 widths come from the project's own sweep, recorded in the
+       cell's description.
+     - ``benches/xor2_sizing.py``.
+
+Checked and found to hold: Via1 stacked on Cont meets every kit rule; an NMOS
+of 0.64 to 0.96 um and a PMOS of 0.98 to 1.24 um give the same strip ends;
+TritonRoute reached every pin of xor2_1 in every orientation; the Metal2 of a
+slice stays 0.245 um from its side edges and clear of the flipped row and of
+the power grid; a fingered buf_4 builds in 8 sites.

@@ -127,11 +127,11 @@ Constants
      - 0.09
      - half of M1.b
    * - ``NMOS_WIDTH_MAX``
-     - 0.74
-     - the kit's ``_1`` output NMOS, and the strip that places the channel
+     - 0.96
+     - the whole NMOS region; its strip places the channel
    * - ``PMOS_WIDTH_MAX``
-     - 1.12
-     - the kit's ``_1`` output PMOS
+     - 1.24
+     - the whole PMOS region
    * - ``WIRE_HEIGHT``
      - 0.16
      - M1.a
@@ -191,10 +191,12 @@ grid and inside the same band.
      - risers from PMOS strips, wires
 
 The lowest level lies M1.b above the top of the NMOS strip of a
-``NMOS_WIDTH_MAX`` device, and each next level lies M1.b above the one below.
-The highest level ends 0.27 um below the strip of a ``PMOS_WIDTH_MAX`` device.
-A slice therefore has Metal1 gaps of exactly M1.b, and a Metal1 space one grid
-step below the rule changes its GDS. Vertical Metal1 jogs of ``WIRE_HEIGHT``
+``NMOS_WIDTH_MAX`` device, and the middle and highest levels each lie M1.b
+above the one below. The highest level ends 0.27 um below the strip of a
+``PMOS_WIDTH_MAX`` device, more than M1.b. A slice therefore has Metal1 gaps of
+exactly M1.b on the NMOS side and between its levels, and a Metal1 space one
+grid step below the rule changes its GDS. Gate contacts sit on the middle level
+only; Via1 sits there and on the contact strips (see Metal2 inside a slice). Vertical Metal1 jogs of ``WIRE_HEIGHT``
 width join the levels at any gate, contact or track position.
 
 Contact strips
@@ -217,10 +219,16 @@ inner tracks of a cell of n sites lie at x = 0.48 k um for k from 1 to n − 1.
 Inside a slice, Metal2 runs vertically only on the inner tracks, and these
 join three horizontal levels:
 
-* ``M2_LOW`` over the lowest NMOS Cont row, reached by a Via1 on an NMOS strip.
+* ``M2_LOW`` over the lowest NMOS Cont row, reached by a Via1 stacked on the
+  Cont of an NMOS strip.
 * A middle level at the height of the middle channel level, reached by a Via1
   from that level at any gate, contact or track position.
-* ``M2_HIGH`` over the highest PMOS Cont row, reached by a Via1 on a PMOS strip.
+* ``M2_HIGH`` over the highest PMOS Cont row, reached by a Via1 stacked on the
+  Cont of a PMOS strip.
+
+The bars on these levels can cross every inner track of a slice, which leaves
+no vertical Metal2 through it for the block's router (row M3 of the design
+review).
 
 Every Metal2 shape of a slice other than its pins is written to the LEF as
 obstruction.

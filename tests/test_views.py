@@ -69,3 +69,13 @@ def test_a_shape_one_step_inside_the_edge_keep_out_fails():
     shapes.add("metal1", keep - 5, 1000, keep + 200, 1160)
     with pytest.raises(primitives.LayoutError, match="side edge"):
         build.check_edges(shapes)
+
+
+def test_antenna_areas_against_hand_and_magic():
+    views = build.build("xor2_1")
+    areas = build.antenna_areas(views["circuit"], views["shapes"], views["stack"])
+    # gate area of A by hand: (0.55 + 0.84 + 0.74 + 1.12) um x 0.13 um
+    assert areas["A"] == ("GATE", pytest.approx(0.4225, abs=1e-6))
+    assert areas["B"] == areas["A"]
+    # AD plus AS on X in the netlist that signoff extract (Magic) wrote for this layout
+    assert areas["X"] == ("DIFF", pytest.approx(1.0394, abs=1e-4))

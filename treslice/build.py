@@ -38,10 +38,10 @@ def logic_cell(module):
         except (router.RouteError, prim.LayoutError) as error:
             failures.append(str(error))
             continue
-        routed.append((slice_router.metal_area(routing), tried, shapes, routing))
+        routed.append((slice_router.metal_area(routing), tried, shapes, routing, stack))
     if not routed:
         raise router.RouteError(f"cell {module.NAME}: none of {tried} placements routes; the first said: {failures[0]}")
-    _, _, shapes, routing = min(routed, key=lambda item: item[:2])
+    _, _, shapes, routing, stack = min(routed, key=lambda item: item[:2])
     directions = {pin: "INPUT" for pin in circuit.inputs}
     directions.update({pin: "OUTPUT" for pin in circuit.outputs})
     directions.update({"VDD": "INOUT", "VSS": "INOUT"})
@@ -49,11 +49,29 @@ def logic_cell(module):
     return {
         "shapes": shapes,
         "cdl": circuit.cdl(GENERATOR),
-        "lef": lef.macro(shapes, directions),
+        "lef": lef.macro(shapes, directions, antenna=antenna_areas(circuit, shapes, stack)),
         "verilog": verilog.module(module.NAME, circuit.inputs, circuit.outputs, assigns=assigns),
         "routing": routing,
         "circuit": circuit,
+        "stack": stack,
     }
+
+
+def antenna_areas(circuit, shapes, stack):
+    """Gate area on each input and drain diffusion on each output, in um2, for the LEF."""
+    areas = {}
+    for pin in circuit.inputs:
+        gate = sum(device.width * device.length for device in circuit.devices if device.gate == pin)
+        areas[pin] = ("GATE", gate / 1e6)
+    activ = [gdstk.rectangle(b[:2], b[2:]) for b in shapes.rects.get("activ", [])]
+    poly = [gdstk.rectangle(b[:2], b[2:]) for b in shapes.rects.get("gatpoly", [])]
+    pieces = gdstk.boolean(activ, poly, "not")
+    for pin in circuit.outputs:
+        points = [(terminal.x, prim.contact_ys(terminal.row, terminal.width)[0] + prim.HALF_CONT)
+                  for terminal in stack.terminals if terminal.kind == "diffusion" and terminal.net == pin]
+        areas[pin] = ("DIFF", sum(piece.area() for piece in pieces if any(piece.contain(point) for point in points))
+                      / 1e6)
+    return areas
 
 
 def draw(name, stack, slice_router, routing):

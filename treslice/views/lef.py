@@ -31,7 +31,7 @@ def site():
     ])
 
 
-def macro(shapes, directions, cell_class="CORE"):
+def macro(shapes, directions, cell_class="CORE", antenna=None):
     lines = [
         "VERSION 5.7 ;",
         'BUSBITCHARS "[]" ;',
@@ -56,6 +56,11 @@ def macro(shapes, directions, cell_class="CORE"):
             lines += ["    USE GROUND ;", "    SHAPE ABUTMENT ;"]
         else:
             lines.append("    USE SIGNAL ;")
+            if net in (antenna or {}):
+                kind, area = antenna[net]
+                if kind == "GATE":
+                    lines.append("    ANTENNAMODEL OXIDE1 ;")
+                lines.append(f"      ANTENNA{kind}AREA {area:.4f} LAYER Metal2 ;")
         lines.append("    PORT")
         for layer_name, box in shapes.pins[net]:
             lines.append(f"      LAYER {LAYER_NAMES[layer_name]} ;")
