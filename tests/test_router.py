@@ -143,6 +143,9 @@ def test_space_markers(gap, count):
 
 # rip-up limit
 def test_rip_up_limit(stacks, nets, pins, monkeypatch):
+    # longest net first, an order under which one xor2_1 placement needs rip-up
+    span = router.Router._span
+    monkeypatch.setattr(router.Router, "_span", lambda self, net: (-span(self, net)[0], net))
     for stack in stacks:
         try:
             needed = router.Router(xor2.NAME, stack, nets, pins).route(nets).passes

@@ -256,7 +256,8 @@ class Router:
         for target in terminals[1:]:
             if target in tree:
                 continue
-            sources = {node for node in tree if node_free(node) and node[0] != "pin"}
+            # sorted, so that ties between equal paths break alike whatever the hash seed
+            sources = sorted((node for node in tree if node_free(node) and node[0] != "pin"), key=repr)
             if not node_free(target) or not sources:
                 return None
             try:
