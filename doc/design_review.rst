@@ -131,9 +131,10 @@ Review of the in-slice Metal2 levels
 Full-height contact strips leave the channel between the NMOS and PMOS strips
 as the only place for horizontal Metal1, and xor2_1 did not route on Metal1
 alone in any of its 120 column orders. The router therefore also uses Metal2
-on three horizontal levels inside a slice, as described in *Slice frame*. This
-change was reviewed in the same way as the plan, with OpenROAD, ngspice and
-the kit's deck run on the generated cells.
+on three horizontal levels inside a slice, as described in *Slice frame*. A
+reviewer who had only the plan and this change worked cases through it on the
+generated cells, with OpenROAD, ngspice and the kit's deck, and the table below
+keeps what was shown.
 
 .. list-table::
    :header-rows: 1
