@@ -90,6 +90,7 @@ class Router:
             shapes, span = prim.strip(terminal.x, terminal.row, terminal.width, terminal.net)
             key = ("strip", terminal.row, terminal.x)
             self.strips[key] = span
+            self.owner[key] = terminal.net
             self.fixed.append((terminal.net, shapes, key))
             if terminal.net in self.terminals:
                 self.terminals[terminal.net].append(key)
@@ -108,12 +109,7 @@ class Router:
             if net not in self.terminals:
                 raise RouteError(f"cell {cell}: pin {net} is on no device")
             self.terminals[net].append(("pin", net))
-        for key in self.strips:
-            for net, _, fixed_key in self.fixed:
-                if fixed_key == key:
-                    self.owner[key] = net
         self.graph = self._graph()
-        self.pin_box = self._pin_box()
         self._index()
 
     def _pin_box(self):
