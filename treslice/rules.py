@@ -1,4 +1,5 @@
 from dataclasses import dataclass
+from decimal import Decimal
 
 GRID = 5
 
@@ -108,8 +109,6 @@ def deck_value_nm(name, table, rule_table=None):
 
     The rule is looked up by name in rule_table, or in RULES when none is given.
     """
-    from decimal import Decimal
-
     rule = (RULES if rule_table is None else rule_table)[name]
     if rule.table_key not in table:
         raise KeyError(f"rule {rule.code} ({name}): no entry {rule.table_key} in the value table")

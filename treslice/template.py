@@ -70,11 +70,16 @@ def contact_rows(width):
     return (width - 2 * rule("cont_active_enclosure") + rule("cont_space")) // pitch
 
 
-def strip_top(width):
+def strip_top(width, bottom=NMOS_BOTTOM):
     """Top of the metal1 over the Cont of an NMOS source or drain; the strip is
     wide enough for the Cont endcap on its sides, so its top is the Cont's."""
     pitch = rule("cont_size") + rule("cont_space")
-    return NMOS_BOTTOM + rule("cont_active_enclosure") + (contact_rows(width) - 1) * pitch + rule("cont_size")
+    return bottom + rule("cont_active_enclosure") + (contact_rows(width) - 1) * pitch + rule("cont_size")
+
+
+def strip_bottom(width, top=PMOS_TOP):
+    """Bottom of the metal1 over the Cont of a PMOS source or drain, the mirror of strip_top."""
+    return top - strip_top(width, 0)
 
 
 def channel():
@@ -147,10 +152,10 @@ def check(values=None):
          - rule("cont_active_enclosure")),
         ("nmos within its region", v["NMOS_TOP"] - nmos_top),
         ("pmos within its region", pmos_bottom - v["PMOS_BOTTOM"]),
-        ("M1.b nmos strip to the lowest level", low - wire - _strip_top(v) - space),
+        ("M1.b nmos strip to the lowest level", low - wire - strip_top(v["NMOS_WIDTH_MAX"], v["NMOS_BOTTOM"]) - space),
         ("M1.b lowest to middle level", middle - pad - (low + wire) - space),
         ("M1.b middle to highest level", high - wire - (middle + pad) - space),
-        ("M1.b highest level to the pmos strip", _strip_bottom(v) - (high + wire) - space),
+        ("M1.b highest level to the pmos strip", strip_bottom(v["PMOS_WIDTH_MAX"], v["PMOS_TOP"]) - (high + wire) - space),
         ("Cnt.e gate contact to the nmos region", middle - rule("cont_size") // 2 - v["NMOS_TOP"]
          - rule("poly_cont_active_space")),
         ("Cnt.e gate contact to the pmos region", v["PMOS_BOTTOM"] - (middle + rule("cont_size") // 2)
@@ -169,20 +174,8 @@ def check(values=None):
     ]
 
 
-def _strip_top(v):
-    pitch = rule("cont_size") + rule("cont_space")
-    rows = (v["NMOS_WIDTH_MAX"] - 2 * rule("cont_active_enclosure") + rule("cont_space")) // pitch
-    return v["NMOS_BOTTOM"] + rule("cont_active_enclosure") + (rows - 1) * pitch + rule("cont_size")
-
-
-def _strip_bottom(v):
-    pitch = rule("cont_size") + rule("cont_space")
-    rows = (v["PMOS_WIDTH_MAX"] - 2 * rule("cont_active_enclosure") + rule("cont_space")) // pitch
-    return v["PMOS_TOP"] - rule("cont_active_enclosure") - (rows - 1) * pitch - rule("cont_size")
-
-
 def _channel(v):
     """The channel levels as channel() places them, from the given constants."""
     low, middle, high = channel()
-    moved = _strip_top(v) - strip_top(NMOS_WIDTH_MAX)
+    moved = strip_top(v["NMOS_WIDTH_MAX"], v["NMOS_BOTTOM"]) - strip_top(NMOS_WIDTH_MAX)
     return low + moved, middle + moved, high + moved
