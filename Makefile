@@ -4,12 +4,12 @@ TIMED = scripts/timed
 CONFIG = signoff/treslice.toml
 DRAWN = $(shell $(PYTHON) -c "from treslice.build import CELLS; print(*CELLS)")
 
-.PHONY: all views update-views pytest extract signoff pending test clean
+.PHONY: all views update-views pytest extract contacts signoff pending test clean
 
 all: views
 
 views:
-	$(TIMED) views $(PYTHON) -m treslice.build --out build
+	$(TIMED) views $(PYTHON) -m treslice.build --out build $(CELLS)
 
 # copies the built LEF, CDL and Verilog to their committed places
 update-views: views
@@ -27,10 +27,13 @@ signoff: extract
 	$(TIMED) signoff $(PYTHON) -m treslice.verdict signoff run $(CONFIG); status=$$?; \
 	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
 
+contacts: views
+	$(TIMED) contacts $(PYTHON) -m treslice.contacts build/gds/*.gds
+
 pending:
 	@cat signoff/pending
 
-test: pytest signoff
+test: pytest contacts signoff
 
 clean:
 	rm -rf build

@@ -68,12 +68,13 @@ the plan that will cover it.
      - On a track grid no two Metal1 shapes are 0.18 um apart, so the
        m1_space fault draws the same GDS and goes uncaught.
      - blocks sign-off
-     - The channel levels lie at exactly M1.b from the NMOS strips and from
-       each other.
-     - ``tests/test_faults.py`` builds xor2_1 with the patched space and
-       checks that the GDS differs. The m1_space ``[[fault]]`` fails drc in
-       its copy, but signoff does not credit it while nine cells are not
-       drawn, so it is a listed miss in ``signoff/pending``.
+     - The slice tracks lie M1.a plus M1.b apart, so wires on neighbouring
+       tracks are exactly M1.b apart, and the contact sites lie on the tracks.
+     - ``tests/test_faults.py``: with the patched space the tracks and sites
+       move to 0.335 um, and the generator's own space check refuses every
+       placement of xor2_1 (Cont spaces under Cnt.b among them). The
+       m1_space ``[[fault]]`` runs that build as its command, and signoff
+       credits the catch.
    * - 8
      - CI failed only on ``SIGNOFF FAIL`` or ``SIGNOFF ERROR``, so a missing,
        killed or crashed signoff passed.
@@ -151,17 +152,17 @@ keeps what was shown.
        with or without pins. Gate pads at 0.51 um pitch close the middle
        Metal1 level to through wires.
      - blocks sign-off
-     - Not fixed in this step, which draws no cell of that size. A fourth
-       horizontal level is needed before fa_1, and the placer must search
-       orders of stages over 7 columns.
-     - Pending row ``router:capacity``.
+     - The router was replaced (see Router change). The placer searches
+       stages over 7 columns by pairwise swaps.
+     - fa_1 still does not route, pending row ``router:capacity``.
    * - M2
      - xor2_1 with the kit's NOR2 widths measured 1.027 to 1.031 in delay and
        1.042 to 1.046 in energy against sg13g2_xor2_1 after extraction.
      - blocks sign-off
      - NOR2 widths from the project's own sweep (0.55 and 0.84 um), pins
-       joined last, least routed metal among the placements. The extracted
-       ratios are now 1.020 to 1.022 and 1.030 to 1.031, still over 1.0.
+       joined last, least routed metal among the placements. On the slice
+       grid the extracted ratios are 1.020 to 1.022 and 1.019 to 1.020, still
+       over 1.0.
      - ``benches/xor2_sizing.py``, pending rows of ``xor2_1_delay_ratio``
        and ``xor2_1_energy_ratio``.
    * - M3
@@ -171,8 +172,10 @@ keeps what was shown.
        resources fell from 2364 to 1682 at 60 % utilisation and Metal4 wire
        rose from 330 to 1468 um at 85 %, with no violation.
      - costly
-     - None until the fourth Metal1 level of M1 lets the bars go.
-     - Pending row ``router:metal2_bars``, the block step.
+     - The bars are gone. xor2_1 uses no Metal2 but its pins, and ha_1 uses
+       three pieces of horizontal Metal2 (1.44 um) and seven jumper steps.
+     - Build report of each cell; pending row ``router:metal2_ha_1`` until
+       the block measures it.
    * - M4
      - The device limits of 0.74 and 1.12 um rejected devices that the
        regions hold.
@@ -191,3 +194,83 @@ of 0.64 to 0.96 um and a PMOS of 0.98 to 1.24 um give the same strip ends;
 TritonRoute reached every pin of xor2_1 in every orientation; the Metal2 of a
 slice stays 0.245 um from its side edges and clear of the flipped row and of
 the power grid; a fingered buf_4 builds in 8 sites.
+
+Router change
+-------------
+
+The revision of *Layout generation* (placer, router and drawer apart, slice
+Metal1 on a grid of its own, contact sites, bent gate poly, horizontal Metal2
+only where a count shows the need) was read by a reviewer who ran the
+project's placer on a 28-transistor mirror adder and worked the kit's rules
+through the scheme. The rows below are that review's findings and what covers
+each in the project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 11 29 20
+
+   * - no.
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - RC1
+     - At the ``_1`` widths only the channel track can hold a gate pad
+       (Cnt.e), and a drain wire in a contact column passes 0.095 um from
+       the pads on either side, so no drain net can cross between the NMOS
+       and PMOS halves.
+     - blocks sign-off
+     - Gate pads may move 0.085 um to either side of their gate line, with
+       their Metal1 endcaps above and below, which leaves M1.b to a drain
+       wire between two moved pads. A Metal2 jumper is the other way across.
+     - ``tests/test_router.py::test_drain_crosses_between_moved_pads``
+       routes a drain between two gates at the contacted pitch through
+       both moved pads. fa_1 does not route yet, pending row
+       ``router:capacity``.
+   * - RC2
+     - On the 0.42 um tracks a contact column leaves three through tracks,
+       and the mirror adder passes five or six nets at its rail columns.
+     - blocks sign-off
+     - Eight slice tracks at 0.34 um, a count of passing nets against free
+       tracks at every column before routing, and horizontal Metal2 on two
+       levels only where the count shows the need.
+     - ``tests/test_placer.py`` (a column one net past its tracks fails and
+       names the column and the nets, the two levels carry two more).
+       fa_1 within 28 sites is not met, pending row ``router:capacity``.
+   * - RC3
+     - With contact sites only on the 0.42 um tracks a 0.42 um NMOS gets no
+       Cont, and a rule of "fewer Conts than the width allows" fails every
+       ``_1`` output stage.
+     - wrong result
+     - Sites on the slice tracks at the contact pitch. The contact rule
+       (``treslice/contacts.py``) fails where a Cont fits under a
+       terminal's own Metal1 and is missing, and the drawer fills every such
+       place before it writes the cell.
+     - ``tests/test_contacts.py``, ``make contacts`` on every built cell.
+       The fa_cont fault waits for fa_1, pending row ``faults:fa_cont``.
+   * - RC4
+     - Contact fill checked only crossing wires, and a fill Cont beside a
+       gate riser put its Metal1 0.095 um from the riser.
+     - wrong result
+     - Every fill Cont, with its Metal1 and its join along the column, passes
+       the same clash test as the routes, and fill never reaches past a site
+       left empty.
+     - ``tests/test_router.py::test_fill_site_beside_a_riser_stays_empty``,
+       drc of xor2_1 and ha_1.
+   * - RC5
+     - The 2P + 2 width rule for every cell widened xor2_1 to 18 sites and
+       ha_1 to 18 (32.66 um²), and the capacity target named a kit full
+       adder that the kit does not have.
+     - blocks sign-off
+     - Minimum width by output count (2P + 2 for three, P + 2 for two, none
+       for one), and every pin needs an inner track of its own. The target is
+       the specification's fa_1 limit of 28 sites.
+     - goals ``xor2_1.area_um2`` (14.515 um², 8 sites) and ``ha_1.area_um2``
+       (21.773 um², 12 sites) pass in signoff;
+       ``tests/test_router.py::test_outputs_a_pitch_apart``.
+
+Not fixed by this change: fa_1, and with it fa_2 and the counters, needs more
+routing capacity than the slice grid gives where its three inputs cross the
+carry and sum nodes (pending row ``router:capacity``). An exploration of other
+stage orders, device widths, Metal2 levels, router costs, a rip-up router and
+input home levels did not route it in 28 to 36 sites.

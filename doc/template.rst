@@ -90,15 +90,6 @@ Constants
    * - ``TIE_CONT_PITCH``
      - 0.48
      - one tie Cont in each site, as in the kit
-   * - ``M1_TRACKS``
-     - six tracks
-     - the block's usable Metal1 tracks at ``TRACK_PITCH_Y``
-   * - ``M1_TRACK_LOW``
-     - 0.84
-     - M1.b and M1.e from the VSS rail
-   * - ``M1_TRACK_HIGH``
-     - 2.94
-     - M1.b and M1.e from the VDD rail
    * - ``M2_PITCH``
      - ``SITE_WIDTH``
      - the kit's Metal2 pitch at offset 0
@@ -128,25 +119,25 @@ Constants
      - half of M1.b
    * - ``NMOS_WIDTH_MAX``
      - 0.96
-     - the whole NMOS region; its strip places the channel
+     - the whole NMOS region
    * - ``PMOS_WIDTH_MAX``
      - 1.24
      - the whole PMOS region
-   * - ``WIRE_HEIGHT``
-     - 0.16
-     - M1.a
-   * - ``PAD_HEIGHT``
-     - 0.21
-     - V1.a with V1.c on both sides
-   * - ``STRIP_HALF_WIDTH``
-     - 0.145
-     - half of V1.a plus V1.c1
-   * - ``M2_LOW``
-     - 0.63
-     - centre of the lowest NMOS Cont row (Cnt.c above ``NMOS_BOTTOM``)
-   * - ``M2_HIGH``
-     - 3.15
-     - centre of the highest PMOS Cont row (Cnt.c below ``PMOS_TOP``)
+   * - ``M1_PITCH``
+     - 0.34
+     - M1.a plus M1.b, equal to Cnt.a plus Cnt.b
+   * - ``PAD_Y``
+     - 1.66
+     - Cnt.e above a ``NMOS_WIDTH_MAX`` device, the one track where every gate can take a pad
+   * - ``TRACKS_BELOW_PAD``
+     - 3
+     - the lowest slice track at 0.64 um, Cnt.c inside the NMOS band
+   * - ``TRACKS_ABOVE_PAD``
+     - 4
+     - the highest slice track at 3.02 um, Cnt.c inside the PMOS band
+   * - ``M2_LEVELS``
+     - 0.98, 2.68
+     - the two horizontal Metal2 levels, on the second slice track from each rail
 
 The edge keep-outs hold half of each space rule on either side of a cell
 edge, so any two cells abut without a space fault.
@@ -162,84 +153,88 @@ margin.
 Metal1
 ------
 
-The block's Metal1 tracks run horizontally at ``TRACK_PITCH_Y`` from offset 0.
-The rail-side tracks at 0.42 um and 3.36 um lie 0.12 um from the rails, which
-breaks M1.b and M1.e beside a wide rail, so the block has six usable tracks
-from ``M1_TRACK_LOW`` to ``M1_TRACK_HIGH``. These six tracks belong to the
-block. A slice draws its own Metal1 on three channel levels that lie off that
-grid and inside the same band.
+The block routes from Metal2 up, so Metal1 inside a slice keeps to a grid of
+its own. Its eight horizontal tracks lie ``M1_PITCH`` apart from 0.64 um to
+3.02 um, through ``PAD_Y``. Wires on neighbouring tracks are exactly M1.b
+apart, so a Metal1 space one grid step below the rule moves every track and
+changes the GDS. The lowest and highest tracks keep M1.e from the rails.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 14 16 54
+   :widths: 16 14 70
 
-   * - level
+   * - track
      - y (um)
-     - height (um)
-     - carries
-   * - lowest
-     - 1.31
-     - ``WIRE_HEIGHT``
-     - risers from NMOS strips, wires
-   * - middle
-     - 1.675
-     - ``PAD_HEIGHT``
-     - gate contacts, Via1 to Metal2, wires
-   * - highest
-     - 2.04
-     - ``WIRE_HEIGHT``
-     - risers from PMOS strips, wires
+     - use
+   * - 1, 2
+     - 0.64, 0.98
+     - contact sites of NMOS sources and drains, wires over the NMOS band
+   * - 3
+     - 1.32
+     - wires, and gate pads of NMOS devices up to 0.62 um wide
+   * - 4
+     - 1.66
+     - gate pads, which Cnt.e allows here for every device width
+   * - 5
+     - 2.00
+     - wires, and gate pads of PMOS devices up to 1.08 um wide
+   * - 6 to 8
+     - 2.34 to 3.02
+     - contact sites of PMOS sources and drains, wires over the PMOS band
 
-The lowest level lies M1.b above the top of the NMOS strip of a
-``NMOS_WIDTH_MAX`` device, and the middle and highest levels each lie M1.b
-above the one below. The highest level ends 0.27 um below the strip of a
-``PMOS_WIDTH_MAX`` device, more than M1.b. A slice therefore has Metal1 gaps of
-exactly M1.b on the NMOS side and between its levels, and a Metal1 space one
-grid step below the rule changes its GDS. Gate contacts sit on the middle level
-only; Via1 sits there and on the contact strips (see Metal2 inside a slice). Vertical Metal1 jogs of ``WIRE_HEIGHT``
-width join the levels at any gate, contact or track position.
+A wire may also run vertically at any gate, moved-pad, contact or Metal2 track
+position, where the router's clash test allows it. Every Metal1 shape the
+router may draw is checked against the rule table before it is offered.
 
-Contact strips
---------------
+Contact sites
+-------------
 
-Each source and drain carries a column of Cont at the pitch of Cnt.a plus
-Cnt.b, packed towards the rail. NMOS rows start Cnt.c above ``NMOS_BOTTOM``,
-PMOS rows end Cnt.c below ``PMOS_TOP``, and a device holds as many rows as its
-width allows. The Metal1 strip over the Cont is 0.29 um wide, so a Via1 can
-land on it, and its sides meet M1.c1, so its ends stop at the Cont. A strip
-that would break M1.d grows away from its rail until it meets the rule. NMOS
-strips on VSS and PMOS strips on VDD run into the rail. A riser of
-``WIRE_HEIGHT`` width joins a strip to the nearest channel level.
+A source or drain is a column of contact sites, one on each slice track where
+a Cont keeps Cnt.c inside the device's diffusion. A 0.74 um NMOS has sites at
+0.64 and 0.98 um, a 0.55 um NMOS at 0.64 um only, a 1.12 um PMOS at 2.34, 2.68
+and 3.02 um and a 0.84 um PMOS at 2.68 and 3.02 um. The router lands on any
+site of a terminal. Each Cont carries Metal1 with its M1.c1 endcaps to the
+sides (0.26 x 0.16 um). A source on a rail runs a Metal1 strap from the rail
+to the site nearest it.
+
+After routing, every further site of a terminal gets a Cont where its Metal1
+and the join along the column keep clear of every other net, outwards from the
+sites in use and never past a site left empty. Where a net's Metal1 still
+lies over its own diffusion with room for a Cont, one is added there, so that
+the contact rule holds (see Contact rule).
+
+Gate pads
+---------
+
+A gate pad is a GatPoly square of Cnt.a plus twice Cnt.d with its Cont on a
+slice track, offered wherever Gat.d and Cnt.e hold against every Activ. At
+the ``_1`` widths only ``PAD_Y`` qualifies. A pad may also sit ``PAD_SHIFT``
+(0.085 um) to either side of its gate line, as the kit's cells bend their gate
+poly, so that a drain can cross between two gates at the contacted pitch. A
+moved pad keeps its Metal1 endcaps above and below, which leaves M1.b to a wire
+in the contact column beside it.
 
 Metal2 inside a slice
 ---------------------
 
-The block's Metal2 tracks are vertical at ``M2_PITCH`` from offset 0, and the
-inner tracks of a cell of n sites lie at x = 0.48 k um for k from 1 to n − 1.
-Inside a slice, Metal2 runs vertically only on the inner tracks, and these
-join three horizontal levels:
-
-* ``M2_LOW`` over the lowest NMOS Cont row, reached by a Via1 stacked on the
-  Cont of an NMOS strip.
-* A middle level at the height of the middle channel level, reached by a Via1
-  from that level at any gate, contact or track position.
-* ``M2_HIGH`` over the highest PMOS Cont row, reached by a Via1 stacked on the
-  Cont of a PMOS strip.
-
-The bars on these levels can cross every inner track of a slice, which leaves
-no vertical Metal2 through it for the block's router (row M3 of the design
-review).
-
-Every Metal2 shape of a slice other than its pins is written to the LEF as
-obstruction.
+Metal2 runs vertically on the inner tracks of the cell, as in the block. A
+Via1 joins it to Metal1 on any slice track, and a vertical jumper on one track
+may carry a net across the gate-pad row. Horizontal Metal2 is offered on the
+two ``M2_LEVELS`` only where the placer's count shows that Metal1 cannot carry
+the cell (see Placement), and the build report of every cell gives the pieces
+and length of its horizontal Metal2 and of its jumpers. Every Metal2 shape of
+a slice other than its pins is written to the LEF as obstruction.
 
 Pins
 ----
 
 A signal pin is a Metal2 rectangle ``PIN_WIDTH`` wide and ``PIN_MIN_HEIGHT``
-tall, centred on an inner track and on the middle channel level. No signal pin
-lies on a cell edge. VDD and VSS are the Metal1 rails, marked as abutment
-shapes in the LEF.
+tall, centred on an inner track and on the Via1 that joins it to the net. No
+signal pin lies on a cell edge. A cell with two outputs is at least P + 2 sites
+wide and one with three outputs 2P + 2, and its outputs lie on tracks t, t + P
+and t + 2P, the most significant to the left. Every pin needs an inner track of
+its own. VDD and VSS are the Metal1 rails, marked as abutment shapes in the
+LEF.
 
 pSD under VSS
 -------------

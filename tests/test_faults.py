@@ -14,10 +14,9 @@ def patched_copy(tmp_path, patch):
     return copy
 
 
-def build_gds(root, out, cell):
-    subprocess.run([sys.executable, "-m", "treslice.build", "--out", str(out), cell], cwd=root, check=True,
-                   capture_output=True)
-    return (out / "gds" / f"{cell}.gds").read_bytes()
+def build(root, out, cell):
+    return subprocess.run([sys.executable, "-m", "treslice.build", "--out", str(out), cell], cwd=root,
+                          capture_output=True, text=True)
 
 
 def test_m1_space_patch_says_it_is_a_test_bug():
@@ -25,9 +24,10 @@ def test_m1_space_patch_says_it_is_a_test_bug():
     assert first.startswith("This is a deliberate test bug")
 
 
-def test_m1_space_changes_the_xor2_gds(tmp_path):
+def test_m1_space_is_refused_by_the_generator(tmp_path):
     copy = patched_copy(tmp_path, "m1_space.patch")
     assert 'Rule("M1.b", 175,' in (copy / "treslice" / "rules.py").read_text()
-    clean = build_gds(ROOT, tmp_path / "clean", "xor2_1")
-    damaged = build_gds(copy, tmp_path / "damaged", "xor2_1")
-    assert clean != damaged
+    assert build(ROOT, tmp_path / "clean", "xor2_1").returncode == 0
+    damaged = build(copy, tmp_path / "damaged", "xor2_1")
+    assert damaged.returncode != 0
+    assert "cont space under the rule" in damaged.stderr

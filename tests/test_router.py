@@ -1,15 +1,15 @@
-import copy
 import os
 import subprocess
 import sys
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
-from treslice import build, router
+from treslice import build, drawer, placer, router
 from treslice import primitives as prim
 from treslice import template as frame
-from treslice.cells import xor2
+from treslice.circuit import Circuit, Device
 from treslice.views import gds
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -21,35 +21,15 @@ def views():
     return build.build("xor2_1")
 
 
-@pytest.fixture(scope="module")
-def circuit():
-    return xor2.circuit()
+def columns_of(circuit):
+    pairs = {}
+    for device in circuit.devices:
+        pairs.setdefault(device.gate, [None, None])[0 if device.kind == "nmos" else 1] = device
+    return [prim.Column(nmos, pmos) for nmos, pmos in pairs.values()]
 
 
-@pytest.fixture(scope="module")
-def nets(circuit):
+def nets_of(circuit):
     return sorted(net for net in circuit.nets() if net not in RAILS)
-
-
-@pytest.fixture(scope="module")
-def pins(circuit):
-    return list(circuit.outputs) + list(circuit.inputs)
-
-
-@pytest.fixture(scope="module")
-def stacks(circuit):
-    return prim.candidate_stacks(xor2.NAME, circuit, xor2.columns(circuit))
-
-
-@pytest.fixture(scope="module")
-def routed(stacks, nets, pins):
-    for stack in stacks:
-        slice_router = router.Router(xor2.NAME, stack, nets, pins, xor2.PIN_TRACKS)
-        try:
-            return slice_router, slice_router.route(nets)
-        except router.RouteError:
-            continue
-    pytest.fail("no placement of xor2_1 routes")
 
 
 # rail-side tracks
@@ -87,9 +67,10 @@ def test_same_build_under_any_hash_seed(views, tmp_path):
 
 
 # pins
-def test_signal_pins_on_inner_tracks(views, pins):
+def test_signal_pins_on_inner_tracks(views):
     shapes = views["shapes"]
     sites = shapes.width // frame.SITE_WIDTH
+    pins = ["X", "A", "B"]
     assert sorted(net for net in shapes.pins if net not in RAILS) == sorted(pins)
     for net in pins:
         [(layer, (x0, y0, x1, y1))] = shapes.pins[net]
@@ -100,70 +81,130 @@ def test_signal_pins_on_inner_tracks(views, pins):
         assert centre % 480 == 0 and 1 <= centre // 480 <= sites - 1, (net, centre)
 
 
-def test_fixed_track_not_inner(stacks, nets, pins):
-    stack = stacks[0]
+def test_fixed_track_not_inner(views):
+    stack = views["stack"]
     for track in (0, 240, stack.width):
         with pytest.raises(router.RouteError, match=rf"cell xor2_1: pin X .*x = {track} nm"):
-            router.Router(xor2.NAME, stack, nets, pins, {"X": track})
+            router.Grid("xor2_1", stack, ["A", "B", "X"], ["X", "A", "B"], {"X": track})
+
+
+def test_outputs_a_pitch_apart():
+    views = build.build("ha_1")
+    tracks = {net: (box[0] + box[2]) // 2 for net, [(_, box)] in views["shapes"].pins.items() if net not in RAILS}
+    assert tracks["S"] - tracks["CO"] == frame.SLICE_PITCH_TRACKS * frame.M2_PITCH
+    assert views["shapes"].width <= 13 * frame.SITE_WIDTH
+
+
+# negotiated congestion: the xor2_1 routing needs more than one pass
+def test_passes_limit(views, monkeypatch):
+    grid = views["grid"]
+    needed = router.Router(grid).route().passes
+    assert needed >= 2
+    monkeypatch.setattr(router, "MAX_PASSES", needed)
+    assert router.Router(grid).route().passes == needed
+
+    monkeypatch.setattr(router, "MAX_PASSES", needed - 1)
+    with pytest.raises(router.RouteError) as error:
+        router.Router(grid).route()
+    message = str(error.value)
+    words = message.split()
+    assert message.startswith("cell xor2_1: nets ")
+    assert words[3] in grid.nets and words[5] in grid.nets
+    assert f"after {needed - 1} passes, near (" in message
+
+
+def test_report_counts_horizontal_metal2():
+    views = build.build("ha_1")
+    routing, grid = views["routing"], views["grid"]
+    levels = [item for items in routing.nets.values() for item in items if grid.kind[item] == "level"]
+    count, length = views["metal2"]["horizontal"]
+    assert count == len(levels)
+    assert length == count * frame.M2_PITCH
+
+
+# a drain net with terminals in both halves between two gates
+def crossing_cell():
+    return Circuit("cross", inputs=["A", "B"], outputs=["Y"], devices=[
+        Device("MN1", "nmos", "Y", "A", "VSS", 740),
+        Device("MN2", "nmos", "Y", "B", "VSS", 740),
+        Device("MP1", "pmos", "Y", "A", "VDD", 1120),
+        Device("MP2", "pmos", "Y", "B", "VDD", 1120),
+    ]).check()
+
+
+def test_drain_crosses_between_moved_pads(monkeypatch):
+    # at the contacted pitch, with no slack to spread the gates
+    monkeypatch.setattr(prim, "SPREAD_MAX", 0)
+    cell = crossing_cell()
+    stack = prim.place("cross", cell, columns_of(cell), 4)
+    assert stack.gates[1] - stack.gates[0] == prim.CONTACTED_PITCH
+    [middle] = {t.x for t in stack.terminals if t.net == "Y"}
+    assert stack.gates[0] < middle < stack.gates[1]
+    grid = router.Grid("cross", stack, nets_of(cell), ["Y", "A", "B"])
+    routing = router.Router(grid).route()
+    used = [grid.keys[item] for item in routing.nets["Y"]]
+    assert ("m1", middle, frame.PAD_Y) in used
+    pads = {key[1]: key[2] for net in ("A", "B") for key in (grid.keys[i] for i in routing.nets[net])
+            if key[0] == "pad"}
+    assert pads == {0: -prim.PAD_SHIFT, 1: prim.PAD_SHIFT}
+    drawer.draw("cross", stack, grid, routing)
+
+
+# contact fill beside a gate riser (RC4)
+def fill_case():
+    """A PMOS drain on its top site, with a gate net rising beside its column to the lowest PMOS site."""
+    x = 1000
+    riser = x - prim.GATE_TO_CONT
+    top, middle, bottom = frame.SLICE_TRACKS[-1], frame.SLICE_TRACKS[-2], frame.SLICE_TRACKS[-3]
+    terminal = prim.Terminal("D", "diffusion", x, "pmos", 1120)
+    half = prim.M1_WIDTH // 2
+    nets = {
+        "D": [prim.site_metal(x, top), prim.contact(x, top),
+              prim.box("metal1", x - half, top - half, x + half, top + 400)],
+        "G": [prim.box("metal1", riser - half, frame.PAD_Y - half, riser + half, bottom + half)],
+    }
+    grid = SimpleNamespace(fixed=[(net, shapes) for net, shapes in nets.items()], cell="fill",
+                           terminal_sites=[(terminal, [bottom, middle, top])], keys=[], shapes=[], sites={})
+    return drawer.Drawing(grid, router.Routing()), x, (bottom, middle, top)
+
+
+def test_fill_site_beside_a_riser_stays_empty():
+    drawing, x, (bottom, middle, top) = fill_case()
+    filled = drawing.contact_fill()
+    assert ("D", x, middle) in filled
+    assert ("D", x, bottom) not in filled
+    assert prim.contact(x, bottom) not in drawing.nets["D"]
+
+
+def test_fill_site_without_a_riser_is_filled():
+    drawing, x, (bottom, middle, top) = fill_case()
+    drawing.nets["G"] = []
+    assert {y for _, _, y in drawing.contact_fill()} == {bottom, middle}
 
 
 # verification
-def test_verify_passes_the_routing(routed):
-    slice_router, routing = routed
-    slice_router.verify(routing)
+def test_space_markers_just_past_the_rule():
+    for gap, count in ((175, 1), (180, 0)):
+        left = [("metal1", (0, 0, 200, 200))]
+        right = [("metal1", (200 + gap, 0, 400 + gap, 200))]
+        assert len(router.space_markers([left, right])) == count
 
 
-def test_verify_finds_a_planted_short(routed):
-    slice_router, routing = routed
-    planted = copy.deepcopy(routing)
-    tree, _ = planted.nets["A"]
-    node = next(node for node in sorted(routing.nets["B"][0], key=repr)
-                if slice_router.graph.nodes[node].get("shapes"))
-    tree.add(node)
+def test_draw_finds_a_planted_short(views):
+    grid, routing = views["grid"], views["routing"]
+    planted = router.Routing(nets={net: set(items) for net, items in routing.nets.items()})
+    taken = sorted(item for item in routing.nets["B"] if grid.kind[item] == "m1")
+    planted.nets["A"].add(taken[0])
     with pytest.raises(router.RouteError, match=r"cell xor2_1: nets (A and B|B and A) come closer"):
-        slice_router.check_spacing(planted)
+        drawer.draw("xor2_1", views["stack"], grid, planted)
 
 
-def test_verify_finds_a_pin_on_two_tracks(routed):
-    slice_router, routing = routed
-    planted = copy.deepcopy(routing)
-    _, edges = planted.nets["A"]
-    other = next(x for x in slice_router.tracks if x != routing.pin_tracks["A"])
-    edges.add((("pin", "A"), ("m2", "mid", other)))
-    with pytest.raises(router.RouteError, match=r"cell xor2_1: net A is not in one piece"):
-        slice_router.check_pieces(planted)
-
-
-@pytest.mark.parametrize("gap, count", [(175, 1), (180, 0)])
-def test_space_markers(gap, count):
-    left = [("metal1", (0, 0, 200, 200))]
-    right = [("metal1", (200 + gap, 0, 400 + gap, 200))]
-    assert len(router.space_markers([left, right])) == count
-
-
-# rip-up limit
-def test_rip_up_limit(stacks, nets, pins, monkeypatch):
-    # longest net first, an order under which one xor2_1 placement needs rip-up
-    span = router.Router._span
-    monkeypatch.setattr(router.Router, "_span", lambda self, net: (-span(self, net)[0], net))
-    for stack in stacks:
-        try:
-            needed = router.Router(xor2.NAME, stack, nets, pins).route(nets).passes
-        except router.RouteError:
-            continue
-        if needed:
-            break
-    else:
-        pytest.fail("no placement of xor2_1 needs rip-up")
-
-    for limit in sorted({0, needed - 1}):
-        monkeypatch.setattr(router, "MAX_PASSES", limit)
-        with pytest.raises(router.RouteError) as error:
-            router.Router(xor2.NAME, stack, nets, pins).route(nets)
-        message = str(error.value)
-        assert message.startswith("cell xor2_1: net ")
-        assert message.split()[3] in nets
-        assert f"after {limit} rip-up passes" in message
-
-    monkeypatch.setattr(router, "MAX_PASSES", needed)
-    assert router.Router(xor2.NAME, stack, nets, pins).route(nets).passes == needed
+# fa_1 does not route yet: a listed miss, row router:capacity in signoff/pending
+@pytest.mark.xfail(reason="listed miss: router:capacity in signoff/pending", raises=router.RouteError, strict=True)
+def test_full_adder_routes_in_28_sites():
+    from treslice.cells import fa
+    cell = fa.circuit()
+    nets = sorted(net for net in cell.nets() if net not in RAILS)
+    stack = placer.placements("fa_1", cell, fa.stages(cell), 28, outputs=cell.outputs)[0]
+    tracks = build.output_tracks(stack, cell.outputs)[0]
+    build.route("fa_1", stack, nets, list(cell.outputs) + list(cell.inputs), tracks)

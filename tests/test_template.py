@@ -34,15 +34,14 @@ LIMITS = [
     ("Cnt.c tie contact in its activ", "TIE_HALF_HEIGHT", -5),
     ("nmos within its region", "NMOS_TOP", -5),
     ("pmos within its region", "PMOS_BOTTOM", 5),
-    ("M1.b nmos strip to the lowest level", "WIRE_HEIGHT", 5),
-    ("M1.b lowest to middle level", "PAD_HEIGHT", 5),
-    ("M1.b middle to highest level", "PAD_HEIGHT", 5),
-    ("M1.b highest level to the pmos strip", "PMOS_TOP", -95),
-    ("Cnt.e gate contact to the nmos region", "NMOS_TOP", 20),
-    ("Cnt.e gate contact to the pmos region", "PMOS_BOTTOM", -170),
-    ("M1.e lowest level off the rail-side track", "NMOS_BOTTOM", -795),
-    ("M1.e highest level off the rail-side track", "NMOS_BOTTOM", 1225),
-    ("levels within the six usable tracks", "M1_TRACK_LOW", 475),
+    ("M1.b slice track pitch", "M1_PITCH", -5),
+    ("Cnt.b contact sites at the track pitch", "M1_PITCH", -5),
+    ("Cnt.c lowest slice track in the NMOS region", "PAD_Y", -15),
+    ("Cnt.c highest slice track in the PMOS region", "PAD_Y", 135),
+    ("Cnt.e gate pad above the nmos region", "PAD_Y", -5),
+    ("Cnt.e gate pad below the pmos region", "PAD_Y", 185),
+    ("M1.e lowest slice track off the VSS rail", "PAD_Y", -125),
+    ("M1.e highest slice track off the VDD rail", "PAD_Y", 245),
     ("M2.a pin width", "PIN_WIDTH", -5),
     # margin in nm2, so the step ends at the first height under 144000 nm2
     ("M2.d pin area", "PIN_MIN_HEIGHT", -125),
@@ -138,9 +137,8 @@ def test_psd_is_the_kit_psd(kit_fill):
     assert upper == [(-frame.PSD_OVERHANG, frame.PSD_BOTTOM, frame.SITE_WIDTH + frame.PSD_OVERHANG, frame.PSD_TOP)]
 
 
-# channel
-def test_levels_on_usable_tracks():
-    for y in frame.channel():
-        assert frame.M1_TRACK_LOW <= y <= frame.M1_TRACK_HIGH
-        assert y not in (frame.TRACK_PITCH_Y, frame.ROW_HEIGHT - frame.TRACK_PITCH_Y)
-    assert (frame.M1_TRACK_LOW, frame.M1_TRACK_HIGH) == (840, 2940)
+# slice tracks
+def test_slice_tracks():
+    assert frame.SLICE_TRACKS == (640, 980, 1320, 1660, 2000, 2340, 2680, 3020)
+    assert frame.PAD_Y in frame.SLICE_TRACKS
+    assert set(frame.M2_LEVELS) <= set(frame.SLICE_TRACKS)

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from treslice import build, primitives, template
+from treslice import build, drawer, primitives, template
 
 ROOT = Path(__file__).resolve().parents[1]
 TEXT_VIEWS = ("lef", "cdl", "verilog")
@@ -64,11 +64,11 @@ def test_unknown_cell(tmp_path):
 
 def test_a_shape_one_step_inside_the_edge_keep_out_fails():
     shapes = build.build("xor2_1")["shapes"]
-    build.check_edges(shapes)
+    drawer.check_edges(shapes)
     keep = template.EDGE_METAL1
     shapes.add("metal1", keep - 5, 1000, keep + 200, 1160)
     with pytest.raises(primitives.LayoutError, match="side edge"):
-        build.check_edges(shapes)
+        drawer.check_edges(shapes)
 
 
 def test_antenna_areas_against_hand_and_magic():
@@ -78,4 +78,4 @@ def test_antenna_areas_against_hand_and_magic():
     assert areas["A"] == ("GATE", pytest.approx(0.4225, abs=1e-6))
     assert areas["B"] == areas["A"]
     # AD plus AS on X in the netlist that signoff extract (Magic) wrote for this layout
-    assert areas["X"] == ("DIFF", pytest.approx(1.0394, abs=1e-4))
+    assert areas["X"] == ("DIFF", pytest.approx(0.3515 + 0.3515 + 0.3808, abs=1e-4))

@@ -1,60 +1,115 @@
 import argparse
+import re
 import sys
 from pathlib import Path
 
 import gdstk
 
 from . import primitives as prim
-from . import router
+from . import drawer, placer, router
 from . import template as frame
 from .circuit import Circuit
-from .cells import xor2
-from .rules import value as rule
+from .cells import ha, xor2
 from .views import gds, lef, verilog
 
 GENERATOR = "treslice.build"
-LOGIC_CELLS = {"xor2_1": xor2}
+LOGIC_CELLS = {"xor2_1": xor2, "ha_1": ha}
 SUPPORT_CELLS = ("tap", "fill_1")
 CELLS = tuple(LOGIC_CELLS) + SUPPORT_CELLS
-PLACEMENT_TRIES = 200
+PLACEMENT_TRIES = 8
+TRACK_TRIES = 3
+WIDER = 8
+
+
+def min_sites(circuit):
+    """Outputs on tracks t, t + P and t + 2P, none on an edge: 2P + 2 sites for three, P + 2 for two.
+    Every pin needs an inner track of its own."""
+    pins = len(circuit.outputs) + len(circuit.inputs) + 1
+    if len(circuit.outputs) < 2:
+        return pins
+    return max(pins, frame.SLICE_PITCH_TRACKS * (len(circuit.outputs) - 1) + 2)
+
+
+def output_tracks(stack, outputs):
+    """Pin tracks of the outputs, the most significant on track t and each next one P tracks to its right,
+    nearest first to where the outputs' drains lie."""
+    if len(outputs) < 2:
+        return [{}]
+    pitch = frame.SLICE_PITCH_TRACKS
+    centres = []
+    for net in outputs:
+        xs = [t.x for t in stack.terminals if t.net == net and t.kind == "diffusion"]
+        centres.append(sum(xs) / len(xs))
+    choices = []
+    for first in range(1, stack.sites - pitch * (len(outputs) - 1)):
+        tracks = [frame.M2_PITCH * (first + pitch * k) for k in range(len(outputs))]
+        choices.append((sum(abs(track - x) for track, x in zip(tracks, centres)), first, tracks))
+    return [dict(zip(outputs, tracks)) for _, _, tracks in sorted(choices)[:TRACK_TRIES]]
+
+
+def route(name, stack, nets, pins, tracks):
+    placer.check_capacity(name, stack, spare=len(frame.M2_LEVELS))
+    grid = router.Grid(name, stack, nets, pins, tracks, metal2_levels=placer.metal2_levels_needed(stack))
+    routing = router.Router(grid).route()
+    shapes = drawer.draw(name, stack, grid, routing)
+    return grid, routing, shapes
 
 
 def logic_cell(module):
     circuit = module.circuit()
     nets = sorted(net for net in circuit.nets() if net not in ("VDD", "VSS"))
     pins = list(circuit.outputs) + list(circuit.inputs)
-    # of the placements that route in the fewest sites, the one with the least routed metal
-    failures, routed, tried = [], [], 0
-    for stack in prim.candidate_stacks(module.NAME, circuit, module.columns(circuit)):
-        if routed and stack.sites > routed[0][2].width // frame.SITE_WIDTH:
+    stages = module.stages(circuit)
+
+    # of the placements that route in the fewest sites, the one with the least metal
+    failures, routed = [], []
+    sites = min_sites(circuit)
+    for _ in range(WIDER + 1):
+        stacks = placer.placements(module.NAME, circuit, stages, sites, outputs=circuit.outputs)
+        for tried, stack in enumerate(stacks[:PLACEMENT_TRIES]):
+            for tracks in output_tracks(stack, circuit.outputs):
+                try:
+                    grid, routing, shapes = route(module.NAME, stack, nets, pins, tracks)
+                except (router.RouteError, prim.LayoutError) as error:
+                    failures.append(str(error))
+                    continue
+                routed.append((stack.sites, metal_area(shapes), tried, shapes, routing, stack, grid))
+                break
+        if routed:
             break
-        tried += 1
-        if tried > PLACEMENT_TRIES:
-            break
-        slice_router = router.Router(module.NAME, stack, nets, pins, module.PIN_TRACKS)
-        try:
-            routing = slice_router.route(nets)
-            shapes = draw(module.NAME, stack, slice_router, routing)
-        except (router.RouteError, prim.LayoutError) as error:
-            failures.append(str(error))
-            continue
-        routed.append((slice_router.metal_area(routing), tried, shapes, routing, stack))
+        sites = min(stack.sites for stack in stacks) + 1
     if not routed:
-        raise router.RouteError(f"cell {module.NAME}: none of {tried} placements routes; the first said: {failures[0]}")
-    _, _, shapes, routing, stack = min(routed, key=lambda item: item[:2])
+        kinds = {}
+        for failure in failures:
+            kind = re.sub(r"^cell \S+: |( near| at| after| by| in| for)\b.*$|nets \S+ and \S+ ", "", failure)
+            kinds[kind] = kinds.get(kind, 0) + 1
+        summary = ", ".join(f"{count} {kind}" for kind, count in sorted(kinds.items(), key=lambda item: -item[1]))
+        raise router.RouteError(f"cell {module.NAME}: none of {len(failures)} placements and pin choices routes "
+                                f"({summary}); the first said: {failures[0]}")
+    _, _, _, shapes, routing, stack, grid = min(routed, key=lambda item: item[:3])
     directions = {pin: "INPUT" for pin in circuit.inputs}
     directions.update({pin: "OUTPUT" for pin in circuit.outputs})
     directions.update({"VDD": "INOUT", "VSS": "INOUT"})
-    assigns = {circuit.outputs[0]: module.FUNCTION.split("=", 1)[1].strip()}
     return {
         "shapes": shapes,
         "cdl": circuit.cdl(GENERATOR),
         "lef": lef.macro(shapes, directions, antenna=antenna_areas(circuit, shapes, stack)),
-        "verilog": verilog.module(module.NAME, circuit.inputs, circuit.outputs, assigns=assigns),
+        "verilog": verilog.module(module.NAME, circuit.inputs, circuit.outputs, assigns=module.FUNCTIONS),
         "routing": routing,
+        "grid": grid,
         "circuit": circuit,
         "stack": stack,
+        "metal2": drawer.metal2_report(grid, routing),
     }
+
+
+def metal_area(shapes):
+    """Metal1 and Metal2 drawn, overlaps counted once, in nm2."""
+    total = 0
+    for layer in ("metal1", "metal2"):
+        polygons = [gdstk.rectangle(b[:2], b[2:]) for b in shapes.rects.get(layer, [])]
+        total += sum(polygon.area() for polygon in gdstk.boolean(polygons, [], "or"))
+    return total
 
 
 def antenna_areas(circuit, shapes, stack):
@@ -67,21 +122,11 @@ def antenna_areas(circuit, shapes, stack):
     poly = [gdstk.rectangle(b[:2], b[2:]) for b in shapes.rects.get("gatpoly", [])]
     pieces = gdstk.boolean(activ, poly, "not")
     for pin in circuit.outputs:
-        points = [(terminal.x, prim.contact_ys(terminal.row, terminal.width)[0] + prim.HALF_CONT)
+        points = [(terminal.x, prim.site_ys(terminal.row, terminal.width)[0])
                   for terminal in stack.terminals if terminal.kind == "diffusion" and terminal.net == pin]
         areas[pin] = ("DIFF", sum(piece.area() for piece in pieces if any(piece.contain(point) for point in points))
                       / 1e6)
     return areas
-
-
-def draw(name, stack, slice_router, routing):
-    shapes = prim.Shapes(name, stack.width)
-    prim.frame_layers(shapes)
-    shapes.add_all(prim.stack_shapes(stack))
-    router.draw(shapes, slice_router, routing)
-    check_metal_area(shapes)
-    check_edges(shapes)
-    return shapes
 
 
 def tap_cell():
@@ -108,29 +153,6 @@ def support_views(shapes, circuit, cell_class):
         "verilog": verilog.module(shapes.name, [], []),
         "circuit": circuit,
     }
-
-
-def check_metal_area(shapes):
-    for name, limit in (("metal1", rule("m1_area")), ("metal2", rule("m2_area"))):
-        polygons = [gdstk.rectangle((x0, y0), (x1, y1)) for x0, y0, x1, y1 in shapes.rects.get(name, [])]
-        for polygon in gdstk.boolean(polygons, [], "or"):
-            if polygon.area() < limit:
-                x, y = polygon.points[0]
-                raise prim.LayoutError(f"cell {shapes.name}: {name} piece at ({x:.0f}, {y:.0f}) nm has "
-                                       f"{polygon.area():.0f} nm2, under the {limit} nm2 of the area rule")
-
-
-def check_edges(shapes):
-    """Every shape keeps half its space rule from the side edges, so any two cells abut."""
-    keep = {"activ": frame.EDGE_ACTIV, "gatpoly": frame.EDGE_POLY, "metal1": frame.EDGE_METAL1,
-            "metal2": -(-rule("m2_space") // 2 // 5) * 5}
-    for layer, distance in keep.items():
-        for x0, y0, x1, y1 in shapes.rects.get(layer, []):
-            if x0 <= 0 and x1 >= shapes.width:
-                continue
-            if x0 < distance or shapes.width - x1 < distance:
-                raise prim.LayoutError(f"cell {shapes.name}: {layer} at x = {x0} to {x1} nm lies closer than "
-                                       f"{distance} nm to a side edge")
 
 
 def build(cell):
@@ -169,8 +191,14 @@ def main(argv=None):
             continue
         write(cell, views, args.out)
         width = views["shapes"].width
-        print(f"build: {cell}: {width / 1000:.2f} x {frame.ROW_HEIGHT / 1000:.2f} um, "
-              f"{len(views['circuit'].devices)} transistors")
+        report = f"build: {cell}: {width // frame.SITE_WIDTH} sites, {width / 1000:.2f} x {frame.ROW_HEIGHT / 1000:.2f} um, " \
+            f"{len(views['circuit'].devices)} transistors"
+        if "metal2" in views:
+            count, length = views["metal2"]["horizontal"]
+            jumpers, rise = views["metal2"]["vertical"]
+            report += (f", horizontal Metal2 {count} pieces ({length / 1000:.2f} um), "
+                       f"Metal2 jumpers {jumpers} ({rise / 1000:.2f} um), {views['routing'].passes} routing passes")
+        print(report)
     out = Path(args.out) / "lef"
     out.mkdir(parents=True, exist_ok=True)
     (out / "treslice_site.lef").write_text(lef.site())

@@ -42,7 +42,6 @@ HALF_CONT = CONT // 2
 GATE = rule("poly_width")
 HALF_GATE = GATE // 2
 CONT_IN_ACTIV = rule("cont_active_enclosure")
-CONT_PITCH = CONT + rule("cont_space")
 POLY_PAD = CONT + 2 * rule("cont_poly_enclosure")
 GATE_TO_CONT = HALF_GATE + rule("diff_cont_gate_space") + HALF_CONT
 CONTACTED_PITCH = 2 * GATE_TO_CONT
@@ -54,61 +53,57 @@ M1_ENDCAP = rule("m1_cont_endcap")
 VIA = rule("via1_size")
 HALF_VIA = VIA // 2
 VIA_M1_END = rule("via1_m1_endcap")
-VIA_M2_SIDE = rule("m2_via1_enclosure")
 VIA_M2_END = rule("m2_via1_endcap")
 M2_WIDTH = rule("m2_width")
-STRIP = frame.STRIP_HALF_WIDTH
-GATE_PAD = HALF_CONT + M1_ENDCAP
+PAD_SHIFT = frame.M1_PITCH - GATE_TO_CONT
+SPREAD_MAX = 2 * (HALF_CONT + M1_ENDCAP + rule("m1_space") + M1_WIDTH // 2 - GATE_TO_CONT)
 
 
 def box(layer, x0, y0, x1, y1):
     return (layer, (x0, y0, x1, y1))
 
 
-def contact_ys(kind, width):
-    count = frame.contact_rows(width)
-    if count < 1:
-        raise LayoutError(f"a {width} nm device has no room for a Cont")
-    if kind == "nmos":
-        return [frame.NMOS_BOTTOM + CONT_IN_ACTIV + k * CONT_PITCH for k in range(count)]
-    return [frame.PMOS_TOP - CONT_IN_ACTIV - CONT - k * CONT_PITCH for k in range(count)]
+def site_ys(row, width):
+    """Slice tracks where a Cont fits on a source or drain of this width, nearest the rail first."""
+    if row == "nmos":
+        low, high = frame.NMOS_BOTTOM, frame.NMOS_BOTTOM + width
+    else:
+        low, high = frame.PMOS_TOP - width, frame.PMOS_TOP
+    ys = [y for y in frame.SLICE_TRACKS
+          if y - HALF_CONT - CONT_IN_ACTIV >= low and y + HALF_CONT + CONT_IN_ACTIV <= high]
+    if not ys:
+        raise LayoutError(f"a {width} nm {row} has no slice track with room for a Cont")
+    return ys if row == "nmos" else ys[::-1]
 
 
-def strip(x, kind, width, net):
-    """Cont on a source or drain with its metal1, packed towards the rail."""
-    ys = contact_ys(kind, width)
-    shapes = [box("cont", x - HALF_CONT, y, x + HALF_CONT, y + CONT) for y in ys]
-    low, high = min(ys), max(ys) + CONT
-    # a strip alone must meet the metal1 area rule, so a short one grows away from its rail
-    tall = -(-rule("m1_area") // (2 * STRIP) // 5) * 5
-    if high - low < tall:
-        if kind == "nmos":
-            high = low + tall
-        else:
-            low = high - tall
-    if net == "VSS" and kind == "nmos":
-        low = frame.VSS_Y
-    if net == "VDD" and kind == "pmos":
-        high = frame.VDD_Y
-    shapes.append(box("metal1", x - STRIP, low, x + STRIP, high))
-    return shapes, (low, high)
+def contact(x, y):
+    return box("cont", x - HALF_CONT, y - HALF_CONT, x + HALF_CONT, y + HALF_CONT)
 
 
-def gate_contact(x, y):
+def site_metal(x, y):
+    """Metal1 over a Cont on a track, its endcaps to the sides."""
+    return box("metal1", x - HALF_CONT - M1_ENDCAP, y - M1_WIDTH // 2, x + HALF_CONT + M1_ENDCAP, y + M1_WIDTH // 2)
+
+
+def gate_pad(x, y, shifted):
+    """Poly pad, Cont and Metal1 of a gate contact; a pad moved off its gate keeps its endcaps above and
+    below, so that a wire can pass at M1.b beside it."""
     half = POLY_PAD // 2
-    return [
-        box("gatpoly", x - half, y - half, x + half, y + half),
-        box("cont", x - HALF_CONT, y - HALF_CONT, x + HALF_CONT, y + HALF_CONT),
-        box("metal1", x - GATE_PAD, y - frame.PAD_HEIGHT // 2, x + GATE_PAD, y + frame.PAD_HEIGHT // 2),
-    ]
+    if shifted:
+        metal = box("metal1", x - M1_WIDTH // 2, y - HALF_CONT - M1_ENDCAP, x + M1_WIDTH // 2, y + HALF_CONT + M1_ENDCAP)
+    else:
+        metal = site_metal(x, y)
+    return [box("gatpoly", x - half, y - half, x + half, y + half), contact(x, y), metal]
 
 
-def via1(x, y):
+def via_stack(x, y, metal2_height=0):
+    """Via1 with its Metal1 endcaps to the sides and its Metal2 endcaps above and below."""
+    half_m1 = HALF_VIA + rule("via1_m1_enclosure")
+    half_m2 = max(HALF_VIA + VIA_M2_END, metal2_height // 2)
     return [
         box("via1", x - HALF_VIA, y - HALF_VIA, x + HALF_VIA, y + HALF_VIA),
-        box("metal1", x - HALF_VIA - VIA_M1_END, y - frame.PAD_HEIGHT // 2,
-            x + HALF_VIA + VIA_M1_END, y + frame.PAD_HEIGHT // 2),
-        box("metal2", x - HALF_VIA - VIA_M2_END, y - M2_WIDTH // 2, x + HALF_VIA + VIA_M2_END, y + M2_WIDTH // 2),
+        box("metal1", x - HALF_VIA - VIA_M1_END, y - half_m1, x + HALF_VIA + VIA_M1_END, y + half_m1),
+        box("metal2", x - M2_WIDTH // 2, y - half_m2, x + M2_WIDTH // 2, y + half_m2),
     ]
 
 
@@ -230,8 +225,13 @@ class Stack:
     order: tuple = ()
 
 
-def place(name, circuit, columns, min_sites=1):
-    """X of every gate and diffusion contact of a row of columns."""
+def place(name, circuit, columns, min_sites=1, outputs=()):
+    """X of every gate and diffusion contact of a row of columns.
+
+    Outputs listed most significant first are spread to lie SLICE_PITCH_TRACKS
+    Metal2 tracks apart where the row is short of that, and the slack of a
+    wider cell spreads the other contacted gaps.
+    """
     for column in columns:
         for device, limit in ((column.nmos, frame.NMOS_WIDTH_MAX), (column.pmos, frame.PMOS_WIDTH_MAX)):
             if device is not None and device.width > limit:
@@ -256,26 +256,70 @@ def place(name, circuit, columns, min_sites=1):
                 slot[row] = ("ends", left[1] if left else None, right[0] if right else None)
         gaps.append(need)
         slots.append(slot)
+    contacted = [index for index, slot in enumerate(slots) if any(entry[0] != "none" for entry in slot.values())]
 
+    # outputs P tracks apart
     first = frame.EDGE_ACTIV + GATE_TO_CONT + CONT_TO_ACTIV_END
+    ends = GATE_TO_CONT + CONT_TO_ACTIV_END + frame.EDGE_ACTIV
+    between = set()
+    target = frame.SLICE_PITCH_TRACKS * frame.M2_PITCH
+    for left_net, right_net in zip(outputs, outputs[1:]):
+        gates = positions(first, gaps)
+        left_x = output_x(left_net, gates, sides, slots)
+        right_x = output_x(right_net, gates, sides, slots)
+        inside = [index for index in contacted if left_x < (gates[index] + gates[index + 1]) / 2 < right_x]
+        short = target - (right_x - left_x)
+        if inside and short > 0:
+            between.update(inside)
+            extra = -(-short // len(inside) // 10) * 10
+            for index in inside:
+                gaps[index] += extra
+
+    # slack of a wide cell spreads the other contacted gaps, so that a drain can cross between unmoved pads
+    sites = max(min_sites, frame.sites_for(first + sum(gaps) + ends))
+    width = frame.cell_width(sites)
+    spread = [index for index in contacted if index not in between]
+    if spread:
+        spare = width - (first + sum(gaps) + ends)
+        extra = min(SPREAD_MAX, spare // len(spread) // 10 * 10)
+        for index in spread:
+            gaps[index] += extra
+    gates = positions(first, gaps)
+    used = gates[-1] + ends
+    shift = (width - used) // 2 // 5 * 5
+    gates = [x + shift for x in gates]
+    terminals = row_terminals(columns, sides, slots, gates)
+    for terminal in terminals:
+        if terminal.x % 5:
+            raise LayoutError(f"cell {name}: contact at {terminal.x} nm is off the grid")
+    for index, column in enumerate(columns):
+        terminals.append(Terminal(column.gate, "gate", gates[index]))
+    return Stack(gates, width, sites, terminals, list(zip(columns, sides)))
+
+
+def positions(first, gaps):
     gates = [first]
     for gap in gaps:
         gates.append(gates[-1] + gap)
-    used = gates[-1] + GATE_TO_CONT + CONT_TO_ACTIV_END + frame.EDGE_ACTIV
-    sites = max(min_sites, frame.sites_for(used))
-    width = frame.cell_width(sites)
-    shift = (width - used) // 2 // 5 * 5
-    gates = [x + shift for x in gates]
+    return gates
 
+
+def output_x(net, gates, sides, slots):
+    xs = [terminal.x for terminal in row_terminals(None, sides, slots, gates) if terminal.net == net]
+    return sum(xs) // len(xs) if xs else 0
+
+
+def row_terminals(columns, sides, slots, gates):
+    """Source and drain contacts of a placed row, with the width of the narrower device on each."""
     terminals = []
     for row in ROWS:
-        for index in range(len(columns)):
+        for index in range(len(gates)):
             side = sides[index][row]
             if side is None:
                 continue
             if index == 0 or sides[index - 1][row] is None:
                 terminals.append(Terminal(side[0], "diffusion", gates[index] - GATE_TO_CONT, row))
-            if index == len(columns) - 1 or sides[index + 1][row] is None:
+            if index == len(gates) - 1 or sides[index + 1][row] is None:
                 terminals.append(Terminal(side[1], "diffusion", gates[index] + GATE_TO_CONT, row))
         for index, slot in enumerate(slots):
             entry = slot[row]
@@ -284,18 +328,16 @@ def place(name, circuit, columns, min_sites=1):
             elif entry[0] == "break":
                 terminals.append(Terminal(entry[1], "diffusion", gates[index] + GATE_TO_CONT, row))
                 terminals.append(Terminal(entry[2], "diffusion", gates[index + 1] - GATE_TO_CONT, row))
+    if columns is None:
+        return terminals
     for terminal in terminals:
-        if terminal.x % 5:
-            raise LayoutError(f"cell {name}: contact at {terminal.x} nm is off the grid")
         left = max((i for i, x in enumerate(gates) if x < terminal.x), default=None)
         right = min((i for i, x in enumerate(gates) if x > terminal.x), default=None)
         widths = [columns[i].device(terminal.row).width for i in (left, right)
                   if i is not None and columns[i].device(terminal.row) is not None
                   and terminal.net in columns[i].device(terminal.row).diffusion()]
         terminal.width = min(widths)
-    for index, column in enumerate(columns):
-        terminals.append(Terminal(column.gate, "gate", gates[index]))
-    return Stack(gates, width, sites, terminals, list(zip(columns, sides)))
+    return terminals
 
 
 def step(left_gate, right_gate, left_width, right_width):
@@ -306,8 +348,7 @@ def step(left_gate, right_gate, left_width, right_width):
     return left_gate + reach if left_width > right_width else right_gate - reach
 
 
-def stack_shapes(stack):
-    """Activ and poly of a placed stack; contacts come with the router's strips."""
+def active_shapes(stack):
     shapes = []
     for row in ROWS:
         for index, (column, sides) in enumerate(stack.columns):
@@ -328,41 +369,15 @@ def stack_shapes(stack):
             else:
                 y0, y1 = frame.PMOS_TOP - device.width, frame.PMOS_TOP
             shapes.append(box("activ", left, y0, right, y1))
-    middle = frame.channel()[1]
-    half_pad = POLY_PAD // 2
-    for index, (column, _) in enumerate(stack.columns):
-        x = stack.gates[index]
-        low = frame.POLY_LOW if column.nmos else middle - half_pad
-        high = frame.POLY_HIGH if column.pmos else middle + half_pad
-        shapes.append(box("gatpoly", x - HALF_GATE, low, x + HALF_GATE, high))
     return shapes
 
 
-def channel_density(stack):
-    """Most open nets that cross any x of the channel."""
-    spans = {}
-    for terminal in stack.terminals:
-        if terminal.net not in ("VDD", "VSS"):
-            spans.setdefault(terminal.net, []).append(terminal.x)
-    intervals = [(min(xs), max(xs)) for xs in spans.values() if len(xs) > 1]
-    points = sorted({x for interval in intervals for x in interval})
-    best = 0
-    for left, right in zip(points, points[1:]):
-        middle = (left + right) / 2
-        best = max(best, sum(1 for low, high in intervals if low < middle < high))
-    return best
-
-
-def candidate_stacks(name, circuit, columns, min_sites=1):
-    """Placements of the columns, narrowest and least dense first."""
-    if len(columns) > 7:
-        orders = [tuple(range(len(columns)))]
-    else:
-        orders = list(itertools.permutations(range(len(columns))))
-    stacks = []
-    for order in orders:
-        stack = place(name, circuit, [columns[index] for index in order], min_sites)
-        stack.order = order
-        stacks.append((stack.sites, channel_density(stack), order, stack))
-    stacks.sort(key=lambda item: item[:3])
-    return [item[3] for item in stacks]
+def gate_line(stack, index):
+    """Gate poly of one column from the end cap below its NMOS to the one above its PMOS; a column with
+    one device reaches the gate-pad track."""
+    column = stack.columns[index][0]
+    x = stack.gates[index]
+    half_pad = POLY_PAD // 2
+    low = frame.POLY_LOW if column.nmos else frame.PAD_Y - half_pad
+    high = frame.POLY_HIGH if column.pmos else frame.PAD_Y + half_pad
+    return box("gatpoly", x - HALF_GATE, low, x + HALF_GATE, high)

@@ -1,3 +1,4 @@
+import heapq
 import math
 from dataclasses import dataclass, field
 
@@ -8,17 +9,36 @@ from . import primitives as prim
 from . import template as frame
 from .rules import value as rule
 
-MAX_PASSES = 20
-MAX_REPAIRS = 8
-GATE_LEVEL = 1
+MAX_PASSES = 50
+FIRST_PRESENT = 0.2
+PRESENT_GROWTH = 1.5
+HISTORY_STEP = 100
 
-# costs in nm of wire
-METAL2_FACTOR = 2
-JOG_COST = 300
-VIA_COST = 800
-FREE_TRACK_COST = 400
+# costs in nm of Metal1 wire
+NODE_COST = 10
+SHIFT_COST = 80
+VIA_COST = 1500
+METAL2_FACTOR = 4
 
-SPACE = {"metal1": rule("m1_space"), "metal2": rule("m2_space"), "via1": rule("via1_space")}
+PIN_YS = frame.SLICE_TRACKS
+RAILS = ("VDD", "VSS")
+
+# a free pin lies on a track within this reach of its net's devices
+PIN_REACH = frame.M2_PITCH
+
+SPACE = {
+    "metal1": rule("m1_space"),
+    "metal2": rule("m2_space"),
+    "via1": rule("via1_space"),
+    "gatpoly": rule("poly_space"),
+    "cont": rule("cont_space"),
+}
+EDGE_KEEP = {
+    "gatpoly": frame.EDGE_POLY,
+    "metal1": frame.EDGE_METAL1,
+    "metal2": -(-rule("m2_space") // 2 // 5) * 5,
+}
+FORBIDDEN = "forbidden"
 
 
 class RouteError(RuntimeError):
@@ -32,7 +52,7 @@ def distance(a, b):
 
 
 def clash(shapes_a, shapes_b, same_net):
-    """True where two groups of shapes break a space rule between them."""
+    """True where two groups of shapes break a space rule between them; shapes of one net may touch."""
     for layer_a, box_a in shapes_a:
         space = SPACE.get(layer_a)
         if space is None:
@@ -50,350 +70,10 @@ def extent(shapes):
     return min(b[0] for _, b in shapes), max(b[2] for _, b in shapes)
 
 
-@dataclass
-class Routing:
-    nets: dict = field(default_factory=dict)
-    pin_tracks: dict = field(default_factory=dict)
-    passes: int = 0
-
-
-class Router:
-    """Routes a placed stack on a grid graph whose nodes and edges carry the
-    shapes they would draw. Metal1 runs on three channel levels and Metal2 on
-    three levels joined on the inner tracks; a net may use an item only where
-    its shapes keep the space rules to every other net's shapes.
-    """
-
-    def __init__(self, cell, stack, nets, pins, fixed_tracks=None):
-        self.cell = cell
-        self.stack = stack
-        self.pins = list(pins)
-        self.fixed_tracks = dict(fixed_tracks or {})
-        self.tracks = frame.inner_tracks(stack.sites)
-        for net, track in self.fixed_tracks.items():
-            if track not in self.tracks:
-                raise RouteError(f"cell {cell}: pin {net} asks for metal2 track x = {track} nm, "
-                                 f"which is not an inner track of a {stack.sites}-site cell")
-        self.levels = frame.channel()
-        self.m2_levels = {"low": frame.M2_LOW, "mid": self.levels[GATE_LEVEL], "high": frame.M2_HIGH}
-        xs = set(stack.gates) | set(self.tracks)
-        xs |= {terminal.x for terminal in stack.terminals if terminal.kind == "diffusion"}
-        self.xs = sorted(xs)
-
-        self.fixed = []
-        self.terminals = {net: [] for net in nets}
-        self.owner = {}
-        self.strips = {}
-        for terminal in stack.terminals:
-            if terminal.kind != "diffusion":
-                continue
-            shapes, span = prim.strip(terminal.x, terminal.row, terminal.width, terminal.net)
-            key = ("strip", terminal.row, terminal.x)
-            self.strips[key] = span
-            self.owner[key] = terminal.net
-            self.fixed.append((terminal.net, shapes, key))
-            if terminal.net in self.terminals:
-                self.terminals[terminal.net].append(key)
-        for index, x in enumerate(stack.gates):
-            net = stack.columns[index][0].gate
-            node = ("m1", GATE_LEVEL, x)
-            self.fixed.append((net, prim.gate_contact(x, self.levels[GATE_LEVEL]), ("gate", index)))
-            self.owner[node] = net
-            if net in self.terminals:
-                self.terminals[net].append(node)
-        half_rail = frame.RAIL_WIDTH // 2
-        self.fixed.append(("VSS", [prim.box("metal1", 0, -half_rail, stack.width, half_rail)], ("rail", "VSS")))
-        self.fixed.append(("VDD", [prim.box("metal1", 0, frame.VDD_Y - half_rail, stack.width,
-                                            frame.VDD_Y + half_rail)], ("rail", "VDD")))
-        for net in self.pins:
-            if net not in self.terminals:
-                raise RouteError(f"cell {cell}: pin {net} is on no device")
-            self.terminals[net].append(("pin", net))
-        self.graph = self._graph()
-        self._index()
-
-    def _pin_box(self):
-        middle = self.levels[GATE_LEVEL]
-        low = (middle - frame.PIN_MIN_HEIGHT // 2) // 5 * 5
-        return low, low + frame.PIN_MIN_HEIGHT
-
-    def _m1(self, level, x0, x1):
-        y = self.levels[level]
-        half = frame.level_height(level) // 2
-        return [prim.box("metal1", x0 - prim.M1_WIDTH // 2, y - half, x1 + prim.M1_WIDTH // 2, y + half)]
-
-    def _m2(self, y0, y1, x0, x1):
-        half = prim.M2_WIDTH // 2
-        return [prim.box("metal2", x0 - half, y0 - half, x1 + half, y1 + half)]
-
-    def _graph(self):
-        graph = nx.Graph()
-        levels = range(len(self.levels))
-        for level in levels:
-            for x in self.xs:
-                graph.add_node(("m1", level, x), shapes=self._m1(level, x, x))
-            for left, right in zip(self.xs, self.xs[1:]):
-                graph.add_edge(("m1", level, left), ("m1", level, right), weight=right - left,
-                               kind="wire", shapes=self._m1(level, left, right))
-        for x in self.xs:
-            for level in list(levels)[:-1]:
-                low, high = self.levels[level], self.levels[level + 1]
-                shapes = [prim.box("metal1", x - prim.M1_WIDTH // 2, low - frame.level_height(level) // 2,
-                                   x + prim.M1_WIDTH // 2, high + frame.level_height(level + 1) // 2)]
-                graph.add_edge(("m1", level, x), ("m1", level + 1, x), weight=JOG_COST, kind="jog", shapes=shapes)
-            graph.add_edge(("m1", GATE_LEVEL, x), ("m2", "mid", x), weight=VIA_COST, kind="via",
-                           shapes=prim.via1(x, self.levels[GATE_LEVEL]))
-        for name, y in self.m2_levels.items():
-            for x in self.xs:
-                graph.add_node(("m2", name, x), shapes=self._m2(y, y, x, x))
-            for left, right in zip(self.xs, self.xs[1:]):
-                graph.add_edge(("m2", name, left), ("m2", name, right), weight=METAL2_FACTOR * (right - left),
-                               kind="wire", shapes=self._m2(y, y, left, right))
-        for x in self.tracks:
-            for lower, upper in (("low", "mid"), ("mid", "high")):
-                y0, y1 = self.m2_levels[lower], self.m2_levels[upper]
-                graph.add_edge(("m2", lower, x), ("m2", upper, x), weight=METAL2_FACTOR * (y1 - y0),
-                               kind="track", shapes=self._m2(y0, y1, x, x))
-        for key, (low, high) in self.strips.items():
-            _, row, x = key
-            graph.add_node(key, shapes=[])
-            half = prim.M1_WIDTH // 2
-            if row == "nmos":
-                riser = [prim.box("metal1", x - half, high - half, x + half, self.levels[0] + half)]
-                graph.add_edge(key, ("m1", 0, x), weight=0, kind="riser", shapes=riser)
-                via = prim.via1(x, frame.M2_LOW)
-                graph.add_edge(key, ("m2", "low", x), weight=VIA_COST, kind="via", shapes=via)
-            else:
-                riser = [prim.box("metal1", x - half, self.levels[2] - half, x + half, low + half)]
-                graph.add_edge(key, ("m1", 2, x), weight=0, kind="riser", shapes=riser)
-                via = prim.via1(x, frame.M2_HIGH)
-                graph.add_edge(key, ("m2", "high", x), weight=VIA_COST, kind="via", shapes=via)
-        low, high = self._pin_box()
-        for net in self.pins:
-            for x in ([self.fixed_tracks[net]] if net in self.fixed_tracks else self.tracks):
-                box = prim.box("metal2", x - frame.PIN_WIDTH // 2, low, x + frame.PIN_WIDTH // 2, high)
-                graph.add_edge(("pin", net), ("m2", "mid", x), weight=0 if net in self.fixed_tracks
-                               else FREE_TRACK_COST, kind="pin", shapes=[box])
-            graph.nodes[("pin", net)]["shapes"] = []
-        return graph
-
-    def _items(self):
-        for node, data in self.graph.nodes(data=True):
-            yield node, data.get("shapes", [])
-        for a, b, data in self.graph.edges(data=True):
-            yield (a, b), data["shapes"]
-
-    def _index(self):
-        """Pairs of graph items, and items and fixed shapes, that break a space rule."""
-        entries = []
-        for key, shapes in self._items():
-            if shapes:
-                entries.append((key, shapes) + extent(shapes))
-        self.clashes = {key: set() for key, *_ in entries}
-        self.fixed_clashes = {key: [] for key, *_ in entries}
-        entries.sort(key=lambda entry: entry[2])
-        reach = max(SPACE.values())
-        for index, (key, shapes, left, right) in enumerate(entries):
-            for other, other_shapes, other_left, _ in entries[index + 1:]:
-                if other_left >= right + reach:
-                    break
-                if clash(shapes, other_shapes, same_net=False):
-                    self.clashes[key].add(other)
-                    self.clashes[other].add(key)
-            for net, fixed_shapes, fixed_key in self.fixed:
-                if clash(shapes, fixed_shapes, same_net=False):
-                    self.fixed_clashes[key].append((net, fixed_key))
-
-    def _free(self, net, used, banned):
-        """A test of whether a net may use a node or an edge, given the items that other nets use."""
-        memo = {}
-
-        def free(key):
-            if key not in memo:
-                memo[key] = self._item_free(net, used, banned, key)
-            return memo[key]
-
-        def node_free(node):
-            return (node[0] != "pin" or node[1] == net) and free(node)
-
-        def edge_free(a, b):
-            return node_free(a) and node_free(b) and free((a, b)) and free((b, a))
-
-        return node_free, edge_free
-
-    def _item_free(self, net, used, banned, key):
-        if key in banned:
-            return False
-        for other_net, _ in self.fixed_clashes.get(key, ()):
-            if other_net != net:
-                return False
-        for other in self.clashes.get(key, ()):
-            owner = used.get(other)
-            if owner is not None and owner != net:
-                return False
-        owner = self.owner.get(key)
-        return owner is None or owner == net
-
-    def _tree(self, net, used, banned):
-        """A Steiner tree by shortest paths from the growing tree; the pin joins
-        last, so that no path runs through its virtual node from track to track."""
-        terminals = sorted(self.terminals[net], key=lambda point: point[0] == "pin")
-        node_free, edge_free = self._free(net, used, banned)
-
-        def weight(pin_allowed):
-            def cost(a, b, data):
-                if not pin_allowed and "pin" in (a[0], b[0]):
-                    return None
-                return data["weight"] if edge_free(a, b) else None
-            return cost
-
-        tree = {terminals[0]}
-        edges = set()
-        for target in terminals[1:]:
-            if target in tree:
-                continue
-            # sorted, so that ties between equal paths break alike whatever the hash seed
-            sources = sorted((node for node in tree if node_free(node) and node[0] != "pin"), key=repr)
-            if not node_free(target) or not sources:
-                return None
-            try:
-                _, path = nx.multi_source_dijkstra(self.graph, sources, target=target,
-                                                   weight=weight(target[0] == "pin"))
-            except nx.NetworkXNoPath:
-                return None
-            edges.update(zip(path, path[1:]))
-            tree.update(path)
-        return tree, edges
-
-    def _edge_key(self, a, b):
-        return (a, b) if (a, b) in self.clashes or (a, b) in self.fixed_clashes else (b, a)
-
-    def _shapes(self, net, tree, edges):
-        groups = []
-        for node in tree:
-            shapes = self.graph.nodes[node].get("shapes", [])
-            if shapes:
-                groups.append((node, shapes))
-        for a, b in edges:
-            groups.append((self._edge_key(a, b), self.graph.edges[a, b]["shapes"]))
-        for fixed_net, shapes, key in self.fixed:
-            if fixed_net == net:
-                groups.append((key, shapes))
-        return groups
-
-    def _self_clashes(self, net, tree, edges):
-        """Items of one net whose merged shapes leave a space or notch under the rule."""
-        groups = self._shapes(net, tree, edges)
-        bad = set()
-        for marker in space_markers([shapes for _, shapes in groups]):
-            for key, shapes in groups:
-                if key in self.clashes and any(distance(b, marker) == 0 for _, b in shapes):
-                    bad.add(key)
-        return bad
-
-    def _route_net(self, net, used):
-        if len(self.terminals[net]) < 2:
-            return set(self.terminals[net]), set()
-        banned = set()
-        for _ in range(MAX_REPAIRS):
-            result = self._tree(net, used, banned)
-            if result is None:
-                return None
-            bad = self._self_clashes(net, *result)
-            bad -= set(self.terminals[net])
-            if not bad:
-                return result
-            banned |= bad
-        return None
-
-    def _span(self, net):
-        xs = [point[2] for point in self.terminals[net] if point[0] in ("m1", "strip")]
-        return (max(xs) - min(xs) if xs else 0, net)
-
-    def _claim(self, net, result, used):
-        tree, edges = result
-        for node in tree:
-            used[node] = net
-        for a, b in edges:
-            used[(a, b)] = net
-            used[(b, a)] = net
-
-    def route(self, nets):
-        queue = sorted(nets, key=self._span)
-        used = {}
-        routing = Routing()
-        while queue:
-            net = queue.pop(0)
-            result = self._route_net(net, used)
-            if result is None:
-                routing.passes += 1
-                if routing.passes > MAX_PASSES:
-                    raise RouteError(f"cell {self.cell}: net {net} is still open after {MAX_PASSES} rip-up passes")
-                alone = self._route_net(net, {})
-                if alone is None:
-                    raise RouteError(f"cell {self.cell}: net {net} cannot be routed even with no other route")
-                items = set(alone[0]) | set(alone[1]) | {(b, a) for a, b in alone[1]}
-                victims = set()
-                for item in items:
-                    for other in self.clashes.get(item, ()):
-                        owner = used.get(other)
-                        if owner is not None and owner != net:
-                            victims.add(owner)
-                victims = sorted(victims)
-                for key in [key for key, owner in used.items() if owner in victims]:
-                    del used[key]
-                for victim in victims:
-                    routing.nets.pop(victim, None)
-                queue = [net] + victims + [other for other in queue if other not in victims]
-                continue
-            self._claim(net, result, used)
-            routing.nets[net] = result
-        for net in self.pins:
-            for a, b in routing.nets[net][1]:
-                if ("pin", net) in (a, b):
-                    routing.pin_tracks[net] = (b if a[0] == "pin" else a)[2]
-        self.verify(routing)
-        return routing
-
-    def metal_area(self, routing):
-        """Metal1 and Metal2 that the routes add to the strips and gate pads, in nm2."""
-        total = 0
-        for net, (tree, edges) in routing.nets.items():
-            for key, shapes in self._shapes(net, tree, edges):
-                if key[0] in ("strip", "gate"):
-                    continue
-                total += sum((b[2] - b[0]) * (b[3] - b[1]) for layer, b in shapes if layer in ("metal1", "metal2"))
-        return total
-
-    def verify(self, routing):
-        self.check_pieces(routing)
-        self.check_spacing(routing)
-
-    def check_pieces(self, routing):
-        """Every net in one piece, joined to at most one pin track."""
-        for net, (tree, edges) in routing.nets.items():
-            piece = nx.Graph()
-            piece.add_nodes_from(node for node in tree if node[0] != "pin")
-            piece.add_edges_from((a, b) for a, b in edges if "pin" not in (a[0], b[0]))
-            pins = [edge for edge in edges if "pin" in (edge[0][0], edge[1][0])]
-            if len(pins) > 1 or (piece.number_of_nodes() and not nx.is_connected(piece)):
-                raise RouteError(f"cell {self.cell}: net {net} is not in one piece")
-
-    def check_spacing(self, routing):
-        """No short between nets, and every space in the slice keeps its rule."""
-        groups = []
-        for net, (tree, edges) in routing.nets.items():
-            groups += [(net, shapes) for _, shapes in self._shapes(net, tree, edges)]
-        routed = set(routing.nets)
-        groups += [(net, shapes) for net, shapes, _ in self.fixed if net not in routed]
-        for index, (net, shapes) in enumerate(groups):
-            for other_net, other_shapes in groups[index + 1:]:
-                if net != other_net and clash(shapes, other_shapes, same_net=False):
-                    raise RouteError(f"cell {self.cell}: nets {net} and {other_net} come closer than "
-                                     f"the space rule near x = {extent(shapes)[0]} nm")
-        markers = space_markers([shapes for _, shapes in groups])
-        if markers:
-            raise RouteError(f"cell {self.cell}: a space or notch under the rule at {markers[0]} nm")
+def centre(shapes):
+    x0, x1 = extent(shapes)
+    y0, y1 = min(b[1] for _, b in shapes), max(b[3] for _, b in shapes)
+    return (x0 + x1) / 2000, (y0 + y1) / 2000
 
 
 def space_markers(groups):
@@ -408,21 +88,380 @@ def space_markers(groups):
         region.merge()
         for pair in region.space_check(space).each():
             box = pair.bbox()
-            markers.append((box.left, box.bottom, box.right, box.top))
+            markers.append((layer, (box.left, box.bottom, box.right, box.top)))
     return markers
 
 
-def draw(shapes, router, routing):
-    for net, shapes_of_net, key in router.fixed:
-        if key[0] in ("strip", "gate"):
-            shapes.add_all(shapes_of_net)
-    for net, (tree, edges) in sorted(routing.nets.items()):
-        for node in sorted(tree, key=repr):
-            shapes.add_all(router.graph.nodes[node].get("shapes", []))
-        for a, b in sorted(edges, key=repr):
-            data = router.graph.edges[a, b]
-            if data["kind"] == "pin":
-                layer, box = data["shapes"][0]
-                shapes.pin(net, layer, *box)
-            else:
-                shapes.add_all(data["shapes"])
+@dataclass
+class Routing:
+    nets: dict = field(default_factory=dict)
+    passes: int = 0
+    pin_tracks: dict = field(default_factory=dict)
+
+
+class Grid:
+    """The routing grid of one placed slice.
+
+    Metal1 nodes lie on the slice tracks at every gate, moved-pad, contact and
+    Metal2 track position, joined by wires along the tracks and across them.
+    A gate is reached at one of its pads, a source or drain at one of its
+    contact sites and a pin at a Via1 under its Metal2 rectangle. Every node
+    and edge carries the shapes that it draws, and two items clash where their
+    shapes break a space rule.
+    """
+
+    def __init__(self, cell, stack, nets, pins, fixed_tracks=None, metal2_levels=False):
+        self.cell = cell
+        self.stack = stack
+        # nets inside shared diffusion have no terminal and need no wire
+        self.nets = sorted(net for net in nets if any(t.net == net for t in stack.terminals))
+        self.pins = list(pins)
+        self.fixed_tracks = dict(fixed_tracks or {})
+        self.tracks = frame.inner_tracks(stack.sites)
+        for net, track in sorted(self.fixed_tracks.items()):
+            if track not in self.tracks:
+                raise RouteError(f"cell {cell}: pin {net} asks for Metal2 track x = {track} nm, "
+                                 f"which is not an inner track of a {stack.sites}-site cell")
+        for net in self.pins:
+            if not any(t.net == net for t in stack.terminals):
+                raise RouteError(f"cell {cell}: pin {net} is on no device")
+        self.metal2_levels = metal2_levels
+        self.ys = frame.SLICE_TRACKS
+
+        self.fixed = []
+        self.sites = {}
+        self.terminal_sites = []
+        for terminal in stack.terminals:
+            if terminal.kind != "diffusion":
+                continue
+            ys = prim.site_ys(terminal.row, terminal.width)
+            self.terminal_sites.append((terminal, ys))
+            for y in ys:
+                self.sites[(terminal.x, y)] = terminal.net
+            if terminal.net in RAILS:
+                self.fixed.append((terminal.net, strap(terminal, ys[0])))
+        half_rail = frame.RAIL_WIDTH // 2
+        self.rails = [prim.box("metal1", 0, y - half_rail, stack.width, y + half_rail)
+                      for y in (frame.VSS_Y, frame.VDD_Y)]
+        self.fixed += [("VSS", [self.rails[0]]), ("VDD", [self.rails[1]])]
+        for index in range(len(stack.gates)):
+            self.fixed.append((stack.columns[index][0].gate, [prim.gate_line(stack, index)]))
+        self.active = prim.active_shapes(stack)
+
+        self.graph = self._graph()
+        self._index()
+
+    # grid
+    def _graph(self):
+        graph = nx.Graph()
+        stack = self.stack
+        xs = set(stack.gates) | set(self.tracks)
+        xs |= {x + shift for x in stack.gates for shift in (-prim.PAD_SHIFT, prim.PAD_SHIFT)}
+        xs |= {terminal.x for terminal in stack.terminals if terminal.kind == "diffusion"}
+        self.xs = sorted(xs)
+        half = prim.M1_WIDTH // 2
+
+        for x in self.xs:
+            for y in self.ys:
+                if (x, y) in self.sites:
+                    shapes = [prim.site_metal(x, y)]
+                else:
+                    shapes = [prim.box("metal1", x - half, y - half, x + half, y + half)]
+                graph.add_node(("m1", x, y), shapes=shapes, cost=NODE_COST, owner=None)
+        for y in self.ys:
+            for left, right in zip(self.xs, self.xs[1:]):
+                graph.add_edge(("m1", left, y), ("m1", right, y), cost=right - left,
+                               shapes=[prim.box("metal1", left - half, y - half, right + half, y + half)])
+        for x in self.xs:
+            for low, high in zip(self.ys, self.ys[1:]):
+                graph.add_edge(("m1", x, low), ("m1", x, high), cost=high - low,
+                               shapes=[prim.box("metal1", x - half, low - half, x + half, high + half)])
+
+        # gate pads, moved sideways where a crossing needs room
+        for index, gate_x in enumerate(stack.gates):
+            net = stack.columns[index][0].gate
+            for shift in (0, -prim.PAD_SHIFT, prim.PAD_SHIFT):
+                for y in self.ys:
+                    shapes = prim.gate_pad(gate_x + shift, y, shift != 0)
+                    if not self._pad_fits(shapes):
+                        continue
+                    node = ("pad", index, shift, y)
+                    graph.add_node(node, shapes=shapes, cost=NODE_COST + (SHIFT_COST if shift else 0), owner=net)
+                    graph.add_edge(node, ("m1", gate_x + shift, y), cost=0, shapes=[])
+
+        # via1 on the inner tracks, metal2 jumpers along them and, where asked, two horizontal levels
+        half_m2 = prim.M2_WIDTH // 2
+        for x in self.tracks:
+            for y in self.ys:
+                graph.add_node(("m2", x, y), shapes=[prim.box("metal2", x - half_m2, y - half_m2, x + half_m2,
+                                                              y + half_m2)], cost=NODE_COST, owner=None)
+                graph.add_edge(("m1", x, y), ("m2", x, y), cost=VIA_COST, kind="via", shapes=prim.via_stack(x, y))
+            for low, high in zip(self.ys, self.ys[1:]):
+                graph.add_edge(("m2", x, low), ("m2", x, high), cost=METAL2_FACTOR * (high - low),
+                               kind="jumper", shapes=[jumper(x, low, high)])
+        if self.metal2_levels:
+            for y in frame.M2_LEVELS:
+                for left, right in zip(self.tracks, self.tracks[1:]):
+                    shapes = [prim.box("metal2", left - half_m2, y - half_m2, right + half_m2, y + half_m2)]
+                    graph.add_edge(("m2", left, y), ("m2", right, y), cost=METAL2_FACTOR * (right - left),
+                                   kind="level", shapes=shapes)
+
+        # pins
+        for net in self.pins:
+            xs = [t.x for t in stack.terminals if t.net == net]
+            near = [x for x in self.tracks if min(xs) - PIN_REACH <= x <= max(xs) + PIN_REACH]
+            for x in [self.fixed_tracks[net]] if net in self.fixed_tracks else near:
+                for y in PIN_YS:
+                    node = ("pin", net, x, y)
+                    graph.add_node(node, shapes=prim.via_stack(x, y, frame.PIN_MIN_HEIGHT), cost=VIA_COST, owner=net)
+                    graph.add_edge(node, ("m1", x, y), cost=0, shapes=[])
+        return graph
+
+    def _pad_fits(self, shapes):
+        """Gat.d from every Activ and Cnt.e from every Activ."""
+        for layer, pad in shapes:
+            if layer not in ("gatpoly", "cont"):
+                continue
+            space = rule("poly_active_space") if layer == "gatpoly" else rule("poly_cont_active_space")
+            for _, active in self.active:
+                if distance(pad, active) < space:
+                    return False
+        return True
+
+    def _index(self):
+        """Items (nodes, then edges) with integer ids, their costs and owners, and every clash between them."""
+        self.keys = sorted(self.graph.nodes, key=repr)
+        ids = {key: number for number, key in enumerate(self.keys)}
+        self.node_count = len(self.keys)
+        self.shapes = [self.graph.nodes[key]["shapes"] for key in self.keys]
+        self.cost = [self.graph.nodes[key]["cost"] for key in self.keys]
+        self.owner = [self.graph.nodes[key]["owner"] for key in self.keys]
+        self.kind = [key[0] for key in self.keys]
+        self.adjacency = [[] for _ in self.keys]
+        for a, b in sorted((tuple(sorted((ids[a], ids[b]))) for a, b in self.graph.edges)):
+            data = self.graph.edges[self.keys[a], self.keys[b]]
+            item = len(self.shapes)
+            self.keys.append((self.keys[a], self.keys[b]))
+            self.shapes.append(data["shapes"])
+            self.cost.append(data["cost"])
+            self.owner.append(None)
+            self.kind.append(data.get("kind", "wire"))
+            self.adjacency[a].append((b, item))
+            self.adjacency[b].append((a, item))
+        self.ids = ids
+
+        # the only net that may use an item, from the fixed shapes it touches
+        self.allowed = [None] * len(self.shapes)
+        for item, shapes in enumerate(self.shapes):
+            if not shapes:
+                continue
+            if self._off_edge(shapes):
+                self.allowed[item] = FORBIDDEN
+                continue
+            for net, fixed_shapes in self.fixed:
+                if clash(shapes, fixed_shapes, same_net=True):
+                    self.allowed[item] = FORBIDDEN
+                elif clash(shapes, fixed_shapes, same_net=False):
+                    if self.allowed[item] not in (None, net):
+                        self.allowed[item] = FORBIDDEN
+                    else:
+                        self.allowed[item] = net
+            owner = self.owner[item]
+            if owner is not None and self.allowed[item] not in (None, owner):
+                self.allowed[item] = FORBIDDEN
+
+        # clashes between items, each item with itself
+        entries = sorted((extent(shapes) + (item,) for item, shapes in enumerate(self.shapes) if shapes))
+        reach = max(SPACE.values())
+        self.near = [[item] if shapes else [] for item, shapes in enumerate(self.shapes)]
+        for position, (left, right, item) in enumerate(entries):
+            for other_left, _, other in entries[position + 1:]:
+                if other_left >= right + reach:
+                    break
+                if clash(self.shapes[item], self.shapes[other], same_net=False):
+                    self.near[item].append(other)
+                    self.near[other].append(item)
+
+    def _off_edge(self, shapes):
+        for layer, box in shapes:
+            keep = EDGE_KEEP.get(layer)
+            if keep is not None and (box[0] < keep or self.stack.width - box[2] < keep):
+                return True
+        return False
+
+    # terminals of a net, each a list of the nodes that can reach it
+    def terminals(self, net):
+        found = []
+        for terminal, ys in self.terminal_sites:
+            if terminal.net == net:
+                found.append(sorted(self.ids[("m1", terminal.x, y)] for y in ys))
+        for index in range(len(self.stack.gates)):
+            if self.stack.columns[index][0].gate == net:
+                pads = [self.ids[key] for key in self.graph.nodes if key[0] == "pad" and key[1] == index]
+                if not pads:
+                    raise RouteError(f"cell {self.cell}: the gate of {net} at x = {self.stack.gates[index]} nm "
+                                     "has no room for a pad")
+                found.append(sorted(pads))
+        if net in self.pins:
+            found.append(sorted(self.ids[key] for key in self.graph.nodes if key[0] == "pin" and key[1] == net))
+        return found
+
+    def span(self, net):
+        xs = [t.x for t in self.stack.terminals if t.net == net]
+        return (max(xs) - min(xs), net)
+
+    def usable(self, item, net):
+        allowed = self.allowed[item]
+        if allowed == FORBIDDEN or allowed not in (None, net):
+            return False
+        return self.owner[item] in (None, net)
+
+    def where(self, item):
+        x, y = centre(self.shapes[item])
+        return f"({x:.3f}, {y:.3f}) um"
+
+
+def strap(terminal, y):
+    """A source on a rail: Metal1 from the rail to its first Cont."""
+    rail = frame.VSS_Y if terminal.net == "VSS" else frame.VDD_Y
+    half = prim.M1_WIDTH // 2
+    return [
+        prim.box("metal1", terminal.x - half, min(rail, y), terminal.x + half, max(rail, y)),
+        prim.site_metal(terminal.x, y),
+        prim.contact(terminal.x, y),
+    ]
+
+
+def jumper(x, low, high):
+    """Metal2 between two Via1 on one track, long enough for M2.d."""
+    half = prim.HALF_VIA + prim.VIA_M2_END
+    y0, y1 = low - half, high + half
+    short = -(-rule("m2_area") // prim.M2_WIDTH) - (y1 - y0)
+    if short > 0:
+        grow = -(-short // 2 // 5) * 5
+        y0, y1 = y0 - grow, y1 + grow
+    return prim.box("metal2", x - prim.M2_WIDTH // 2, y0, x + prim.M2_WIDTH // 2, y1)
+
+
+class Router:
+    """Negotiated congestion: every net is routed in a fixed order, items that
+    several nets want grow dearer, and the nets in a clash are routed again,
+    for at most MAX_PASSES passes."""
+
+    def __init__(self, grid):
+        self.grid = grid
+
+    def route(self):
+        grid = self.grid
+        order = sorted(grid.nets, key=grid.span)
+        terminals = {net: grid.terminals(net) for net in order}
+        history = [0.0] * len(grid.shapes)
+        users = [set() for _ in grid.shapes]
+        routes = {}
+        present = FIRST_PRESENT
+        clashes = []
+        for passes in range(1, MAX_PASSES + 1):
+            again = {pair[0] for pair in clashes} if passes > 1 else set(order)
+            for net in order:
+                if net not in again:
+                    continue
+                if net in routes:
+                    for item in routes[net]:
+                        users[item].discard(net)
+                routes[net] = self._route_net(net, terminals[net], history, users, present)
+                for item in routes[net]:
+                    users[item].add(net)
+            clashes = self._clashes(routes, users)
+            if not clashes:
+                return self._result(routes, passes)
+            for item in sorted({item for pair in clashes for item in pair[2:]}):
+                history[item] += HISTORY_STEP
+            present *= PRESENT_GROWTH
+        net, other, item, _ = clashes[0]
+        raise RouteError(f"cell {grid.cell}: nets {net} and {other} still clash after {MAX_PASSES} passes, "
+                         f"near {grid.where(item)}")
+
+    def _clashes(self, routes, users):
+        found = []
+        for net in sorted(routes):
+            for item in sorted(routes[net]):
+                for other in self.grid.near[item]:
+                    for other_net in sorted(users[other]):
+                        if other_net != net:
+                            found.append((net, other_net, item, other))
+        return found
+
+    def _route_net(self, net, terminals, history, users, present):
+        grid = self.grid
+        memo = {}
+
+        def cost(item):
+            if item not in memo:
+                if not grid.usable(item, net):
+                    memo[item] = None
+                else:
+                    taken = sum(len(users[other]) - (net in users[other]) for other in grid.near[item])
+                    memo[item] = (grid.cost[item] + history[item]) * (1 + present * taken)
+            return memo[item]
+
+        if len(terminals) < 2 and net not in grid.pins:
+            raise RouteError(f"cell {grid.cell}: net {net} has one terminal and no pin")
+        start = [node for node in terminals[0] if cost(node) is not None]
+        tree = set()
+        sources = {node: cost(node) for node in start}
+        left = [set(nodes) for nodes in terminals[1:]]
+        if not left:
+            best = min(sources, key=lambda node: (sources[node], node))
+            return {best}
+        while left:
+            targets = set().union(*left)
+            path = self._search(sources, targets, cost)
+            if path is None:
+                reached = sorted(tree) or start
+                raise RouteError(f"cell {grid.cell}: net {net} finds no path from {grid.where(reached[0])} "
+                                 f"to {len(left)} more of its terminals")
+            tree.update(path)
+            left = [nodes for nodes in left if not nodes & tree]
+            sources = {item: 0.0 for item in tree if item < grid.node_count}
+        return tree
+
+    def _search(self, sources, targets, cost):
+        grid = self.grid
+        best = dict(sources)
+        heap = [(value, node) for node, value in sorted(sources.items())]
+        heapq.heapify(heap)
+        previous = {}
+        while heap:
+            value, node = heapq.heappop(heap)
+            if value > best[node]:
+                continue
+            if node in targets:
+                path = {node}
+                while node in previous:
+                    node, edge = previous[node]
+                    path.update((node, edge))
+                return path
+            for neighbour, edge in grid.adjacency[node]:
+                edge_cost = cost(edge)
+                if edge_cost is None:
+                    continue
+                node_cost = cost(neighbour)
+                if node_cost is None:
+                    continue
+                total = value + edge_cost + node_cost
+                if total < best.get(neighbour, math.inf):
+                    best[neighbour] = total
+                    previous[neighbour] = (node, edge)
+                    heapq.heappush(heap, (total, neighbour))
+        return None
+
+    def _result(self, routes, passes):
+        grid = self.grid
+        routing = Routing(passes=passes)
+        for net in sorted(routes):
+            routing.nets[net] = routes[net]
+            for item in routes[net]:
+                key = grid.keys[item]
+                if key[0] == "pin":
+                    routing.pin_tracks[net] = key[2]
+        return routing

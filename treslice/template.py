@@ -33,11 +33,6 @@ PSD_TIE_COVER = TIE_HALF_HEIGHT + rule("psd_pactiv_enclosure_pwell")
 TIE_CONT_OFFSET = 160
 TIE_CONT_PITCH = SITE_WIDTH
 
-# metal1 tracks: pitch 420 at offset 0, wires only on the inner six
-M1_TRACKS = tuple(TRACK_PITCH_Y * k for k in range(2, 8))
-M1_TRACK_LOW = M1_TRACKS[0]
-M1_TRACK_HIGH = M1_TRACKS[-1]
-
 # metal2 tracks: pitch 480 at offset 0, pins on inner tracks only
 M2_PITCH = SITE_WIDTH
 PIN_WIDTH = 200
@@ -57,48 +52,15 @@ EDGE_METAL1 = -(-rule("m1_space") // 2 // 5) * 5
 NMOS_WIDTH_MAX = NMOS_TOP - NMOS_BOTTOM
 PMOS_WIDTH_MAX = PMOS_TOP - PMOS_BOTTOM
 
-# channel levels: metal1 wire heights, and the y of the metal2 levels
-WIRE_HEIGHT = rule("m1_width")
-PAD_HEIGHT = rule("via1_size") + 2 * rule("via1_m1_enclosure")
-STRIP_HALF_WIDTH = rule("via1_size") // 2 + rule("via1_m1_endcap")
-M2_LOW = NMOS_BOTTOM + rule("cont_active_enclosure") + rule("cont_size") // 2
-M2_HIGH = PMOS_TOP - rule("cont_active_enclosure") - rule("cont_size") // 2
+# slice metal1: a grid of its own at M1.a + M1.b, through the one gate-pad track that Cnt.e allows at full width
+M1_PITCH = rule("m1_width") + rule("m1_space")
+PAD_Y = NMOS_TOP + rule("poly_cont_active_space") + rule("cont_size") // 2
+TRACKS_BELOW_PAD = 3
+TRACKS_ABOVE_PAD = 4
+SLICE_TRACKS = tuple(PAD_Y + M1_PITCH * k for k in range(-TRACKS_BELOW_PAD, TRACKS_ABOVE_PAD + 1))
 
-
-def contact_rows(width):
-    pitch = rule("cont_size") + rule("cont_space")
-    return (width - 2 * rule("cont_active_enclosure") + rule("cont_space")) // pitch
-
-
-def strip_top(width, bottom=NMOS_BOTTOM):
-    """Top of the metal1 over the Cont of an NMOS source or drain; the strip is
-    wide enough for the Cont endcap on its sides, so its top is the Cont's."""
-    pitch = rule("cont_size") + rule("cont_space")
-    return bottom + rule("cont_active_enclosure") + (contact_rows(width) - 1) * pitch + rule("cont_size")
-
-
-def strip_bottom(width, top=PMOS_TOP):
-    """Bottom of the metal1 over the Cont of a PMOS source or drain, the mirror of strip_top."""
-    return top - strip_top(width, 0)
-
-
-def channel():
-    """Y of the three metal1 levels between the NMOS and PMOS strips.
-
-    The lowest level lies at M1.b above the tallest NMOS strip, and each next
-    one at M1.b above the last, so the slice has metal1 gaps of exactly M1.b.
-    The middle level carries the gate contacts and Via1, so it is as tall as
-    a Via1 pad.
-    """
-    space = rule("m1_space")
-    low = strip_top(NMOS_WIDTH_MAX) + space + WIRE_HEIGHT // 2
-    middle = low + WIRE_HEIGHT // 2 + space + PAD_HEIGHT // 2
-    high = middle + PAD_HEIGHT // 2 + space + WIRE_HEIGHT // 2
-    return low, middle, high
-
-
-def level_height(level):
-    return PAD_HEIGHT if level == 1 else WIRE_HEIGHT
+# horizontal metal2, only where the count of passing nets asks for it
+M2_LEVELS = (SLICE_TRACKS[1], SLICE_TRACKS[-2])
 
 
 def cell_width(sites):
@@ -122,9 +84,10 @@ def check(values=None):
     negative margin is a broken rule. values may move any constant."""
     v = constants()
     v.update(values or {})
-    space = rule("m1_space")
-    low, middle, high = _channel(v)
-    wire, pad = v["WIRE_HEIGHT"] // 2, v["PAD_HEIGHT"] // 2
+    half_cont = rule("cont_size") // 2
+    half_wire = rule("m1_width") // 2
+    lowest = v["PAD_Y"] - v["TRACKS_BELOW_PAD"] * v["M1_PITCH"]
+    highest = v["PAD_Y"] + v["TRACKS_ABOVE_PAD"] * v["M1_PITCH"]
     tie_low = v["VSS_Y"] + v["TIE_HALF_HEIGHT"]
     tie_high = v["VDD_Y"] - v["TIE_HALF_HEIGHT"]
     nmos_top = v["NMOS_BOTTOM"] + v["NMOS_WIDTH_MAX"]
@@ -152,17 +115,19 @@ def check(values=None):
          - rule("cont_active_enclosure")),
         ("nmos within its region", v["NMOS_TOP"] - nmos_top),
         ("pmos within its region", pmos_bottom - v["PMOS_BOTTOM"]),
-        ("M1.b nmos strip to the lowest level", low - wire - strip_top(v["NMOS_WIDTH_MAX"], v["NMOS_BOTTOM"]) - space),
-        ("M1.b lowest to middle level", middle - pad - (low + wire) - space),
-        ("M1.b middle to highest level", high - wire - (middle + pad) - space),
-        ("M1.b highest level to the pmos strip", strip_bottom(v["PMOS_WIDTH_MAX"], v["PMOS_TOP"]) - (high + wire) - space),
-        ("Cnt.e gate contact to the nmos region", middle - rule("cont_size") // 2 - v["NMOS_TOP"]
+        ("M1.b slice track pitch", v["M1_PITCH"] - rule("m1_width") - rule("m1_space")),
+        ("Cnt.b contact sites at the track pitch", v["M1_PITCH"] - rule("cont_size") - rule("cont_space")),
+        ("Cnt.c lowest slice track in the NMOS region", lowest - half_cont - v["NMOS_BOTTOM"]
+         - rule("cont_active_enclosure")),
+        ("Cnt.c highest slice track in the PMOS region", v["PMOS_TOP"] - rule("cont_active_enclosure")
+         - (highest + half_cont)),
+        ("Cnt.e gate pad above the nmos region", v["PAD_Y"] - half_cont - v["NMOS_TOP"]
          - rule("poly_cont_active_space")),
-        ("Cnt.e gate contact to the pmos region", v["PMOS_BOTTOM"] - (middle + rule("cont_size") // 2)
+        ("Cnt.e gate pad below the pmos region", v["PMOS_BOTTOM"] - (v["PAD_Y"] + half_cont)
          - rule("poly_cont_active_space")),
-        ("M1.e lowest level off the rail-side track", low - wire - (v["VSS_Y"] + rail) - rule("m1_wide_space")),
-        ("M1.e highest level off the rail-side track", v["VDD_Y"] - rail - (high + wire) - rule("m1_wide_space")),
-        ("levels within the six usable tracks", min(low - v["M1_TRACK_LOW"], v["M1_TRACK_HIGH"] - high)),
+        ("M1.e lowest slice track off the VSS rail", lowest - half_wire - (v["VSS_Y"] + rail) - rule("m1_wide_space")),
+        ("M1.e highest slice track off the VDD rail", v["VDD_Y"] - rail - (highest + half_wire)
+         - rule("m1_wide_space")),
         ("M2.a pin width", v["PIN_WIDTH"] - rule("m2_width")),
         ("M2.d pin area", v["PIN_WIDTH"] * v["PIN_MIN_HEIGHT"] - rule("m2_area")),
         ("Act.b activ off the side edge", 2 * v["EDGE_ACTIV"] - rule("act_space")),
@@ -173,9 +138,3 @@ def check(values=None):
         ("tapless slice within the tie distance", v["TIE_DISTANCE"] - v["TAPLESS_WIDTH"] // 2),
     ]
 
-
-def _channel(v):
-    """The channel levels as channel() places them, from the given constants."""
-    low, middle, high = channel()
-    moved = strip_top(v["NMOS_WIDTH_MAX"], v["NMOS_BOTTOM"]) - strip_top(NMOS_WIDTH_MAX)
-    return low + moved, middle + moved, high + moved

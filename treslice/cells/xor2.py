@@ -2,32 +2,38 @@ from ..circuit import Circuit, Device
 from ..primitives import Column
 
 NAME = "xor2_1"
-FUNCTION = "X = A ^ B"
+FUNCTIONS = {"X": "A ^ B"}
 
 # nor2 widths in nm, chosen by benches/xor2_sizing.py; the aoi21 is the _1 output stage
 NOR_NMOS = 550
 NOR_PMOS = 840
 
 
+def devices(output, first=1, nor_nmos=NOR_NMOS, nor_pmos=NOR_PMOS):
+    # nor2 into aoi21: output = !(a & b | !(a | b)), inputs on gates only
+    n, p = (lambda k: f"MN{first + k}"), (lambda k: f"MP{first + k}")
+    return [
+        Device(n(0), "nmos", "nor", "A", "VSS", nor_nmos),
+        Device(n(1), "nmos", "nor", "B", "VSS", nor_nmos),
+        Device(p(0), "pmos", "pnor", "A", "VDD", nor_pmos),
+        Device(p(1), "pmos", "nor", "B", "pnor", nor_pmos),
+        Device(n(2), "nmos", "naoi", "A", "VSS", 740),
+        Device(n(3), "nmos", output, "B", "naoi", 740),
+        Device(n(4), "nmos", output, "nor", "VSS", 740),
+        Device(p(2), "pmos", "paoi", "A", "VDD", 1120),
+        Device(p(3), "pmos", "paoi", "B", "VDD", 1120),
+        Device(p(4), "pmos", output, "nor", "paoi", 1120),
+    ]
+
+
 def circuit(nor_nmos=NOR_NMOS, nor_pmos=NOR_PMOS):
-    # nor2 into aoi21: x = !(a & b | !(a | b)), inputs on gates only
-    return Circuit(NAME, inputs=["A", "B"], outputs=["X"], devices=[
-        Device("MN1", "nmos", "nor", "A", "VSS", nor_nmos),
-        Device("MN2", "nmos", "nor", "B", "VSS", nor_nmos),
-        Device("MP1", "pmos", "pnor", "A", "VDD", nor_pmos),
-        Device("MP2", "pmos", "nor", "B", "pnor", nor_pmos),
-        Device("MN3", "nmos", "naoi", "A", "VSS", 740),
-        Device("MN4", "nmos", "X", "B", "naoi", 740),
-        Device("MN5", "nmos", "X", "nor", "VSS", 740),
-        Device("MP3", "pmos", "paoi", "A", "VDD", 1120),
-        Device("MP4", "pmos", "paoi", "B", "VDD", 1120),
-        Device("MP5", "pmos", "X", "nor", "paoi", 1120),
-    ]).check()
+    return Circuit(NAME, inputs=["A", "B"], outputs=["X"],
+                   devices=devices("X", nor_nmos=nor_nmos, nor_pmos=nor_pmos)).check()
 
 
-def columns(cell):
-    pairs = [("MN1", "MP1"), ("MN2", "MP2"), ("MN3", "MP3"), ("MN4", "MP4"), ("MN5", "MP5")]
-    return [Column(cell.device(n), cell.device(p)) for n, p in pairs]
+def columns(cell, first=1):
+    return [Column(cell.device(f"MN{first + k}"), cell.device(f"MP{first + k}")) for k in range(5)]
 
 
-PIN_TRACKS = {}
+def stages(cell):
+    return [columns(cell)]

@@ -1,0 +1,121 @@
+import itertools
+
+import pytest
+
+from treslice import build, placer
+from treslice import primitives as prim
+from treslice import template as frame
+from treslice.circuit import Circuit, Device
+
+
+def fanout_cell(count):
+    """Inverters on the left whose outputs all drive NMOS gates on the right, so every output passes the middle."""
+    devices = []
+    for k in range(count):
+        devices += [Device(f"MN{k}", "nmos", f"Y{k}", f"I{k}", "VSS", 740),
+                    Device(f"MP{k}", "pmos", f"Y{k}", f"I{k}", "VDD", 1120)]
+    devices += [Device(f"MS{k}", "nmos", "Z", f"Y{k}", "VSS", 740) for k in range(count)]
+    return Circuit("fan", inputs=[f"I{k}" for k in range(count)], outputs=["Z"], devices=devices).check()
+
+
+def fanout_stack(count):
+    cell = fanout_cell(count)
+    columns = [prim.Column(cell.device(f"MN{k}"), cell.device(f"MP{k}")) for k in range(count)]
+    columns += [prim.Column(cell.device(f"MS{k}"), None) for k in range(count)]
+    return prim.place("fan", cell, columns)
+
+
+def worst(stack):
+    return max(placer.passing(stack), key=lambda count: (count.over, count.x))
+
+
+# capacity
+def test_passing_nets_one_past_the_tracks():
+    over = {count: worst(fanout_stack(count)).over for count in range(2, 12)}
+    first = min(count for count, value in over.items() if value > 0)
+    assert over[first] == 1 and over[first - 1] == 0
+
+    placer.check_capacity("fan", fanout_stack(first - 1))
+    stack = fanout_stack(first)
+    column = min((count for count in placer.passing(stack) if count.over > 0), key=lambda count: count.x)
+    with pytest.raises(prim.LayoutError) as error:
+        placer.check_capacity("fan", stack)
+    message = str(error.value)
+    assert message.startswith(f"cell fan: {len(column.nets)} nets pass the column at x = {column.x} nm (")
+    assert all(net in message for net in column.nets)
+    assert f"which has {column.tracks} free Metal1 tracks" in message
+
+
+def test_metal2_levels_carry_two_more():
+    count = min(count for count in range(2, 14) if worst(fanout_stack(count)).over > 0)
+    spare = len(frame.M2_LEVELS)
+    placer.check_capacity("fan", fanout_stack(count + spare - 1), spare=spare)
+    with pytest.raises(prim.LayoutError, match=r"free Metal1 tracks and 2 Metal2 levels"):
+        placer.check_capacity("fan", fanout_stack(count + spare), spare=spare)
+
+
+def test_tracks_at_a_contact_column():
+    stack = fanout_stack(2)
+    counts = {count.x: count for count in placer.passing(stack)}
+    gate = counts[stack.gates[0]]
+    [drain] = [t.x for t in stack.terminals if t.net == "Y0" and t.row == "nmos"]
+    assert gate.tracks == len(frame.SLICE_TRACKS) - 1
+    assert counts[drain].tracks == len(frame.SLICE_TRACKS) - 3
+
+
+# crossings
+def test_crossing_blocked_by_a_passing_net():
+    stack = fanout_stack(3)
+    crossing = dict(placer.crossings(stack))
+    assert set(crossing) == {"Y0", "Y1", "Y2"}
+    assert crossing["Y0"] == ()
+    # at the gate of its own sink Y0 has ended, and Y1 still passes
+    assert crossing["Y2"] == ("Y1",)
+    assert placer.metal2_levels_needed(stack)
+
+
+# orders
+def stage_of(count):
+    cell = fanout_cell(count)
+    return cell, [prim.Column(cell.device(f"MN{k}"), cell.device(f"MP{k}")) for k in range(count)]
+
+
+def test_every_order_up_to_the_limit():
+    _, stage = stage_of(placer.MAX_EXHAUSTIVE)
+    orders = placer.euler_orders(stage)
+    assert len(orders) == len(list(itertools.permutations(range(placer.MAX_EXHAUSTIVE))))
+
+
+def test_chains_one_past_the_limit():
+    _, stage = stage_of(placer.MAX_EXHAUSTIVE + 1)
+    orders = placer.euler_orders(stage)
+    assert 0 < len(orders) <= placer.MAX_EXHAUSTIVE + 1
+    assert all(sorted(order) == list(range(placer.MAX_EXHAUSTIVE + 1)) for order in orders)
+
+
+@pytest.mark.parametrize("flip", [False, True])
+def test_best_placement_in_either_order(flip):
+    # the same two stages given in both orders: the ranking, not the input order, picks
+    cell = fanout_cell(3)
+    inverters = [prim.Column(cell.device(f"MN{k}"), cell.device(f"MP{k}")) for k in range(3)]
+    sinks = [prim.Column(cell.device(f"MS{k}"), None) for k in range(3)]
+    stages = [sinks, inverters] if flip else [inverters, sinks]
+    best = placer.placements("fan", cell, stages)[0]
+    ranks = [placer.rank(stack) for stack in placer.placements("fan", cell, stages, keep=100)]
+    assert placer.rank(best) == min(ranks)
+
+
+def test_device_wider_than_its_region():
+    cell = Circuit("wide", inputs=["A"], outputs=["Y"], devices=[
+        Device("MN1", "nmos", "Y", "A", "VSS", frame.NMOS_WIDTH_MAX + 5),
+        Device("MP1", "pmos", "Y", "A", "VDD", 1120)]).check()
+    with pytest.raises(prim.LayoutError, match=r"cell wide: MN1 is 965 nm wide, over the 960 nm of its region"):
+        placer.placements("wide", cell, [[prim.Column(cell.device("MN1"), cell.device("MP1"))]])
+
+
+# output spacing
+def test_outputs_spread_a_pitch_apart():
+    module = build.LOGIC_CELLS["ha_1"]
+    cell = module.circuit()
+    stack = placer.placements("ha_1", cell, module.stages(cell), build.min_sites(cell), outputs=cell.outputs)[0]
+    assert placer.misalignment(stack, cell.outputs) < prim.CONTACTED_PITCH
