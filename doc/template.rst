@@ -201,7 +201,7 @@ After routing, every further site of a terminal gets a Cont where its Metal1
 and the join along the column keep clear of every other net, outwards from the
 sites in use and never past a site left empty. Where a net's Metal1 still
 lies over its own diffusion with room for a Cont, one is added there, so that
-the contact rule holds (see Contact rule).
+the contact rule of :doc:`generation` holds.
 
 Gate pads
 ---------
@@ -221,7 +221,7 @@ Metal2 runs vertically on the inner tracks of the cell, as in the block. A
 Via1 joins it to Metal1 on any slice track, and a vertical jumper on one track
 may carry a net across the gate-pad row. Horizontal Metal2 is offered on the
 two ``M2_LEVELS`` only where the placer's count shows that Metal1 cannot carry
-the cell (see Placement), and the build report of every cell gives the pieces
+the cell (see :doc:`generation`), and the build report of every cell gives the pieces
 and length of its horizontal Metal2 and of its jumpers. Every Metal2 shape of
 a slice other than its pins is written to the LEF as obstruction.
 
