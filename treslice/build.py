@@ -36,10 +36,7 @@ def output_tracks(stack, outputs):
     if len(outputs) < 2:
         return [{}]
     pitch = frame.SLICE_PITCH_TRACKS
-    centres = []
-    for net in outputs:
-        xs = [t.x for t in stack.terminals if t.net == net and t.kind == "diffusion"]
-        centres.append(sum(xs) / len(xs))
+    centres = [prim.drain_centre(stack.terminals, net) for net in outputs]
     choices = []
     for first in range(1, stack.sites - pitch * (len(outputs) - 1)):
         tracks = [frame.M2_PITCH * (first + pitch * k) for k in range(len(outputs))]

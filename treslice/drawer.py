@@ -17,7 +17,6 @@ class Drawing:
 
     def __init__(self, grid, routing):
         self.grid = grid
-        self.routing = routing
         self.nets = {}
         self.pins = {}
         for net, shapes in grid.fixed:
@@ -80,9 +79,9 @@ class Drawing:
                 for layer, gap in router.space_markers([self.nets[net]]):
                     if layer != "metal1":
                         continue
-                    fill = [(layer, on_grid(gap))]
-                    if not any(router.clash(fill, shapes, same_net=False) for _, shapes in self.others(net)):
-                        self.nets[net].append(fill[0])
+                    fill = (layer, on_grid(gap))
+                    if self.fits(net, [fill]):
+                        self.nets[net].append(fill)
                         added = True
             if not added:
                 return
@@ -97,12 +96,9 @@ class Drawing:
                     continue
                 inside = [b for b in boxes if polygon.contain(((b[0] + b[2]) / 2, (b[1] + b[3]) / 2))]
                 for grown in growths(inside, limit - polygon.area()):
-                    candidate = [("metal1", grown)]
                     piece = gdstk.boolean([polygon, gdstk.rectangle(grown[:2], grown[2:])], [], "or")
-                    if sum(p.area() for p in piece) < limit:
-                        continue
-                    if not any(router.clash(candidate, shapes, same_net=False) for _, shapes in self.others(net)):
-                        self.nets[net].append(candidate[0])
+                    if sum(p.area() for p in piece) >= limit and self.fits(net, [("metal1", grown)]):
+                        self.nets[net].append(("metal1", grown))
                         break
 
     def fill_rooms(self):

@@ -54,10 +54,7 @@ def rank(stack, outputs=()):
 
 def misalignment(stack, outputs):
     """How far, in nm, the drains of consecutive outputs lie from SLICE_PITCH_TRACKS tracks apart."""
-    centres = []
-    for net in outputs:
-        xs = [t.x for t in stack.terminals if t.net == net and t.kind == "diffusion"]
-        centres.append(sum(xs) // len(xs))
+    centres = [prim.drain_centre(stack.terminals, net) for net in outputs]
     target = frame.SLICE_PITCH_TRACKS * frame.M2_PITCH
     return sum(abs(right - left - target) for left, right in zip(centres, centres[1:]))
 

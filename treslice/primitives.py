@@ -304,9 +304,14 @@ def positions(first, gaps):
     return gates
 
 
-def output_x(net, gates, sides, slots):
-    xs = [terminal.x for terminal in row_terminals(None, sides, slots, gates) if terminal.net == net]
+def drain_centre(terminals, net):
+    """Mean x of a net's sources and drains."""
+    xs = [terminal.x for terminal in terminals if terminal.net == net and terminal.kind == "diffusion"]
     return sum(xs) // len(xs) if xs else 0
+
+
+def output_x(net, gates, sides, slots):
+    return drain_centre(row_terminals(None, sides, slots, gates), net)
 
 
 def row_terminals(columns, sides, slots, gates):
