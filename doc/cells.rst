@@ -1,10 +1,9 @@
 Cells
 =====
 
-The drawn cells are two logic cells, xor2_1 and ha_1, and the two cells that
-complete a row, tap and fill_1. All four use the slice frame, and the logic
-cells are placed and routed as :doc:`generation` describes. The full adder
-fa_1 is designed but does not route yet (see fa_1 below).
+The drawn cells are three logic cells, xor2_1, ha_1 and fa_1, and the two
+cells that complete a row, tap and fill_1. All five use the slice frame, and
+the logic cells are placed and routed as :doc:`generation` describes.
 
 xor2_1
 ------
@@ -389,26 +388,101 @@ extracted wiring is 6.51 fF, against 3.31 fF for the kit's sg13g2_xor2_1 and
 fa_1
 ----
 
-fa_1 is designed as a mirror adder of 28 transistors (``treslice/cells/fa.py``).
-The carry stage forms COb = not(A·B + CI·(A + B)) and the sum stage
-Sb = not(A·B·CI + COb·(A + B + CI)), each with the same series-parallel shape
-in its NMOS and PMOS networks, and two inverters with the kit's ``_1`` drive
-give CO and S. It was chosen over a transmission-gate adder because every
-input reaches gates only, so a driver pays only gate charge (case R2.1 of the
-design review), and because both outputs are restored CMOS stages. The stage
-devices are 0.55 um NMOS and 0.84 um PMOS, narrow enough that their gate pads
-may sit on three slice tracks.
+fa_1 computes S = A xor B xor CI and CO = A·B + CI·(A + B) with 30
+transistors in three stages (``treslice/cells/fa.py``). The first forms
+P = A xor B with the NOR2 and AOI21 of xor2_1, the second the carry as an
+AOI22, COb = not(A·B + P·CI), into an inverter, and the third S = P xor CI
+with a second NOR2 and AOI21. This is the structure of the kit composition
+that the specification compares fa_1 with (two sg13g2_xor2_1, an
+sg13g2_and2_1 and an sg13g2_a21o_1) drawn as one cell. A·B + P·CI equals
+the majority, because where A and B are both 1 the first term holds and P is
+0. Every input reaches gates
+only, so a driver pays gate charge alone (case R2.1 of the design review),
+and both outputs are restored static CMOS stages.
 
-fa_1 does not route yet. In 28 sites, the specification's limit of
-50.8032 um², every placement tried ends with two nets still clashing after the
-router's pass limit, and 32 and 36 sites did not route either. A, B and CI each
-drive four gates in both stages and pass every column where COb, Sb and CO
-join their NMOS and PMOS drains. With the three inputs left out the other
-eight nets route, and with A and B or A and CI added they still route, but
-not with B and CI or all three, so the grid lacks about one net of capacity
-where the inputs cross the carry and sum nodes. The cell is therefore not in the library's build, the
-pending row ``router:capacity`` keeps the evidence, and
-``tests/test_router.py`` keeps the 28-site case as a listed miss.
+.. list-table::
+   :header-rows: 1
+   :widths: 16 26 30 28
+
+   * - stage
+     - devices
+     - function
+     - widths NMOS / PMOS (um)
+   * - sum of A and B
+     - MN1 to MN5, MP1 to MP5
+     - P = A xor B, as xor2_1
+     - 0.55 / 0.84 (NOR2), 0.74 / 1.12 (AOI21)
+   * - carry
+     - MN6 to MN9, MP6 to MP9
+     - COb = not(A·B + P·CI)
+     - 0.55 / 0.84
+   * - carry output
+     - MN10, MP10
+     - CO = not COb
+     - 0.74 / 1.12
+   * - sum with CI
+     - MN11 to MN15, MP11 to MP15
+     - S = P xor CI, as xor2_1
+     - 0.55 / 0.84 (NOR2), 0.74 / 1.12 (AOI21)
+
+The plan named a mirror adder (28 transistors) or a transmission-gate adder.
+The mirror adder was designed first and does not route on the slice grid,
+because A, B and CI each drive three or four gates spread over both of its
+stages and cross every column where the carry and sum nodes join their NMOS
+and PMOS drains. No placement tried in 28 sites routed, nor did 32, 36 or 44
+sites, other stage orders, narrower devices, more passes or other router
+costs (pending row ``router:capacity``, where ``tests/cases/mirror_adder.py``
+and a listed miss in ``tests/test_router.py`` keep it). A transmission-gate
+adder has a drain net across the NMOS and PMOS halves at every gate, which
+asks more of the same crossings. The three-stage adder keeps A and B to the
+left two stages and CI to the right two, and the router finds it in 10
+passes.
+
+fa_1 is 23 sites (11.04 x 3.78 um, 41.731 um² of placement area), under the
+specification's limit of 28 sites (50.8032 um²) and over the stretch goal of
+30.4819 um². It uses no horizontal Metal2 and 29 steps of Metal2 jumpers
+(9.86 um) on its inner tracks. The sign-off run of this change measured
+13.02 fF of extracted wiring, against 12.02 fF for the kit composition
+summed the same way from the netlists that ``signoff extract`` writes for the
+kit's cells (3.31 fF for each sg13g2_xor2_1, 2.16 fF for sg13g2_and2_1 and
+3.22 fF for sg13g2_a21o_1).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 40
+
+   * - pin
+     - direction
+     - layer
+     - track x (um)
+   * - CO
+     - output
+     - Metal2
+     - 6.72 (track t = 14)
+   * - S
+     - output
+     - Metal2
+     - 10.56 (track t + 8)
+   * - A
+     - input
+     - Metal2
+     - 4.80
+   * - B
+     - input
+     - Metal2
+     - 0.96
+   * - CI
+     - input
+     - Metal2
+     - 6.24
+   * - VDD
+     - inout
+     - Metal1
+     - top rail
+   * - VSS
+     - inout
+     - Metal1
+     - bottom rail
 
 tap and fill_1
 --------------

@@ -154,7 +154,9 @@ keeps what was shown.
      - blocks sign-off
      - The router was replaced (see Router change). The placer searches
        stages over 7 columns by pairwise swaps.
-     - fa_1 still does not route, pending row ``router:capacity``.
+     - The mirror adder still does not route, pending row
+       ``router:capacity``. fa_1 is the three-stage adder of *Cells* and
+       routes in 23 sites.
    * - M2
      - xor2_1 with the kit's NOR2 widths measured 1.027 to 1.031 in delay and
        1.042 to 1.046 in energy against sg13g2_xor2_1 after extraction.
@@ -225,8 +227,8 @@ each in the project.
        wire between two moved pads. A Metal2 jumper is the other way across.
      - ``tests/test_router.py::test_drain_crosses_between_moved_pads``
        routes a drain between two gates at the contacted pitch through
-       both moved pads. fa_1 does not route yet, pending row
-       ``router:capacity``.
+       both moved pads. drc and lvs of xor2_1, ha_1 and fa_1, whose route
+       uses three moved pads.
    * - RC2
      - On the 0.42 um tracks a contact column leaves three through tracks,
        and the mirror adder passes five or six nets at its rail columns.
@@ -236,7 +238,10 @@ each in the project.
        levels only where the count shows the need.
      - ``tests/test_placer.py`` (a column one net past its tracks fails and
        names the column and the nets, the two levels carry two more).
-       fa_1 within 28 sites is not met, pending row ``router:capacity``.
+       fa_1 routes in 23 sites, and the goal ``fa_1.area_um2`` (41.731 um²
+       against 50.8032 um²) passes in signoff. It is the three-stage adder
+       of *Cells*, because the mirror adder does not route (pending row
+       ``router:capacity``).
    * - RC3
      - With contact sites only on the 0.42 um tracks a 0.42 um NMOS gets no
        Cont, and a rule of "fewer Conts than the width allows" fails every
@@ -247,7 +252,10 @@ each in the project.
        terminal's own Metal1 and is missing, and the drawer fills every such
        place before it writes the cell.
      - ``tests/test_contacts.py``, ``make contacts`` on every built cell.
-       The fa_cont fault waits for fa_1, pending row ``faults:fa_cont``.
+       The fa_cont fault leaves out the lower of the two Conts on the
+       NMOS drain of fa_1's CO. As drawn, lvs does not catch it, because CO
+       stays joined through the other Cont, and the contact rule does: it is
+       the fault's command in ``signoff/treslice.toml``.
    * - RC4
      - Contact fill checked only crossing wires, and a fill Cont beside a
        gate riser put its Metal1 0.095 um from the riser.
@@ -256,7 +264,7 @@ each in the project.
        the same clash test as the routes, and fill never reaches past a site
        left empty.
      - ``tests/test_router.py::test_fill_site_beside_a_riser_stays_empty``,
-       drc of xor2_1 and ha_1.
+       drc of xor2_1, ha_1 and fa_1.
    * - RC5
      - The 2P + 2 width rule for every cell widened xor2_1 to 18 sites and
        ha_1 to 18 (32.66 um²), and the capacity target named a kit full
@@ -267,10 +275,12 @@ each in the project.
        the specification's fa_1 limit of 28 sites.
      - goals ``xor2_1.area_um2`` (14.515 um², 8 sites) and ``ha_1.area_um2``
        (21.773 um², 12 sites) pass in signoff;
-       ``tests/test_router.py::test_outputs_a_pitch_apart``.
+       ``tests/test_views.py::test_adder_outputs_a_pitch_apart_within_the_area_limit``
+       for ha_1 and fa_1.
 
-Not fixed by this change: fa_1, and with it fa_2 and the counters, needs more
-routing capacity than the slice grid gives where its three inputs cross the
-carry and sum nodes (pending row ``router:capacity``). An exploration of other
-stage orders, device widths, Metal2 levels, router costs, a rip-up router and
-input home levels did not route it in 28 to 36 sites.
+Not fixed by this change: the 28-transistor mirror adder needs more routing
+capacity than the slice grid gives where its three inputs cross the carry and
+sum nodes (pending row ``router:capacity``). Other stage orders, device
+widths, Metal2 levels, router costs, a rip-up of every net in each pass, gates
+on the Metal2 grid and 28, 32, 36 and 44 sites did not route it. fa_1 is drawn as a
+three-stage adder instead (see *Full adder topology*).

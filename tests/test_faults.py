@@ -3,6 +3,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import pytest
+
 ROOT = Path(__file__).resolve().parents[1]
 
 
@@ -19,9 +21,15 @@ def build(root, out, cell):
                           capture_output=True, text=True)
 
 
-def test_m1_space_patch_says_it_is_a_test_bug():
-    first = (ROOT / "tests" / "faults" / "m1_space.patch").read_text().splitlines()[0]
+@pytest.mark.parametrize("patch", ["m1_space.patch", "fa_cont.patch"])
+def test_patch_says_it_is_a_test_bug(patch):
+    first = (ROOT / "tests" / "faults" / patch).read_text().splitlines()[0]
     assert first.startswith("This is a deliberate test bug")
+
+
+def test_fa_cont_patch_applies(tmp_path):
+    copy = patched_copy(tmp_path, "fa_cont.patch")
+    assert 'carry = drawing.nets["CO"]' in (copy / "treslice" / "drawer.py").read_text()
 
 
 def test_m1_space_is_refused_by_the_generator(tmp_path):

@@ -12,6 +12,8 @@ from treslice import template as frame
 from treslice.circuit import Circuit, Device
 from treslice.views import gds
 
+from cases import mirror_adder
+
 ROOT = Path(__file__).resolve().parents[1]
 RAILS = ("VDD", "VSS")
 
@@ -86,13 +88,6 @@ def test_fixed_track_not_inner(views):
     for track in (0, 240, stack.width):
         with pytest.raises(router.RouteError, match=rf"cell xor2_1: pin X .*x = {track} nm"):
             router.Grid("xor2_1", stack, ["A", "B", "X"], ["X", "A", "B"], {"X": track})
-
-
-def test_outputs_a_pitch_apart():
-    views = build.build("ha_1")
-    tracks = {net: (box[0] + box[2]) // 2 for net, [(_, box)] in views["shapes"].pins.items() if net not in RAILS}
-    assert tracks["S"] - tracks["CO"] == frame.SLICE_PITCH_TRACKS * frame.M2_PITCH
-    assert views["shapes"].width <= 13 * frame.SITE_WIDTH
 
 
 # negotiated congestion: the xor2_1 routing needs more than one pass
@@ -199,12 +194,11 @@ def test_draw_finds_a_planted_short(views):
         drawer.draw("xor2_1", views["stack"], grid, planted)
 
 
-# fa_1 does not route yet: a listed miss, row router:capacity in signoff/pending
+# the 28-transistor mirror adder does not route in 28 sites: a listed miss, row router:capacity in signoff/pending
 @pytest.mark.xfail(reason="listed miss: router:capacity in signoff/pending", raises=router.RouteError, strict=True)
-def test_full_adder_routes_in_28_sites():
-    from treslice.cells import fa
-    cell = fa.circuit()
+def test_mirror_adder_routes_in_28_sites():
+    cell = mirror_adder.circuit()
     nets = sorted(net for net in cell.nets() if net not in RAILS)
-    stack = placer.placements("fa_1", cell, fa.stages(cell), 28, outputs=cell.outputs)[0]
+    stack = placer.placements(cell.name, cell, mirror_adder.stages(cell), 28, outputs=cell.outputs)[0]
     tracks = build.output_tracks(stack, cell.outputs)[0]
-    build.route("fa_1", stack, nets, list(cell.outputs) + list(cell.inputs), tracks)
+    build.route(cell.name, stack, nets, list(cell.outputs) + list(cell.inputs), tracks)

@@ -47,6 +47,19 @@ def test_site(built):
     assert {"SIZE 0.48 BY 3.78 ;", "SYMMETRY Y ;", "CLASS CORE ;"} <= lines
 
 
+@pytest.mark.parametrize("cell, sites", [("ha_1", 13), ("fa_1", 28)])
+def test_adder_outputs_a_pitch_apart_within_the_area_limit(built, cell, sites):
+    text = (built / "lef" / f"{cell}.lef").read_text()
+    width = float(re.search(r"^  SIZE (\S+) BY", text, re.M).group(1))
+    centres = {}
+    for pin in ("CO", "S"):
+        block = re.search(rf"^  PIN {pin}$(.*?)^  END {pin}$", text, re.S | re.M).group(1)
+        [rect] = re.findall(r"RECT (\S+) \S+ (\S+) \S+ ;", block)
+        centres[pin] = round((float(rect[0]) + float(rect[1])) / 2 * 1000)
+    assert centres["S"] - centres["CO"] == template.SLICE_PITCH_TRACKS * template.M2_PITCH
+    assert round(width * 1000) <= sites * template.SITE_WIDTH
+
+
 def test_committed_views_are_current(built):
     assert text_views(ROOT) == text_views(built)
     stale = [str(view) for view in text_views(built) if (ROOT / view).read_text() != (built / view).read_text()]

@@ -9,11 +9,11 @@ from . import primitives as prim
 from . import drawer, placer, router
 from . import template as frame
 from .circuit import Circuit
-from .cells import ha, xor2
+from .cells import fa, ha, xor2
 from .views import gds, lef, verilog
 
 GENERATOR = "treslice.build"
-LOGIC_CELLS = {"xor2_1": xor2, "ha_1": ha}
+LOGIC_CELLS = {"xor2_1": xor2, "ha_1": ha, "fa_1": fa}
 SUPPORT_CELLS = ("tap", "fill_1")
 CELLS = tuple(LOGIC_CELLS) + SUPPORT_CELLS
 PLACEMENT_TRIES = 8

@@ -9,20 +9,22 @@ NOR_NMOS = 550
 NOR_PMOS = 840
 
 
-def devices(output, first=1, nor_nmos=NOR_NMOS, nor_pmos=NOR_PMOS):
+def devices(output, first=1, nor_nmos=NOR_NMOS, nor_pmos=NOR_PMOS, inputs=("A", "B"), tag=""):
     # nor2 into aoi21: output = !(a & b | !(a | b)), inputs on gates only
     n, p = (lambda k: f"MN{first + k}"), (lambda k: f"MP{first + k}")
+    a, b = inputs
+    nor, pnor, naoi, paoi = (name + tag for name in ("nor", "pnor", "naoi", "paoi"))
     return [
-        Device(n(0), "nmos", "nor", "A", "VSS", nor_nmos),
-        Device(n(1), "nmos", "nor", "B", "VSS", nor_nmos),
-        Device(p(0), "pmos", "pnor", "A", "VDD", nor_pmos),
-        Device(p(1), "pmos", "nor", "B", "pnor", nor_pmos),
-        Device(n(2), "nmos", "naoi", "A", "VSS", 740),
-        Device(n(3), "nmos", output, "B", "naoi", 740),
-        Device(n(4), "nmos", output, "nor", "VSS", 740),
-        Device(p(2), "pmos", "paoi", "A", "VDD", 1120),
-        Device(p(3), "pmos", "paoi", "B", "VDD", 1120),
-        Device(p(4), "pmos", output, "nor", "paoi", 1120),
+        Device(n(0), "nmos", nor, a, "VSS", nor_nmos),
+        Device(n(1), "nmos", nor, b, "VSS", nor_nmos),
+        Device(p(0), "pmos", pnor, a, "VDD", nor_pmos),
+        Device(p(1), "pmos", nor, b, pnor, nor_pmos),
+        Device(n(2), "nmos", naoi, a, "VSS", 740),
+        Device(n(3), "nmos", output, b, naoi, 740),
+        Device(n(4), "nmos", output, nor, "VSS", 740),
+        Device(p(2), "pmos", paoi, a, "VDD", 1120),
+        Device(p(3), "pmos", paoi, b, "VDD", 1120),
+        Device(p(4), "pmos", output, nor, paoi, 1120),
     ]
 
 

@@ -1,6 +1,6 @@
 # treslice
 
-treslice generates pitch-matched counter and compressor slices (xor2, half and full adders, 4-3, 5-3 and 7-3 counters and their support cells) for the reduction trees of multipliers on IHP SG13G2. Each cell is drawn by the project's own Python code from a rule table on a frame of the kit's CoreSite, so slices abut each other and the kit's cells. The drawn cells so far are xor2_1, ha_1, tap and fill_1. The full adder fa_1 is designed but does not route yet, and `signoff/pending` lists it with everything else of the specification.
+treslice generates pitch-matched counter and compressor slices (xor2, half and full adders, 4-3, 5-3 and 7-3 counters and their support cells) for the reduction trees of multipliers on IHP SG13G2. Each cell is drawn by the project's own Python code from a rule table on a frame of the kit's CoreSite, so slices abut each other and the kit's cells. The drawn cells so far are xor2_1, ha_1, fa_1, tap and fill_1, and `signoff/pending` lists everything else of the specification.
 
 ## Setting up and running
 
