@@ -447,6 +447,14 @@ summed the same way from the netlists that ``signoff extract`` writes for the
 kit's cells (3.31 fF for each sg13g2_xor2_1, 2.16 fF for sg13g2_and2_1 and
 3.22 fF for sg13g2_a21o_1).
 
+The review of this topology (*Full adder topology* in :doc:`design_review`)
+found every state and transition right at both corners. Its own bench
+measured the worst delay at 1.056 (typ) and 1.060 (slow) of the kit
+composition's, over the specification's limit of 1.0, because P carries
+3.65 fF of wiring against 1.89 fF in the composition, and the energy at 0.989
+and 0.991. The carry from CI to CO is 1.105 and 1.108 of the kit's. Both
+stay open in ``signoff/pending`` until the versus_kit bench measures a fix.
+
 .. list-table::
    :header-rows: 1
    :widths: 20 20 20 40

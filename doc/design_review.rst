@@ -284,3 +284,60 @@ sum nodes (pending row ``router:capacity``). Other stage orders, device
 widths, Metal2 levels, router costs, a rip-up of every net in each pass, gates
 on the Metal2 grid and 28, 32, 36 and 44 sites did not route it. fa_1 is drawn as a
 three-stage adder instead (see *Full adder topology*).
+
+Full adder topology
+-------------------
+
+fa_1 changed from the plan's mirror or transmission-gate adder to the
+three-stage static adder of *Cells* (30 transistors), because the mirror adder
+does not route on the slice grid. A reviewer who had only the plan and the
+change simulated the extracted fa_1 at both corners beside the kit
+composition (two sg13g2_xor2_1, sg13g2_and2_1, sg13g2_a21o_1) with a bench of
+its own, written for the review and not committed, in the way of
+``benches/xor2_sizing.py``: inputs through sg13g2_buf_1 from 60 ps ramps,
+four sg13g2_inv_1 on each output, 256 vectors from seed 1. All 8 states and
+24 single-input transitions gave the right S and CO, every output within
+0.3 mV of its rail, and no output switched twice.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 11 29 20
+
+   * - no.
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - FA1
+     - B rising from A = B = CI = 0 reaches S in 365.1 ps at typ and
+       566.4 ps at slow, against 345.9 ps and 534.4 ps for the kit
+       composition with P on the a21o's A1 pin (ratios 1.056 and 1.060, and
+       1.040 and 1.044 with P on A2), over the limit of 1.0. P carries
+       3.65 fF of extracted wiring against 1.89 fF on the kit's P, and with
+       P's wiring scaled to 1.89 fF the ratio is 1.001 and 1.002. The energy
+       ratio is 0.984 to 0.991.
+     - blocks sign-off
+     - Not fixed in this change. A shorter P (its driver between its two
+       loads) and a carry without P (COb = not(A·B + CI·(A + B)),
+       32 transistors, 5.7 ps and 9.0 ps faster on the schematic) are the
+       candidates, to be measured with the versus_kit bench.
+     - Pending row ``treslice:spec:fa_1_delay_ratio`` with these figures.
+   * - FA2
+     - CI falling from A = 1, B = 0, CI = 1 reaches CO in 226.8 ps at typ
+       and 346.5 ps at slow, against 205.2 ps and 312.8 ps for the kit
+       (1.105 and 1.108). COb rises through two 0.84 um PMOS in series, and
+       CI sits at the VSS end of its NMOS stack. An 8-bit ripple falls in
+       1214 ps against 1035 ps at typ (1.173) and 1918 ps against 1640 ps
+       at slow (1.170).
+     - costly
+     - Not fixed in this change. CI next to COb in the NMOS stack with the
+       AOI22 at 0.74 and 1.12 um gave 1.013 and 1.009 on the ripple in a
+       what-if on the extracted netlist, but slowed the worst S arc by
+       10.6 ps and 16 ps, so it waits for the fix of FA1.
+     - Pending row ``cells:fa_1_carry_chain``.
+
+The reviewer's composition has no wiring between the kit cells, as the plan's
+reference has none. Checked and found to hold: the extracted netlist matches
+the schematic device by device, no node is driven to both rails in any
+state, and the static carry hazard from A = B = CI = 1 lifts COb to 545 mV but
+moves CO by 18 mV only.
