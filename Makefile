@@ -4,7 +4,7 @@ TIMED = scripts/timed
 CONFIG = signoff/treslice.toml
 DRAWN = $(shell $(PYTHON) -c "from treslice.build import CELLS; print(*CELLS)")
 
-.PHONY: all views update-views pytest extract contacts signoff pending test clean
+.PHONY: all views update-views pytest extract lib update-lib kit contacts signoff pending test clean
 
 all: views
 
@@ -23,9 +23,20 @@ pytest:
 extract: views
 	$(TIMED) extract signoff extract $(CONFIG) $(DRAWN)
 
-signoff: extract
+# both corners at once, one ngspice thread each
+lib: extract
+	$(TIMED) char $(PYTHON) -m treslice.char --out build/lib
+
+update-lib: lib
+	cp build/lib/*.lib lib/
+
+signoff: lib
 	$(TIMED) signoff $(PYTHON) -m treslice.verdict signoff run $(CONFIG); status=$$?; \
 	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
+
+# the kit references of versus_kit, mapped again by Yosys and compared with benches/kit/
+kit:
+	$(TIMED) kit $(PYTHON) benches/kit_compositions.py --check
 
 contacts: views
 	$(TIMED) contacts $(PYTHON) -m treslice.contacts build/gds/*.gds
@@ -33,7 +44,7 @@ contacts: views
 pending:
 	@cat signoff/pending
 
-test: pytest contacts signoff
+test: pytest kit contacts signoff
 
 clean:
 	rm -rf build

@@ -1,22 +1,142 @@
 Comparison with the kit
 =======================
 
-The bench ``versus_kit`` is not built yet, and its rows stand in
-``signoff/pending``. It will measure each cell after extraction beside its kit
-reference at both corners and print the delay, energy and leakage ratios that
-the specification bounds. Two rules from the second review of the plan bind
-its design.
+``benches/versus_kit.py`` measures every drawn arithmetic cell after
+extraction beside its kit reference at both corners, and prints the ratios
+that the specification bounds, ours over the kit's: ``CELL_delay_ratio``,
+``CELL_energy_ratio`` and ``CELL_leakage_ratio``. signoff runs it once for
+each corner as the bench ``versus_kit`` of ``signoff/treslice.toml``, whose
+``cell`` list names the drawn cells and every kit cell of the references, so
+that one extracted netlist holds both sides. A cell that joins
+``treslice.build.LOGIC_CELLS`` joins the bench.
 
-Every input on both sides is driven through the kit's sg13g2_buf_1, and the
-ramp of 60 ps is applied to the buffer's input. Delay is taken from the
-buffer's input, and the buffers' supply energy is counted on both sides. An
-ideal source would otherwise supply, free of delay and energy, the charge that
-a transmission-gate input draws through a source or drain, and a cell could
-print ratios below 1.0 while being slower in a tree.
+Both sides are driven alike. Every input comes from the kit's sg13g2_buf_1
+fed with a ramp of 60 ps (20 to 80 %), and delay is taken from the buffer's
+input, so a cell whose input drives a source or drain pays for that charge
+(case R2.1 of the design review). Each output carries four sg13g2_inv_1
+inputs, whose own supply is not counted.
 
-The project's cell is searched for its slowest side states at the bench's own
-ramp and load, as the kit composition is. States found at the middle grid
-point of characterisation are not reused, because another state can be the
-slowest at a different slew and load. For the same reason, characterisation
-re-times the slowest few states at the corners of the Liberty grid and keeps
-the greatest delay.
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - figure
+     - definition
+   * - delay
+     - the worst arc, over every single-input transition in every side state,
+       searched on both sides at the bench's own ramp and load (case R2.2)
+   * - energy
+     - supply energy of the cell and its input buffers over a fixed sequence
+       of 256 vectors from seed 1, starting from all inputs low, divided by
+       256
+   * - leakage
+     - the cell's own supply power, mean over every input state
+
+The kit references are the compositions that Yosys 0.69 maps each function
+to with ``abc`` on the kit's typical Liberty in area mode, written by
+``benches/kit_compositions.py`` into ``benches/kit/`` (``--check`` maps them
+again and compares). The reference of xor2 is sg13g2_xor2_1. The areas agree
+with the plan's table, and the 4-3 and 5-3 compositions hold one cell fewer
+than the table says.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 48 18 18
+
+   * - function
+     - composition
+     - area (um²)
+     - plan's count
+   * - xor2
+     - sg13g2_xor2_1
+     - 14.515
+     - 1
+   * - ha
+     - xor2_1, and2_1
+     - 23.587
+     - 2
+   * - fa
+     - 2 xor2_1, and2_1, a21o_1
+     - 50.803
+     - 4
+   * - c43
+     - 9 cells
+     - 94.349
+     - 10
+   * - c53
+     - 12 cells
+     - 121.565
+     - 13
+   * - c73
+     - 22 cells
+     - 221.357
+     - 22
+
+Results
+-------
+
+These figures are from ``python benches/versus_kit.py --corner CORNER`` on the
+netlists that ``signoff extract`` wrote for this version of the cells, and
+signoff's ``spec`` check printed the same values.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - figure
+     - typ
+     - slow
+     - limit
+     - status
+   * - xor2_1 delay ratio
+     - 1.019
+     - 1.022
+     - 1.0
+     - not met
+   * - xor2_1 energy ratio
+     - 1.016
+     - 1.020
+     - 1.0
+     - not met
+   * - xor2_1 leakage ratio
+     - 0.970
+     - 0.943
+     - stretch
+     - met
+   * - ha_1 delay ratio
+     - 1.024
+     - 1.025
+     - 1.0
+     - not met
+   * - ha_1 energy ratio
+     - 1.033
+     - 1.036
+     - 1.0
+     - not met
+   * - ha_1 leakage ratio
+     - 0.983
+     - 0.967
+     - stretch
+     - met
+   * - fa_1 delay ratio
+     - 1.042
+     - 1.046
+     - 1.0
+     - not met
+   * - fa_1 energy ratio
+     - 0.973
+     - 0.973
+     - 1.0
+     - met
+   * - fa_1 leakage ratio
+     - 0.796
+     - 0.778
+     - stretch
+     - met
+
+The worst arc of xor2_1 is B rising with A low (206.8 ps against 202.9 ps at
+typ), that of ha_1 B rising with A low to S (217.8 ps against 212.8 ps), and
+that of fa_1 B rising with A and CI low to S (365.1 ps against the
+composition's 350.4 ps for CI rising to S). The rows that are not met stand in
+``signoff/pending`` with these figures. The bench runs 18 ngspice runs for
+each corner, at most two at a time, and took 52 to 75 s for each corner.

@@ -92,3 +92,26 @@ def test_antenna_areas_against_hand_and_magic():
     assert areas["B"] == areas["A"]
     # AD plus AS on X in the netlist that signoff extract (Magic) wrote for this layout
     assert areas["X"] == ("DIFF", pytest.approx(0.3515 + 0.3515 + 0.3808, abs=1e-4))
+
+
+def test_every_logic_cell_has_delays_from_the_typical_liberty():
+    for cell in build.LOGIC_CELLS:
+        text = (ROOT / "verilog" / f"{cell}.v").read_text()
+        assert "delays from treslice_typ_1p20V_25C.lib" in text.splitlines()[0]
+        assert "  specify" in text and "  endspecify" in text
+
+
+def test_verilog_delays_at_the_stated_point(tmp_path):
+    delays = build.path_delays("xor2_1")
+    library = (ROOT / "lib" / "treslice_typ_1p20V_25C.lib").read_text()
+    rise = re.search(r'related_pin : "A";.*?cell_rise \(delay_5x5\) \{\s*values \( \\\s*"[^"]*", \\\s*"([^"]*)"',
+                     library, re.S)
+    second_row = [float(value) for value in rise.group(1).split(",")]
+    assert delays[("A", "X")][0] >= second_row[build.DELAY_POINT[1]]
+
+
+def test_a_cell_missing_from_the_liberty_gets_no_delays(tmp_path, capsys):
+    path = tmp_path / "nokit.lib"
+    path.write_text("library (nokit) {\n}\n")
+    assert build.path_delays("xor2_1", path) is None
+    assert "not in nokit.lib" in capsys.readouterr().err

@@ -6,13 +6,17 @@ from pathlib import Path
 import gdstk
 
 from . import primitives as prim
-from . import drawer, placer, router
+from . import drawer, liberty, placer, router
 from . import template as frame
 from .circuit import Circuit
 from .cells import fa, ha, xor2
 from .views import gds, lef, verilog
 
 GENERATOR = "treslice.build"
+ROOT = Path(__file__).resolve().parents[1]
+# the Verilog delays: the typical Liberty at its second slew and second load index
+TYPICAL = ROOT / "lib" / "treslice_typ_1p20V_25C.lib"
+DELAY_POINT = (1, 1)
 LOGIC_CELLS = {"xor2_1": xor2, "ha_1": ha, "fa_1": fa}
 SUPPORT_CELLS = ("tap", "fill_1")
 CELLS = tuple(LOGIC_CELLS) + SUPPORT_CELLS
@@ -91,13 +95,28 @@ def logic_cell(module):
         "shapes": shapes,
         "cdl": circuit.cdl(GENERATOR),
         "lef": lef.macro(shapes, directions, antenna=antenna_areas(circuit, shapes, stack)),
-        "verilog": verilog.module(module.NAME, circuit.inputs, circuit.outputs, assigns=module.FUNCTIONS),
+        "verilog": verilog.module(module.NAME, circuit.inputs, circuit.outputs, assigns=module.FUNCTIONS,
+                                  delays=path_delays(module.NAME), source=TYPICAL.name),
         "routing": routing,
         "grid": grid,
         "circuit": circuit,
         "stack": stack,
         "metal2": drawer.metal2_report(grid, routing),
     }
+
+
+def path_delays(cell, path=None):
+    """Rise and fall delay of every path of a cell from the typical Liberty, or None where the Liberty
+    does not hold the cell yet."""
+    path = Path(path or TYPICAL)
+    if not path.is_file():
+        print(f"build: {cell}: no {path.name}, so its Verilog has no delays", file=sys.stderr)
+        return None
+    library = liberty.read(path)
+    if not any(group.name == cell for group in library.children("cell")):
+        print(f"build: {cell}: not in {path.name}, so its Verilog has no delays", file=sys.stderr)
+        return None
+    return liberty.delays(library, cell, DELAY_POINT)
 
 
 def metal_area(shapes):
@@ -182,7 +201,7 @@ def main(argv=None):
     for cell in cells:
         try:
             views = build(cell)
-        except (KeyError, prim.LayoutError, router.RouteError, ValueError) as error:
+        except (KeyError, prim.LayoutError, router.RouteError, liberty.LibertyError, ValueError) as error:
             print(f"build: {cell}: {error}", file=sys.stderr)
             failed = True
             continue

@@ -1,0 +1,97 @@
+"""usage: python benches/char_check.py [--corner NAME] [--lib DIR] [--extracted DIR]
+
+Repeats one pin capacitance, one leakage state and one internal energy of
+xor2_1 from the Liberty with a batch ngspice deck of its own (.meas and .op,
+the model section read by .lib), and prints each beside the Liberty value.
+"""
+
+import argparse
+import re
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from treslice import char, liberty  # noqa: E402
+
+# grid point of the energy: the middle slew and load
+POINT = (2, 2)
+
+DECK = """* xor2_1 figures repeated apart from char.py
+.lib {models} {process}
+.include {netlist}
+.temp {temp}
+vdd vdd 0 {vdd}
+vss vss 0 0
+va a 0 pwl(0 0 {rise} 0 {risen} {vdd} {fall} {vdd} {fallen} 0)
+vb b 0 0
+xdut x a b vdd vss xor2_1
+cl x 0 {load}p
+.control
+set num_threads=1
+pre_osdi {osdi}
+op
+print -i(vdd)
+tran {print_step} {stop} 0 {step}
+meas tran qa integ i(va) from={rise} to={fall}
+meas tran qsupply integ i(vdd) from={rise} to={fall}
+.endc
+.end
+"""
+
+
+def run(corner, lib_folder, extracted):
+    corner = char.CORNERS[corner]
+    vdd = corner.vdd
+    slew_ns, load_pf = char.SLEWS[POINT[0]], char.LOADS[POINT[1]]
+    ramp = char.ramp(slew_ns)
+    span = char.window(slew_ns, load_pf)
+    rise, fall = 1e-9, 1e-9 + span
+    text = DECK.format(models=char.MODELS, process=corner.process, netlist=(Path(extracted) / "xor2_1.spice").resolve(),
+                       temp=corner.temp, vdd=vdd, rise=rise, risen=rise + ramp, fall=fall, fallen=fall + ramp,
+                       load=load_pf, osdi=char.OSDI, print_step=span / 2000, stop=fall + span, step=span / 2000)
+    with tempfile.TemporaryDirectory() as folder:
+        deck = Path(folder) / "check.sp"
+        deck.write_text(text)
+        done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=folder)
+    values = dict(re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)", done.stdout, re.M))
+    leak = re.search(r"^-i\(vdd\)\s*=\s*([-+0-9.eE]+)", done.stdout, re.M)
+    if done.returncode or leak is None or not {"qa", "qsupply"} <= set(values):
+        raise SystemExit(f"ngspice failed:\n{done.stdout[-1500:]}\n{done.stderr[-1500:]}")
+    leakage = float(leak.group(1)) * vdd
+    capacitance = abs(float(values["qa"])) / vdd
+    energy = -float(values["qsupply"]) * vdd - leakage * span - load_pf * 1e-12 * vdd * vdd
+
+    library = liberty.read(Path(lib_folder) / f"treslice_{corner.name}.lib")
+    cell = library.child("cell", "xor2_1")
+    pin = cell.child("pin", "A")
+    table_capacitance = float(pin.attributes["rise_capacitance"]) * 1e-12
+    states = {group.attributes["when"]: float(group.attributes["value"]) * 1e-12
+              for group in cell.children("leakage_power")}
+    table_leakage = states["!A&!B"]
+    power = next(group for group in cell.child("pin", "X").children("internal_power")
+                 if group.attributes["related_pin"] == "A" and group.attributes.get("when") == "!B")
+    table_energy = liberty.table(power.children("rise_power")[0])[POINT[0]][POINT[1]] * 1e-12
+
+    print(f"corner {corner.name}, xor2_1, slew {slew_ns} ns, load {load_pf} pF")
+    print("figure | Liberty | second simulation | ratio")
+    for name, table, second, unit, scale in (
+            ("A rise capacitance", table_capacitance, capacitance, "fF", 1e15),
+            ("leakage, A = B = 0", table_leakage, leakage, "pW", 1e12),
+            ("A to X rise energy, B = 0", table_energy, energy, "fJ", 1e15)):
+        print(f"{name} | {table * scale:.4g} {unit} | {second * scale:.4g} {unit} | {table / second:.3f}")
+
+
+def main():
+    parser = argparse.ArgumentParser(prog="python benches/char_check.py")
+    parser.add_argument("--corner", default="typ_1p20V_25C", choices=sorted(char.CORNERS))
+    parser.add_argument("--lib", default="lib")
+    parser.add_argument("--extracted", default="build/extracted")
+    args = parser.parse_args()
+    run(args.corner, args.lib, args.extracted)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,604 @@
+"""usage: python benches/versus_kit.py [--corner NAME] [--cells CELL ...] [--netlist FILE ...] [--out DIR]"""
+
+import argparse
+import bisect
+import fcntl
+import itertools
+import os
+import random
+import re
+import subprocess
+import sys
+import threading
+import time
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
+
+import kit_compositions as kit  # noqa: E402
+
+PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+LIMITS = ROOT / "signoff" / "treslice.limits.toml"
+EXTRACTED = ROOT / "build" / "extracted"
+BUFFER, LOAD = "sg13g2_buf_1", "sg13g2_inv_1"
+
+RAMP = 100e-12  # 0 to 100 %, so 60 ps from 20 to 80 %
+STEP = 2e-9
+LOADS = 4
+VECTORS = 256
+SEED = 1
+SETTLED = 0.1  # of vdd, at the end of every state
+# print step and largest time step. Energy runs let the step grow between vectors, so their ramps
+# are drawn in RAMP_PIECES pieces whose breakpoints hold the step down on every edge. Delay runs
+# keep one piece, because pieces under the 2 ps limit stopped a 514 ns run with a time step too small.
+DELAY_TRAN = ("2p", "2p")
+ENERGY_TRAN = ("20p", "100p")
+RAMP_PIECES = 10
+
+# counted limits: transitions in one transient, ngspice runs in one corner, ngspice runs at a time
+ARCS_PER_RUN = 64
+RUNS_PER_CORNER = 80
+JOBS = 2
+
+ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|unable to open|"
+                   r"no such (command|vector)|could not find|unknown subckt|too (few|many) parameters|"
+                   r"undefined parameter", re.I | re.M)
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    header: str
+
+
+@dataclass(frozen=True)
+class Arc:
+    pin: str
+    edge: str
+    before: tuple
+    output: str
+    output_edge: str
+    delay: float
+    crossings: int = 1
+
+    def describe(self, inputs):
+        sides = ", ".join(f"{name} {'high' if level else 'low'}"
+                          for name, level in zip(inputs, self.before) if name != self.pin)
+        return f"{self.pin} {self.edge} with {sides}, {self.output} {self.output_edge}"
+
+
+@dataclass(frozen=True)
+class Run:
+    cell: str
+    side: str
+    kind: str
+    states: tuple
+    part: int = 0
+
+    @property
+    def label(self):
+        return f"{self.cell}.{self.side}.{self.kind}{self.part or ''}"
+
+
+# corner and netlists
+
+def corner_from_environment(environment):
+    try:
+        name, process, header = (environment[f"SIGNOFF_{key}"] for key in ("CORNER", "PROCESS", "HEADER"))
+        vdd, temp = float(environment["SIGNOFF_VDD"]), float(environment["SIGNOFF_TEMP"])
+    except (KeyError, ValueError) as error:
+        raise BenchError(f"signoff's environment is incomplete: {error}") from None
+    if not Path(header).is_file():
+        raise BenchError(f"SIGNOFF_HEADER {header} is missing")
+    return Corner(name, process, vdd, temp, f".include {header}")
+
+
+def corner_from_limits(name, limits=LIMITS):
+    corners = {entry["name"]: entry for entry in tomllib.loads(Path(limits).read_text()).get("corner", [])}
+    if name not in corners:
+        raise BenchError(f"no corner {name} in {limits}; the corners are {', '.join(corners)}")
+    entry = corners[name]
+    models = PDK / "libs.tech/ngspice/models/cornerMOSlv.lib"
+    header = f".lib {models} mos_{entry['process']}\n.temp {entry['temp']}\n.param vdd={entry['vdd']}"
+    return Corner(name, entry["process"], float(entry["vdd"]), float(entry["temp"]), header)
+
+
+def read_subcircuits(text):
+    """{name in lower case: (name, ports)} of every .subckt line."""
+    found = {}
+    for line in re.findall(r"(?im)^\.subckt\s+(.*)$", text.replace("\n+", " ")):
+        words = [word for word in line.split() if "=" not in word]
+        found[words[0].lower()] = (words[0], words[1:])
+    return found
+
+
+def arithmetic_cells():
+    try:
+        from treslice.build import LOGIC_CELLS
+    except Exception as error:
+        raise BenchError(f"can't read the drawn cells from treslice.build: {error!r}") from None
+    return [cell for cell in LOGIC_CELLS if kit.function_of(cell)]
+
+
+def composition(function, folder=kit.FOLDER):
+    path = Path(folder) / f"{function}.v"
+    if not path.is_file():
+        raise BenchError(f"{path} is missing; python benches/kit_compositions.py writes it")
+    try:
+        return kit.read_netlist(path.read_text())
+    except kit.NetlistError as error:
+        raise BenchError(f"{path}: {error}") from None
+
+
+def needed_subcircuits(cells, folder=kit.FOLDER):
+    names = [BUFFER, LOAD]
+    for cell in cells:
+        names.append(cell)
+        names += [instance[0] for instance in composition(kit.function_of(cell), folder)["instances"]]
+    return list(dict.fromkeys(names))
+
+
+def composition_spice(function, netlist, subcircuits):
+    inputs, outputs = kit.FUNCTIONS[function]
+    lines = [f".subckt kit_{function} {' '.join(inputs + outputs)} VDD VSS"]
+    for cell, instance, pins in netlist["instances"]:
+        if cell.lower() not in subcircuits:
+            raise BenchError(f"the netlists hold no {cell}, which benches/kit/{function}.v uses")
+        name, ports = subcircuits[cell.lower()]
+        nodes = [pins.get(port, port if port in ("VDD", "VSS") else None) for port in ports]
+        if None in nodes or len(pins) + 2 != len(ports):
+            raise BenchError(f"{instance} of benches/kit/{function}.v connects {sorted(pins)}, "
+                             f"and {name} has the ports {ports}")
+        lines.append(f"X{instance} {' '.join(nodes)} {name}")
+    return "\n".join(lines + [".ends"])
+
+
+# stimulus
+
+def every_transition(count):
+    """States of an Euler circuit over the directed n-cube from all zeros: each single-input transition once."""
+    exits = {state: [tuple(level ^ (index == pin) for index, level in enumerate(state)) for pin in range(count)]
+             for state in itertools.product((0, 1), repeat=count)}
+    stack, path = [(0,) * count], []
+    while stack:
+        if exits[stack[-1]]:
+            stack.append(exits[stack[-1]].pop())
+        else:
+            path.append(stack.pop())
+    return path[::-1]
+
+
+def parts(states, size=ARCS_PER_RUN):
+    """Overlapping pieces of at most size transitions; each piece starts in the last state of the one before."""
+    return [tuple(states[start:start + size + 1]) for start in range(0, len(states) - 1, size)]
+
+
+def vectors(count, total=VECTORS, seed=SEED):
+    generator = random.Random(seed)
+    return [(0,) * count] + [tuple(generator.randint(0, 1) for _ in range(count)) for _ in range(total)]
+
+
+def pwl(levels, vdd, pieces=1):
+    """A straight ramp of RAMP at each change of level, drawn in the given number of pieces."""
+    points = [(0.0, levels[0] * vdd)]
+    for index in range(1, len(levels)):
+        old, new = levels[index - 1], levels[index]
+        if new != old:
+            start = index * STEP
+            points += [(start + RAMP * piece / pieces, (old + (new - old) * piece / pieces) * vdd)
+                       for piece in range(pieces + 1)]
+    return " ".join(f"{moment:.6g} {level:.6g}" for moment, level in points)
+
+
+# decks
+
+def deck(run, corner, plan):
+    function = kit.function_of(run.cell)
+    inputs, outputs = kit.FUNCTIONS[function]
+    subcircuits = plan["subcircuits"]
+    lines = [f"* versus_kit {run.label} at {corner.name}", corner.header]
+    lines += [f".include {path}" for path in plan["files"]]
+    if run.side == "kit":
+        lines.append(composition_spice(function, plan["compositions"][function], subcircuits))
+        name, ports = f"kit_{function}", list(inputs + outputs) + ["VDD", "VSS"]
+    else:
+        name, ports = subcircuits[run.cell.lower()]
+    if sorted(ports) != sorted(inputs + outputs + ("VDD", "VSS")):
+        raise BenchError(f"{name} has the ports {' '.join(ports)}, "
+                         f"and {function} needs {' '.join(inputs + outputs)} VDD VSS")
+    nodes = {pin: pin.lower() for pin in inputs + outputs} | {"VDD": "vdd", "VSS": "0"}
+    lines += [f"VDD vdd 0 {corner.vdd}", f"VBUF vbuf 0 {corner.vdd}", f"VLOAD vload 0 {corner.vdd}"]
+    for index, pin in enumerate(inputs):
+        levels = [state[index] for state in run.states]
+        if run.kind == "leakage":
+            source = f"dc {levels[0] * corner.vdd}"
+        else:
+            source = f"pwl({pwl(levels, corner.vdd, RAMP_PIECES if run.kind == 'energy' else 1)})"
+        lines.append(f"VIN_{pin} in_{pin.lower()} 0 {source}")
+        lines.append(instance(f"XBUF_{pin}", subcircuits[BUFFER],
+                              {"A": f"in_{pin.lower()}", "X": pin.lower(), "VDD": "vbuf", "VSS": "0"}))
+    lines.append(instance("XDUT", (name, ports), nodes))
+    for output in outputs:
+        for index in range(LOADS):
+            load = {"A": output.lower(), "Y": f"load_{output.lower()}_{index}", "VDD": "vload", "VSS": "0"}
+            lines.append(instance(f"XLOAD_{output}_{index}", subcircuits[LOAD], load))
+    lines += [".control", "set num_threads=1", "set numdgt=10", f"pre_osdi {PDK}/libs.tech/ngspice/osdi/psp103.osdi"]
+    stop = len(run.states) * STEP
+    probes = " ".join(f"v({output.lower()})" for output in outputs)
+    if run.kind == "delay":
+        lines += [f"tran {DELAY_TRAN[0]} {stop:.6g} 0 {DELAY_TRAN[1]}", "set wr_singlescale", "set wr_vecnames",
+                  f"wrdata wave.txt {probes}"]
+    elif run.kind == "energy":
+        lines += [f"tran {ENERGY_TRAN[0]} {stop:.6g} 0 {ENERGY_TRAN[1]}", "set wr_singlescale", "set wr_vecnames",
+                  f"wrdata wave.txt {probes} i(vdd) i(vbuf)"]
+    else:
+        for number, state in enumerate(run.states):
+            lines += [f"alter VIN_{pin} dc = {level * corner.vdd}" for pin, level in zip(inputs, state)]
+            lines += ["op", f"let leak_{number} = i(vdd)", f"print leak_{number}"]
+    return "\n".join(lines + [".endc", ".end"]) + "\n"
+
+
+def instance(name, subcircuit, nodes):
+    cell, ports = subcircuit
+    if sorted(ports) != sorted(nodes):
+        raise BenchError(f"{cell} has the ports {' '.join(ports)}, not {' '.join(sorted(nodes))}")
+    return f"{name} {' '.join(nodes[port] for port in ports)} {cell}"
+
+
+# ngspice
+
+class Slots:
+    """At most JOBS ngspice runs at a time, also across the corners that signoff runs side by side."""
+
+    def __init__(self, folder, count=JOBS):
+        self.paths = [Path(folder) / f"slot{index}" for index in range(count)]
+        Path(folder).mkdir(parents=True, exist_ok=True)
+
+    def take(self):
+        """An open slot file, held until it is closed, or None when every slot is taken."""
+        for path in self.paths:
+            handle = open(path, "a")
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+                return handle
+            except BlockingIOError:
+                handle.close()
+        return None
+
+    def hold(self):
+        while (handle := self.take()) is None:
+            time.sleep(0.2)
+        return handle
+
+
+class Simulator:
+    def __init__(self, out, slots):
+        self.out, self.slots = Path(out), slots
+        self.runs, self.seconds = 0, 0.0
+        self.lock = threading.Lock()
+
+    def __call__(self, label, text):
+        folder = self.out / label
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "deck.sp").write_text(text)
+        (folder / "wave.txt").unlink(missing_ok=True)
+        handle = self.slots.hold()
+        try:
+            start = time.monotonic()
+            done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+                                  env=os.environ | {"OMP_NUM_THREADS": "1"}, stdin=subprocess.DEVNULL)
+            spent = time.monotonic() - start
+        finally:
+            handle.close()
+        log = done.stdout + done.stderr
+        (folder / "ngspice.log").write_text(log)
+        with self.lock:
+            self.runs += 1
+            self.seconds += spent
+        if done.returncode or ERROR.search(log):
+            first = next((line.strip() for line in log.split("\n") if ERROR.search(line)), f"exit {done.returncode}")
+            raise BenchError(f"{label}: ngspice failed ({first}); see {folder / 'ngspice.log'}")
+        return folder, log
+
+
+# reading results
+
+def read_wave(path, names):
+    """Columns of a wrdata file by name; every line must hold one number for each column."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path} was not written")
+    lines = path.read_text().split("\n")
+    header = lines[0].split()
+    if [name.lower() for name in header] != ["time"] + [name.lower() for name in names]:
+        raise BenchError(f"{path}: columns {header}, expected time {' '.join(names)}")
+    columns = [[] for _ in header]
+    for number, line in enumerate(lines[1:], 2):
+        if not line.strip():
+            continue
+        words = line.split()
+        if len(words) != len(header) or not all(re.fullmatch(NUMBER, word) for word in words):
+            raise BenchError(f"{path}:{number}: can't read {line.strip()[:80]!r}")
+        for column, word in zip(columns, words):
+            column.append(float(word))
+    times = columns[0]
+    if len(times) < 2 or any(later < earlier for earlier, later in zip(times, times[1:])):
+        raise BenchError(f"{path}: time is missing or runs backwards")
+    return {name.lower(): column for name, column in zip(header, columns)}
+
+
+def level_at(times, wave, moment):
+    index = bisect.bisect_left(times, moment)
+    if index == 0:
+        return wave[0]
+    if index >= len(times):
+        return wave[-1]
+    earlier, later = times[index - 1], times[index]
+    if later == earlier:
+        return wave[index]
+    return wave[index - 1] + (wave[index] - wave[index - 1]) * (moment - earlier) / (later - earlier)
+
+
+def crossings(times, wave, level, start, stop):
+    """Moments in (start, stop] where the wave passes level."""
+    first, last = bisect.bisect_right(times, start), bisect.bisect_right(times, stop)
+    found = []
+    for index in range(max(first, 1), last):
+        before, after = wave[index - 1] - level, wave[index] - level
+        if (before < 0) != (after < 0):
+            found.append(times[index - 1] + (times[index] - times[index - 1]) * before / (before - after))
+    return found
+
+
+def check_settled(label, function, states, times, waves, vdd):
+    for index, state in enumerate(states):
+        moment = (index + 1) * STEP
+        for output, expected in kit.truth(function, state).items():
+            level = level_at(times, waves[output], moment)
+            if abs(level - expected * vdd) > SETTLED * vdd:
+                raise BenchError(f"{label}: {output} is at {level:.3f} V at the end of state "
+                                 f"{''.join(map(str, state))}, not {expected}; wrong or not settled "
+                                 f"in {STEP * 1e9:g} ns")
+
+
+def arcs_of(label, function, states, wave, vdd):
+    """Every output edge of every transition, timed from the buffer input's 50 % to the output's 50 %."""
+    inputs, outputs = kit.FUNCTIONS[function]
+    times = wave["time"]
+    waves = {output: wave[f"v({output.lower()})"] for output in outputs}
+    check_settled(label, function, states, times, waves, vdd)
+    found = []
+    for index in range(1, len(states)):
+        before, after = states[index - 1], states[index]
+        changed = [pin for pin, old, new in zip(inputs, before, after) if old != new]
+        if len(changed) != 1:
+            raise BenchError(f"{label}: state {index} changes {len(changed)} inputs")
+        pin = changed[0]
+        start = index * STEP
+        old, new = kit.truth(function, before), kit.truth(function, after)
+        for output in outputs:
+            if old[output] == new[output]:
+                continue
+            passes = crossings(times, waves[output], vdd / 2, start, start + STEP)
+            if not passes:
+                raise BenchError(f"{label}: {output} never crosses 50 % after {pin} switches "
+                                 f"from {''.join(map(str, before))}")
+            found.append(Arc(pin, "rise" if after[inputs.index(pin)] else "fall", before, output,
+                             "rise" if new[output] else "fall", passes[-1] - (start + RAMP / 2), len(passes)))
+    return found
+
+
+def arc_count(function):
+    """Output edges over every single-input transition in every side state."""
+    inputs, _ = kit.FUNCTIONS[function]
+    count = 0
+    for state in itertools.product((0, 1), repeat=len(inputs)):
+        for pin in range(len(inputs)):
+            other = tuple(level ^ (index == pin) for index, level in enumerate(state))
+            old, new = kit.truth(function, state), kit.truth(function, other)
+            count += sum(old[output] != new[output] for output in old)
+    return count
+
+
+def slowest(arcs):
+    if not arcs:
+        raise BenchError("no arc was timed")
+    return max(arcs, key=lambda arc: arc.delay)
+
+
+def energy_of(label, function, states, wave, vdd):
+    """Mean supply energy per vector of the cell and of its input buffers, from the first vector on."""
+    _, outputs = kit.FUNCTIONS[function]
+    times = wave["time"]
+    check_settled(label, function, states, times, {output: wave[f"v({output.lower()})"] for output in outputs}, vdd)
+    start, stop = STEP, len(states) * STEP
+    result = []
+    for name in ("i(vdd)", "i(vbuf)"):
+        current = wave[name]
+        charge = 0.0
+        for index in range(1, len(times)):
+            early, late = max(times[index - 1], start), min(times[index], stop)
+            if late > early:
+                charge += (level_at(times, current, early) + level_at(times, current, late)) * (late - early) / 2
+        result.append(-charge * vdd / (len(states) - 1))
+    return tuple(result)
+
+
+def leakage_of(label, states, log, vdd):
+    """Mean supply power of the cell over the states, from the printed currents."""
+    values = {}
+    for line in log.split("\n"):
+        if line.strip().lower().startswith("leak_"):
+            found = re.fullmatch(rf"\s*leak_(\d+)\s*=\s*({NUMBER})\s*", line)
+            if not found:
+                raise BenchError(f"{label}: can't read {line.strip()!r}")
+            values.setdefault(int(found[1]), []).append(float(found[2]))
+    if sorted(values) != list(range(len(states))) or any(len(value) != 1 for value in values.values()):
+        raise BenchError(f"{label}: {len(values)} of {len(states)} leakage states printed once")
+    return sum(-value[0] * vdd for value in values.values()) / len(states)
+
+
+# the bench
+
+def plan_runs(cells):
+    runs = []
+    for cell in cells:
+        inputs, _ = kit.FUNCTIONS[kit.function_of(cell)]
+        for side in ("ours", "kit"):
+            for part, states in enumerate(parts(every_transition(len(inputs)))):
+                runs.append(Run(cell, side, "delay", states, part))
+            runs.append(Run(cell, side, "energy", tuple(vectors(len(inputs)))))
+            runs.append(Run(cell, side, "leakage", tuple(itertools.product((0, 1), repeat=len(inputs)))))
+    if len(runs) > RUNS_PER_CORNER:
+        raise BenchError(f"{len(runs)} ngspice runs for {', '.join(cells)}, "
+                         f"over the limit of {RUNS_PER_CORNER} for one corner")
+    return runs
+
+
+def outcome(run, corner, plan, simulate):
+    function = kit.function_of(run.cell)
+    _, outputs = kit.FUNCTIONS[function]
+    folder, log = simulate(run.label, deck(run, corner, plan))
+    if run.kind == "leakage":
+        return leakage_of(run.label, run.states, log, corner.vdd)
+    names = [f"v({output.lower()})" for output in outputs]
+    if run.kind == "delay":
+        wave = read_wave(folder / "wave.txt", names)
+        found = arcs_of(run.label, function, run.states, wave, corner.vdd)
+    else:
+        wave = read_wave(folder / "wave.txt", names + ["i(vdd)", "i(vbuf)"])
+        found = energy_of(run.label, function, run.states, wave, corner.vdd)
+    (folder / "wave.txt").unlink()
+    return found
+
+
+def figures(cells, results):
+    """{cell: {side: (arcs, (cell energy, buffer energy), leakage)}} from the runs' results."""
+    table = {}
+    for cell in cells:
+        for side in ("ours", "kit"):
+            def of(kind):
+                return [value for run, value in results if (run.cell, run.side, run.kind) == (cell, side, kind)]
+
+            arcs, energy, leakage = [arc for value in of("delay") for arc in value], of("energy"), of("leakage")
+            if len(energy) != 1 or len(leakage) != 1:
+                raise BenchError(f"{cell} {side}: {len(energy)} energy and {len(leakage)} leakage results, "
+                                 "expected one each")
+            if len(arcs) != (expected := arc_count(kit.function_of(cell))):
+                raise BenchError(f"{cell} {side}: {len(arcs)} arcs timed, expected {expected}")
+            table.setdefault(cell, {})[side] = (arcs, energy[0], leakage[0])
+    return table
+
+
+def ratios(table):
+    lines = []
+    for cell, sides in table.items():
+        (ours_arcs, ours_energy, ours_leakage), (kit_arcs, kit_energy, kit_leakage) = sides["ours"], sides["kit"]
+        ours_delay, kit_delay = slowest(ours_arcs).delay, slowest(kit_arcs).delay
+        if min(kit_delay, sum(kit_energy), kit_leakage, ours_delay, sum(ours_energy), ours_leakage) <= 0:
+            raise BenchError(f"{cell}: a delay, energy or leakage is not positive")
+        lines += [f"{cell}_delay_ratio = {ours_delay / kit_delay:.4f}",
+                  f"{cell}_energy_ratio = {sum(ours_energy) / sum(kit_energy):.4f}",
+                  f"{cell}_leakage_ratio = {ours_leakage / kit_leakage:.4f}"]
+    return lines
+
+
+def details(table):
+    lines = ["cell | side | arcs (with more than one 50 % crossing) | worst arc | delay ps | "
+             "energy fJ per vector (cell + buffers) | leakage pW"]
+    for cell, sides in table.items():
+        inputs, _ = kit.FUNCTIONS[kit.function_of(cell)]
+        for side, (arcs, energy, leakage) in sides.items():
+            arc = slowest(arcs)
+            several = sum(one.crossings > 1 for one in arcs)
+            lines.append(f"{cell} | {side} | {len(arcs)} ({several}) | {arc.describe(inputs)} | "
+                         f"{arc.delay * 1e12:.1f} | {sum(energy) * 1e15:.3f} "
+                         f"({energy[0] * 1e15:.3f} + {energy[1] * 1e15:.3f}) | {leakage * 1e12:.1f}")
+    return lines
+
+
+def every_arc(table):
+    lines = ["cell | side | arc | delay ps"]
+    for cell, sides in table.items():
+        inputs, _ = kit.FUNCTIONS[kit.function_of(cell)]
+        for side, (arcs, _, _) in sides.items():
+            lines += [f"{cell} | {side} | {arc.describe(inputs)} | {arc.delay * 1e12:.1f}" for arc in arcs]
+    return lines
+
+
+def main(argv=None, environment=None):
+    environment = os.environ if environment is None else environment
+    parser = argparse.ArgumentParser(prog="python benches/versus_kit.py")
+    parser.add_argument("--corner", help="a corner of the locked limits (by hand; signoff sets SIGNOFF_CORNER)")
+    parser.add_argument("--cells", nargs="+", help="some of the drawn arithmetic cells")
+    parser.add_argument("--netlist", nargs="+", help="netlist files (default SIGNOFF_NETLIST, else build/extracted/)")
+    parser.add_argument("--out", help="folder for the runs (default SIGNOFF_DIR, else build/versus_kit/CORNER)")
+    parser.add_argument("--arcs", action="store_true", help="list every timed arc on stderr")
+    args = parser.parse_args(argv)
+    began = time.monotonic()
+    try:
+        signoff = "SIGNOFF_CORNER" in environment and not args.corner
+        corner = corner_from_environment(environment) if signoff else corner_from_limits(args.corner or "typ_1p20V_25C")
+        drawn = arithmetic_cells()
+        cells = args.cells or drawn
+        if strange := [cell for cell in cells if cell not in drawn]:
+            raise BenchError(f"{', '.join(strange)} is not a drawn arithmetic cell; these are {', '.join(drawn)}")
+        names = needed_subcircuits(cells)
+        if args.netlist:
+            files = [Path(path) for path in args.netlist]
+        elif signoff:
+            files = [Path(environment.get("SIGNOFF_NETLIST", ""))]
+        else:
+            files = [EXTRACTED / f"{name}.spice" for name in names]
+        if missing := [str(path) for path in files if not path.is_file()]:
+            hint = "" if signoff else f"; signoff extract signoff/treslice.toml {' '.join(names)} writes them"
+            raise BenchError(f"missing netlist {', '.join(missing)}{hint}")
+        subcircuits = {}
+        for path in files:
+            subcircuits |= read_subcircuits(path.read_text())
+        if absent := [name for name in names if name.lower() not in subcircuits]:
+            raise BenchError(f"the netlists {', '.join(map(str, files))} hold no {', '.join(absent)}; the bench needs "
+                             f"{' '.join(names)}")
+        plan = {"files": [path.resolve() for path in files], "subcircuits": subcircuits,
+                "compositions": {kit.function_of(cell): composition(kit.function_of(cell)) for cell in cells}}
+        out = Path(args.out or environment.get("SIGNOFF_DIR") or ROOT / "build" / "versus_kit" / corner.name)
+        if signoff and not args.out:
+            out = out / "runs"
+        simulate = Simulator(out, Slots(ROOT / "build" / "versus_kit" / "slots"))
+        runs = plan_runs(cells)
+        with ThreadPoolExecutor(JOBS) as pool:
+            futures = [(run, pool.submit(outcome, run, corner, plan, simulate)) for run in runs]
+            try:
+                results = [(run, future.result()) for run, future in futures]
+            except BaseException:
+                pool.shutdown(cancel_futures=True)
+                raise
+        table = figures(cells, results)
+        lines = ratios(table)
+    except (BenchError, kit.NetlistError, OSError) as error:
+        print(f"versus_kit: failed: {error}", file=sys.stderr)
+        return 1
+    if args.arcs:
+        print("\n".join(every_arc(table)), file=sys.stderr)
+    print("\n".join(details(table)), file=sys.stderr)
+    print(f"versus_kit: {corner.name} ({corner.process}, {corner.vdd:g} V, {corner.temp:g} C): "
+          f"{simulate.runs} ngspice runs, {time.monotonic() - began:.0f} s, {simulate.seconds:.0f} s in ngspice",
+          file=sys.stderr)
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,189 @@
+Characterisation
+================
+
+``python -m treslice.char`` (``make lib``) reads the netlists that
+``signoff extract`` writes into ``build/extracted/`` and writes one Liberty
+file for each corner. The two corners run at once, each in a process of its
+own with one ngspice thread (the shared library ``libngspice``, loaded once)
+and a folder of its own under ``build/char/``. ``make lib`` writes into
+``build/lib/``, signoff's ``rebuilt`` check compares that with the committed
+``lib/``, and ``make update-lib`` copies it there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 12 12 14 38
+
+   * - corner
+     - models
+     - supply
+     - temperature
+     - Liberty
+   * - typ_1p20V_25C
+     - mos_tt
+     - 1.20 V
+     - 25 C
+     - ``lib/treslice_typ_1p20V_25C.lib``
+   * - slow_1p08V_125C
+     - mos_ss
+     - 1.08 V
+     - 125 C
+     - ``lib/treslice_slow_1p08V_125C.lib``
+
+The libraries use the kit's units (ns, pF, pW, and pJ for internal energy)
+and thresholds (delay at 50 %, slew from 20 to 80 %). The tables are 5 x 5 on
+five of the kit's seven index points each way: input slew 0.0186, 0.0966,
+0.3294, 1.263 and 2.5074 ns, and load 0.001, 0.0234, 0.0648, 0.18 and
+0.3 pF. The input is a straight ramp whose 20 to 80 % time equals the slew
+index.
+
+Procedure
+---------
+
+For each cell the runs are:
+
+1. Leakage, one operating point for every input state, given as a
+   ``leakage_power`` group with its ``when`` and as their mean.
+2. A search for each input: one transient at the middle grid point (0.3294 ns,
+   0.0648 pF) that sets each side state in turn, lets the outputs settle, and
+   moves the input up and down. It gives the delay of every output edge in
+   every side state, and the input's rise and fall capacitance as the charge
+   drawn from its source over the swing (the greatest over the states).
+3. Each arc, an input to an output in one sense, keeps the slowest state of
+   each edge. The ``SLOWEST_FEW`` (2) slowest states of an arc are timed again
+   at the four corners of the grid, and the slowest there join its states
+   (case R2.2 of the design review). ``merge`` keeps each state once.
+4. The grid: one transient for each input, kept state and grid point, with
+   a rising and a falling input edge, measuring every output that switches.
+   Each table entry is the arc's greatest delay over its kept states, with
+   the slew and internal energy of that state. The window of an edge and the
+   step limit follow the slew and the load of the point.
+
+An arc that holds for only some side states (XOR arcs, and the sum arcs of
+the adders) is split by sense, and each part carries a ``when`` condition
+naming its states. Internal energy is the supply energy of an edge's window
+less leakage over the window and less C·V² of every load that the supply
+charges. Where one input edge switches both outputs of an adder, the energy
+is shared equally between the two arcs, so that a timer which adds them gets
+the whole. tap and fill_1 are cells with their area and power pins only.
+
+Every limit is a count: ``MAX_RUNS`` (1200) runs in a corner, ``POINTS``
+(600) printed points in a transient and a step limit of a thirtieth of the
+fastest output edge that the load allows. A run that goes past the count, an
+ngspice error, a missing vector, an output that does not cross 50 % or does
+not settle in its window, and a netlist that does not hold the cell each fail
+characterisation with a message.
+
+ngspice in shared mode became slower with every deck that read the kit's
+``.lib`` file again (0.08 s to 0.8 s per load over 250 loads), so the model
+section is read once by ``treslice.spice.library_section`` and goes into each
+deck as lines.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 28
+
+   * - cell
+     - inputs
+     - kept states
+     - runs
+     - of which grid runs
+   * - xor2_1
+     - 2
+     - 4
+     - 106
+     - 100
+   * - ha_1
+     - 2
+     - 4
+     - 106
+     - 100
+   * - fa_1
+     - 3
+     - 12
+     - 311
+     - 300
+
+The run of this change took 523 runs for each corner and 267 s with both
+corners at once, against a budget of 12 minutes for each corner.
+
+Verilog delays
+--------------
+
+The Verilog model of each logic cell carries a ``specify`` block with a rise
+and a fall delay for every input to output path, read from the typical
+Liberty at the second slew and second load index (0.0966 ns, 0.0234 pF, about
+the input slew and load of a cell that drives four sg13g2_inv_1). Where an arc
+is split by sense, the path takes the greater of its parts. A cell that is
+not in the Liberty yet gets its model without delays, and a test fails while
+any logic cell lacks them.
+
+Study
+-----
+
+signoff's ``arcs`` check simulates every delay and slew table again within
+5 %, but pin capacitance, leakage and internal energy only within a factor of
+1.35, and the ``versus_kit`` ratios not at all. Each of these was repeated at
+one point by a second simulation. ``python benches/char_check.py --corner
+CORNER`` runs a batch ngspice deck of its own (the model section read by
+``.lib``, ``.meas`` integrals and an ``.op``) for xor2_1 at the middle point,
+with B low.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - figure (typ / slow)
+     - Liberty
+     - second simulation
+     - ratio
+   * - A rise capacitance (fF)
+     - 4.696 / 4.501
+     - 4.697 / 4.501
+     - 1.000 / 1.000
+   * - leakage, A = B = 0 (pW)
+     - 167.8 / 661.6
+     - 167.8 / 661.6
+     - 1.000 / 1.000
+   * - A to X rise energy, B = 0 (fJ)
+     - 4.453 / 3.659
+     - 4.441 / 3.655
+     - 1.003 / 1.001
+
+As a hand check of the capacitance, the four gates on A (0.55 and 0.74 um
+NMOS, 0.84 and 1.12 um PMOS, 0.13 um long) hold 0.42 um² of gate, about
+7.0 fF at full inversion with the oxides of the kit's models (2.24 nm NMOS,
+1.97 nm PMOS). A swing through the thresholds charges only part of that, so
+4.7 fF is of the right size, and a factor of 2 or a unit slip would show.
+
+For versus_kit, ``python benches/versus_kit_check.py --corner CORNER``
+repeats one delay with a deck of its own (``.meas`` trigger and target, both
+edges) and one energy by a hand calculation: 10 fF more on X adds
+66 rises x 10 fF x V² over 256 vectors.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - figure (typ / slow)
+     - bench
+     - second simulation or hand
+     - ratio
+   * - xor2_1 B rise, A low (ps)
+     - 206.8 / 313.6
+     - 206.83 / 313.56
+     - 1.000 / 1.000
+   * - xor2_1 B fall, A low (ps)
+     - 195.6 / 298.2
+     - 195.61 / 298.21
+     - 1.000 / 1.000
+   * - energy of 10 fF more on X (fJ per vector)
+     - 3.7237 / 3.0149
+     - 3.7125 / 3.0071 (hand)
+     - 1.003 / 1.003
+   * - kit sg13g2_xor2_1 leakage (pW)
+     - 181.4 / 853.7
+     - 184.8 / 861.6 (kit Liberty)
+     - 0.982 / 0.991
+
+The ratios themselves inherit these checks, because both sides go through the
+same code.

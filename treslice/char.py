@@ -1,0 +1,624 @@
+import argparse
+import itertools
+import os
+import subprocess
+import sys
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy
+
+from . import build
+from .spice import Session, library_section
+from . import template as frame
+
+PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+MODELS = PDK / "libs.tech/ngspice/models/cornerMOSlv.lib"
+OSDI = PDK / "libs.tech/ngspice/osdi/psp103.osdi"
+GENERATOR = "treslice.char"
+LIBRARY = "treslice"
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+
+
+CORNERS = {
+    "typ_1p20V_25C": Corner("typ_1p20V_25C", "mos_tt", 1.20, 25),
+    "slow_1p08V_125C": Corner("slow_1p08V_125C", "mos_ss", 1.08, 125),
+}
+
+# five of the kit's seven index points each way, in ns and pF
+SLEWS = (0.0186, 0.0966, 0.3294, 1.263, 2.5074)
+LOADS = (0.001, 0.0234, 0.0648, 0.18, 0.3)
+MIDDLE = (2, 2)
+GRID_CORNERS = ((0, 0), (0, 4), (4, 0), (4, 4))
+
+# the slowest few states of an arc, timed again at the grid's corners
+SLOWEST_FEW = 2
+# runs of one corner at the most, every cell, search and grid together
+MAX_RUNS = 1200
+# printed points of one transient, and the step limit: a share of the fastest output edge that the load
+# allows, because a lightly loaded output switches fast even under a slow input ramp
+POINTS = 600
+STEPS_PER_EDGE = 30
+STEP_MARGIN = 0.03e-9
+STEP_PER_LOAD = 10e-9
+
+LOW, HIGH = 0.2, 0.8
+SETTLE = 0.4e-9
+
+
+class CharError(RuntimeError):
+    pass
+
+
+@dataclass
+class Cell:
+    name: str
+    inputs: list
+    outputs: list
+    functions: dict
+    area: float
+    netlist: Path
+
+    def value(self, output, state):
+        return int(eval(self.functions[output], {}, dict(state))) & 1
+
+    def ports(self):
+        return list(self.outputs) + list(self.inputs) + ["VDD", "VSS"]
+
+
+@dataclass
+class Edge:
+    """One output transition of one input transition: its delay, slew and the energy of the run."""
+    delay: float
+    slew: float
+
+
+@dataclass
+class Arc:
+    """Input to output in one sense, with the side states that make it."""
+    pin: str
+    output: str
+    sense: str
+    states: list
+    tables: dict = field(default_factory=dict)
+    power: dict = field(default_factory=dict)
+
+
+def side_states(cell, pin):
+    others = [name for name in cell.inputs if name != pin]
+    return [dict(zip(others, values)) for values in itertools.product((0, 1), repeat=len(others))]
+
+
+def sense_of(cell, pin, output, side):
+    low = cell.value(output, {**side, pin: 0})
+    high = cell.value(output, {**side, pin: 1})
+    if low == high:
+        return None
+    return "positive_unate" if high else "negative_unate"
+
+
+def arcs_of(cell):
+    """Every input to output arc, split by sense, with its side states in a fixed order."""
+    arcs = []
+    for output in cell.outputs:
+        for pin in cell.inputs:
+            groups = {}
+            for side in side_states(cell, pin):
+                sense = sense_of(cell, pin, output, side)
+                if sense:
+                    groups.setdefault(sense, []).append(side)
+            for sense in ("positive_unate", "negative_unate"):
+                if sense in groups:
+                    arcs.append(Arc(pin, output, sense, groups[sense]))
+    return arcs
+
+
+def when(arc, all_states):
+    """The Liberty condition of an arc whose states are not all of its pin's side states."""
+    if len(arc.states) == len(all_states):
+        return None
+    terms = ["&".join(name if value else f"!{name}" for name, value in sorted(state.items()))
+             for state in arc.states]
+    return " | ".join(f"({term})" if len(terms) > 1 else term for term in terms)
+
+
+# measurement
+def crossing(times, values, level, rising, after):
+    """First time after `after` that values cross level in the given sense, interpolated."""
+    above = values >= level
+    start = numpy.searchsorted(times, after)
+    for index in range(max(start, 1), len(times)):
+        if rising and above[index] and not above[index - 1] or not rising and not above[index] and above[index - 1]:
+            t0, t1, v0, v1 = times[index - 1], times[index], values[index - 1], values[index]
+            return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+    return None
+
+
+def edge(times, input_wave, output_wave, vdd, input_rising, output_rising, start, stop, what):
+    """Delay from the input's 50 % to the output's, and the output's 20 to 80 % slew, in s."""
+    source = crossing(times, input_wave, vdd / 2, input_rising, start)
+    middle = crossing(times, output_wave, vdd / 2, output_rising, start)
+    first = crossing(times, output_wave, vdd * (LOW if output_rising else HIGH), output_rising, start)
+    if source is None or middle is None or first is None:
+        raise CharError(f"{what}: the output does not cross 50 % before {stop * 1e9:.3f} ns")
+    second = crossing(times, output_wave, vdd * (HIGH if output_rising else LOW), output_rising, first)
+    if second is None or middle > stop or second > stop:
+        raise CharError(f"{what}: the output does not settle within its window, which ends at {stop * 1e9:.3f} ns")
+    return Edge(middle - source, second - first)
+
+
+def integral(times, values, start, stop):
+    inside = (times >= start) & (times <= stop)
+    return float(numpy.trapezoid(values[inside], times[inside]))
+
+
+def slowest(measured):
+    """The key of the greatest delay; ties go to the first key in sorted order."""
+    if not measured:
+        raise CharError("no measured state to pick the slowest from")
+    return max(sorted(measured), key=lambda key: measured[key])
+
+
+def merge(slowest_states):
+    """The fewest states that hold the slowest state of every arc and edge, in a fixed order."""
+    chosen = []
+    for key in sorted(slowest_states):
+        state = slowest_states[key]
+        if state not in chosen:
+            chosen.append(state)
+    return sorted(chosen, key=lambda state: sorted(state.items()))
+
+
+# decks
+def window(slew_ns, load_pf):
+    """Length of one edge's window in s, from the ramp and the load."""
+    return (slew_ns / (HIGH - LOW) + 1.5 + 30 * load_pf) * 1e-9
+
+
+class Bench:
+    def __init__(self, session, corner, counter):
+        self.session = session
+        self.corner = corner
+        self.counter = counter
+
+    def header(self, cell):
+        if not hasattr(self, "models"):
+            self.models = library_section(MODELS, self.corner.process)
+        return [f"* {cell.name} at {self.corner.name}", *self.models,
+                *cell.netlist.read_text().splitlines(), f".temp {self.corner.temp}",
+                f"VDD vdd 0 {self.corner.vdd}", "VSS vss 0 0"]
+
+    def transient(self, cell, waves, slew_ns, load_pf, stop, probe_inputs=()):
+        self.counter.count()
+        step = (STEP_MARGIN + STEP_PER_LOAD * load_pf) / STEPS_PER_EDGE
+        vdd = self.corner.vdd
+        lines = self.header(cell)
+        for name in cell.inputs:
+            points = " ".join(f"{t:.6g} {v * vdd:.6g}" for t, v in waves[name])
+            lines.append(f"V{name} in_{name} 0 PWL({points})")
+        lines.append(f"XDUT {' '.join(f'out_{n}' for n in cell.outputs)} "
+                     f"{' '.join(f'in_{n}' for n in cell.inputs)} vdd vss {cell.name}")
+        for name in cell.outputs:
+            lines.append(f"CL{name} out_{name} 0 {load_pf}p")
+        saved = [f"v(in_{n})" for n in cell.inputs] + [f"v(out_{n})" for n in cell.outputs] + ["i(vdd)"]
+        saved += [f"i(v{n})" for n in probe_inputs]
+        lines += [f".save {' '.join(saved)}", f".tran {stop / POINTS:.4g} {stop:.6g} 0 {step:.4g}", ".end"]
+        return self.session.run(lines, ["time"] + saved)
+
+    def leakage(self, cell, state):
+        self.counter.count()
+        vdd = self.corner.vdd
+        lines = self.header(cell)
+        for name in cell.inputs:
+            lines.append(f"V{name} in_{name} 0 {state[name] * vdd}")
+        lines.append(f"XDUT {' '.join(f'out_{n}' for n in cell.outputs)} "
+                     f"{' '.join(f'in_{n}' for n in cell.inputs)} vdd vss {cell.name}")
+        lines += [".save i(vdd)", ".op", ".end"]
+        current = self.session.run(lines, ["i(vdd)"])["i(vdd)"][0]
+        return -current * vdd
+
+
+class Counter:
+    def __init__(self, limit):
+        self.limit = limit
+        self.runs = 0
+
+    def count(self):
+        if self.runs >= self.limit:
+            raise CharError(f"more than {self.limit} runs in one corner; the limit is MAX_RUNS")
+        self.runs += 1
+
+
+def ramp(slew_ns):
+    return slew_ns / (HIGH - LOW) * 1e-9
+
+
+def pulse_waves(cell, pin, side, slew_ns, load_pf):
+    """The pin rises and falls once under one side state: waves, the two edge windows and the end."""
+    full = ramp(slew_ns)
+    span = window(slew_ns, load_pf)
+    rise = SETTLE
+    fall = rise + span
+    stop = fall + span
+    waves = {name: [(0.0, value), (stop, value)] for name, value in side.items()}
+    waves[pin] = [(0.0, 0), (rise, 0), (rise + full, 1), (fall, 1), (fall + full, 0), (stop, 0)]
+    return waves, ((rise, fall), (fall, stop)), stop
+
+
+def search_waves(cell, pin, states, slew_ns, load_pf):
+    """One long transient: each side state in turn, the pin rising and falling under it."""
+    full = ramp(slew_ns)
+    span = window(slew_ns, load_pf)
+    waves = {name: [(0.0, states[0][name])] for name in states[0]}
+    waves[pin] = [(0.0, 0)]
+    windows = []
+    now = 0.0
+    for state in states:
+        for name, value in state.items():
+            last = waves[name][-1][1]
+            if value != last:
+                waves[name] += [(now, last), (now + full, value)]
+        # the outputs settle from the side change before the pin moves
+        rise = now + full + span if now else SETTLE
+        fall = rise + span
+        waves[pin] += [(rise, 0), (rise + full, 1), (fall, 1), (fall + full, 0)]
+        windows.append(((rise, fall), (fall, fall + span)))
+        now = fall + span
+    for name in waves:
+        waves[name].append((now, waves[name][-1][1]))
+    return waves, windows, now
+
+
+def measure_pulse(cell, vectors, pin, side, windows, vdd, what):
+    """Edges of every output that switches when the pin rises and falls under one side state."""
+    times = vectors["time"]
+    found = {}
+    for (start, stop), rising in zip(windows, (True, False)):
+        for output in cell.outputs:
+            before = cell.value(output, {**side, pin: 0 if rising else 1})
+            after = cell.value(output, {**side, pin: 1 if rising else 0})
+            if before == after:
+                continue
+            found[(output, bool(after))] = edge(times, vectors[f"v(in_{pin})"], vectors[f"v(out_{output})"], vdd,
+                                                rising, bool(after), start, stop,
+                                                f"{cell.name} {pin} {'rise' if rising else 'fall'} to {output}")
+    return found
+
+
+def energies(cell, vectors, pin, side, windows, vdd, load_pf, leakage):
+    """Internal energy in J of the rising and of the falling pin, less leakage and the charge of every load
+    that the supply charges."""
+    times = vectors["time"]
+    supply = -vectors["i(vdd)"] * vdd
+    result = []
+    for (start, stop), rising in zip(windows, (True, False)):
+        energy = integral(times, supply, start, stop) - leakage * (stop - start)
+        for output in cell.outputs:
+            before = cell.value(output, {**side, pin: 0 if rising else 1})
+            after = cell.value(output, {**side, pin: 1 if rising else 0})
+            if after and not before:
+                energy -= load_pf * 1e-12 * vdd * vdd
+        result.append(energy)
+    return result
+
+
+@dataclass
+class Point:
+    """One transient at one grid point: the pin rises and then falls under one side state."""
+    edges: dict
+    energy: list
+    switching: int
+
+
+def run_point(cell, bench, pin, side, point, leakage):
+    slew_ns, load_pf = SLEWS[point[0]], LOADS[point[1]]
+    waves, windows, stop = pulse_waves(cell, pin, side, slew_ns, load_pf)
+    vectors = bench.transient(cell, waves, slew_ns, load_pf, stop)
+    edges = measure_pulse(cell, vectors, pin, side, windows, bench.corner.vdd,
+                          f"{cell.name} {pin} under {key_text(side)} at {slew_ns} ns and {load_pf} pF")
+    power = energies(cell, vectors, pin, side, windows, bench.corner.vdd, load_pf, leakage)
+    return Point(edges, power, len(edges) // 2)
+
+
+def key_of(side):
+    return tuple(sorted(side.items()))
+
+
+def key_text(side):
+    return " ".join(f"{name}={value}" for name, value in sorted(side.items())) or "no side input"
+
+
+def window_of(arc, rising):
+    """The pin's edge (0 rising, 1 falling) that moves the output of an arc in the given direction."""
+    return 0 if rising == (arc.sense == "positive_unate") else 1
+
+
+def characterise(cell, bench):
+    vdd = bench.corner.vdd
+    arcs = arcs_of(cell)
+    states = {pin: side_states(cell, pin) for pin in cell.inputs}
+
+    # leakage of every input state
+    leakage = {}
+    for values in itertools.product((0, 1), repeat=len(cell.inputs)):
+        leakage[values] = bench.leakage(cell, dict(zip(cell.inputs, values)))
+    mean_leakage = sum(leakage.values()) / len(leakage)
+
+    # search: every side state of a pin in one transient at the middle point
+    slew, load = SLEWS[MIDDLE[0]], LOADS[MIDDLE[1]]
+    delays, capacitance = {}, {}
+    for pin in cell.inputs:
+        waves, windows, stop = search_waves(cell, pin, states[pin], slew, load)
+        vectors = bench.transient(cell, waves, slew, load, stop, probe_inputs=[pin])
+        charges = {True: [], False: []}
+        for side, pair in zip(states[pin], windows):
+            found = measure_pulse(cell, vectors, pin, side, pair, vdd, f"{cell.name} search of {pin}")
+            for (output, rising), result in found.items():
+                delays[(pin, output, rising, key_of(side))] = result.delay
+            for (start, end), rising in zip(pair, (True, False)):
+                charges[rising].append(abs(integral(vectors["time"], vectors[f"i(v{pin})"], start, end)) / vdd)
+        capacitance[pin] = {rising: max(values) * 1e12 for rising, values in charges.items()}
+
+    # the slowest state of each arc and edge, and the slowest few timed again at the grid's corners
+    runs = {}
+
+    def point_of(pin, side, point):
+        key = (pin, key_of(side), point)
+        if key not in runs:
+            runs[key] = run_point(cell, bench, pin, side, point, mean_leakage)
+        return runs[key]
+
+    for arc in arcs:
+        chosen = {}
+        for rising in (True, False):
+            measured = {key_of(side): delays[(arc.pin, arc.output, rising, key_of(side))] for side in arc.states}
+            chosen[(MIDDLE, rising)] = slowest(measured)
+            if len(measured) > 1:
+                few = sorted(measured, key=lambda key: (-measured[key], key))[:SLOWEST_FEW]
+                for point in GRID_CORNERS:
+                    timed = {key: point_of(arc.pin, dict(key), point).edges[(arc.output, rising)].delay
+                             for key in few}
+                    chosen[(point, rising)] = slowest(timed)
+        arc.chosen = merge({name: dict(key) for name, key in chosen.items()})
+
+    # grid: each chosen state at every point, the greatest delay of them with its slew and energy
+    for arc in arcs:
+        for rising in (True, False):
+            delay_table, slew_table, power_table = [], [], []
+            for i in range(len(SLEWS)):
+                rows = ([], [], [])
+                for j in range(len(LOADS)):
+                    timed = {key_of(side): point_of(arc.pin, side, (i, j)) for side in arc.chosen}
+                    key = slowest({key: run.edges[(arc.output, rising)].delay for key, run in timed.items()})
+                    run = timed[key]
+                    result = run.edges[(arc.output, rising)]
+                    rows[0].append(result.delay * 1e9)
+                    rows[1].append(result.slew * 1e9)
+                    rows[2].append(run.energy[window_of(arc, rising)] / run.switching * 1e12)
+                delay_table.append(rows[0])
+                slew_table.append(rows[1])
+                power_table.append(rows[2])
+            arc.tables[rising] = (delay_table, slew_table)
+            arc.power[rising] = power_table
+    return {"arcs": arcs, "leakage": leakage, "capacitance": capacitance}
+
+
+# liberty
+def table(values):
+    rows = ", \\\n".join('            "' + ", ".join(f"{value:.6g}" for value in row) + '"' for row in values)
+    return f"values ( \\\n{rows} \\\n          );"
+
+
+def header(corner):
+    slews = ", ".join(f"{value:g}" for value in SLEWS)
+    loads = ", ".join(f"{value:g}" for value in LOADS)
+    lines = [
+        f"/* generated by {GENERATOR} from the netlists of signoff extract; do not edit */",
+        f"library ({LIBRARY}_{corner.name}) {{",
+        "  delay_model : table_lookup;",
+        "  capacitive_load_unit (1,pf);",
+        '  current_unit : "1uA";',
+        '  leakage_power_unit : "1pW";',
+        '  pulling_resistance_unit : "1kohm";',
+        '  time_unit : "1ns";',
+        '  voltage_unit : "1V";',
+        "  default_max_transition : 2.5074;",
+        "  default_max_capacitance : 0.3;",
+    ]
+    for kind in ("input_threshold_pct", "output_threshold_pct"):
+        lines += [f"  {kind}_rise : 50;", f"  {kind}_fall : 50;"]
+    for bound, value in (("lower", LOW), ("upper", HIGH)):
+        lines += [f"  slew_{bound}_threshold_pct_rise : {value * 100:g};",
+                  f"  slew_{bound}_threshold_pct_fall : {value * 100:g};"]
+    lines += [
+        "  slew_derate_from_library : 1;",
+        "  nom_process : 1;",
+        f"  nom_temperature : {corner.temp:g};",
+        f"  nom_voltage : {corner.vdd:g};",
+        f"  operating_conditions ({corner.name}) {{",
+        "    process : 1;",
+        f"    temperature : {corner.temp:g};",
+        f"    voltage : {corner.vdd:g};",
+        "  }",
+        f"  default_operating_conditions : {corner.name};",
+        f"  voltage_map (VDD, {corner.vdd:g});",
+        "  voltage_map (VSS, 0);",
+        "  lu_table_template (delay_5x5) {",
+        "    variable_1 : input_net_transition;",
+        "    variable_2 : total_output_net_capacitance;",
+        f'    index_1 ("{slews}");',
+        f'    index_2 ("{loads}");',
+        "  }",
+        "  power_lut_template (energy_5x5) {",
+        "    variable_1 : input_transition_time;",
+        "    variable_2 : total_output_net_capacitance;",
+        f'    index_1 ("{slews}");',
+        f'    index_2 ("{loads}");',
+        "  }",
+    ]
+    return lines
+
+
+def power_pins():
+    return ["    pg_pin (VDD) {", "      pg_type : primary_power;", "      voltage_name : VDD;", "    }",
+            "    pg_pin (VSS) {", "      pg_type : primary_ground;", "      voltage_name : VSS;", "    }"]
+
+
+def condition(state):
+    return "&".join(name if value else f"!{name}" for name, value in state.items())
+
+
+def liberty_function(text):
+    return " ".join(text.split())
+
+
+def logic_cell(cell, result):
+    arcs, leakage, capacitance = result["arcs"], result["leakage"], result["capacitance"]
+    lines = [f"  cell ({cell.name}) {{", f"    area : {cell.area:g};",
+             f"    cell_leakage_power : {sum(leakage.values()) / len(leakage):.6g};"]
+    for values, power in sorted(leakage.items()):
+        lines += ["    leakage_power () {", f"      value : {power * 1e12:.6g};",
+                  f'      when : "{condition(dict(zip(cell.inputs, values)))}";', "    }"]
+    lines[2] = f"    cell_leakage_power : {sum(leakage.values()) / len(leakage) * 1e12:.6g};"
+    lines += power_pins()
+    for pin in cell.inputs:
+        rise, fall = capacitance[pin][True], capacitance[pin][False]
+        lines += [f"    pin ({pin}) {{", "      direction : input;", "      related_power_pin : VDD;",
+                  "      related_ground_pin : VSS;", f"      capacitance : {max(rise, fall):.6g};",
+                  f"      rise_capacitance : {rise:.6g};", f"      fall_capacitance : {fall:.6g};",
+                  f"      max_transition : {SLEWS[-1]:g};", "    }"]
+    for output in cell.outputs:
+        lines += [f"    pin ({output}) {{", "      direction : output;",
+                  f'      function : "{liberty_function(cell.functions[output])}";',
+                  "      related_power_pin : VDD;", "      related_ground_pin : VSS;",
+                  f"      max_capacitance : {LOADS[-1]:g};"]
+        for arc in (arc for arc in arcs if arc.output == output):
+            condition_text = when(arc, side_states(cell, arc.pin))
+            lines += ["      timing () {", f'        related_pin : "{arc.pin}";',
+                      f"        timing_sense : {arc.sense};", "        timing_type : combinational;"]
+            if condition_text:
+                lines += [f'        when : "{condition_text}";', f'        sdf_cond : "{condition_text}";']
+            for rising, names in ((True, ("cell_rise", "rise_transition")), (False, ("cell_fall", "fall_transition"))):
+                for name, values in zip(names, arc.tables[rising]):
+                    lines += [f"        {name} (delay_5x5) {{", "          " + table(values), "        }"]
+            lines.append("      }")
+        for arc in (arc for arc in arcs if arc.output == output):
+            condition_text = when(arc, side_states(cell, arc.pin))
+            lines += ["      internal_power () {", f'        related_pin : "{arc.pin}";']
+            if condition_text:
+                lines.append(f'        when : "{condition_text}";')
+            for rising, name in ((True, "rise_power"), (False, "fall_power")):
+                lines += [f"        {name} (energy_5x5) {{", "          " + table(arc.power[rising]), "        }"]
+            lines.append("      }")
+        lines.append("    }")
+    lines.append("  }")
+    return lines
+
+
+def support_cell(name, area, kind):
+    lines = [f"  cell ({name}) {{", f"    area : {area:g};", "    cell_leakage_power : 0;",
+             "    dont_touch : true;", "    dont_use : true;"]
+    if kind == "fill":
+        lines.append("    is_filler_cell : true;")
+    return lines + power_pins() + ["  }"]
+
+
+def area(cell_name, lef_folder):
+    path = Path(lef_folder) / f"{cell_name}.lef"
+    try:
+        text = path.read_text()
+    except OSError:
+        raise CharError(f"{cell_name}: no LEF at {path}, so no area") from None
+    for line in text.splitlines():
+        words = line.split()
+        if words[:1] == ["SIZE"] and len(words) >= 4:
+            return round(float(words[1]) * float(words[3]), 6)
+    raise CharError(f"{cell_name}: {path} has no SIZE")
+
+
+def cells(extracted, lef_folder):
+    found = []
+    for name, module in build.LOGIC_CELLS.items():
+        circuit = module.circuit()
+        netlist = Path(extracted) / f"{name}.spice"
+        if not netlist.is_file():
+            raise CharError(f"{name}: no extracted netlist at {netlist}; run signoff extract first")
+        text = netlist.read_text()
+        subckt = next((line.split() for line in text.splitlines() if line.lower().startswith(".subckt")), None)
+        ports = [port.upper() for port in circuit.outputs + circuit.inputs + ["VDD", "VSS"]]
+        if not subckt or subckt[1] != name or [word.upper() for word in subckt[2:]] != ports:
+            raise CharError(f"{name}: {netlist} does not hold .subckt {name} {' '.join(ports)}")
+        found.append(Cell(name, list(circuit.inputs), list(circuit.outputs), dict(module.FUNCTIONS),
+                          area(name, lef_folder), netlist))
+    return found
+
+
+def corner_library(corner, extracted, lef_folder, out, work, limit=MAX_RUNS, log=None):
+    log = log or (lambda text: print(text, flush=True))
+
+    work = Path(work).resolve()
+    work.mkdir(parents=True, exist_ok=True)
+    targets = cells(extracted, lef_folder)
+    os.chdir(work)
+    started = time.monotonic()
+    counter = Counter(limit)
+    bench = Bench(Session([OSDI]), corner, counter)
+    lines = header(corner)
+    for cell in targets:
+        before = counter.runs
+        lines += logic_cell(cell, characterise(cell, bench))
+        log(f"char: {corner.name}: {cell.name}: {counter.runs - before} runs, "
+            f"{time.monotonic() - started:.0f} s from the start")
+    lines += support_cell("tap", area("tap", lef_folder), "tap")
+    lines += support_cell("fill_1", area("fill_1", lef_folder), "fill")
+    lines.append("}")
+    path = Path(out) / f"{LIBRARY}_{corner.name}.lib"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
+    log(f"char: {corner.name}: {counter.runs} runs in {time.monotonic() - started:.0f} s, wrote {path}")
+    return counter.runs
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m treslice.char")
+    parser.add_argument("--corner", choices=sorted(CORNERS))
+    parser.add_argument("--extracted", default="build/extracted")
+    parser.add_argument("--lef", default="lef")
+    parser.add_argument("--out", default="lib")
+    parser.add_argument("--work", default="build/char")
+    args = parser.parse_args(argv)
+    paths = {name: str(Path(getattr(args, name)).resolve()) for name in ("extracted", "lef", "out", "work")}
+    if args.corner:
+        try:
+            corner_library(CORNERS[args.corner], paths["extracted"], paths["lef"], paths["out"],
+                           Path(paths["work"]) / args.corner)
+        except (CharError, OSError, RuntimeError) as error:
+            print(f"char: {args.corner}: {error}", file=sys.stderr)
+            return 1
+        return 0
+
+    # both corners at once, one process and one ngspice thread each
+    started = time.monotonic()
+    processes = {}
+    for name in sorted(CORNERS):
+        command = [sys.executable, "-m", "treslice.char", "--corner", name] + \
+            [f"--{key}={value}" for key, value in paths.items()]
+        processes[name] = subprocess.Popen(command, env={**os.environ, "OMP_NUM_THREADS": "1"})
+    failed = [name for name, process in processes.items() if process.wait() != 0]
+    print(f"char: both corners in {time.monotonic() - started:.0f} s")
+    if failed:
+        print(f"char: failed at {', '.join(failed)}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
