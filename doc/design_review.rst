@@ -33,7 +33,11 @@ the plan that will cover it.
      - One search transient per input over every side state, merged states,
        one transient per input, state and grid point, a 5 x 5 grid unless
        7 x 7 fits, and a counted budget per corner with the 7-3 timed first.
-     - Characterisation, by its printed run count and time.
+     - ``python -m treslice.char`` printed 523 runs in 247 s (typ) and
+       249 s (slow) for xor2_1, ha_1 and fa_1 on a 5 x 5 grid, recorded in
+       :doc:`budget`; ``tests/test_char.py`` (run limit just past, slowest
+       state and merge in both orders). The 7-3 is not drawn yet, so it was
+       not timed first.
    * - 3
      - Metal1 tracks at 0.42 um and 3.36 um lie 0.12 um from the rails, under
        M1.b and M1.e. A wire on them breaks drc.
@@ -97,7 +101,8 @@ the plan that will cover it.
      - A fault rebuilds only the cell it damages, and the sign-off line is
        measured and replaces the estimate. The searches of versus_kit are
        those of R2.2.
-     - Budget record from the first full run.
+     - :doc:`budget`: the sign-off run took 156 s, of which versus_kit
+       115 s and the two faults 40 s; each fault remakes one cell.
    * - 11
      - An NMOS band from 0.36 um and a PMOS band to 3.42 um broke Gat.d at
        abutment with the flipped row and pSD.i in drc. Tie contacts off the
@@ -115,7 +120,8 @@ the plan that will cover it.
      - versus_kit drives every input on both sides through the kit's
        sg13g2_buf_1, measures delay from the buffer's input and counts the
        buffers' supply energy. xor2_1 takes its inputs on gates only.
-     - Not built yet, pending row ``benches:versus_kit``.
+     - ``benches/versus_kit.py`` and its tests; the delay and energy
+       checks of :doc:`characterisation`.
    * - R2.2
      - The slowest side state found at one grid point is reused at the
        others, where another state can be slower.
@@ -123,8 +129,11 @@ the plan that will cover it.
      - versus_kit searches the project's cell at the bench's own ramp and
        load. Characterisation re-times the slowest few states at the grid's
        corners and keeps the greatest delay.
-     - Not built yet, pending rows ``benches:versus_kit_states`` and
-       ``char:grid_corners``.
+     - ``tests/test_versus_kit.py`` (390 against 420 ps in both orders gives
+       1.050 either way) and ``tests/test_char.py``
+       (``test_slowest_state_in_both_orders``, ``test_merge_in_both_orders``);
+       every arc of the Liberty passes signoff's ``arcs`` check at both
+       corners.
 
 Review of the in-slice Metal2 levels
 ------------------------------------
