@@ -174,9 +174,94 @@ corner. Wiring is the sum of the extracted capacitors.
 
 The kit's cell measured 202.9 ps and 14.40 fJ per vector at typ and 306.9 ps
 and 11.56 fJ at slow, and xor2_1 207.0 ps and 14.67 fJ, and 313.8 ps and
-11.80 fJ. Both ratios are still over the specification's limit of 1.0, and
-both rows stand in ``signoff/pending`` with these figures until the comparison
-bench is built.
+11.80 fJ. The comparison bench (:doc:`comparison`) gives 1.019 and 1.022 in
+delay and 1.016 and 1.020 in energy for this layout, over the specification's
+limit of 1.0.
+
+Wiring study
+~~~~~~~~~~~~
+
+The xor2_1 wiring study looked for a layout that meets both limits. It built
+79 candidates in a copy of the project, each through ``make views
+CELLS=xor2_1``, ``signoff extract``, ``benches/versus_kit.py --cells xor2_1``
+at both corners and ``signoff run --only drc,lvs``. Every candidate passed drc
+and lvs. Widths, column orders and stack orders were set through a study copy
+of ``treslice/cells/xor2.py``, and two generator changes were tried. The table
+keeps the candidates that show where the limit lies. Wiring is the sum of the
+extracted capacitors, and ratios are ours over sg13g2_xor2_1, typ / slow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 10 12 19 19
+
+   * - candidate
+     - sites
+     - wiring (fF)
+     - delay ratio
+     - energy ratio
+   * - this cell (NOR2 0.55 / 0.84 um)
+     - 8
+     - 3.723
+     - 1.019 / 1.022
+     - 1.016 / 1.020
+   * - a diffusion break across a rail rather than X
+     - 8
+     - 3.812
+     - 1.012 / 1.013
+     - 1.018 / 1.021
+   * - the same, NOR2 0.48 / 0.74 um
+     - 8
+     - 3.733
+     - 1.021 / 1.024
+     - 1.005 / 1.007
+   * - the same, NOR2 0.64 / 0.84 um
+     - 8
+     - 3.814
+     - 0.998 / 1.003
+     - 1.028 / 1.031
+   * - the same, the kit's NOR2 widths 0.55 / 1.00 um
+     - 8
+     - 3.790
+     - 1.020 / 1.021
+     - 1.027 / 1.030
+   * - the kit's column order
+     - 8
+     - 4.195
+     - 1.061 / 1.074
+     - 1.024 / 1.026
+   * - inputs kept within two columns, B at VDD in the NOR2, 0.55 / 0.77 um
+     - 8
+     - 3.791
+     - 1.000 / 1.000
+     - 1.005 / 1.008
+   * - the same with 1.24 um on the AOI21's output PMOS
+     - 8
+     - 3.781
+     - 0.986 / 0.986
+     - 1.010 / 1.013
+   * - the same order, NOR2 0.55 / 0.74 um
+     - 9
+     - 4.58
+     - 1.022 / 1.034
+     - 1.028 / 1.035
+
+No candidate meets both limits at both corners. The slowest arc is the same
+in all of them: B rising with A low, where nor falls through the 0.55 um NMOS
+and X rises through two series PMOS. Sizing trades delay for energy, at about
+2.4 parts of delay for one of energy, and the output stage may not go below
+the kit's ``_1`` widths, so the worse of the two ratios stays above 1.005.
+The remaining gap is wiring. In the best candidate X carries 1.106 fF against
+0.640 fF in the kit's cell, because its drains lie at both ends of the cell;
+with X's wiring set to the kit's value in the extracted netlist it would give
+0.979 / 0.978 in delay and 0.990 / 0.993 in energy. Other orders that keep X
+short pay 0.4 to 0.6 fF more on A, B or nor. The kit joins each input's two
+gates with bent poly and has its pins on Metal1, where this generator uses
+straight poly, pads on Metal1 and every pin on Metal2 with a Via1.
+
+The best candidate is not adopted, because it misses the energy limit too and
+needs a column order that the placer does not choose on its own. The
+specification rows stay in ``signoff/pending`` with the figures of this cell
+and of the study's best candidate.
 
 .. list-table::
    :header-rows: 1

@@ -119,3 +119,13 @@ def test_outputs_spread_a_pitch_apart():
     cell = module.circuit()
     stack = placer.placements("ha_1", cell, module.stages(cell), build.min_sites(cell), outputs=cell.outputs)[0]
     assert placer.misalignment(stack, cell.outputs) < prim.CONTACTED_PITCH
+
+
+def test_a_column_of_two_gates_fails():
+    cell = Circuit("nokit", inputs=["A", "B"], outputs=["Y"], devices=[
+        Device("MN1", "nmos", "Y", "A", "VSS", 740),
+        Device("MP1", "pmos", "Y", "B", "VDD", 1120),
+    ])
+    column = prim.Column(cell.device("MN1"), cell.device("MP1"))
+    with pytest.raises(prim.LayoutError, match="MN1 and MP1 share a gate column but their gates are A and B"):
+        prim.place("nokit", cell, [column])

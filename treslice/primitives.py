@@ -233,6 +233,9 @@ def place(name, circuit, columns, min_sites=1, outputs=()):
     wider cell spreads the other contacted gaps.
     """
     for column in columns:
+        if column.nmos and column.pmos and column.nmos.gate != column.pmos.gate:
+            raise LayoutError(f"cell {name}: {column.nmos.name} and {column.pmos.name} share a gate column but "
+                              f"their gates are {column.nmos.gate} and {column.pmos.gate}")
         for device, limit in ((column.nmos, frame.NMOS_WIDTH_MAX), (column.pmos, frame.PMOS_WIDTH_MAX)):
             if device is not None and device.width > limit:
                 raise LayoutError(f"cell {name}: {device.name} is {device.width} nm wide, over the "
