@@ -4,12 +4,16 @@ TIMED = scripts/timed
 CONFIG = signoff/treslice.toml
 DRAWN = $(shell $(PYTHON) -c "from treslice.build import CELLS; print(*CELLS)")
 
-.PHONY: all views update-views pytest extract lib update-lib kit contacts signoff pending test clean
+.PHONY: all views update-views pytest extract lib update-lib kit netlist contacts signoff pending test clean
 
 all: views
 
-views:
+views: netlist
 	$(TIMED) views $(PYTHON) -m treslice.build --out build $(CELLS)
+
+# the block's netlist from the planner, compared with block/mult8/mult8.v by signoff's rebuilt
+netlist:
+	$(TIMED) netlist $(PYTHON) -m treslice.tree --width 8 --out build/block/mult8.v
 
 # copies the built LEF, CDL and Verilog to their committed places
 update-views: views
