@@ -11,7 +11,6 @@ import numpy
 
 from . import build
 from .spice import Session, library_section
-from . import template as frame
 
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 MODELS = PDK / "libs.tech/ngspice/models/cornerMOSlv.lib"
@@ -70,13 +69,10 @@ class Cell:
     def value(self, output, state):
         return int(eval(self.functions[output], {}, dict(state))) & 1
 
-    def ports(self):
-        return list(self.outputs) + list(self.inputs) + ["VDD", "VSS"]
-
 
 @dataclass
 class Edge:
-    """One output transition of one input transition: its delay, slew and the energy of the run."""
+    """One output transition of one input transition: its delay and slew in s."""
     delay: float
     slew: float
 
@@ -88,6 +84,7 @@ class Arc:
     output: str
     sense: str
     states: list
+    chosen: list = field(default_factory=list)
     tables: dict = field(default_factory=dict)
     power: dict = field(default_factory=dict)
 

@@ -121,7 +121,7 @@ def numbers(text):
 
 
 def table(group):
-    """A table group as (index_1, index_2, rows), from the group or from its template."""
+    """The rows of a table group's values, one list for each index_1 point."""
     rows = [numbers(row) for row in group.attributes["values"][0]]
     return rows
 
