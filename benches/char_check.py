@@ -49,7 +49,7 @@ def run(corner, lib_folder, extracted):
     ramp = char.ramp(slew_ns)
     span = char.window(slew_ns, load_pf)
     rise, fall = 1e-9, 1e-9 + span
-    text = DECK.format(models=char.MODELS, process=corner.process, netlist=(Path(extracted) / "xor2_1.spice").resolve(),
+    text = DECK.format(models=char.MODELS, process=corner.models, netlist=(Path(extracted) / "xor2_1.spice").resolve(),
                        temp=corner.temp, vdd=vdd, rise=rise, risen=rise + ramp, fall=fall, fallen=fall + ramp,
                        load=load_pf, osdi=char.OSDI, print_step=span / 2000, stop=fall + span, step=span / 2000)
     with tempfile.TemporaryDirectory() as folder:

@@ -11,7 +11,6 @@ import subprocess
 import sys
 import threading
 import time
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -20,6 +19,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 
 import kit_compositions as kit  # noqa: E402
+from treslice import char  # noqa: E402
 
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 LIMITS = ROOT / "signoff" / "treslice.limits.toml"
@@ -55,11 +55,7 @@ class BenchError(RuntimeError):
 
 
 @dataclass(frozen=True)
-class Corner:
-    name: str
-    process: str
-    vdd: float
-    temp: float
+class Corner(char.Corner):
     header: str
 
 
@@ -106,13 +102,15 @@ def corner_from_environment(environment):
 
 
 def corner_from_limits(name, limits=LIMITS):
-    corners = {entry["name"]: entry for entry in tomllib.loads(Path(limits).read_text()).get("corner", [])}
+    try:
+        corners = char.corners(limits)
+    except char.CharError as error:
+        raise BenchError(str(error)) from None
     if name not in corners:
         raise BenchError(f"no corner {name} in {limits}; the corners are {', '.join(corners)}")
-    entry = corners[name]
-    models = PDK / "libs.tech/ngspice/models/cornerMOSlv.lib"
-    header = f".lib {models} mos_{entry['process']}\n.temp {entry['temp']}\n.param vdd={entry['vdd']}"
-    return Corner(name, entry["process"], float(entry["vdd"]), float(entry["temp"]), header)
+    corner = corners[name]
+    header = f".lib {char.MODELS} {corner.models}\n.temp {corner.temp:g}\n.param vdd={corner.vdd:g}"
+    return Corner(corner.name, corner.process, corner.vdd, corner.temp, header)
 
 
 def read_subcircuits(text):

@@ -120,3 +120,18 @@ def test_garbled_liberty_fails():
 def test_missing_liberty_fails(tmp_path):
     with pytest.raises(liberty.LibertyError, match="nokit.lib"):
         liberty.read(tmp_path / "nokit.lib")
+
+
+def test_corners_come_from_the_locked_limits(tmp_path):
+    assert {name: (corner.models, corner.vdd, corner.temp) for name, corner in char.CORNERS.items()} == {
+        "typ_1p20V_25C": ("mos_tt", 1.2, 25.0), "slow_1p08V_125C": ("mos_ss", 1.08, 125.0)}
+    with pytest.raises(char.CharError, match="cannot read the corners"):
+        char.corners(tmp_path / "nokit.toml")
+    garbled = tmp_path / "garbled.toml"
+    garbled.write_text("[[corner]\nname = ")
+    with pytest.raises(char.CharError, match="cannot read the corners"):
+        char.corners(garbled)
+    empty = tmp_path / "empty.toml"
+    empty.write_text('kind = "cells"\n')
+    with pytest.raises(char.CharError, match="names no corner"):
+        char.corners(empty)

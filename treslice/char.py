@@ -4,6 +4,7 @@ import os
 import subprocess
 import sys
 import time
+import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -17,6 +18,11 @@ MODELS = PDK / "libs.tech/ngspice/models/cornerMOSlv.lib"
 OSDI = PDK / "libs.tech/ngspice/osdi/psp103.osdi"
 GENERATOR = "treslice.char"
 LIBRARY = "treslice"
+LIMITS = Path(__file__).resolve().parents[1] / "signoff" / "treslice.limits.toml"
+
+
+class CharError(RuntimeError):
+    pass
 
 
 @dataclass(frozen=True)
@@ -26,11 +32,24 @@ class Corner:
     vdd: float
     temp: float
 
+    @property
+    def models(self):
+        return f"mos_{self.process}"
 
-CORNERS = {
-    "typ_1p20V_25C": Corner("typ_1p20V_25C", "mos_tt", 1.20, 25),
-    "slow_1p08V_125C": Corner("slow_1p08V_125C", "mos_ss", 1.08, 125),
-}
+
+def corners(limits=LIMITS):
+    """The corners of the locked limits, by name."""
+    try:
+        entries = tomllib.loads(Path(limits).read_text()).get("corner", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise CharError(f"cannot read the corners of {limits}: {error}") from None
+    if not entries:
+        raise CharError(f"{limits} names no corner")
+    return {entry["name"]: Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]))
+            for entry in entries}
+
+
+CORNERS = corners()
 
 # five of the kit's seven index points each way, in ns and pF
 SLEWS = (0.0186, 0.0966, 0.3294, 1.263, 2.5074)
@@ -51,10 +70,6 @@ STEP_PER_LOAD = 10e-9
 
 LOW, HIGH = 0.2, 0.8
 SETTLE = 0.4e-9
-
-
-class CharError(RuntimeError):
-    pass
 
 
 @dataclass
@@ -188,7 +203,7 @@ class Bench:
 
     def header(self, cell):
         if not hasattr(self, "models"):
-            self.models = library_section(MODELS, self.corner.process)
+            self.models = library_section(MODELS, self.corner.models)
         return [f"* {cell.name} at {self.corner.name}", *self.models,
                 *cell.netlist.read_text().splitlines(), f".temp {self.corner.temp}",
                 f"VDD vdd 0 {self.corner.vdd}", "VSS vss 0 0"]
