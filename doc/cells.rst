@@ -473,72 +473,105 @@ extracted wiring is 6.51 fF, against 3.31 fF for the kit's sg13g2_xor2_1 and
 fa_1
 ----
 
-fa_1 computes S = A xor B xor CI and CO = A·B + CI·(A + B) with 30
-transistors in three stages (``treslice/cells/fa.py``). The first forms
-P = A xor B with the NOR2 and AOI21 of xor2_1, the second the carry as an
-AOI22, COb = not(A·B + P·CI), into an inverter, and the third S = P xor CI
-with a second NOR2 and AOI21. This is the structure of the kit composition
-that the specification compares fa_1 with (two sg13g2_xor2_1, an
-sg13g2_and2_1 and an sg13g2_a21o_1) drawn as one cell. A·B + P·CI equals
-the majority, because where A and B are both 1 the first term holds and P is
-0. Every input reaches gates
-only, so a driver pays gate charge alone (case R2.1 of the design review),
-and both outputs are restored static CMOS stages.
+fa_1 computes S = A xor B xor CI and CO = A·B + CI·(A + B) as a mirror adder
+of 28 transistors (``treslice/cells/fa.py``). The carry network gives
+COb = not(A·B + CI·(A + B)), the sum network gives
+Sb = not(A·B·CI + COb·(A + B + CI)), and an inverter at the ``_1`` drive
+restores each output. In each network the NMOS and PMOS have the same
+series-parallel shape, so one gate order serves both rows. COb sits nearest Sb
+in its stack because it is the last input of the sum network to settle.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 26 30 28
+   :widths: 18 30 30 22
 
    * - stage
      - devices
      - function
      - widths NMOS / PMOS (um)
-   * - sum of A and B
+   * - carry network
      - MN1 to MN5, MP1 to MP5
-     - P = A xor B, as xor2_1
-     - 0.55 / 0.84 (NOR2), 0.74 / 1.12 (AOI21)
-   * - carry
-     - MN6 to MN9, MP6 to MP9
-     - COb = not(A·B + P·CI)
-     - 0.55 / 0.84
-   * - carry output
-     - MN10, MP10
-     - CO = not COb
+     - COb = not(A·B + CI·(A + B))
+     - 0.62 / 1.08
+   * - sum network
+     - MN6 to MN12, MP6 to MP12
+     - Sb = not(A·B·CI + COb·(A + B + CI))
+     - 0.62 / 1.08
+   * - output inverters
+     - MN13, MP13 (CO), MN14, MP14 (S)
+     - CO = not COb, S = not Sb
      - 0.74 / 1.12
-   * - sum with CI
-     - MN11 to MN15, MP11 to MP15
-     - S = P xor CI, as xor2_1
-     - 0.55 / 0.84 (NOR2), 0.74 / 1.12 (AOI21)
 
-The plan named a mirror adder (28 transistors) or a transmission-gate adder.
-The mirror adder was designed first and does not route on the slice grid,
-because A, B and CI each drive three or four gates spread over both of its
-stages and cross every column where the carry and sum nodes join their NMOS
-and PMOS drains. No placement tried in 28 sites routed, nor did 32, 36 or 44
-sites, other stage orders, narrower devices, more passes or other router
-costs (pending row ``router:capacity``, where ``tests/cases/mirror_adder.py``
-and a listed miss in ``tests/test_router.py`` keep it). A transmission-gate
-adder has a drain net across the NMOS and PMOS halves at every gate, which
-asks more of the same crossings. The three-stage adder keeps A and B to the
-left two stages and CI to the right two, and the router finds it in 10
-passes.
+The plan allows a mirror adder or a transmission-gate adder. The mirror adder
+was taken because every input reaches gates only, so a driver pays gate
+charge alone (case R2.1 of the design review), and because both of its
+networks are CMOS pairs on shared gate columns, which is what the placer
+orders. A transmission-gate adder needs NMOS and PMOS gates on different
+nets in one column and a drain net across the two halves at every gate.
 
-fa_1 is 23 sites (11.04 x 3.78 um, 41.731 um² of placement area), under the
+The inverters form a stage of their own at the right end of the row. With
+each inverter in the stage of its network, as first drawn, the inverter
+between the two networks sat under every input wire, and no placement routed
+in 28 to 44 sites. That arrangement is kept as a listed miss
+(``tests/cases/mirror_adder.py``, pending row
+``router:inverters_inside_stages``). The inner widths of 0.62 and 1.08 um are
+the widest that leave a gate pad room on the tracks at 1.32 and 2.00 um beside
+them (Cnt.e), so they keep the routing of 0.55 and 0.84 um. The versus_kit
+bench on extracted candidates, all in 24 sites, gave these typical delay and
+energy ratios:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - carry / sum network NMOS, PMOS (um)
+     - delay
+     - energy
+     - leakage
+   * - 0.55, 0.84 / 0.55, 0.84
+     - 1.068
+     - 0.839
+     - 0.621
+   * - 0.55, 1.08 / 0.62, 0.84
+     - 1.077
+     - 0.858
+     - 0.654
+   * - 0.62, 1.08 / 0.62, 0.84
+     - 1.042
+     - 0.861
+     - 0.657
+   * - 0.62, 1.08 / 0.62, 1.08
+     - 1.008
+     - 0.880
+     - 0.693
+
+Inner devices of 0.74 and 1.12 um in both networks, or a carry PMOS of
+1.12 um beside a sum NMOS of 0.74 um, did not route in 26 to 34 sites.
+The same netlist at 0.62 and 1.08 um routed in 25 sites with 17 pieces of
+horizontal Metal2 and gave 0.997 at typ and 1.011 at slow, so the extra site
+does not meet the delay limit at both corners either, and the 24-site
+layout is kept.
+
+fa_1 is 24 sites (11.52 x 3.78 um, 43.546 um² of placement area), under the
 specification's limit of 28 sites (50.8032 um²) and over the stretch goal of
-30.4819 um². It uses no horizontal Metal2 and 29 steps of Metal2 jumpers
-(9.86 um) on its inner tracks. The sign-off run of this change measured
-13.02 fF of extracted wiring, against 12.02 fF for the kit composition
+30.4819 um². None of the first eight placements routed in 22 or 23 sites. It
+uses eight pieces of horizontal Metal2 (3.84 um) on the two levels and 23
+steps of Metal2 jumpers (7.82 um). ``signoff run`` on this layout measured
+13.20 fF of extracted wiring, against 12.02 fF for the kit composition
 summed the same way from the netlists that ``signoff extract`` writes for the
 kit's cells (3.31 fF for each sg13g2_xor2_1, 2.16 fF for sg13g2_and2_1 and
 3.22 fF for sg13g2_a21o_1).
 
-The review of this topology (*Full adder topology* in :doc:`design_review`)
-found every state and transition right at both corners. Its own bench
-measured the worst delay at 1.056 (typ) and 1.060 (slow) of the kit
-composition's, over the specification's limit of 1.0, because P carries
-3.65 fF of wiring against 1.89 fF in the composition, and the energy at 0.989
-and 0.991. The carry from CI to CO is 1.105 and 1.108 of the kit's. Both
-stay open in ``signoff/pending`` until the versus_kit bench measures a fix.
+Against the kit composition (two sg13g2_xor2_1, an sg13g2_and2_1 and an
+sg13g2_a21o_1) the versus_kit bench in the ``signoff run`` of this change
+gives a delay ratio of
+1.008 at typ and 1.021 at slow, over the limit of 1.0, an energy ratio of
+0.880 and 0.877 and a leakage ratio of 0.693 and 0.616. The worst arc is B
+falling with A low and CI high to S rising (353.4 ps against the
+composition's 350.4 ps at typ). The carry is faster than the composition's:
+the slowest arc from CI to CO takes 249.1 ps at typ and 381.7 ps at slow,
+against 328.7 ps and 512.4 ps. Where the carry propagates with A high and B
+low, both take about the same time (249.1 against 249.3 ps at typ).
 
 .. list-table::
    :header-rows: 1
@@ -551,23 +584,23 @@ stay open in ``signoff/pending`` until the versus_kit bench measures a fix.
    * - CO
      - output
      - Metal2
-     - 6.72 (track t = 14)
+     - 7.20 (track t = 15)
    * - S
      - output
      - Metal2
-     - 10.56 (track t + 8)
+     - 11.04 (track t + 8)
    * - A
      - input
      - Metal2
-     - 4.80
+     - 0.96
    * - B
      - input
      - Metal2
-     - 0.96
+     - 0.48
    * - CI
      - input
      - Metal2
-     - 6.24
+     - 1.92
    * - VDD
      - inout
      - Metal1
@@ -607,5 +640,4 @@ drawn cell under ``build/``, together with the site LEF. The CDL is written
 from the cell's circuit and not from the layout, so LVS compares two
 independent descriptions. The CDL, LEF and Verilog are committed in ``cdl/``,
 ``lef/`` and ``verilog/``, and signoff checks that they equal the views built
-from source. The GDS is not committed. The Verilog models give the function
-only and carry no delays yet.
+from source. The GDS is not committed.

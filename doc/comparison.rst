@@ -119,24 +119,24 @@ signoff's ``spec`` check printed the same values.
      - stretch
      - met
    * - fa_1 delay ratio
-     - 1.042
-     - 1.046
+     - 1.008
+     - 1.021
      - 1.0
      - not met
    * - fa_1 energy ratio
-     - 0.973
-     - 0.973
+     - 0.880
+     - 0.877
      - 1.0
      - met
    * - fa_1 leakage ratio
-     - 0.796
-     - 0.778
+     - 0.693
+     - 0.616
      - stretch
      - met
 
 The worst arc of xor2_1 is B rising with A low (206.8 ps against 202.9 ps at
 typ), that of ha_1 B rising with A low to S (217.8 ps against 212.8 ps), and
-that of fa_1 B rising with A and CI low to S (365.1 ps against the
-composition's 350.4 ps for CI rising to S). The rows that are not met stand in
+that of fa_1, the mirror adder, B falling with A low and CI high to S
+(353.4 ps against the composition's 350.4 ps for CI rising to S). The rows that are not met stand in
 ``signoff/pending`` with these figures. The bench runs 18 ngspice runs for
 each corner, at most two at a time, and took 52 to 75 s for each corner.

@@ -163,9 +163,10 @@ keeps what was shown.
      - blocks sign-off
      - The router was replaced (see Router change). The placer searches
        stages over 7 columns by pairwise swaps.
-     - The mirror adder still does not route, pending row
-       ``router:capacity``. fa_1 is the three-stage adder of *Cells* and
-       routes in 23 sites.
+     - fa_1 is a 28-transistor mirror adder and routes in 24 sites, with
+       its two inverters in a stage of their own. With each inverter inside
+       its network's stage it still does not route (pending row
+       ``router:inverters_inside_stages``).
    * - M2
      - xor2_1 with the kit's NOR2 widths measured 1.027 to 1.031 in delay and
        1.042 to 1.046 in energy against sg13g2_xor2_1 after extraction.
@@ -236,8 +237,7 @@ each in the project.
        wire between two moved pads. A Metal2 jumper is the other way across.
      - ``tests/test_router.py::test_drain_crosses_between_moved_pads``
        routes a drain between two gates at the contacted pitch through
-       both moved pads. drc and lvs of xor2_1, ha_1 and fa_1, whose route
-       uses three moved pads.
+       both moved pads. drc and lvs of xor2_1, ha_1 and fa_1.
    * - RC2
      - On the 0.42 um tracks a contact column leaves three through tracks,
        and the mirror adder passes five or six nets at its rail columns.
@@ -247,10 +247,9 @@ each in the project.
        levels only where the count shows the need.
      - ``tests/test_placer.py`` (a column one net past its tracks fails and
        names the column and the nets, the two levels carry two more).
-       fa_1 routes in 23 sites, and the goal ``fa_1.area_um2`` (41.731 um²
-       against 50.8032 um²) passes in signoff. It is the three-stage adder
-       of *Cells*, because the mirror adder does not route (pending row
-       ``router:capacity``).
+       fa_1, the 28-transistor mirror adder, routes in 24 sites, and the
+       goal ``fa_1.area_um2`` (43.546 um² against 50.8032 um²) passes in
+       signoff.
    * - RC3
      - With contact sites only on the 0.42 um tracks a 0.42 um NMOS gets no
        Cont, and a rule of "fewer Conts than the width allows" fails every
@@ -261,10 +260,12 @@ each in the project.
        terminal's own Metal1 and is missing, and the drawer fills every such
        place before it writes the cell.
      - ``tests/test_contacts.py``, ``make contacts`` on every built cell.
-       The fa_cont fault leaves out the lower of the two Conts on the
-       NMOS drain of fa_1's CO. As drawn, lvs does not catch it, because CO
-       stays joined through the other Cont, and the contact rule does: it is
-       the fault's command in ``signoff/treslice.toml``.
+       The fa_cont fault leaves out the leftmost and lowest Cont on fa_1's
+       CO. In the mirror adder as drawn that is the only Cont on the NMOS
+       drain of CO, so lvs catches it (the drain is a net of its own), and
+       the fault is declared as ``fails = "lvs:fa_1"``. In the three-stage
+       adder drawn before, the same Cont was one of two and the contact rule
+       caught it.
    * - RC4
      - Contact fill checked only crossing wires, and a fill Cont beside a
        gate riser put its Metal1 0.095 um from the riser.
@@ -287,19 +288,22 @@ each in the project.
        ``tests/test_views.py::test_adder_outputs_a_pitch_apart_within_the_area_limit``
        for ha_1 and fa_1.
 
-Not fixed by this change: the 28-transistor mirror adder needs more routing
-capacity than the slice grid gives where its three inputs cross the carry and
-sum nodes (pending row ``router:capacity``). Other stage orders, device
-widths, Metal2 levels, router costs, a rip-up of every net in each pass, gates
-on the Metal2 grid and 28, 32, 36 and 44 sites did not route it. fa_1 is drawn as a
-three-stage adder instead (see *Full adder topology*).
+The 28-transistor mirror adder first failed to route in 28, 32, 36 and 44
+sites, because its output inverters sat between and inside the two networks,
+where every input wire passes and each inverter's drain crosses from the NMOS
+to the PMOS half. With both inverters in a stage of their own at the right
+end, and with the router taking up every net again in each pass, it routes
+in 24 sites, and fa_1 is that adder (see *Full adder topology*). The first
+arrangement stays a listed miss (pending row
+``router:inverters_inside_stages``).
 
 Full adder topology
 -------------------
 
-fa_1 changed from the plan's mirror or transmission-gate adder to the
-three-stage static adder of *Cells* (30 transistors), because the mirror adder
-does not route on the slice grid. A reviewer who had only the plan and the
+For a time fa_1 was a three-stage static adder of 30 transistors (A xor B,
+an AOI22 carry and a second XOR), because the mirror adder did not route.
+This section keeps the review of that adder. fa_1 is now the mirror adder of
+*Cells*, and the rows below say what that change gave. A reviewer who had only the plan and the
 change simulated the extracted fa_1 at both corners beside the kit
 composition (two sg13g2_xor2_1, sg13g2_and2_1, sg13g2_a21o_1) with a bench of
 its own, written for the review and not committed, in the way of
@@ -326,11 +330,11 @@ four sg13g2_inv_1 on each output, 256 vectors from seed 1. All 8 states and
        P's wiring scaled to 1.89 fF the ratio is 1.001 and 1.002. The energy
        ratio is 0.984 to 0.991.
      - blocks sign-off
-     - Not fixed in this change. A shorter P (its driver between its two
-       loads) and a carry without P (COb = not(A·B + CI·(A + B)),
-       32 transistors, 5.7 ps and 9.0 ps faster on the schematic) are the
-       candidates, to be measured with the versus_kit bench.
-     - Pending row ``treslice:spec:fa_1_delay_ratio`` with these figures.
+     - The mirror adder has no P. Its worst arc, B falling with A low and
+       CI high to S, gives 1.008 at typ and 1.021 at slow in versus_kit,
+       still over 1.0.
+     - Pending row ``treslice:spec:fa_1_delay_ratio`` with the mirror
+       adder's figures.
    * - FA2
      - CI falling from A = 1, B = 0, CI = 1 reaches CO in 226.8 ps at typ
        and 346.5 ps at slow, against 205.2 ps and 312.8 ps for the kit
@@ -339,11 +343,13 @@ four sg13g2_inv_1 on each output, 256 vectors from seed 1. All 8 states and
        1214 ps against 1035 ps at typ (1.173) and 1918 ps against 1640 ps
        at slow (1.170).
      - costly
-     - Not fixed in this change. CI next to COb in the NMOS stack with the
-       AOI22 at 0.74 and 1.12 um gave 1.013 and 1.009 on the ripple in a
-       what-if on the extracted netlist, but slowed the worst S arc by
-       10.6 ps and 16 ps, so it waits for the fix of FA1.
-     - Pending row ``cells:fa_1_carry_chain``.
+     - The mirror adder carries from CI to CO through COb and one
+       inverter. In versus_kit its slowest CI to CO arc takes 249.1 ps at
+       typ and 381.7 ps at slow against the composition's 328.7 ps and
+       512.4 ps, and with A high and B low 249.1 ps against 249.3 ps at typ.
+       The reviewer's 8-bit ripple bench was not committed and was not run
+       on the mirror adder.
+     - ``versus_kit --arcs`` at both corners.
 
 The reviewer's composition has no wiring between the kit cells, as the plan's
 reference has none. Checked and found to hold: the extracted netlist matches

@@ -65,16 +65,19 @@ length in nm (a node 10, a moved pad 80 more, a Via1 1500, Metal2 four times
 its length), plus its history, times one plus the present factor for each
 other net that uses a clashing item. After a pass every clashing item's
 history rises by ``HISTORY_STEP`` (100) and the present factor by
-``PRESENT_GROWTH`` (1.5, from 0.2), and the nets in a clash are routed again.
+``PRESENT_GROWTH`` (1.5, from 0.2), and every net is routed again.
 After ``MAX_PASSES`` (50) passes with a clash left, generation fails with a
 message that names the cell, the two nets and the place. Ties between equal
 paths break on the items' order, so every route is the same on every run and
 under any hash seed.
 
-Output pins are fixed on tracks t, t + P and so on. The build tries the
-output tracks nearest the output drains (three at most), the first
-``PLACEMENT_TRIES`` (8) placements at each width, and widens the cell a site
-at a time, up to ``WIDER`` (8) sites, until one routes. Of the placements that
+Output pins are fixed on tracks t, t + P and so on. The build starts at the
+narrowest width that the pins allow, or at the width that a cell module
+gives as ``SITES`` (fa_1 gives 24, because its first eight placements did not
+route in 22 or 23 sites). It tries the output tracks nearest the output
+drains (three at most) and the first ``PLACEMENT_TRIES`` (8) placements at
+each width, and widens the cell a site at a time, up to ``WIDER`` (8) sites,
+until one routes. Of the placements that
 route at the narrowest width, the one with the least Metal1 and Metal2 is
 kept.
 

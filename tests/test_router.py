@@ -194,9 +194,10 @@ def test_draw_finds_a_planted_short(views):
         drawer.draw("xor2_1", views["stack"], grid, planted)
 
 
-# the 28-transistor mirror adder does not route in 28 sites: a listed miss, row router:capacity in signoff/pending
-@pytest.mark.xfail(reason="listed miss: router:capacity in signoff/pending", raises=router.RouteError, strict=True)
-def test_mirror_adder_routes_in_28_sites():
+# a listed miss, row router:inverters_inside_stages in signoff/pending
+@pytest.mark.xfail(reason="listed miss: router:inverters_inside_stages in signoff/pending", raises=router.RouteError,
+                   strict=True)
+def test_mirror_adder_with_inverters_inside_stages_routes_in_28_sites():
     cell = mirror_adder.circuit()
     nets = sorted(net for net in cell.nets() if net not in RAILS)
     stack = placer.placements(cell.name, cell, mirror_adder.stages(cell), 28, outputs=cell.outputs)[0]

@@ -64,7 +64,7 @@ def logic_cell(module):
 
     # of the placements that route in the fewest sites, the one with the least metal
     failures, routed = [], []
-    sites = min_sites(circuit)
+    sites = max(min_sites(circuit), getattr(module, "SITES", 0))
     for _ in range(WIDER + 1):
         stacks = placer.placements(module.NAME, circuit, stages, sites, outputs=circuit.outputs)
         for tried, stack in enumerate(stacks[:PLACEMENT_TRIES]):

@@ -345,8 +345,8 @@ def jumper(x, low, high):
 
 class Router:
     """Negotiated congestion: every net is routed in a fixed order, items that
-    several nets want grow dearer, and the nets in a clash are routed again,
-    for at most MAX_PASSES passes."""
+    several nets want grow dearer, and every net is routed again while a clash
+    is left, for at most MAX_PASSES passes."""
 
     def __init__(self, grid):
         self.grid = grid
@@ -361,10 +361,7 @@ class Router:
         present = FIRST_PRESENT
         clashes = []
         for passes in range(1, MAX_PASSES + 1):
-            again = {pair[0] for pair in clashes} if passes > 1 else set(order)
             for net in order:
-                if net not in again:
-                    continue
                 if net in routes:
                     for item in routes[net]:
                         users[item].discard(net)

@@ -1,7 +1,8 @@
 from treslice.circuit import Circuit, Device
 from treslice.primitives import Column
 
-# the 28-transistor mirror adder that the slice router does not route (row router:capacity)
+# the mirror adder with each output inverter in the stage of its network, which the slice router does not
+# route (row router:inverters_inside_stages); fa_1 routes with both inverters in a stage of their own
 NAME = "mirror_fa"
 
 # mirror adder: both networks of each stage have the same series-parallel shape

@@ -1,33 +1,45 @@
 from ..circuit import Circuit, Device
 from ..primitives import Column
-from . import xor2
 
 NAME = "fa_1"
 FUNCTIONS = {"CO": "(A & B) | (CI & (A | B))", "S": "A ^ B ^ CI"}
 
-# aoi22 of the carry, before its _1 inverter
-AOI_NMOS = 550
-AOI_PMOS = 840
+# the build starts here: none of the first eight placements routed in 22 or 23 sites
+SITES = 24
+
+# widest devices that keep a gate pad beside them on the tracks at 1.32 and 2.00 um
+INNER_NMOS = 620
+INNER_PMOS = 1080
 
 
 def circuit():
-    # p = a xor b and s = p xor ci, each the nor2 and aoi21 of xor2_1; co = a & b | p & ci
-    devices = xor2.devices("p", first=1) + [
-        Device("MN6", "nmos", "cob", "A", "ng", AOI_NMOS),
-        Device("MN7", "nmos", "ng", "B", "VSS", AOI_NMOS),
-        Device("MN8", "nmos", "cob", "p", "nc", AOI_NMOS),
-        Device("MN9", "nmos", "nc", "CI", "VSS", AOI_NMOS),
-        Device("MP6", "pmos", "pc", "A", "VDD", AOI_PMOS),
-        Device("MP7", "pmos", "pc", "B", "VDD", AOI_PMOS),
-        Device("MP8", "pmos", "cob", "p", "pc", AOI_PMOS),
-        Device("MP9", "pmos", "cob", "CI", "pc", AOI_PMOS),
-        Device("MN10", "nmos", "CO", "cob", "VSS", 740),
-        Device("MP10", "pmos", "CO", "cob", "VDD", 1120),
-    ] + xor2.devices("S", first=11, inputs=("p", "CI"), tag="s")
+    devices = []
+    for kind, width, output_width, rail, prefix in (("nmos", INNER_NMOS, 740, "VSS", "N"),
+                                                     ("pmos", INNER_PMOS, 1120, "VDD", "P")):
+        inner = "n" if kind == "nmos" else "p"
+        devices += [
+            # carry: cob = not(a·b + ci·(a + b))
+            Device(f"M{prefix}1", kind, "cob", "A", f"{inner}1", width),
+            Device(f"M{prefix}2", kind, f"{inner}1", "B", rail, width),
+            Device(f"M{prefix}3", kind, "cob", "CI", f"{inner}2", width),
+            Device(f"M{prefix}4", kind, f"{inner}2", "A", rail, width),
+            Device(f"M{prefix}5", kind, f"{inner}2", "B", rail, width),
+            # sum: sb = not(a·b·ci + cob·(a + b + ci)), cob nearest the output because it comes last
+            Device(f"M{prefix}6", kind, "sb", "A", f"{inner}3", width),
+            Device(f"M{prefix}7", kind, f"{inner}3", "B", f"{inner}4", width),
+            Device(f"M{prefix}8", kind, f"{inner}4", "CI", rail, width),
+            Device(f"M{prefix}9", kind, "sb", "cob", f"{inner}5", width),
+            Device(f"M{prefix}10", kind, f"{inner}5", "A", rail, width),
+            Device(f"M{prefix}11", kind, f"{inner}5", "B", rail, width),
+            Device(f"M{prefix}12", kind, f"{inner}5", "CI", rail, width),
+            # output inverters at the _1 drive
+            Device(f"M{prefix}13", kind, "CO", "cob", rail, output_width),
+            Device(f"M{prefix}14", kind, "S", "sb", rail, output_width),
+        ]
     return Circuit(NAME, inputs=["A", "B", "CI"], outputs=["CO", "S"], devices=devices).check()
 
 
 def stages(cell):
-    # a xor b, the carry, then p xor ci: a and b stay left of the sum and ci right of the first xor
-    return [[Column(cell.device(f"MN{k}"), cell.device(f"MP{k}")) for k in range(first, first + 5)]
-            for first in (1, 6, 11)]
+    # both inverters at the right end: between the networks they sat under every input wire
+    groups = ([1, 2, 3, 4, 5], [6, 7, 8, 9, 10, 11, 12], [13, 14])
+    return [[Column(cell.device(f"MN{k}"), cell.device(f"MP{k}")) for k in group] for group in groups]
