@@ -7,7 +7,7 @@ FUNCTIONS = {"CO": "(A & B) | (CI & (A | B))", "S": "A ^ B ^ CI"}
 # the build starts here: none of the first eight placements routed in 22 or 23 sites
 SITES = 24
 
-# widest devices that keep a gate pad beside them on the tracks at 1.32 and 2.00 um
+# the widest that leave a gate pad room on the tracks at 1.32 and 2.00 um (Cnt.e)
 INNER_NMOS = 620
 INNER_PMOS = 1080
 
