@@ -21,8 +21,6 @@ sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 import kit_compositions as kit  # noqa: E402
 from treslice import char  # noqa: E402
 
-PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
-LIMITS = ROOT / "signoff" / "treslice.limits.toml"
 EXTRACTED = ROOT / "build" / "extracted"
 BUFFER, LOAD = "sg13g2_buf_1", "sg13g2_inv_1"
 
@@ -101,7 +99,7 @@ def corner_from_environment(environment):
     return Corner(name, process, vdd, temp, f".include {header}")
 
 
-def corner_from_limits(name, limits=LIMITS):
+def corner_from_limits(name, limits=char.LIMITS):
     try:
         corners = char.corners(limits)
     except char.CharError as error:
@@ -232,7 +230,7 @@ def deck(run, corner, plan):
         for index in range(LOADS):
             load = {"A": output.lower(), "Y": f"load_{output.lower()}_{index}", "VDD": "vload", "VSS": "0"}
             lines.append(instance(f"XLOAD_{output}_{index}", subcircuits[LOAD], load))
-    lines += [".control", "set num_threads=1", "set numdgt=10", f"pre_osdi {PDK}/libs.tech/ngspice/osdi/psp103.osdi"]
+    lines += [".control", "set num_threads=1", "set numdgt=10", f"pre_osdi {char.OSDI}"]
     stop = len(run.states) * STEP
     probes = " ".join(f"v({output.lower()})" for output in outputs)
     if run.kind == "delay":

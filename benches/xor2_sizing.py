@@ -1,4 +1,4 @@
-"""usage: python benches/xor2_sizing.py [--corner typ|slow] [--extracted DIR] [--jobs N]
+"""usage: python benches/xor2_sizing.py [--corner CORNER] [--extracted DIR] [--jobs N]
 
 Worst delay and mean energy of xor2_1 against the kit's sg13g2_xor2_1, with
 every input driven through the kit's sg13g2_buf_1 and four sg13g2_inv_1 on X.
@@ -19,11 +19,11 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
+from treslice import char  # noqa: E402
 from treslice.cells import xor2  # noqa: E402
 
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 KIT_SPICE = PDK / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-CORNERS = {"typ": ("mos_tt", 1.2, 25), "slow": ("mos_ss", 1.08, 125)}
 STEP = 2e-9
 RAMP = 0.1e-9  # full swing, so 60 ps from 20 to 80 %
 VECTORS = 64
@@ -55,12 +55,12 @@ def pwl(levels, vdd):
 
 
 def deck(dut_file, dut, corner, states, library):
-    model, vdd, temp = CORNERS[corner]
+    vdd, temp = char.CORNERS[corner].vdd, char.CORNERS[corner].temp
     half = vdd / 2
     stop = len(states) * STEP
     lines = [
         f"* {dut} at {corner}",
-        f".lib {PDK}/libs.tech/ngspice/models/cornerMOSlv.lib {model}",
+        f".lib {char.MODELS} {char.CORNERS[corner].models}",
     ] + [f".include {path}" for path in library] + [
         f".include {dut_file}",
         f".temp {temp}",
@@ -75,7 +75,7 @@ def deck(dut_file, dut, corner, states, library):
     ] + [f"XL{k} y{k} x vload 0 sg13g2_inv_1" for k in range(4)] + [
         ".control",
         "set num_threads=1",
-        f"pre_osdi {PDK}/libs.tech/ngspice/osdi/psp103.osdi",
+        f"pre_osdi {char.OSDI}",
         f"tran 2p {stop:.6g}",
         f"meas tran qcell integ i(VDD) from=0 to={stop:.6g}",
         f"meas tran qbuf integ i(VBUF) from=0 to={stop:.6g}",
@@ -103,7 +103,7 @@ def run(text, folder):
 
 
 def measure(dut_file, dut, corner, library):
-    _, vdd, _ = CORNERS[corner]
+    vdd = char.CORNERS[corner].vdd
     generator = random.Random(SEED)
     sequence = [(generator.randint(0, 1), generator.randint(0, 1)) for _ in range(VECTORS)]
     with tempfile.TemporaryDirectory() as folder:
@@ -119,7 +119,7 @@ def measure(dut_file, dut, corner, library):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--corner", default="typ", choices=CORNERS)
+    parser.add_argument("--corner", default="typ_1p20V_25C", choices=sorted(char.CORNERS))
     parser.add_argument("--extracted")
     parser.add_argument("--jobs", type=int, default=2)
     args = parser.parse_args()

@@ -212,9 +212,9 @@ def verilog(result, name=None):
              f"module {name} (a, b, p);",
              f"  input [{width - 1}:0] a;", f"  input [{width - 1}:0] b;", f"  output [{top}:0] p;"]
     wires = sorted(net(node) for node, data in graph.nodes(data=True) if data["kind"] == "bit")
-    lines += [f"  wire {wire};" for wire in wires]
+    body = []
     for i, j in itertools.product(range(width), repeat=2):
-        lines.append(f"  {AND} u_pp_{i}_{j} (.A(a[{i}]), .B(b[{j}]), .X({net(('pp', i, j))}));")
+        body.append(f"  {AND} u_pp_{i}_{j} (.A(a[{i}]), .B(b[{j}]), .X({net(('pp', i, j))}));")
     for node in sorted(node for node, data in graph.nodes(data=True) if data["kind"] == "counter"):
         data = graph.nodes[node]
         inputs, outputs = PORTS[data["counter"]]
@@ -227,7 +227,7 @@ def verilog(result, name=None):
         # a counter's outputs are least significant first: S then CO, X1 then X2 then X3
         connections = [f".{port}({value})" for port, value in zip(inputs, pins)]
         connections += [f".{port}({value})" for port, value in zip(outputs, results)]
-        lines.append(f"  {data['cell']} u_s{node[1]}_w{node[2]}_c{node[3]} ({', '.join(connections)});")
+        body.append(f"  {data['cell']} u_s{node[1]}_w{node[2]}_c{node[3]} ({', '.join(connections)});")
 
     carry = None
     for weight in range(top + 1):
@@ -237,22 +237,22 @@ def verilog(result, name=None):
         if len(bits) > 3:
             raise PlanError(f"column {weight} holds {len(bits)} bits at the final adder")
         if not bits:
-            lines.append(f"  assign p[{weight}] = 1'b0;")
+            body.append(f"  assign p[{weight}] = 1'b0;")
             carry = None
         elif len(bits) == 1:
-            lines.append(f"  assign p[{weight}] = {bits[0]};")
+            body.append(f"  assign p[{weight}] = {bits[0]};")
             carry = None
         elif weight == top and len(bits) == 2:
             # the product has 2 * width bits, so the last carry is always 0
-            lines.append(f"  xor2_1 u_add_{weight} (.A({bits[0]}), .B({bits[1]}), .X(p[{weight}]));")
+            body.append(f"  xor2_1 u_add_{weight} (.A({bits[0]}), .B({bits[1]}), .X(p[{weight}]));")
             carry = None
         else:
             carry = f"carry_{weight}"
-            lines.insert(5, f"  wire {carry};")
-            cell, pins = ("ha_1", "AB") if len(bits) == 2 else ("fa_1", ("A", "B", "CI"))
+            wires.append(carry)
+            cell, pins = ("ha_1", ("A", "B")) if len(bits) == 2 else ("fa_1", ("A", "B", "CI"))
             connections = ", ".join(f".{pin}({bit})" for pin, bit in zip(pins, bits))
-            lines.append(f"  {cell} u_add_{weight} ({connections}, .S(p[{weight}]), .CO({carry}));")
-    lines.append("endmodule")
+            body.append(f"  {cell} u_add_{weight} ({connections}, .S(p[{weight}]), .CO({carry}));")
+    lines += [f"  wire {wire};" for wire in wires] + body + ["endmodule"]
     return "\n".join(lines) + "\n"
 
 
