@@ -1,4 +1,5 @@
 import itertools
+import os
 import random
 import shutil
 import subprocess
@@ -11,7 +12,7 @@ from treslice import tree
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = tomllib.loads((ROOT / "tests" / "cases" / "tree_cases.toml").read_text())
-KIT_VERILOG = Path("/opt/pdk") / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "verilog"
+KIT_VERILOG = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "verilog"
 
 
 def full_adder(a, b, c):
