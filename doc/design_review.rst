@@ -356,3 +356,64 @@ reference has none. Checked and found to hold: the extracted netlist matches
 the schematic device by device, no node is driven to both rails in any
 state, and the static carry hazard from A = B = CI = 1 lifts COb to 545 mV but
 moves CO by 18 mV only.
+
+Planner rule
+------------
+
+The planner's stage counts were compared with an independent count, and the
+change of the planner's rule was read by one reviewer, who worked the rule on
+every counter set for N from 2 to 32. The rows below are the findings that
+concern the planner and what covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 11 29 20
+
+   * - no.
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - T1
+     - Each column's cover was chosen alone, without the outputs that arrive
+       from the two columns below, so a column grew again in the next stage.
+       The 8 x 8 compressor plan took 6 stages where Dadda's takes 4, and
+       16 x 16 took 6.
+     - wrong result
+     - A height target for each stage, the least that every column of the
+       next stage meets with the arriving outputs counted, columns covered
+       from the least significant up. The 8 x 8 plan now takes 3 stages and
+       16 x 16 takes 4.
+     - ``tests/test_tree.py``:
+       ``test_compressor_never_more_stages_than_conventional`` (N from 2 to
+       32, eight counter sets),
+       ``test_a_column_that_meets_the_target_alone_takes_the_carries_into_account``,
+       ``test_stage_counts_reported``; the study in :doc:`tree`.
+   * - B3
+     - With the set c43, fa, ha a greedy cover prefers a 4-3 to a full and a
+       half adder, and its third output overfills the column two up. The
+       9 x 9 plan took 5 stages against Dadda's 4.
+     - wrong result
+     - A stage whose covers miss Dadda's next height at every target is
+       covered by Dadda's rule. With the rule as built the fallback covers a
+       stage in 15 plans of that set and 6 of the set c73, c43, fa, ha for N
+       from 2 to 32.
+     - ``test_stage_falls_back_on_dadda_where_the_greedy_covers_miss``
+       (9 x 9 with c43, fa, ha: second stage by Dadda's rule, 4 stages) and
+       the stage test over every set that holds fa and ha.
+   * - B4
+     - Area alone breaks 5 of the 9 first-stage ties of the 8 x 8 plan, and
+       ties broken on the LEF of drawn cells would change the plan as each
+       counter is drawn.
+     - minor
+     - Ties are broken on the kit compositions' areas, a fixed table in the
+       planner, and then on the fixed order c73, c53, c43, fa, ha, where two
+       covers cost the same (a 5-3 and a half adder against a 4-3 and a full
+       adder, 145.152 um² each). In the rule as built the first stage of
+       8 x 8 covers 9 columns, and area decides 5 of them.
+     - ``test_tie_areas_are_the_kit_compositions`` (the table against the
+       areas of ``benches/kit_compositions.py``),
+       ``test_area_breaks_ties_in_both_orders``,
+       ``test_equal_area_goes_to_the_fixed_order``,
+       ``test_the_order_of_a_counter_set_never_changes_the_plan``,
+       ``test_same_plan_every_run``.

@@ -5,105 +5,197 @@ Tree planner
 from 2 to 32. Partial-product bits sit in columns by weight, and each stage
 covers every column's bits with counters or passes them. A counter's outputs
 go to columns j, j + 1 and j + 2 of the next stage, least significant first,
-and the tree ends when no column holds more than two bits. The plan is a
-networkx graph of bits and counters, built in a fixed order, so every run
-gives the same plan and the same netlist.
+and the tree ends when no column holds more than two bits. A ripple adder
+then adds the last two rows. The plan is a networkx graph of bits and
+counters, built in a fixed order, so every run gives the same plan and the
+same netlist.
+
+Stage rule
+----------
 
 .. list-table::
    :header-rows: 1
-   :widths: 18 30 52
+   :widths: 18 22 60
 
    * - strategy
      - counters
-     - rule for one column of one stage
+     - rule for one stage
    * - conventional
      - fa, ha
      - Dadda: full adders, and a half adder where one bit too many is left,
-       until the column with the carries that arrive from the column below
-       is no higher than the next of the heights 2, 3, 4, 6, 9, 13, 19
+       until every column with the carries from the column below is no
+       higher than the next of the heights 2, 3, 4, 6, 9, 13, 19, 28
    * - compressor
-     - c73, c53, c43, fa
-     - the cover with the fewest bits into the next stage (counter outputs
-       plus passed bits); a tie goes to fewer counters, then to outputs of
-       lower weight
+     - c73, c53, c43, fa, ha, or a set given with ``--counters``
+     - the least height target that every column of the next stage meets,
+       counting the outputs that arrive from the two columns below
+
+The compressor rule tries the targets 2, 3 and so on up to Dadda's next
+height. For each target it covers the columns from the least significant up.
+A column's excess is its own bits plus the outputs already sent to it from
+below, less the target, and the column takes the cover that removes at least
+that many bits with the fewest bits sent to higher columns, then the fewest
+counters, then the least area, then the order c73, c53, c43, fa, ha. A
+counter removes its inputs less one from its column (a 5-3 removes four, a
+full adder two). No cover may send a bit above weight 2N - 1, because the
+product has no such bit. If no target up to Dadda's next height can be met,
+the stage is covered by Dadda's rule, which always reaches it.
+
+The areas that break ties are those of the kit compositions in
+*Comparison with the kit*, held in a fixed table in the planner. A plan
+therefore does not change when a counter is drawn. Two covers can still tie
+on area: a 5-3 and a half adder cost 145.152 um² as do a 4-3 and a full
+adder, and the fixed order takes the 5-3.
+
+A counter set must hold fa and ha, because Dadda's rule and the last stages
+need a three-input and a two-input counter. An empty set, an unknown counter
+or a set without fa or ha fails with a message that names the fault, and the
+conventional strategy takes fa and ha only. The set, in the fixed order
+whatever order it was given in, is written into the netlist's first line.
+
+The fallback is not idle. With the set c43, fa, ha the second stage of the
+9 x 9 plan takes a 4-3 in place of a full and a half adder wherever both
+clear three bits, since both send two bits up and the 4-3 is one counter.
+Their third outputs and the carries then reach column 8 as three bits onto
+six, which no cover brings down to 4, and no lower target is met either. That
+stage is covered by Dadda's rule, and the plan takes 4 stages like the
+conventional one. ``python -m treslice.tree`` prints the rule of every stage.
+Over N from 2 to 32 the fallback covers a stage of 15 plans with the set
+c43, fa, ha and of 6 with c73, c43, fa, ha, and of none with a set that holds
+c53.
+``tests/test_tree.py`` checks that the compressor plan
+never takes more stages than the conventional one, for every N from 2 to 32
+and each of the eight counter sets that hold fa and ha, and that every plan
+gives every product for N up to 5 and the fixed 16 x 16 and 32 x 32 vectors.
 
 The reference *A 1.2-ns 16 x 16-bit binary multiplier using high speed
 compressors* (section IV) chooses one 7-3 and one full adder for column 10 of
 the 16 x 16 product (ten bits, five out) and two 7-3 counters with two passed
-bits for column 16 (sixteen bits, eight out), and the compressor rule gives
-both. A half adder takes two bits and gives two, so the compressor rule never
-uses one.
+bits for column 16 (sixteen bits, eight out). The single-column function
+``cover`` answers both and is kept apart from the stage rule.
 
-Stage and counter counts
-------------------------
+Critical-path estimate
+----------------------
 
-``python -m treslice.tree --width N`` prints these counts. The longest path
-is counted in counters from a partial product to the final adder.
+The estimate is the longest path from a partial product to a product bit.
+Each cell on it adds its input to output delay for that pin pair, the greater
+of rise and fall over the pair's timing groups, read from the typical Liberty
+at an input slew of 0.0966 ns and a load of 0.0234 pF (the point of the
+Verilog delays). The counters of the tree and the cells of the ripple adder
+are summed the same way, and the AND gates of the partial products are left
+out. Every cell sees the same slew and load, so the estimate ranks plans and
+is not a timing figure of a placed block. A plan with a cell that the Liberty
+lacks gets no estimate, and the reason names the cells. A missing arc, a
+garbled table or a missing file fails.
+
+``tests/test_tree.py`` compares the estimate of the 3 x 3 conventional plan
+on a small Liberty written by the test with a sum worked by hand: 0.230 ns
+(half adder B to S) + 0.180 ns (full adder A to CO) + 0.150 ns (CI to CO) +
+0.260 ns (CI to S) = 0.820 ns to p[4], with both edge orders.
+
+Study
+-----
+
+The figures below are from ``python -m treslice.tree --width N --counters
+SET`` on the committed LEF and typical Liberty of this version. Counter area
+is the placement area of the tree's counters from their LEF and leaves out
+the ripple adder, and the kit compositions column adds the composition areas
+of the same counters. The longest path is counted in counters.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 16 12 14 26 16
+   :widths: 9 20 7 8 24 12 10 10
 
    * - product
-     - strategy
+     - plan
      - stages
      - longest path
      - counters
-     - reference
+     - counter area (um²)
+     - kit compositions (um²)
+     - critical path (ps)
    * - 8 x 8
      - conventional
      - 4
      - 4
      - 42 (35 fa, 7 ha)
-     -
+     - 1676.5
+     - 1943.2
+     - 3404.2
    * - 8 x 8
-     - compressor
-     - 6
-     - 6
-     - 30 (3 c73, 4 c53, 23 fa)
-     -
+     - compressor, every counter
+     - 3
+     - 3
+     - 33 (2 c73, 2 c53, 2 c43, 20 fa, 7 ha)
+     - open
+     - 2055.7
+     - open
+   * - 8 x 8
+     - compressor without c73
+     - 3
+     - 3
+     - 31 (8 c53, 5 c43, 13 fa, 5 ha)
+     - open
+     - 2222.6
+     - open
    * - 16 x 16
      - conventional
      - 6
      - 6
      - 210 (195 fa, 15 ha)
-     - 7 stages
+     - 8818.0
+     - 10260.4
+     - 6953.7
    * - 16 x 16
-     - compressor
-     - 6
-     - 6
-     - 106 (29 c73, 17 c53, 60 fa)
-     - 5 stages
+     - compressor, every counter
+     - 4
+     - 4
+     - 107 (32 c73, 4 c53, 6 c43, 52 fa, 13 ha)
+     - open
+     - 11084.2
+     - open
+   * - 16 x 16
+     - compressor without c73
+     - 5
+     - 5
+     - 149 (58 c53, 8 c43, 70 fa, 13 ha)
+     - open
+     - 11668.4
+     - open
 
-The conventional plans take the fewest stages that Dadda's heights allow
-(16, 13, 9, 6, 4, 3, 2 and 8, 6, 4, 3, 2). The reference's conventional
-multiplier takes 7 stages for 16 x 16 with chained 4-2 and 3-2 compressors,
-one more than Dadda's rule.
+The reference reports 5 stages for its compressor multiplier and 7 for its
+conventional one at 16 x 16. Its compressor tree also uses a 6-3 counter,
+which the library does not have. The plan with every counter takes 4, the
+plan without c73 takes 5 and the conventional plan 6, one fewer than the
+reference's because Dadda's rule with full and half adders is used in place
+of chained 4-2 compressors. The reference's stage count is compared and not
+required.
 
-The compressor plans differ from the reference in stage count. The per-column
-rule looks at one column only, so the carries that a column receives from
-the two columns below it in the same stage can lift it over two bits again,
-and a full adder in each following stage moves a carry one column up. In the
-8 x 8 plan the columns 12 to 14 end with such a chain, which makes six stages
-where Dadda's rule needs four. For 16 x 16 the plan takes six stages against
-the reference's five, which also uses a 6-3 counter that the library does not
-have. The plans use about half as many counters as the conventional ones.
-These differences stay in ``signoff/pending``.
+What is not estimated, and why: c43_1, c53_1 and c73_1 are not drawn, so
+they have neither LEF nor Liberty, and every compressor plan above uses them.
+Their placement area and critical path stay open (pending row
+``tree:counter_estimates``). The compressor plans of 8 x 8 use fewer counters
+than the conventional one but more kit-composition area, since a 7-3
+composition costs as much as 4.4 full adders. Whether the drawn counters
+change that is the question of their area goals. The compressor rule with fa
+and ha alone gives the same counters and critical path as Dadda's for both
+sizes, and 6 stages for 16 x 16 with a first target of 11 where Dadda's is 13.
+The critical path of the conventional plans lies mostly in the ripple adder
+(11 of the 14 cells for 8 x 8), which the tree's rule does not change.
 
 Block netlist
 -------------
 
 ``python -m treslice.tree --width 8 --out block/mult8/mult8.v`` writes the
-structural Verilog of ``mult8`` from the compressor plan: 64 sg13g2_and2_1
-partial products, the plan's counters by their library names, and a ripple
-adder of ha_1 and fa_1 with xor2_1 in column 15, whose carry out is always 0.
-Counters that are not drawn yet (c73_1, c53_1) keep their names, so the same
-netlist serves once they exist. Their ports are I0 to I6 and X1 to X3, least
-significant first.
+structural Verilog of ``mult8`` from the compressor plan with every counter:
+64 sg13g2_and2_1 partial products, the plan's counters by their library
+names, and a ripple adder of ha_1 and fa_1 with xor2_1 in column 15, whose
+carry out is always 0. Counters that are not drawn yet (c43_1, c53_1, c73_1)
+keep their names, so the same netlist serves once they exist. Their ports are
+I0 to I6 and X1 to X3, least significant first.
 
 ``tests/test_tree.py`` simulates the netlist in Icarus with the library's
 Verilog models, a functional model of each counter not drawn yet (written
 into the test's folder only) and the kit's Verilog, over all 65,536 operand
 pairs against the product, and a 16 x 16 netlist over 2,000 pairs from seed 1
-plus the all-ones, all-zeros and single-bit operands. Both took under 3 s
-with the rest of the planner's tests in the run of this change.
+plus the all-ones, all-zeros and single-bit operands.

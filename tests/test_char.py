@@ -135,3 +135,49 @@ def test_corners_come_from_the_locked_limits(tmp_path):
     empty.write_text('kind = "cells"\n')
     with pytest.raises(char.CharError, match="names no corner"):
         char.corners(empty)
+
+
+def interpolated(first, second, rows, variables=("input_net_transition", "total_output_net_capacitance")):
+    return (f"library (example) {{\n  lu_table_template (t) {{ variable_1 : {variables[0]}; "
+            f"variable_2 : {variables[1]}; index_1 (\"{first}\"); index_2 (\"{second}\"); }}\n"
+            "  cell (x2) { pin (Y) { timing () { related_pin : \"A\";\n"
+            f"    cell_rise (t) {{ values ({rows}); }} cell_fall (t) {{ values ({rows}); }} }} }} }}\n}}\n")
+
+
+def test_liberty_lookup_between_points_by_hand():
+    # f = 1 + 4u + 2v + 4uv with u = slew / 0.2 ns and v = load / 0.4 pF: 2.75 at 0.05 ns and 0.1 pF
+    library = liberty.parse(interpolated("0.0, 0.2", "0.0, 0.4", '"1, 3", "5, 11"'))
+    assert liberty.delays_at(library, "x2", 0.05, 0.1)[("A", "Y")] == pytest.approx((2.75, 2.75))
+    # the same table with load as its first variable
+    transposed = interpolated("0.0, 0.4", "0.0, 0.2", '"1, 5", "3, 11"',
+                              ("total_output_net_capacitance", "input_net_transition"))
+    assert liberty.delays_at(liberty.parse(transposed), "x2", 0.05, 0.1)[("A", "Y")] == pytest.approx((2.75, 2.75))
+    # the transposed numbers under a slew-first template give 3.5, so the variables are read, not assumed
+    wrong = liberty.parse(interpolated("0.0, 0.4", "0.0, 0.2", '"1, 5", "3, 11"'))
+    assert liberty.delays_at(wrong, "x2", 0.05, 0.1)[("A", "Y")] == pytest.approx((3.5, 3.5))
+
+
+def test_liberty_lookup_at_a_point_takes_the_greatest_arc_in_both_orders():
+    template = ("library (example) {\n  lu_table_template (t) { variable_1 : input_net_transition; "
+                "variable_2 : total_output_net_capacitance; index_1 (\"0.1, 0.2\"); index_2 (\"0.01, 0.02\"); }")
+    for text in (LIBRARY, LIBRARY.replace(FAST + SLOW, SLOW + FAST)):
+        library = liberty.parse(text.replace("library (example) {", template))
+        assert liberty.delays_at(library, "x2", 0.1, 0.02) == liberty.delays(library, "x2", (0, 1)) == {
+            ("A", "Y"): (9.0, 6.0)}
+
+
+def test_liberty_lookup_fails_outside_and_on_bad_tables():
+    library = liberty.parse(interpolated("0.0, 0.2", "0.0, 0.4", '"1, 3", "5, 11"'))
+    with pytest.raises(liberty.LibertyError, match="slew 0.21 lies outside the table's 0 to 0.2"):
+        liberty.delays_at(library, "x2", 0.21, 0.1)
+    with pytest.raises(liberty.LibertyError, match="load 0.41 lies outside"):
+        liberty.delays_at(library, "x2", 0.1, 0.41)
+    with pytest.raises(liberty.LibertyError, match="does not rise"):
+        liberty.delays_at(liberty.parse(interpolated("0.2, 0.0", "0.0, 0.4", '"1, 3", "5, 11"')), "x2", 0.1, 0.1)
+    with pytest.raises(liberty.LibertyError, match="not a table of input slew and output load"):
+        odd = interpolated("0.0, 0.2", "0.0, 0.4", '"1, 3", "5, 11"', ("input_net_transition", "nokit"))
+        liberty.delays_at(liberty.parse(odd), "x2", 0.1, 0.1)
+    with pytest.raises(liberty.LibertyError, match="which the library lacks"):
+        liberty.delays_at(liberty.parse(LIBRARY), "x2", 0.1, 0.1)
+    with pytest.raises(liberty.LibertyError, match="not all finite"):
+        liberty.delays_at(liberty.parse(interpolated("0.0, 0.2", "0.0, 0.4", '"1, nan", "5, 11"')), "x2", 0.1, 0.1)

@@ -1,3 +1,5 @@
+import dataclasses
+import importlib.util
 import itertools
 import os
 import random
@@ -8,7 +10,7 @@ from pathlib import Path
 
 import pytest
 
-from treslice import tree
+from treslice import liberty, tree
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = tomllib.loads((ROOT / "tests" / "cases" / "tree_cases.toml").read_text())
@@ -54,35 +56,167 @@ def test_counter_tables(name):
         assert item.count([1] * 5) == [1, 0, 1]
 
 
+SETS = [tuple(extra) + ("fa", "ha") for size in range(4) for extra in itertools.combinations(("c73", "c53", "c43"), size)]
+
+
 def test_stage_counts_reported():
     found = {(width, strategy): tree.plan(width, strategy).stages
              for width in (8, 16) for strategy in tree.STRATEGIES}
     # dadda's heights 16, 13, 9, 6, 4, 3, 2 and 8, 6, 4, 3, 2
     assert found[(16, "conventional")] == 6
     assert found[(8, "conventional")] == 4
-    assert all(stages > 0 for stages in found.values())
+    assert found[(8, "compressor")] == 3
+    assert found[(16, "compressor")] == 4
+    assert found[(16, "compressor")] < CASES["stage_counts"]["reference_16_compressor"]
+
+
+# the height-target rule
+def next_heights(column_heights, covers):
+    following = [0] * (len(column_heights) + 2)
+    for weight, (bits, chosen) in enumerate(zip(column_heights, covers)):
+        following[weight] += bits - sum(item.inputs for item in chosen)
+        for item in chosen:
+            for k in range(item.outputs):
+                following[weight + k] += 1
+    return following
+
+
+@pytest.mark.parametrize("counters", SETS, ids=",".join)
+def test_compressor_never_more_stages_than_conventional(counters):
+    for width in range(tree.MIN_WIDTH, tree.MAX_WIDTH + 1):
+        compressor = tree.plan(width, "compressor", counters)
+        conventional = tree.plan(width, "conventional")
+        assert compressor.stages <= conventional.stages, width
+        assert max(len(bits) for bits in compressor.final) <= 2
+
+
+def test_a_column_that_meets_the_target_alone_takes_the_carries_into_account():
+    # column 1 holds 3 bits, at the target, but the half adder of column 0 sends it a fourth
+    covers = tree.stage_cover([4, 3], 3, ("fa", "ha"), top=3)
+    assert [[item.name for item in chosen] for chosen in covers] == [["ha"], ["ha"]]
+    assert max(next_heights([4, 3], covers)) <= 3
+    assert next_heights([4, 3], [covers[0], []])[1] == 4
+
+
+def test_a_column_that_cannot_meet_the_target_misses():
+    # three full adders and a half adder clear column 0 to two bits and send four carries to an empty column
+    assert tree.stage_cover([9, 0], 2, ("fa", "ha"), top=3) is None
+    covers = tree.stage_cover([9, 0], 4, ("fa", "ha"), top=3)
+    assert max(next_heights([9, 0], covers)) <= 4
+
+
+def test_outputs_never_reach_above_the_top_column():
+    # a 5-3 clears four of six bits with one counter, but from column 3 its X3 would land above weight 4
+    assert [item.name for item in tree.stage_cover([0, 0, 0, 6], 2, ("c53", "fa", "ha"), top=5)[3]] == ["c53"]
+    assert [item.name for item in tree.stage_cover([0, 0, 0, 6], 2, ("c53", "fa", "ha"), top=4)[3]] == ["fa", "fa"]
+
+
+def test_stage_falls_back_on_dadda_where_the_greedy_covers_miss():
+    # design review B3: with c43, fa and ha the second stage of 9 x 9 misses Dadda's next height
+    result = tree.plan(9, "compressor", ("c43", "fa", "ha"))
+    assert result.rules[1] == "dadda"
+    assert result.stages == tree.plan(9, "conventional").stages == 4
+    assert all(rule == "dadda" for rule in tree.plan(9, "conventional").rules)
+
+
+def test_fewer_bits_up_before_fewer_counters():
+    # four bits, two too many: a full adder sends one bit up, a 4-3 two
+    assert [item.name for item in tree.stage_cover([4], 2, ("c43", "fa", "ha"), top=3)[0]] == ["fa"]
+    # six bits, four too many: a 5-3 and two full adders both send two bits up, the 5-3 is one counter
+    assert [item.name for item in tree.stage_cover([6], 2, ("c53", "fa", "ha"), top=3)[0]] == ["c53"]
+
+
+def test_area_breaks_ties_in_both_orders(monkeypatch):
+    # a 4-3 and a 5-3 both clear three bits of five with two bits up and one counter
+    for names in (("c43", "c53"), ("c53", "c43")):
+        assert [item.name for item in tree.stage_cover([5], 2, names, top=3)[0]] == ["c43"]
+    swapped = dict(tree.COUNTERS)
+    swapped["c43"] = dataclasses.replace(swapped["c43"], area=swapped["c53"].area + 1)
+    monkeypatch.setattr(tree, "COUNTERS", swapped)
+    tree._ranked.cache_clear()
+    try:
+        for names in (("c43", "c53"), ("c53", "c43")):
+            assert [item.name for item in tree.stage_cover([5], 2, names, top=3)[0]] == ["c53"]
+    finally:
+        tree._ranked.cache_clear()
+
+
+def test_equal_area_goes_to_the_fixed_order():
+    # c53 + ha and c43 + fa clear five bits of seven, send three up and cost 145.152 um2 each
+    assert tree.COUNTERS["c53"].area + tree.COUNTERS["ha"].area == tree.COUNTERS["c43"].area + tree.COUNTERS["fa"].area
+    for names in (("c53", "c43", "fa", "ha"), ("ha", "fa", "c43", "c53")):
+        chosen = tree.stage_cover([7], 2, tree.counter_set(names), top=4)[0]
+        assert [item.name for item in chosen] == ["c53", "ha"]
+
+
+def test_tie_areas_are_the_kit_compositions():
+    # design review B4: never the LEF of a drawn cell
+    spec = importlib.util.spec_from_file_location("kit_compositions", ROOT / "benches" / "kit_compositions.py")
+    compositions = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(compositions)
+    for name, item in tree.COUNTERS.items():
+        assert item.area == round(compositions.EXPECTED[name][1] * 1000)
+
+
+def test_the_order_of_a_counter_set_never_changes_the_plan():
+    first = tree.verilog(tree.plan(8, "compressor", ("c73", "c53", "c43", "fa", "ha")))
+    assert tree.verilog(tree.plan(8, "compressor", ("ha", "fa", "c43", "c53", "c73"))) == first
+    assert tree.verilog(tree.plan(8, "compressor", "ha,c53,fa,c43,c73")) == first
+
+
+# counter sets
+@pytest.mark.parametrize("names, message", [
+    ((), "the counter set is empty"), ("", "the counter set is empty"),
+    (("c63", "fa", "ha"), "no counter 'c63'"), ("c53,fa,nokit,ha", "no counter 'nokit'"),
+    (("c53", "fa"), "no two-input counter \\(ha\\)"), (("c53", "c43", "ha"), "no three-input counter \\(fa\\)"),
+    (("c73", "c53"), "no two-input counter"),
+])
+def test_bad_counter_set(names, message):
+    with pytest.raises(tree.PlanError, match=message):
+        tree.plan(8, "compressor", names)
+
+
+def test_conventional_takes_only_fa_and_ha():
+    assert tree.plan(6, "conventional", ("ha", "fa")).counters == ("fa", "ha")
+    with pytest.raises(tree.PlanError, match="conventional strategy uses fa, ha only, not c53"):
+        tree.plan(6, "conventional", ("c53", "fa", "ha"))
+
+
+def test_counter_set_in_the_netlist_and_on_the_command_line(tmp_path, capsys):
+    out = tmp_path / "mult6.v"
+    assert tree.main(["--width", "6", "--counters", "c53,fa,ha", "--out", str(out)]) == 0
+    first = out.read_text().splitlines()[0]
+    assert "compressor plan, counters c53,fa,ha," in first
+    assert "c73_1" not in out.read_text() and "c43_1" not in out.read_text()
+    assert tree.main(["--width", "6", "--counters", "c53,fa"]) == 1
+    assert "no two-input counter (ha)" in capsys.readouterr().err
 
 
 # every product right
-@pytest.mark.parametrize("strategy", list(tree.STRATEGIES))
-@pytest.mark.parametrize("width", [2, 3, 5])
-def test_small_plans_give_every_product(width, strategy):
-    result = tree.plan(width, strategy)
-    assert max(len(bits) for bits in result.final) <= 2
-    for a, b in itertools.product(range(1 << width), repeat=2):
-        assert tree.evaluate(result, a, b) == a * b
+@pytest.mark.parametrize("counters", SETS, ids=",".join)
+def test_small_plans_give_every_product(counters):
+    for width in (2, 3, 4, 5):
+        pairs = list(itertools.product(range(1 << width), repeat=2))
+        for result in (tree.plan(width, "compressor", counters), tree.plan(width, "conventional")):
+            assert max(len(bits) for bits in result.final) <= 2
+            assert tree.products(result, pairs) == [a * b for a, b in pairs]
 
 
-@pytest.mark.parametrize("strategy", list(tree.STRATEGIES))
-def test_wide_plans_on_fixed_vectors(strategy):
+@pytest.mark.parametrize("counters", SETS, ids=",".join)
+def test_wide_plans_on_fixed_vectors(counters):
     generator = random.Random(1)
     for width in (16, 32):
-        result = tree.plan(width, strategy)
         top = (1 << width) - 1
         pairs = [(top, top), (0, 0), (top, 0)] + [(1 << k, top) for k in range(width)]
         pairs += [(generator.getrandbits(width), generator.getrandbits(width)) for _ in range(50)]
-        for a, b in pairs:
-            assert tree.evaluate(result, a, b) == a * b
+        for result in (tree.plan(width, "compressor", counters), tree.plan(width, "conventional")):
+            assert tree.products(result, pairs) == [a * b for a, b in pairs]
+
+
+def test_one_product_alone_and_among_many():
+    result = tree.plan(5, "compressor")
+    assert tree.evaluate(result, 31, 29) == 899
+    assert tree.products(result, [(3, 7), (31, 29), (0, 31)]) == [21, 899, 0]
 
 
 def test_same_plan_every_run():
@@ -119,6 +253,123 @@ def test_tie_between_covers_in_both_orders():
     # six bits: a 5-3 and a passed bit, or two full adders, both leave four; one counter is fewer
     assert [item.name for item in tree.cover(6, ("c53", "fa"))] == ["c53"]
     assert [item.name for item in tree.cover(6, ("fa", "c53"))] == ["c53"]
+
+
+# critical-path estimate
+ARCS = {
+    # pin pair: rise and fall delay in ns at slew 0.0966 ns and load 0.0234 pF
+    "ha_1": {("A", "S"): (0.210, 0.190), ("B", "S"): (0.200, 0.230),
+             ("A", "CO"): (0.120, 0.140), ("B", "CO"): (0.130, 0.110)},
+    "fa_1": {("A", "S"): (0.300, 0.280), ("B", "S"): (0.290, 0.310), ("CI", "S"): (0.260, 0.250),
+             ("A", "CO"): (0.180, 0.170), ("B", "CO"): (0.160, 0.190), ("CI", "CO"): (0.150, 0.140)},
+}
+
+
+def table(kind, middle):
+    # the middle entry is the bench point; the others differ, so a wrong index reads another number
+    rows = [", ".join(f"{middle * (1 + 0.5 * i + 0.25 * j) if (i, j) != (1, 1) else middle:.4f}"
+                      for j in range(3)) for i in range(3)]
+    return f"        {kind} (delay_3x3) {{ values (\"{rows[0]}\", \"{rows[1]}\", \"{rows[2]}\"); }}\n"
+
+
+def library(arcs=ARCS):
+    text = ["library (cases) {", "  lu_table_template (delay_3x3) {", "    variable_1 : input_net_transition;",
+            "    variable_2 : total_output_net_capacitance;", '    index_1 ("0.0186, 0.0966, 0.3294");',
+            '    index_2 ("0.001, 0.0234, 0.0648");', "  }"]
+    for cell, pairs in arcs.items():
+        text.append(f"  cell ({cell}) {{")
+        for output in sorted({pin for _, pin in pairs}):
+            text.append(f"    pin ({output}) {{")
+            for (related, pin), (rise, fall) in pairs.items():
+                if pin == output:
+                    text.append(f'      timing () {{ related_pin : "{related}";')
+                    text.append(table("cell_rise", rise) + table("cell_fall", fall) + "      }")
+            text.append("    }")
+        text.append("  }")
+    return "\n".join(text + ["}", ""])
+
+
+def test_critical_path_by_hand(tmp_path):
+    path = tmp_path / "cases.lib"
+    path.write_text(library())
+    result = tree.plan(3, "conventional")
+    estimate = tree.critical_path(result, path)
+    # stage 1: a half adder on pp_0_2 and pp_1_1 in column 2 (S from B 0.230) and one on pp_1_2 and pp_2_1
+    # in column 3. Ripple: ha in column 1, fa in columns 2 to 4. The slowest way is B to S of the first half
+    # adder 0.230, A to CO in column 2 0.180, CI to CO in column 3 0.150, CI to S in column 4 0.260
+    assert estimate.delay == pytest.approx(0.230 + 0.180 + 0.150 + 0.260, abs=1e-9)
+    assert estimate.output == "p[4]"
+    assert [(cell, pin, output) for _, cell, pin, output, _ in estimate.path] == [
+        ("ha_1", "B", "S"), ("fa_1", "A", "CO"), ("fa_1", "CI", "CO"), ("fa_1", "CI", "S")]
+    assert "820.0 ps to p[4] through 4 cells" in str(estimate)
+
+
+def test_critical_path_takes_the_slower_edge_in_both_orders(tmp_path):
+    path = tmp_path / "cases.lib"
+    swapped = {cell: {pair: (fall, rise) for pair, (rise, fall) in pairs.items()} for cell, pairs in ARCS.items()}
+    for arcs in (ARCS, swapped):
+        path.write_text(library(arcs))
+        assert tree.critical_path(tree.plan(3, "conventional"), path).delay == pytest.approx(0.820, abs=1e-9)
+
+
+def test_critical_path_open_without_a_counter(tmp_path):
+    path = tmp_path / "cases.lib"
+    path.write_text(library())
+    estimate = tree.critical_path(tree.plan(8, "compressor", ("c53", "fa", "ha")), path)
+    assert estimate.delay is None
+    # the 8 x 8 ripple adder ends on an xor2_1, which the case library lacks too
+    assert estimate.reason == "c53_1, xor2_1 are not in cases.lib"
+    assert str(estimate) == "open: c53_1, xor2_1 are not in cases.lib"
+    path.write_text(library({"fa_1": ARCS["fa_1"]}))
+    assert tree.critical_path(tree.plan(3, "conventional"), path).reason == "ha_1 is not in cases.lib"
+
+
+def test_critical_path_missing_arc_garbled_table_and_missing_file(tmp_path):
+    path = tmp_path / "cases.lib"
+    arcs = {"ha_1": dict(ARCS["ha_1"]), "fa_1": ARCS["fa_1"]}
+    del arcs["ha_1"][("B", "CO")]
+    path.write_text(library(arcs))
+    with pytest.raises(liberty.LibertyError, match="ha_1 has no arc from B to CO"):
+        tree.critical_path(tree.plan(3, "conventional"), path)
+    text = library()
+    path.write_text(text.replace("0.2100", "0.2l00", 1))
+    with pytest.raises(liberty.LibertyError, match="cannot read the numbers"):
+        tree.critical_path(tree.plan(3, "conventional"), path)
+    path.write_text(text.replace('values ("', 'values ("0.5, ', 1))
+    with pytest.raises(liberty.LibertyError, match="rows of"):
+        tree.critical_path(tree.plan(3, "conventional"), path)
+    with pytest.raises(liberty.LibertyError, match="nokit.lib"):
+        tree.critical_path(tree.plan(3, "conventional"), tmp_path / "nokit.lib")
+
+
+def test_point_is_that_of_the_verilog_delays():
+    from treslice import build, char
+    assert tree.POINT == (char.SLEWS[build.DELAY_POINT[0]], char.LOADS[build.DELAY_POINT[1]])
+    assert tree.TYPICAL == build.TYPICAL
+    library = liberty.read(tree.TYPICAL)
+    for cell in ("xor2_1", "ha_1", "fa_1"):
+        assert liberty.delays_at(library, cell, *tree.POINT) == liberty.delays(library, cell, build.DELAY_POINT)
+
+
+def test_committed_liberty_estimates_the_conventional_plan():
+    estimate = tree.critical_path(tree.plan(8, "conventional"))
+    assert estimate.delay is not None and estimate.output == "p[14]"
+    assert estimate.delay == pytest.approx(sum(step[4] for step in estimate.path))
+    assert tree.critical_path(tree.plan(8, "compressor")).reason.startswith("c43_1, c53_1, c73_1 are not in")
+
+
+# counter area from the LEF
+def test_placement_area(tmp_path):
+    result = tree.plan(5, "compressor", ("c43", "fa", "ha"))
+    assert result.counts == {"c43": 1, "fa": 7, "ha": 2}
+    (tmp_path / "fa_1.lef").write_text("MACRO fa_1\n  CLASS CORE ;\n  SIZE 11.52 BY 3.78 ;\nEND fa_1\n")
+    (tmp_path / "ha_1.lef").write_text("MACRO ha_1\n  SIZE 5.76 BY 3.78 ;\nEND ha_1\n")
+    area, missing = tree.placement_area(result, tmp_path)
+    assert area == pytest.approx(7 * 43.5456 + 2 * 21.7728)
+    assert missing == ["c43_1"]
+    (tmp_path / "ha_1.lef").write_text("MACRO ha_1\n  SIZE 5.76 3.78 ;\nEND ha_1\n")
+    with pytest.raises(tree.PlanError, match="gives no SIZE for ha_1"):
+        tree.placement_area(result, tmp_path)
 
 
 # the block netlist

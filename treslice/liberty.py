@@ -1,3 +1,4 @@
+import math
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -117,7 +118,13 @@ def read(path):
 
 
 def numbers(text):
-    return [float(value) for value in text.replace("\\", " ").replace(",", " ").split()]
+    try:
+        values = [float(value) for value in text.replace("\\", " ").replace(",", " ").split()]
+    except ValueError:
+        raise LibertyError(f"cannot read the numbers {text.strip()[:40]!r}") from None
+    if not all(math.isfinite(value) for value in values):
+        raise LibertyError(f"the numbers {text.strip()[:40]!r} are not all finite")
+    return values
 
 
 def table(group):
@@ -148,4 +155,76 @@ def delays(library, cell, point):
                     raise LibertyError(f"cell {cell} pin {pin.name} from {related}: {kind} has no point "
                                        f"{point}") from None
             found[(related, pin.name)] = (max(rise, values[0]), max(fall, values[1]))
+    return found
+
+
+VARIABLES = {"input_net_transition": "slew", "total_output_net_capacitance": "load"}
+
+
+def _axis(group, template, key):
+    entries = group.attributes.get(key) or template.attributes.get(key)
+    if not entries or len(entries[0]) != 1:
+        raise LibertyError(f"{group.kind} ({group.name}) has no {key}")
+    axis = numbers(entries[0][0])
+    if not axis or any(low >= high for low, high in zip(axis, axis[1:])):
+        raise LibertyError(f"{group.kind} ({group.name}): {key} does not rise")
+    return axis
+
+
+def _between(axis, value, name):
+    """Index of the lower point and the fraction of the step to the next, for one table axis."""
+    if not axis[0] <= value <= axis[-1]:
+        raise LibertyError(f"{name} {value:g} lies outside the table's {axis[0]:g} to {axis[-1]:g}")
+    if len(axis) == 1:
+        return 0, 0.0
+    index = min(max(k for k, point in enumerate(axis) if point <= value), len(axis) - 2)
+    return index, (value - axis[index]) / (axis[index + 1] - axis[index])
+
+
+def lookup(library, group, slew, load):
+    """A delay table's value at one input slew (ns) and output load (pF), interpolated between index
+    points and never beyond them."""
+    templates = [item for item in library.children("lu_table_template") if item.name == group.name]
+    if len(templates) != 1:
+        raise LibertyError(f"{group.kind} uses template {group.name!r}, which the library "
+                           f"{'lacks' if not templates else 'defines twice'}")
+    template = templates[0]
+    kinds = [VARIABLES.get(template.attributes.get(f"variable_{k}")) for k in (1, 2)]
+    if sorted(kind or "" for kind in kinds) != ["load", "slew"]:
+        raise LibertyError(f"template {template.name} is not a table of input slew and output load")
+    first, second = _axis(group, template, "index_1"), _axis(group, template, "index_2")
+    rows = [numbers(row) for row in group.attributes.get("values", [[]])[0]]
+    if len(rows) != len(first) or any(len(row) != len(second) for row in rows):
+        raise LibertyError(f"{group.kind} ({group.name}) holds {len(rows)} rows of "
+                           f"{sorted({len(row) for row in rows})} values against an index of "
+                           f"{len(first)} x {len(second)}")
+    point = {"slew": slew, "load": load}
+    i, u = _between(first, point[kinds[0]], kinds[0])
+    j, v = _between(second, point[kinds[1]], kinds[1])
+    i1, j1 = min(i + 1, len(first) - 1), min(j + 1, len(second) - 1)
+    return ((1 - u) * (1 - v) * rows[i][j] + u * (1 - v) * rows[i1][j] + (1 - u) * v * rows[i][j1]
+            + u * v * rows[i1][j1])
+
+
+def delays_at(library, cell, slew, load):
+    """Rise and fall delay in ns of every input to output pin pair of a cell at one input slew (ns) and
+    output load (pF), the greatest over the pair's timing groups."""
+    found = {}
+    for pin in library.child("cell", cell).children("pin"):
+        for timing in pin.children("timing"):
+            related = timing.attributes.get("related_pin")
+            if not related or not related.split():
+                raise LibertyError(f"cell {cell} pin {pin.name}: a timing group has no related_pin")
+            values = []
+            for kind in ("cell_rise", "cell_fall"):
+                groups = timing.children(kind)
+                if len(groups) != 1:
+                    raise LibertyError(f"cell {cell} pin {pin.name} from {related}: {len(groups)} {kind} tables")
+                try:
+                    values.append(lookup(library, groups[0], slew, load))
+                except LibertyError as error:
+                    raise LibertyError(f"cell {cell} pin {pin.name} from {related}: {error}") from None
+            for name in related.split():
+                rise, fall = found.get((name, pin.name), values)
+                found[(name, pin.name)] = (max(rise, values[0]), max(fall, values[1]))
     return found
