@@ -119,6 +119,33 @@ def test_stage_falls_back_on_dadda_where_the_greedy_covers_miss():
     assert all(rule == "dadda" for rule in tree.plan(9, "conventional").rules)
 
 
+def test_a_cover_that_takes_more_bits_than_its_column_holds_fails(monkeypatch):
+    fa = tree.COUNTERS["fa"]
+    dadda = tree.dadda_stage
+
+    def first_stage(cover):
+        return lambda sizes, target: cover if sizes == [1, 2, 3, 2, 1] else dadda(sizes, target)
+
+    # 3 x 3 columns hold 1, 2, 3, 2 and 1 bits: a full adder fits column 2 and not column 1
+    monkeypatch.setattr(tree, "dadda_stage", first_stage([[], [], [fa], [], []]))
+    assert tree.products(tree.plan(3, "conventional"), [(7, 7), (5, 6)]) == [49, 30]
+    monkeypatch.setattr(tree, "dadda_stage", first_stage([[], [fa], [], [], []]))
+    with pytest.raises(tree.PlanError, match="column 1 holds 2 bits, fewer than its counters take"):
+        tree.plan(3, "conventional")
+
+
+def test_fewer_bits_up_before_less_area():
+    # ten bits, eight too many: a 7-3 and a full adder send three bits up, two 5-3 counters four and cost less
+    assert [item.name for item in tree.stage_cover([10], 2, ("c73", "c53", "fa", "ha"), top=5)[0]] == ["c73", "fa"]
+
+
+def test_rule_of_every_stage():
+    assert tree.plan(8, "compressor").rules == ["target 4", "target 3", "target 2"]
+    assert tree.plan(16, "compressor").rules == ["target 8", "target 4", "target 3", "target 2"]
+    assert tree.plan(16, "compressor", ("fa", "ha")).rules == [f"target {goal}" for goal in (11, 8, 6, 4, 3, 2)]
+    assert tree.plan(8, "conventional").rules == ["dadda"] * 4
+
+
 def test_fewer_bits_up_before_fewer_counters():
     # four bits, two too many: a full adder sends one bit up, a 4-3 two
     assert [item.name for item in tree.stage_cover([4], 2, ("c43", "fa", "ha"), top=3)[0]] == ["fa"]
@@ -144,9 +171,8 @@ def test_area_breaks_ties_in_both_orders(monkeypatch):
 def test_equal_area_goes_to_the_fixed_order():
     # c53 + ha and c43 + fa clear five bits of seven, send three up and cost 145.152 um2 each
     assert tree.COUNTERS["c53"].area + tree.COUNTERS["ha"].area == tree.COUNTERS["c43"].area + tree.COUNTERS["fa"].area
-    for names in (("c53", "c43", "fa", "ha"), ("ha", "fa", "c43", "c53")):
-        chosen = tree.stage_cover([7], 2, tree.counter_set(names), top=4)[0]
-        assert [item.name for item in chosen] == ["c53", "ha"]
+    for names in (("c53", "c43", "fa", "ha"), ("ha", "fa", "c43", "c53"), ("fa", "c43", "ha", "c53")):
+        assert [item.name for item in tree.stage_cover([7], 2, names, top=4)[0]] in (["c53", "ha"], ["ha", "c53"])
 
 
 def test_tie_areas_are_the_kit_compositions():
@@ -304,6 +330,16 @@ def test_critical_path_by_hand(tmp_path):
     assert "820.0 ps to p[4] through 4 cells" in str(estimate)
 
 
+def test_critical_path_can_end_on_a_wired_product_bit(tmp_path):
+    path = tmp_path / "cases.lib"
+    slow_carry = {("A", "S"): (0.100, 0.090), ("B", "S"): (0.080, 0.100),
+                  ("A", "CO"): (0.400, 0.350), ("B", "CO"): (0.300, 0.400)}
+    path.write_text(library({"ha_1": slow_carry}))
+    # 2 x 2: half adders in columns 1 and 2, and p[3] is the second carry: 0.400 + 0.400
+    estimate = tree.critical_path(tree.plan(2, "conventional"), path)
+    assert (estimate.output, estimate.delay) == ("p[3]", pytest.approx(0.800, abs=1e-9))
+
+
 def test_critical_path_takes_the_slower_edge_in_both_orders(tmp_path):
     path = tmp_path / "cases.lib"
     swapped = {cell: {pair: (fall, rise) for pair, (rise, fall) in pairs.items()} for cell, pairs in ARCS.items()}
@@ -340,6 +376,16 @@ def test_critical_path_missing_arc_garbled_table_and_missing_file(tmp_path):
         tree.critical_path(tree.plan(3, "conventional"), path)
     with pytest.raises(liberty.LibertyError, match="nokit.lib"):
         tree.critical_path(tree.plan(3, "conventional"), tmp_path / "nokit.lib")
+    path.write_bytes(b"\xff\xfelibrary")
+    with pytest.raises(liberty.LibertyError, match="not a text file"):
+        tree.critical_path(tree.plan(3, "conventional"), path)
+
+
+def test_command_line_names_a_bad_liberty_or_output(tmp_path, capsys):
+    assert tree.main(["--width", "4", "--liberty", str(tmp_path / "nokit.lib")]) == 1
+    assert "nokit.lib: No such file or directory" in capsys.readouterr().err
+    assert tree.main(["--width", "4", "--out", str(tmp_path)]) == 1
+    assert f"cannot write {tmp_path}" in capsys.readouterr().err
 
 
 def test_point_is_that_of_the_verilog_delays():

@@ -113,6 +113,8 @@ def read(path):
         return parse(path.read_text())
     except OSError as error:
         raise LibertyError(f"{path}: {error.strerror}") from None
+    except UnicodeDecodeError:
+        raise LibertyError(f"{path}: not a text file") from None
     except LibertyError as error:
         raise LibertyError(f"{path}: {error}") from None
 

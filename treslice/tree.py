@@ -139,7 +139,7 @@ def _ranked(bits, names, reach):
             continue
         removed = sum(item.inputs - 1 for item in choice)
         higher = sum(item.outputs - 1 for item in choice)
-        order = tuple(list(COUNTERS).index(item.name) for item in choice)
+        order = tuple(sorted(list(COUNTERS).index(item.name) for item in choice))
         rank = (higher, len(choice), sum(item.area for item in choice), order)
         if removed not in best or rank < best[removed][0]:
             best[removed] = (rank, removed, choice)
@@ -245,6 +245,9 @@ def plan(width, strategy="compressor", counters=None):
                 node = ("counter", stage, weight, number)
                 inputs = bits[taken:taken + item.inputs]
                 taken += item.inputs
+                if len(inputs) < item.inputs:
+                    raise PlanError(f"stage {stage} of the {strategy} plan of {width} x {width}: column {weight} "
+                                    f"holds {len(bits)} bits, fewer than its counters take")
                 level = 1 + max(graph.nodes[bit]["level"] for bit in inputs)
                 graph.add_node(node, kind="counter", counter=item.name, cell=item.cell, stage=stage,
                                weight=weight, level=level)
@@ -543,6 +546,9 @@ def main(argv=None):
             print(f"tree: wrote {path}")
     except (PlanError, liberty.LibertyError) as error:
         print(f"tree: {error}", file=sys.stderr)
+        return 1
+    except OSError as error:
+        print(f"tree: cannot write {error.filename}: {error.strerror}", file=sys.stderr)
         return 1
     return 0
 
