@@ -168,9 +168,9 @@ def test_liberty_lookup_at_a_point_takes_the_greatest_arc_in_both_orders():
 
 def test_liberty_lookup_fails_outside_and_on_bad_tables():
     library = liberty.parse(interpolated("0.0, 0.2", "0.0, 0.4", '"1, 3", "5, 11"'))
-    with pytest.raises(liberty.LibertyError, match="slew 0.21 lies outside the table's 0 to 0.2"):
+    with pytest.raises(liberty.LibertyError, match="cell_rise has no value at slew 0.21, outside its 0 to 0.2"):
         liberty.delays_at(library, "x2", 0.21, 0.1)
-    with pytest.raises(liberty.LibertyError, match="load 0.41 lies outside"):
+    with pytest.raises(liberty.LibertyError, match="load 0.41, outside"):
         liberty.delays_at(library, "x2", 0.1, 0.41)
     with pytest.raises(liberty.LibertyError, match="does not rise"):
         liberty.delays_at(liberty.parse(interpolated("0.2, 0.0", "0.0, 0.4", '"1, 3", "5, 11"')), "x2", 0.1, 0.1)

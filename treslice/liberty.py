@@ -135,29 +135,40 @@ def table(group):
     return rows
 
 
-def delays(library, cell, point):
-    """Rise and fall delays in ns of every input to output path of a cell at one table point,
-    the greatest of its arcs."""
+def _arcs(library, cell, value):
+    """Rise and fall delay of every input to output pin pair of a cell, `value` of its cell_rise and
+    cell_fall tables, the greatest over the pair's timing groups."""
     found = {}
     for pin in library.child("cell", cell).children("pin"):
         for timing in pin.children("timing"):
             related = timing.attributes.get("related_pin")
-            if related is None:
+            if not related or not related.split():
                 raise LibertyError(f"cell {cell} pin {pin.name}: a timing group has no related_pin")
-            rise, fall = found.get((related, pin.name), (0.0, 0.0))
             values = []
             for kind in ("cell_rise", "cell_fall"):
                 groups = timing.children(kind)
                 if len(groups) != 1:
                     raise LibertyError(f"cell {cell} pin {pin.name} from {related}: {len(groups)} {kind} tables")
-                rows = table(groups[0])
                 try:
-                    values.append(rows[point[0]][point[1]])
-                except IndexError:
-                    raise LibertyError(f"cell {cell} pin {pin.name} from {related}: {kind} has no point "
-                                       f"{point}") from None
-            found[(related, pin.name)] = (max(rise, values[0]), max(fall, values[1]))
+                    values.append(value(groups[0]))
+                except LibertyError as error:
+                    raise LibertyError(f"cell {cell} pin {pin.name} from {related}: {kind} {error}") from None
+            for name in related.split():
+                rise, fall = found.get((name, pin.name), values)
+                found[(name, pin.name)] = (max(rise, values[0]), max(fall, values[1]))
     return found
+
+
+def delays(library, cell, point):
+    """Rise and fall delays in ns of every input to output path of a cell at one table point,
+    the greatest of its arcs."""
+    def value(group):
+        try:
+            return table(group)[point[0]][point[1]]
+        except IndexError:
+            raise LibertyError(f"has no point {point}") from None
+
+    return _arcs(library, cell, value)
 
 
 VARIABLES = {"input_net_transition": "slew", "total_output_net_capacitance": "load"}
@@ -166,17 +177,17 @@ VARIABLES = {"input_net_transition": "slew", "total_output_net_capacitance": "lo
 def _axis(group, template, key):
     entries = group.attributes.get(key) or template.attributes.get(key)
     if not entries or len(entries[0]) != 1:
-        raise LibertyError(f"{group.kind} ({group.name}) has no {key}")
+        raise LibertyError(f"has no {key}")
     axis = numbers(entries[0][0])
     if not axis or any(low >= high for low, high in zip(axis, axis[1:])):
-        raise LibertyError(f"{group.kind} ({group.name}): {key} does not rise")
+        raise LibertyError(f"has an {key} that does not rise")
     return axis
 
 
 def _between(axis, value, name):
     """Index of the lower point and the fraction of the step to the next, for one table axis."""
     if not axis[0] <= value <= axis[-1]:
-        raise LibertyError(f"{name} {value:g} lies outside the table's {axis[0]:g} to {axis[-1]:g}")
+        raise LibertyError(f"has no value at {name} {value:g}, outside its {axis[0]:g} to {axis[-1]:g}")
     if len(axis) == 1:
         return 0, 0.0
     index = min(max(k for k, point in enumerate(axis) if point <= value), len(axis) - 2)
@@ -188,16 +199,16 @@ def lookup(library, group, slew, load):
     points and never beyond them."""
     templates = [item for item in library.children("lu_table_template") if item.name == group.name]
     if len(templates) != 1:
-        raise LibertyError(f"{group.kind} uses template {group.name!r}, which the library "
+        raise LibertyError(f"uses template {group.name!r}, which the library "
                            f"{'lacks' if not templates else 'defines twice'}")
     template = templates[0]
     kinds = [VARIABLES.get(template.attributes.get(f"variable_{k}")) for k in (1, 2)]
     if sorted(kind or "" for kind in kinds) != ["load", "slew"]:
-        raise LibertyError(f"template {template.name} is not a table of input slew and output load")
+        raise LibertyError(f"uses template {template.name}, which is not a table of input slew and output load")
     first, second = _axis(group, template, "index_1"), _axis(group, template, "index_2")
     rows = [numbers(row) for row in group.attributes.get("values", [[]])[0]]
     if len(rows) != len(first) or any(len(row) != len(second) for row in rows):
-        raise LibertyError(f"{group.kind} ({group.name}) holds {len(rows)} rows of "
+        raise LibertyError(f"holds {len(rows)} rows of "
                            f"{sorted({len(row) for row in rows})} values against an index of "
                            f"{len(first)} x {len(second)}")
     point = {"slew": slew, "load": load}
@@ -211,22 +222,4 @@ def lookup(library, group, slew, load):
 def delays_at(library, cell, slew, load):
     """Rise and fall delay in ns of every input to output pin pair of a cell at one input slew (ns) and
     output load (pF), the greatest over the pair's timing groups."""
-    found = {}
-    for pin in library.child("cell", cell).children("pin"):
-        for timing in pin.children("timing"):
-            related = timing.attributes.get("related_pin")
-            if not related or not related.split():
-                raise LibertyError(f"cell {cell} pin {pin.name}: a timing group has no related_pin")
-            values = []
-            for kind in ("cell_rise", "cell_fall"):
-                groups = timing.children(kind)
-                if len(groups) != 1:
-                    raise LibertyError(f"cell {cell} pin {pin.name} from {related}: {len(groups)} {kind} tables")
-                try:
-                    values.append(lookup(library, groups[0], slew, load))
-                except LibertyError as error:
-                    raise LibertyError(f"cell {cell} pin {pin.name} from {related}: {error}") from None
-            for name in related.split():
-                rise, fall = found.get((name, pin.name), values)
-                found[(name, pin.name)] = (max(rise, values[0]), max(fall, values[1]))
-    return found
+    return _arcs(library, cell, lambda group: lookup(library, group, slew, load))
