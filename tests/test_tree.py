@@ -391,7 +391,6 @@ def test_command_line_names_a_bad_liberty_or_output(tmp_path, capsys):
 def test_point_is_that_of_the_verilog_delays():
     from treslice import build, char
     assert tree.POINT == (char.SLEWS[build.DELAY_POINT[0]], char.LOADS[build.DELAY_POINT[1]])
-    assert tree.TYPICAL == build.TYPICAL
     library = liberty.read(tree.TYPICAL)
     for cell in ("xor2_1", "ha_1", "fa_1"):
         assert liberty.delays_at(library, cell, *tree.POINT) == liberty.delays(library, cell, build.DELAY_POINT)

@@ -15,7 +15,7 @@ from .views import gds, lef, verilog
 GENERATOR = "treslice.build"
 ROOT = Path(__file__).resolve().parents[1]
 # the Verilog delays: the typical Liberty at its second slew and second load index
-TYPICAL = ROOT / "lib" / "treslice_typ_1p20V_25C.lib"
+TYPICAL = liberty.TYPICAL
 DELAY_POINT = (1, 1)
 LOGIC_CELLS = {"xor2_1": xor2, "ha_1": ha, "fa_1": fa}
 SUPPORT_CELLS = ("tap", "fill_1")

@@ -3,6 +3,8 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
+TYPICAL = Path(__file__).resolve().parents[1] / "lib" / "treslice_typ_1p20V_25C.lib"
+
 
 class LibertyError(ValueError):
     pass

@@ -16,8 +16,8 @@ MIN_WIDTH = 2
 MAX_WIDTH = 32
 DADDA = (2, 3, 4, 6, 9, 13, 19, 28, 42)
 
+TYPICAL = liberty.TYPICAL
 # the Verilog delays' table point: input slew in ns, output load in pF
-TYPICAL = ROOT / "lib" / "treslice_typ_1p20V_25C.lib"
 POINT = (0.0966, 0.0234)
 LEF = ROOT / "lef"
 
@@ -444,7 +444,8 @@ def critical_path(result, path=TYPICAL, point=POINT):
     path = Path(path)
     library = liberty.read(path)
     counters = counter_instances(result)
-    adder = [part for part in final_adder(result) if isinstance(part, Instance)]
+    parts = final_adder(result)
+    adder = [part for part in parts if isinstance(part, Instance)]
     cells = sorted({instance.cell for instance in counters + adder})
     present = {group.name for group in library.children("cell")}
     missing = [cell for cell in cells if cell not in present]
@@ -465,7 +466,7 @@ def critical_path(result, path=TYPICAL, point=POINT):
             arrival[target] = best
 
     ends = []
-    for weight, part in enumerate(final_adder(result)):
+    for weight, part in enumerate(parts):
         if isinstance(part, Instance):
             ends.append((arrival[part.outputs[0][1]][0], f"p[{weight}]", part.outputs[0][1]))
         elif part is not None:
@@ -548,7 +549,7 @@ def main(argv=None):
         print(f"tree: {error}", file=sys.stderr)
         return 1
     except OSError as error:
-        print(f"tree: cannot write {error.filename}: {error.strerror}", file=sys.stderr)
+        print(f"tree: cannot write {error.filename or 'the printed summary'}: {error.strerror}", file=sys.stderr)
         return 1
     return 0
 
