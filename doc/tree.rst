@@ -199,3 +199,88 @@ Verilog models, a functional model of each counter not drawn yet (written
 into the test's folder only) and the kit's Verilog, over all 65,536 operand
 pairs against the product, and a 16 x 16 netlist over 2,000 pairs from seed 1
 plus the all-ones, all-zeros and single-bit operands.
+
+Gate-level bench
+----------------
+
+``python -m treslice.gatesim NETLIST`` simulates a multiplier netlist in
+Icarus over every operand pair and compares each product with a * b. It
+compiles the netlist with every model in ``verilog/``, the kit's whole
+Verilog under ``$PDK_ROOT`` and any further folders given with ``--models``,
+with the specify delays in force. The same bench reads the planner's netlist
+and the final netlist that OpenROAD's ``write_verilog`` gives, with its port
+buffers, tie cells, escaped names and, where they are kept, tap, fill, decap
+and antenna instances.
+
+.. list-table::
+   :header-rows: 1
+
+   * - option
+     - default
+     - meaning
+   * - ``--top``
+     - mult8
+     - module under test, with ports ``a``, ``b`` and ``p``
+   * - ``--width``
+     - 8
+     - operand width from 1 to 10, and the bench drives all 2^(2 x width)
+       pairs
+   * - ``--models``
+     - none
+     - further folders of Verilog models, for example functional models of
+       counters that are not drawn yet
+   * - ``--work``
+     - a temporary folder
+     - folder for the bench and the compiled simulation
+
+Each pair is held for 20 ns. The kit's models carry no delays, so the
+library's cells alone set the settling time of p, which is printed with the
+result. The command exits with 1 in any of these cases:
+
+- a wrong product, an X or Z on p counting as wrong
+- a count of products other than 2^(2 x width)
+- a change of p later than half the step
+- no iverilog or vvp, a missing or unreadable netlist or model folder, or no
+  module of the given name
+- a compile or elaboration error, a warning in the netlist (a port of another
+  width, for example) or a missing summary line
+
+An undeclared net in the netlist is an error, so an escaped name such as
+``\a[3]`` that stands for a bus bit fails instead of floating.
+
+The figures below were measured at commit 99a9990 on the project's machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - netlist
+     - products
+     - wrong
+     - p settled
+     - run time
+   * - ``python -m treslice.tree --width 8 --strategy conventional --name
+       mult8 --out mult8.v``, then ``python -m treslice.gatesim mult8.v``
+     - 65,536
+     - 0
+     - 3.151 ns
+     - 4.0 s
+   * - ``block/mult8/mult8.v`` with ``--models`` holding the planner's
+       functional models of c43_1, c53_1 and c73_1
+     - 65,536
+     - 0
+     - 3.238 ns
+     - 4.0 s
+   * - the conventional netlist with u_pp_3_5 replaced by
+       ``assign pp_3_5 = 1'b0``
+     - 65,536
+     - 16,384
+     - 3.151 ns
+     - 3.5 s
+
+``tests/cases/gatesim/openroad_mult4.py`` reads the planner's 4 x 4 netlist,
+with its partial products under escaped names and its first ripple half adder
+replaced by a full adder whose carry in is tied low, into OpenROAD with the kit's and the library's LEF and Liberty, places it with
+taps, port buffers, a tie cell and fillers, and writes it back twice: whole,
+and without the physical-only cells as ORFS writes ``6_final.v``. Both
+netlists and a hand-written 2 x 2 netlist in the same form are simulated by
+``tests/test_gatesim.py``.
