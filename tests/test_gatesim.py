@@ -1,4 +1,5 @@
 import os
+import shutil
 from pathlib import Path
 
 import pytest
@@ -192,12 +193,14 @@ def test_bad_top_name(tmp_path):
 
 def test_missing_tools(tmp_path, monkeypatch, capsys):
     path = write(tmp_path, planner(2))
+    iverilog = shutil.which("iverilog")
+    assert iverilog, "iverilog is not on PATH"
     monkeypatch.setenv("PATH", str(tmp_path / "nobin"))
     assert gatesim.main([str(path), "--top", "mult2", "--width", "2"]) == 1
     assert "iverilog is not on PATH" in capsys.readouterr().err
     bin_folder = tmp_path / "bin"
     bin_folder.mkdir()
-    os.symlink(gatesim.shutil.which("iverilog", path=os.defpath + ":/usr/local/bin"), bin_folder / "iverilog")
+    os.symlink(iverilog, bin_folder / "iverilog")
     monkeypatch.setenv("PATH", str(bin_folder))
     assert gatesim.main([str(path), "--top", "mult2", "--width", "2"]) == 1
     assert "vvp is not on PATH" in capsys.readouterr().err
