@@ -145,20 +145,24 @@ def test_missing_or_garbled_summary_fails(tmp_path, monkeypatch):
 
 
 # netlists that cannot run
-@pytest.mark.parametrize("before, after, message", [
-    ("  ha_1 u_add_1 (.A(pp_0_1), .B(pp_1_0),", "  ha_1 u_add_1 (.A(pp_0_1) .B(pp_1_0),", "iverilog failed"),
-    ("  ha_1 u_add_1", "  ha_9 u_add_1", "iverilog failed"),
-    ("endmodule", "endmodul", "iverilog failed"),
+@pytest.mark.parametrize("before, after, messages", [
+    ("  ha_1 u_add_1 (.A(pp_0_1), .B(pp_1_0),", "  ha_1 u_add_1 (.A(pp_0_1) .B(pp_1_0),",
+     ["iverilog failed", "netlist.v:", "syntax error"]),
+    ("  ha_1 u_add_1", "  ha_9 u_add_1", ["iverilog failed", "Unknown module type: ha_9"]),
+    ("endmodule", "endmodul", ["iverilog failed", "netlist.v:", "syntax error"]),
     # an escaped name is its own net and not a bit of the bus a
-    (".A(a[3])", ".A(\\a[3] )", "iverilog failed"),
-    ("input [3:0] a;", "input [4:0] a;", "iverilog warns"),
+    (".A(a[3])", ".A(\\a[3] )", ["iverilog failed", "Unable to bind wire/reg/memory `a[3]'"]),
+    ("input [3:0] a;", "input [4:0] a;", ["iverilog warns", "expects 5 bit(s), given 4"]),
 ])
-def test_garbled_netlist_fails(tmp_path, capsys, before, after, message):
+def test_garbled_netlist_fails(tmp_path, capsys, before, after, messages):
     path = write(tmp_path, replaced(planner(4), before, after))
     assert gatesim.main([str(path), "--top", "mult4", "--width", "4"]) == 1
     captured = capsys.readouterr()
     assert captured.out == ""
-    assert message in captured.err
+    for message in messages:
+        assert message in captured.err
+    # the kit's own warnings are left out, so the netlist's error is seen
+    assert "Timing checks are not supported" not in captured.err
 
 
 def test_missing_or_unreadable_netlist(tmp_path, capsys):

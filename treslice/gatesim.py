@@ -179,11 +179,20 @@ def compile_bench(work, netlist, top, width, models):
     run = subprocess.run(command, capture_output=True, text=True)
     output = run.stdout + run.stderr
     if run.returncode != 0:
-        raise GatesimError(f"iverilog failed on {netlist}:\n{tail(output)}")
+        raise GatesimError(f"iverilog failed on {netlist}:\n{tail(without_model_notes(output, models))}")
     found = netlist_messages(output, (bench, netlist))
     if found:
         raise GatesimError(f"iverilog warns on {netlist}:\n" + "\n".join(found[:20]))
     return binary
+
+
+def without_model_notes(output, models):
+    # the kit's models alone give some hundred warnings on timing checks and ifnone paths, which would hide
+    # the error
+    names = {str(path) for path in models}
+    kept = [line for line in output.splitlines()
+            if not (line.split(":", 1)[0] in names and re.search(r": (warning|sorry):", line))]
+    return "\n".join(kept) if kept else output
 
 
 def tail(text, lines=20):
