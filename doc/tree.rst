@@ -248,7 +248,8 @@ result. The command exits with 1 in any of these cases:
 An undeclared net in the netlist is an error, so an escaped name such as
 ``\a[3]`` that stands for a bus bit fails instead of floating.
 
-The figures below were measured at commit 99a9990 on the project's machine.
+The figures below were measured at commit 32985fe on the project's machine,
+while other jobs shared its eight cores.
 
 .. list-table::
    :header-rows: 1
@@ -263,19 +264,19 @@ The figures below were measured at commit 99a9990 on the project's machine.
      - 65,536
      - 0
      - 3.151 ns
-     - 4.0 s
+     - 3.2 s
    * - ``block/mult8/mult8.v`` with ``--models`` holding the planner's
        functional models of c43_1, c53_1 and c73_1
      - 65,536
      - 0
      - 3.238 ns
-     - 4.0 s
+     - 3.6 s
    * - the conventional netlist with u_pp_3_5 replaced by
        ``assign pp_3_5 = 1'b0``
      - 65,536
      - 16,384
      - 3.151 ns
-     - 3.5 s
+     - 3.3 s
 
 ``tests/cases/gatesim/openroad_mult4.py`` reads the planner's 4 x 4 netlist,
 with its partial products under escaped names and its first ripple half adder
