@@ -82,6 +82,7 @@ LAYERS = {
     "gatpoly": (5, 0, "gatpoly_drw"),
     "cont": (6, 0, "cont_drw"),
     "nsd": (7, 0, "nsd_drw"),
+    "nsd_block": (7, 21, "nsd_block"),
     "metal1": (8, 0, "metal1_drw"),
     "metal1_pin": (8, 2, "metal1_pin"),
     "metal1_text": (8, 25, "metal1_text"),
@@ -90,7 +91,9 @@ LAYERS = {
     "metal2_text": (10, 25, "metal2_text"),
     "psd": (14, 0, "psd_drw"),
     "via1": (19, 0, "via1_drw"),
+    "salblock": (28, 0, "salblock_drw"),
     "nwell": (31, 0, "nwell_drw"),
+    "pwell_block": (46, 21, "pwell_block"),
     "boundary": (189, 4, "prBoundary.boundary"),
 }
 
