@@ -52,3 +52,23 @@ test: pytest kit contacts signoff
 
 clean:
 	rm -rf build
+
+# the same product from a * b on the kit's cells alone, through the stock flow, run once and recorded
+KIT_BLOCK = $(CURDIR)/build/kit_block
+KIT_FLOW = $(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/block/mult8_kit/config.mk \
+	WORK_HOME=$(KIT_BLOCK) TRESLICE_ROOT=$(CURDIR) NUM_CORES=2
+
+.PHONY: kit-block kit-block-report
+
+# starts from an empty work area, so the recorded times cover every stage
+kit-block:
+	rm -rf $(KIT_BLOCK)
+	mkdir -p $(KIT_BLOCK)
+	start=$$(date +%s); TMPDIR=/tmp $(KIT_FLOW) finish; status=$$?; \
+	echo "[time] kit-block: $$(( $$(date +%s) - start )) s (exit $$status)" | tee $(KIT_BLOCK)/run_time.txt; \
+	exit $$status
+
+kit-block-report:
+	$(TIMED) kit-block-report $(PYTHON) -m treslice.block_report --work $(KIT_BLOCK) \
+	--title "mult8 from assign p = a * b, built by the stock ORFS flow with the kit's cells alone (block/mult8_kit/config.mk)" \
+	--command "make kit-block-report" --out block/mult8_kit/report.txt

@@ -1,0 +1,297 @@
+import json
+import os
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from treslice.block_report import (
+    ReportError,
+    elapsed_seconds,
+    flow_metrics,
+    route_violations,
+    run_time,
+    sta_figures,
+    step_times,
+)
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "block_report"
+SCRIPT = ROOT / "block" / "report.tcl"
+KIT_LIB = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / "platforms" / "ihp-sg13g2" / "lib"
+
+STA_LINES = """\
+corner typ_1p20V_25C
+cells 3
+cell_area_um2 16.330
+cell_kind sg13g2_inv_1 2 10.886
+cell_kind sg13g2_buf_1 1 5.443
+worst_slack_ns 4.8304
+critical_path_delay_ns 0.1696
+clock_period_ns 5.0000
+input_activity 0.5
+internal_power_w 7.1126e-07
+switching_power_w 4.3660e-06
+leakage_power_w 2.5201e-10
+total_power_w 5.0775e-06
+path_cell u1 sg13g2_inv_1 0.0334
+"""
+
+
+def route_log(*runs, complete=True):
+    lines = ["[INFO DRT-0194] Start detail routing."]
+    for run in runs:
+        for iteration, count in enumerate(run):
+            suffix = {0: "th", 1: "st", 2: "nd", 3: "rd"}.get(iteration, "th")
+            lines.append(f"[INFO DRT-0195] Start {iteration}{suffix} optimization iteration.")
+            lines.append(f"    Completing 10% with {count} violations.")
+            lines.append(f"[INFO DRT-0199]   Number of violations = {count}.")
+        if complete:
+            lines.append("[INFO DRT-0198] Complete detail routing.")
+    return "\n".join(lines) + "\n"
+
+
+# elapsed time of a step log
+
+@pytest.mark.parametrize(
+    "line, seconds",
+    [
+        ("Elapsed time: 0:04.26[h:]min:sec. CPU time: user 4.08 sys 0.17 (99%). Peak memory: 671508KB.", 4.26),
+        ("Elapsed time: 2:16.09[h:]min:sec. CPU time: user 219.63 sys 1.10 (162%). Peak memory: 202496KB.", 136.09),
+        ("Elapsed time: 1:00:01[h:]min:sec. CPU time: user 1 sys 0 (99%). Peak memory: 1KB.", 3601.0),
+    ],
+)
+def test_elapsed(line, seconds):
+    assert elapsed_seconds(f"step\n{line}\n", "x.log") == pytest.approx(seconds)
+
+
+@pytest.mark.parametrize(
+    "text",
+    [
+        "no time here\n",
+        "Elapsed time: soon[h:]min:sec.\n",
+        "Elapsed time: 0:01.00[h:]min:sec.\nElapsed time: 0:02.00[h:]min:sec.\n",
+    ],
+)
+def test_elapsed_fails(text):
+    with pytest.raises(ReportError):
+        elapsed_seconds(text, "x.log")
+
+
+def test_step_times(tmp_path):
+    for number, name in enumerate(["1_2_yosys", "2_1_floorplan", "3_3_place_gp", "4_1_cts", "5_2_route", "6_report"]):
+        (tmp_path / f"{name}.log").write_text(f"Elapsed time: 0:0{number}.50[h:]min:sec.\n")
+    (tmp_path / "5_3_fillcell.tmp.log").write_text("still running\n")
+    steps = step_times(tmp_path)
+    assert [step for step, _, _ in steps][0] == "1_2_yosys"
+    assert steps[-1] == ("6_report", "finish", 5.5)
+
+
+def test_step_times_missing_stage(tmp_path):
+    for name in ["1_2_yosys", "2_1_floorplan", "3_3_place_gp", "4_1_cts", "5_2_route"]:
+        (tmp_path / f"{name}.log").write_text("Elapsed time: 0:01.00[h:]min:sec.\n")
+    with pytest.raises(ReportError, match="finish"):
+        step_times(tmp_path)
+
+
+def test_step_times_stray_log(tmp_path):
+    (tmp_path / "7_extra.log").write_text("Elapsed time: 0:01.00[h:]min:sec.\n")
+    with pytest.raises(ReportError, match="no stage"):
+        step_times(tmp_path)
+
+
+def test_step_times_empty(tmp_path):
+    with pytest.raises(ReportError, match="no step logs"):
+        step_times(tmp_path)
+
+
+# detailed route violations
+
+def test_violations_two_runs():
+    assert route_violations(route_log([291, 40, 3, 0], [5, 0])) == [[291, 40, 3, 0], [5, 0]]
+
+
+def test_violations_rising():
+    assert route_violations(route_log([2, 7, 0])) == [[2, 7, 0]]
+
+
+@pytest.mark.parametrize(
+    "text",
+    [
+        "",
+        route_log([291, 40], complete=False),
+        route_log([291]).replace("Number of violations = 291.", "Number of violations = many."),
+        route_log([291, 40]).replace("Start 1st", "Start 2nd"),
+        "[INFO DRT-0199]   Number of violations = 3.\n[INFO DRT-0198] Complete detail routing.\n",
+    ],
+    ids=["empty", "incomplete", "garbled", "skipped iteration", "count outside"],
+)
+def test_violations_fail(text):
+    with pytest.raises(ReportError):
+        route_violations(text)
+
+
+# flow metrics
+
+def metrics_file(tmp_path, **changes):
+    metrics = {
+        "finish__design__core__area": 6401.2,
+        "finish__design__instance__area__stdcell": 5171.04,
+        "finish__design__instance__utilization": 0.807823,
+    }
+    metrics.update(changes)
+    path = tmp_path / "6_report.json"
+    path.write_text(json.dumps({key: value for key, value in metrics.items() if value is not None}))
+    return path
+
+
+def test_metrics(tmp_path):
+    figures = flow_metrics(metrics_file(tmp_path))
+    assert figures == {"core_area_um2": 6401.2, "placed_area_um2": 5171.04, "utilisation": 0.807823}
+
+
+@pytest.mark.parametrize(
+    "changes",
+    [
+        {"finish__design__core__area": None},
+        {"finish__design__core__area": 0},
+        {"finish__design__instance__utilization": "high"},
+        {"finish__design__instance__utilization": True},
+    ],
+)
+def test_metrics_fail(tmp_path, changes):
+    with pytest.raises(ReportError):
+        flow_metrics(metrics_file(tmp_path, **changes))
+
+
+def test_metrics_garbled(tmp_path):
+    path = tmp_path / "6_report.json"
+    path.write_text("{not json")
+    with pytest.raises(ReportError):
+        flow_metrics(path)
+    with pytest.raises(ReportError):
+        flow_metrics(tmp_path / "missing.json")
+
+
+# figures printed by report.tcl
+
+def test_sta_figures():
+    figures = sta_figures(STA_LINES)
+    assert figures["corner"] == "typ_1p20V_25C"
+    assert figures["worst_slack_ns"] == 4.8304
+    assert figures["cell_kind"]["sg13g2_inv_1"] == (2, 10.886)
+    assert figures["path_cells"] == [("u1", "sg13g2_inv_1", 0.0334)]
+
+
+@pytest.mark.parametrize(
+    "text",
+    [
+        STA_LINES.replace("worst_slack_ns 4.8304\n", ""),
+        STA_LINES.replace("cells 3", "cells 4"),
+        STA_LINES.replace("total_power_w 5.0775e-06", "total_power_w nan-ish"),
+        STA_LINES.replace("path_cell u1 sg13g2_inv_1 0.0334\n", ""),
+        STA_LINES + "worst_slack_ns -1.0\n",
+        "",
+    ],
+    ids=["no slack", "kinds miscounted", "garbled power", "no path", "two slacks", "empty"],
+)
+def test_sta_figures_fail(text):
+    with pytest.raises(ReportError):
+        sta_figures(text)
+
+
+# whole-run time
+
+def test_run_time(tmp_path):
+    path = tmp_path / "run_time.txt"
+    path.write_text("[time] kit-block: 612 s (exit 0)\n")
+    assert run_time(path) == 612
+
+
+@pytest.mark.parametrize("text", ["[time] kit-block: 612 s (exit 2)\n", "612\n", ""])
+def test_run_time_fails(tmp_path, text):
+    path = tmp_path / "run_time.txt"
+    path.write_text(text)
+    with pytest.raises(ReportError):
+        run_time(path)
+    with pytest.raises(ReportError):
+        run_time(tmp_path / "missing.txt")
+
+
+# block/report.tcl on a four-inverter netlist
+
+def report(name, spef=None, **environment):
+    variables = dict(
+        os.environ,
+        CORNER="typ",
+        NETLIST=str(CASES / f"{name}.v"),
+        SPEF=str(CASES / f"{spef or name}.spef"),
+        SDC=str(CASES / "chain.sdc"),
+        DESIGN="chain",
+        EXTRA_LIBERTY="",
+    )
+    variables.update(environment)
+    return subprocess.run(
+        ["sta", "-no_splash", "-exit", str(SCRIPT)],
+        env=variables,
+        capture_output=True,
+        text=True,
+        stdin=subprocess.DEVNULL,
+    )
+
+
+@pytest.mark.parametrize(
+    "name, cells",
+    [("long_first", ["u1", "u2", "u3"]), ("long_second", ["u2", "u3", "u4"])],
+)
+def test_report_worst_path(name, cells):
+    result = report(name)
+    assert result.returncode == 0, result.stdout + result.stderr
+    figures = sta_figures(result.stdout)
+    assert [cell for cell, _, _ in figures["path_cells"]] == cells
+    assert figures["cells"] == 4
+    assert figures["cell_area_um2"] == pytest.approx(4 * 5.4432, abs=1e-3)
+    assert figures["critical_path_delay_ns"] == pytest.approx(5.0 - figures["worst_slack_ns"], abs=1e-4)
+    assert figures["critical_path_delay_ns"] > sum(delay for _, _, delay in figures["path_cells"])
+
+
+def test_report_slow_is_slower():
+    typical = sta_figures(report("long_first").stdout)
+    slow = sta_figures(report("long_first", CORNER="slow").stdout)
+    assert slow["corner"] == "slow_1p08V_125C"
+    assert slow["critical_path_delay_ns"] > typical["critical_path_delay_ns"]
+
+
+@pytest.mark.parametrize(
+    "spef, environment, message",
+    [
+        ("long_first_short", {}, "without"),
+        ("missing", {}, "cannot be read"),
+        ("chain_garbled", {}, ""),
+        (None, {"CORNER": "nokit"}, "neither typ nor slow"),
+        (None, {"CORNER": ""}, "CORNER is not set"),
+        (None, {"EXTRA_LIBERTY": str(KIT_LIB / "sg13g2_stdcell_slow_1p08V_125C.lib")}, "not of the corner"),
+        (None, {"NETLIST": str(CASES / "unknown_cell.v")}, "no Liberty view"),
+        (None, {"SDC": str(CASES / "missing.sdc")}, "cannot be read"),
+    ],
+    ids=["net left out", "no spef", "garbled spef", "wrong corner", "no corner", "mixed corners", "unknown cell", "no sdc"],
+)
+def test_report_fails(spef, environment, message):
+    result = report("long_first", spef, **environment)
+    assert result.returncode != 0
+    assert message in result.stdout + result.stderr
+
+
+@pytest.mark.parametrize("corner, tag", [("typ", "typ_1p20V_25C"), ("slow", "slow_1p08V_125C")])
+def test_report_extra_liberty(corner, tag):
+    extra = ROOT / "lib" / f"treslice_{tag}.lib"
+    result = report("long_first", CORNER=corner, EXTRA_LIBERTY=str(extra))
+    assert result.returncode == 0, result.stdout + result.stderr
+    liberty = [line for line in result.stdout.splitlines() if line.startswith("liberty ")]
+    assert liberty == [f"liberty {KIT_LIB / f'sg13g2_stdcell_{tag}.lib'} {extra}"]
+
+
+def test_report_needs_flow_home():
+    result = report("long_first", FLOW_HOME="")
+    assert result.returncode != 0
+    assert "FLOW_HOME is not set" in result.stdout + result.stderr
