@@ -1,5 +1,6 @@
 import json
 import os
+import re
 import subprocess
 from pathlib import Path
 
@@ -9,6 +10,8 @@ from treslice.block_report import (
     ReportError,
     elapsed_seconds,
     flow_metrics,
+    main,
+    route_totals,
     route_violations,
     run_time,
     sta_figures,
@@ -48,6 +51,9 @@ def route_log(*runs, complete=True):
             lines.append(f"[INFO DRT-0199]   Number of violations = {count}.")
         if complete:
             lines.append("[INFO DRT-0198] Complete detail routing.")
+            lines.append(f"Total wire length = {8000 + len(run)} um.")
+            lines.append("Total wire length on LAYER Metal2 = 4442 um.")
+            lines.append(f"Total number of vias = {3000 + len(run)}.")
     return "\n".join(lines) + "\n"
 
 
@@ -129,6 +135,24 @@ def test_violations_rising():
 def test_violations_fail(text):
     with pytest.raises(ReportError):
         route_violations(text)
+
+
+def test_route_totals_last_run():
+    assert route_totals(route_log([291, 40, 3, 0], [5, 0])) == (8002, 3002)
+
+
+@pytest.mark.parametrize(
+    "text",
+    [
+        "",
+        route_log([291, 0], complete=False),
+        route_log([291, 0]).replace("Total number of vias = 3002.", "Total number of vias = some."),
+    ],
+    ids=["empty", "incomplete", "garbled"],
+)
+def test_route_totals_fail(text):
+    with pytest.raises(ReportError):
+        route_totals(text)
 
 
 # flow metrics
@@ -295,3 +319,50 @@ def test_report_needs_flow_home():
     result = report("long_first", FLOW_HOME="")
     assert result.returncode != 0
     assert "FLOW_HOME is not set" in result.stdout + result.stderr
+
+
+# the whole report on a work area made of the four-inverter case
+
+def work_area(tmp_path):
+    results = tmp_path / "results" / "ihp-sg13g2" / "chain" / "base"
+    logs = tmp_path / "logs" / "ihp-sg13g2" / "chain" / "base"
+    results.mkdir(parents=True)
+    logs.mkdir(parents=True)
+    (results / "6_final.v").write_text((CASES / "long_second.v").read_text())
+    (results / "6_final.spef").write_text((CASES / "long_second.spef").read_text())
+    for name in ["1_2_yosys", "2_1_floorplan", "3_3_place_gp", "4_1_cts", "5_1_grt", "6_report"]:
+        (logs / f"{name}.log").write_text("Elapsed time: 0:02.00[h:]min:sec.\n")
+    (logs / "5_2_route.log").write_text(route_log([12, 0]) + "Elapsed time: 1:00.00[h:]min:sec.\n")
+    metrics_file(logs)
+    (tmp_path / "run_time.txt").write_text("[time] kit-block: 75 s (exit 0)\n")
+    return tmp_path
+
+
+def write_report(work, out):
+    return main(["--work", str(work), "--design", "chain", "--sdc", str(CASES / "chain.sdc"),
+                 "--title", "four inverters", "--command", "pytest", "--out", str(out)])
+
+
+def test_main_writes_report(tmp_path):
+    out = tmp_path / "report.txt"
+    assert write_report(work_area(tmp_path), out) == 0
+    lines = out.read_text().splitlines()
+    assert lines[0].startswith("written by pytest on ")
+    assert "four inverters" in lines
+    assert "routed wire length 8002 um, 3002 vias" in lines
+    assert any(line.split() == ["whole", "run", "75"] for line in lines)
+    assert any(line.split() == ["route", "62.0"] for line in lines)
+    assert [line.split()[0] for line in lines if re.match(r"u\d ", line)] == ["u2", "u3", "u4"]
+
+
+@pytest.mark.parametrize(
+    "missing",
+    ["logs/ihp-sg13g2/chain/base/5_2_route.log", "results/ihp-sg13g2/chain/base/6_final.spef", "run_time.txt"],
+)
+def test_main_missing_input(tmp_path, missing, capsys):
+    work = work_area(tmp_path)
+    (work / missing).unlink()
+    out = tmp_path / "report.txt"
+    assert write_report(work, out) == 1
+    assert not out.exists()
+    assert "block_report:" in capsys.readouterr().err

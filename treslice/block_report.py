@@ -98,6 +98,16 @@ def route_violations(text):
     return runs
 
 
+def route_totals(text):
+    """Wire length in um and via count after the last detailed_route run."""
+    final = text.rpartition("DRT-0198] Complete detail routing.")[2]
+    length = re.search(r"^Total wire length = (\d+) um\.$", final, re.MULTILINE)
+    vias = re.search(r"^Total number of vias = (\d+)\.$", final, re.MULTILINE)
+    if not text or not length or not vias:
+        raise ReportError("no wire length or via count after the detailed route")
+    return int(length.group(1)), int(vias.group(1))
+
+
 def flow_metrics(path):
     """Core area and the flow's utilisation at the finish stage."""
     try:
@@ -145,10 +155,11 @@ def sta_figures(text):
     return figures
 
 
-def run_sta(corner, results, sdc, extra_liberty, output):
+def run_sta(corner, design, results, sdc, extra_liberty, output):
     environment = dict(
         os.environ,
         CORNER=corner,
+        DESIGN=design,
         NETLIST=str(results / "6_final.v"),
         SPEF=str(results / "6_final.spef"),
         SDC=str(sdc),
@@ -190,7 +201,7 @@ def table(header, rows):
     return lines
 
 
-def render(command, commit, date, title, timing, metrics, violations, steps, whole_run):
+def render(command, commit, date, title, timing, metrics, violations, wiring, steps, whole_run):
     typical = timing["typ"]
     lines = [
         f"written by {command} on {date} at commit {commit}",
@@ -216,6 +227,7 @@ def render(command, commit, date, title, timing, metrics, violations, steps, who
     for number, run in enumerate(violations, 1):
         rows += [(number, iteration, count) for iteration, count in enumerate(run)]
     lines += table(["run", "iteration", "violations"], rows)
+    lines.append(f"routed wire length {wiring[0]} um, {wiring[1]} vias")
 
     lines += ["", f"timing against {typical['clock_period_ns']:.2f} ns, port to port"]
     rows = [(timing[corner]["corner"], f"{timing[corner]['worst_slack_ns']:.4f}",
@@ -231,8 +243,8 @@ def render(command, commit, date, title, timing, metrics, violations, steps, who
         f"power at {typical['corner']}, every input at activity {typical['input_activity']:g} "
         f"of the {typical['clock_period_ns']:.2f} ns clock",
     ]
-    rows = [(name, f"{typical[name + '_power_w'] * 1e3:.4f}") for name in ("internal", "switching", "leakage", "total")]
-    lines += table(["power", "mW"], rows)
+    rows = [(name, f"{typical[name + '_power_w'] * 1e6:.3f}") for name in ("internal", "switching", "leakage", "total")]
+    lines += table(["power", "uW"], rows)
 
     lines += ["", "flow time (elapsed, from the step logs)"]
     lines += table(["step", "s"], [(step, f"{seconds:.1f}") for step, _, seconds in steps])
@@ -270,11 +282,11 @@ def main(argv=None):
     logs = work / "logs" / args.platform / args.design / "base"
     extras = {"typ": args.extra_typ, "slow": args.extra_slow}
     try:
-        timing = {corner: run_sta(corner, results, args.sdc, extras[corner], work / f"report_{corner}.txt")
+        timing = {corner: run_sta(corner, args.design, results, args.sdc, extras[corner], work / f"report_{corner}.txt")
                   for corner in CORNERS}
         route_log = logs / "5_2_route.log"
         try:
-            violations = route_violations(route_log.read_text(errors="replace"))
+            route_text = route_log.read_text(errors="replace")
         except OSError as error:
             raise ReportError(f"cannot read {route_log}: {error.strerror}") from None
         text = render(
@@ -284,7 +296,8 @@ def main(argv=None):
             args.title,
             timing,
             flow_metrics(logs / "6_report.json"),
-            violations,
+            route_violations(route_text),
+            route_totals(route_text),
             step_times(logs),
             run_time(work / "run_time.txt"),
         )
