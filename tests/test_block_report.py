@@ -244,12 +244,42 @@ def test_run_time_fails(tmp_path, text):
 
 # block/report.tcl on a four-inverter netlist
 
-def report(name, spef=None, **environment):
+# each net from its driver to its one load; SPEF files are not committed, so
+# the parasitics are written here
+NETS = {
+    "long_first": [("a", "a", "u1:A"), ("n1", "u1:Y", "u2:A"), ("n2", "u2:Y", "u3:A"),
+                   ("p", "u3:Y", "p"), ("b", "b", "u4:A"), ("q", "u4:Y", "q")],
+    "long_second": [("a", "a", "u1:A"), ("p", "u1:Y", "p"), ("b", "b", "u2:A"),
+                    ("n1", "u2:Y", "u3:A"), ("n2", "u3:Y", "u4:A"), ("q", "u4:Y", "q")],
+}
+
+
+def spef_text(nets):
+    lines = ['*SPEF "IEEE 1481-1998"', '*DESIGN "chain"', '*DATE "none"', '*VENDOR "treslice"',
+             '*PROGRAM "tests"', '*VERSION "1"', '*DESIGN_FLOW "NETLIST_TYPE_VERILOG"', "*DIVIDER /",
+             "*DELIMITER :", "*BUS_DELIMITER [ ]", "*T_UNIT 1 NS", "*C_UNIT 1 PF", "*R_UNIT 1 OHM",
+             "*L_UNIT 1 HENRY", "", "*PORTS", "a I", "b I", "p O", "q O", ""]
+    for net, driver, load in nets:
+        driver_line = f"*I {driver} O" if ":" in driver else f"*P {driver} I"
+        load_line = f"*I {load} I" if ":" in load else f"*P {load} O"
+        lines += [f"*D_NET {net} 0.002", "*CONN", driver_line, load_line, "*CAP", f"1 {driver} 0.001",
+                  f"2 {load} 0.001", "*RES", f"1 {driver} {load} 10", "*END", ""]
+    return "\n".join(lines)
+
+
+def report(tmp_path, name, spef="whole", **environment):
+    path = tmp_path / f"{name}.spef"
+    if spef == "whole":
+        path.write_text(spef_text(NETS[name]))
+    elif spef == "net left out":
+        path.write_text(spef_text([net for net in NETS[name] if net[0] != "n2"]))
+    elif spef == "garbled":
+        path.write_text(spef_text(NETS[name]).rpartition("*RES")[0])
     variables = dict(
         os.environ,
         CORNER="typ",
         NETLIST=str(CASES / f"{name}.v"),
-        SPEF=str(CASES / f"{spef or name}.spef"),
+        SPEF=str(path),
         SDC=str(CASES / "chain.sdc"),
         DESIGN="chain",
         EXTRA_LIBERTY="",
@@ -268,8 +298,8 @@ def report(name, spef=None, **environment):
     "name, cells",
     [("long_first", ["u1", "u2", "u3"]), ("long_second", ["u2", "u3", "u4"])],
 )
-def test_report_worst_path(name, cells):
-    result = report(name)
+def test_report_worst_path(tmp_path, name, cells):
+    result = report(tmp_path, name)
     assert result.returncode == 0, result.stdout + result.stderr
     figures = sta_figures(result.stdout)
     assert [cell for cell, _, _ in figures["path_cells"]] == cells
@@ -279,9 +309,9 @@ def test_report_worst_path(name, cells):
     assert figures["critical_path_delay_ns"] > sum(delay for _, _, delay in figures["path_cells"])
 
 
-def test_report_slow_is_slower():
-    typical = sta_figures(report("long_first").stdout)
-    slow = sta_figures(report("long_first", CORNER="slow").stdout)
+def test_report_slow_is_slower(tmp_path):
+    typical = sta_figures(report(tmp_path, "long_first").stdout)
+    slow = sta_figures(report(tmp_path, "long_first", CORNER="slow").stdout)
     assert slow["corner"] == "slow_1p08V_125C"
     assert slow["critical_path_delay_ns"] > typical["critical_path_delay_ns"]
 
@@ -289,34 +319,34 @@ def test_report_slow_is_slower():
 @pytest.mark.parametrize(
     "spef, environment, message",
     [
-        ("long_first_short", {}, "without"),
+        ("net left out", {}, "1 drivers without"),
         ("missing", {}, "cannot be read"),
-        ("chain_garbled", {}, ""),
-        (None, {"CORNER": "nokit"}, "neither typ nor slow"),
-        (None, {"CORNER": ""}, "CORNER is not set"),
-        (None, {"EXTRA_LIBERTY": str(KIT_LIB / "sg13g2_stdcell_slow_1p08V_125C.lib")}, "not of the corner"),
-        (None, {"NETLIST": str(CASES / "unknown_cell.v")}, "no Liberty view"),
-        (None, {"SDC": str(CASES / "missing.sdc")}, "cannot be read"),
+        ("garbled", {}, "syntax error"),
+        ("whole", {"CORNER": "nokit"}, "neither typ nor slow"),
+        ("whole", {"CORNER": ""}, "CORNER is not set"),
+        ("whole", {"EXTRA_LIBERTY": str(KIT_LIB / "sg13g2_stdcell_slow_1p08V_125C.lib")}, "not of the corner"),
+        ("whole", {"NETLIST": str(CASES / "unknown_cell.v")}, "no Liberty view"),
+        ("whole", {"SDC": str(CASES / "missing.sdc")}, "cannot be read"),
     ],
     ids=["net left out", "no spef", "garbled spef", "wrong corner", "no corner", "mixed corners", "unknown cell", "no sdc"],
 )
-def test_report_fails(spef, environment, message):
-    result = report("long_first", spef, **environment)
+def test_report_fails(tmp_path, spef, environment, message):
+    result = report(tmp_path, "long_first", spef, **environment)
     assert result.returncode != 0
     assert message in result.stdout + result.stderr
 
 
 @pytest.mark.parametrize("corner, tag", [("typ", "typ_1p20V_25C"), ("slow", "slow_1p08V_125C")])
-def test_report_extra_liberty(corner, tag):
+def test_report_extra_liberty(tmp_path, corner, tag):
     extra = ROOT / "lib" / f"treslice_{tag}.lib"
-    result = report("long_first", CORNER=corner, EXTRA_LIBERTY=str(extra))
+    result = report(tmp_path, "long_first", CORNER=corner, EXTRA_LIBERTY=str(extra))
     assert result.returncode == 0, result.stdout + result.stderr
     liberty = [line for line in result.stdout.splitlines() if line.startswith("liberty ")]
     assert liberty == [f"liberty {KIT_LIB / f'sg13g2_stdcell_{tag}.lib'} {extra}"]
 
 
-def test_report_needs_flow_home():
-    result = report("long_first", FLOW_HOME="")
+def test_report_needs_flow_home(tmp_path):
+    result = report(tmp_path, "long_first", FLOW_HOME="")
     assert result.returncode != 0
     assert "FLOW_HOME is not set" in result.stdout + result.stderr
 
@@ -329,7 +359,7 @@ def work_area(tmp_path):
     results.mkdir(parents=True)
     logs.mkdir(parents=True)
     (results / "6_final.v").write_text((CASES / "long_second.v").read_text())
-    (results / "6_final.spef").write_text((CASES / "long_second.spef").read_text())
+    (results / "6_final.spef").write_text(spef_text(NETS["long_second"]))
     for name in ["1_2_yosys", "2_1_floorplan", "3_3_place_gp", "4_1_cts", "5_1_grt", "6_report"]:
         (logs / f"{name}.log").write_text("Elapsed time: 0:02.00[h:]min:sec.\n")
     (logs / "5_2_route.log").write_text(route_log([12, 0]) + "Elapsed time: 1:00.00[h:]min:sec.\n")
