@@ -4,16 +4,23 @@ TIMED = scripts/timed
 CONFIG = signoff/treslice.toml
 DRAWN = $(shell $(PYTHON) -c "from treslice.build import CELLS; print(*CELLS)")
 
-.PHONY: all views update-views pytest extract lib update-lib kit netlist contacts signoff pending test clean
+.PHONY: all views update-views pytest extract lib update-lib kit netlist contacts block block-flow update-block-report signoff pending test clean
 
 all: views
 
 views: netlist
 	$(TIMED) views $(PYTHON) -m treslice.build --out build $(CELLS)
 
+# the block's counters are the drawn ones; the spare group holds one of each drawn arithmetic cell
+BLOCK_COUNTERS = fa,ha
+BLOCK_SPARES = xor2_1,ha_1,fa_1
+BLOCK_WORK = $(CURDIR)/build/block
+BLOCK_RESULTS = $(BLOCK_WORK)/results/ihp-sg13g2/mult8/base
+
 # the block's netlist from the planner, compared with block/mult8/mult8.v by signoff's rebuilt
 netlist:
-	$(TIMED) netlist $(PYTHON) -m treslice.tree --width 8 --out build/block/mult8.v
+	$(TIMED) netlist $(PYTHON) -m treslice.tree --width 8 --counters $(BLOCK_COUNTERS) --buffer sg13g2_buf_4 \
+		--spares $(BLOCK_SPARES) --out build/block/mult8.v
 
 # copies the built LEF, CDL and Verilog to their committed places
 update-views: views
@@ -34,7 +41,7 @@ lib: extract
 update-lib: lib
 	cp build/lib/*.lib lib/
 
-signoff: lib
+signoff: lib block
 	$(TIMED) signoff $(PYTHON) -m treslice.verdict signoff run $(CONFIG); status=$$?; \
 	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
 
@@ -44,6 +51,32 @@ kit:
 
 contacts: views
 	$(TIMED) contacts $(PYTHON) -m treslice.contacts build/gds/*.gds
+
+# ORFS from $$FLOW_HOME on two threads, all work in build/block/
+block-flow: lib
+	@test -d "$(FLOW_HOME)/platforms/ihp-sg13g2" || { echo "FLOW_HOME does not hold ORFS with ihp-sg13g2" >&2; exit 1; }
+	rm -rf $(BLOCK_WORK)/objects $(BLOCK_WORK)/results $(BLOCK_WORK)/logs $(BLOCK_WORK)/reports
+	start=$$(date +%s); TMPDIR=/tmp $(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/block/mult8/config.mk \
+		TRESLICE_ROOT=$(CURDIR) WORK_HOME=$(BLOCK_WORK) NUM_CORES=2 finish; status=$$?; \
+	echo "[time] block-flow: $$(( $$(date +%s) - start )) s (exit $$status)" | tee $(BLOCK_WORK)/run_time.txt; \
+	exit $$status
+
+# the routed block against the plan, at gate level, and its ties
+block: block-flow
+	$(TIMED) census $(PYTHON) -m treslice.census --plan build/block/mult8.v --netlist $(BLOCK_RESULTS)/6_final.v \
+		--def $(BLOCK_RESULTS)/6_final.def
+	$(TIMED) gatesim $(PYTHON) -m treslice.gatesim $(BLOCK_RESULTS)/6_final.v --top mult8 --width 8
+	$(TIMED) wrong-product $(PYTHON) tests/block/wrong_product.py $(BLOCK_RESULTS)/6_final.v
+	$(TIMED) ties $(PYTHON) -m treslice.ties $(BLOCK_RESULTS)/6_final.gds --top mult8
+	$(TIMED) block-report $(PYTHON) -m treslice.block_report --work $(BLOCK_WORK) \
+		--extra-typ build/lib/treslice_typ_1p20V_25C.lib --extra-slow build/lib/treslice_slow_1p08V_125C.lib \
+		--title "mult8 from the planner's netlist (block/mult8/config.mk), placed and routed by ORFS with the library's cells" \
+		--command "make block" --out build/block/report.txt
+	cat build/block/report.txt
+
+# copies the last block report to its committed place
+update-block-report:
+	cp build/block/report.txt block/mult8/report.txt
 
 pending:
 	@cat signoff/pending

@@ -77,15 +77,36 @@ foreach cell $cells {
 read_sdc $sdc
 read_spef $spef
 
-# a driver left out of the SPEF would be timed without its wire
-with_output_to_variable annotation { report_parasitic_annotation }
-if {![regexp {Found (\d+) unannotated drivers} $annotation -> unannotated]
-    || ![regexp {Found (\d+) partially unannotated drivers} $annotation -> partial]} {
+# a driver left out of the SPEF would be timed without its wire; only a driver whose net has no
+# load (a spare cell's output) has no wire to leave out
+with_output_to_variable annotation { report_parasitic_annotation -report_unannotated }
+if {![regexp {Found (\d+) unannotated drivers\.\n(.*)Found (\d+) partially unannotated drivers} $annotation \
+      -> unannotated listed partial]} {
   error "report: parasitic annotation not understood: $annotation"
 }
-if {$unannotated + $partial > 0} {
+set listed [string trim $listed]
+set names [expr {$listed eq "" ? {} : [split $listed "\n"]}]
+if {[llength $names] != $unannotated} {
+  error "report: parasitic annotation lists [llength $names] of $unannotated unannotated drivers"
+}
+set unloaded 0
+foreach name $names {
+  set name [string trim $name]
+  set pin [get_pins -quiet $name]
+  if {$pin eq ""} {
+    error "report: unannotated driver $name is not a pin of $design"
+  }
+  set loads [get_pins -quiet -of_objects [get_nets -of_objects $pin] -filter "direction == input"]
+  set ports [get_ports -quiet -of_objects [get_nets -of_objects $pin]]
+  if {[llength $loads] + [llength $ports] > 0} {
+    error "report: $unannotated drivers without and $partial with partial parasitics in $spef ($name has loads)"
+  }
+  incr unloaded
+}
+if {$partial > 0} {
   error "report: $unannotated drivers without and $partial with partial parasitics in $spef"
 }
+puts "unloaded_drivers $unloaded"
 
 # timing
 set path_ends [find_timing_paths -path_delay max -group_path_count 1]

@@ -121,6 +121,12 @@ def test_violations_rising():
     assert route_violations(route_log([2, 7, 0])) == [[2, 7, 0]]
 
 
+def test_violations_of_a_guides_tiles_iteration():
+    text = route_log([20, 2, 7, 0]).replace("Start 3rd optimization iteration", "Start 3rd guides tiles iteration")
+    assert "guides tiles" in text
+    assert route_violations(text) == [[20, 2, 7, 0]]
+
+
 @pytest.mark.parametrize(
     "text",
     [
@@ -307,6 +313,19 @@ def test_report_worst_path(tmp_path, name, cells):
     assert figures["cell_area_um2"] == pytest.approx(4 * 5.4432, abs=1e-3)
     assert figures["critical_path_delay_ns"] == pytest.approx(5.0 - figures["worst_slack_ns"], abs=1e-4)
     assert figures["critical_path_delay_ns"] > sum(delay for _, _, delay in figures["path_cells"])
+
+
+def test_report_accepts_only_an_unloaded_driver_without_parasitics(tmp_path):
+    path = tmp_path / "unloaded.spef"
+    nets = NETS["long_first"] + [("c", "c", "u5:A")]
+    path.write_text(spef_text(nets).replace("\nq O\n", "\nq O\nc I\n"))
+    result = report(tmp_path, "long_first", NETLIST=str(CASES / "unloaded.v"), SPEF=str(path))
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert "unloaded_drivers 1" in result.stdout
+    path.write_text(spef_text([net for net in nets if net[0] != "n2"]).replace("\nq O\n", "\nq O\nc I\n"))
+    result = report(tmp_path, "long_first", NETLIST=str(CASES / "unloaded.v"), SPEF=str(path))
+    assert result.returncode != 0
+    assert "2 drivers without and 0 with partial parasitics" in result.stdout + result.stderr
 
 
 def test_report_slow_is_slower(tmp_path):

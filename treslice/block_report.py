@@ -72,7 +72,7 @@ def route_violations(text):
     runs = []
     iteration = None
     for line in text.splitlines():
-        start = re.search(r"DRT-0195\] Start (\d+)(?:st|nd|rd|th) optimization iteration", line)
+        start = re.search(r"DRT-0195\] Start (\d+)(?:st|nd|rd|th) (?:optimization|guides tiles) iteration", line)
         if start:
             number = int(start.group(1))
             if iteration is not None:

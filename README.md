@@ -9,9 +9,9 @@ On a fresh machine with the tools below, two commands do all the set-up.
 | purpose | command |
 | --- | --- |
 | build every view of every drawn cell into `build/` | `bash .ci/run views` |
-| pass the tests (pytest, views, contact rule, kit references, extraction, characterisation, sign-off, open items) | `bash .ci/run` |
+| pass the tests (pytest, views, contact rule, kit references, extraction, characterisation, the routed block, sign-off, open items) | `bash .ci/run` |
 
-`.ci/run` creates the virtual environment `.venv`, installs `requirements.txt` into it and then runs `make` with the given target (`test` by default). With the environment in place, `make`, `make test`, `make views CELLS="xor2_1 tap"` (some cells only), `make contacts` (the contact rule on every built GDS), `make lib` (both Liberty corners into `build/lib/`), `make update-lib` (copies them to `lib/`), `make kit` (maps the kit references again and compares them with `benches/kit/`), `make netlist` (the block netlist from the tree planner into `build/block/`), `make update-views` (copies freshly built LEF, CDL and Verilog to their committed folders) and `make pending` can be called directly with `.venv/bin` first on `PATH`.
+`.ci/run` creates the virtual environment `.venv`, installs `requirements.txt` into it and then runs `make` with the given target (`test` by default). With the environment in place, `make`, `make test`, `make views CELLS="xor2_1 tap"` (some cells only), `make contacts` (the contact rule on every built GDS), `make lib` (both Liberty corners into `build/lib/`), `make update-lib` (copies them to `lib/`), `make kit` (maps the kit references again and compares them with `benches/kit/`), `make netlist` (the block netlist from the tree planner into `build/block/`), `make block` (the block mult8 placed and routed by ORFS in `build/block/`, then its cell count, every product at gate level and its tie distance), `make kit-block` (the same product from `a * b` on the kit's cells alone, run once for the comparison in `doc/block.rst` and not part of the tests), `make update-views` (copies freshly built LEF, CDL and Verilog to their committed folders) and `make pending` can be called directly with `.venv/bin` first on `PATH`.
 
 ## Tools
 
@@ -20,7 +20,8 @@ On a fresh machine with the tools below, two commands do all the set-up.
 | `signoff` | the project's sign-off; `signoff run signoff/treslice.toml` |
 | KLayout, Magic, Netgen, ngspice | called by `signoff` |
 | ngspice's shared library `libngspice` | characterisation (`treslice/char.py`), one session for each corner |
-| Icarus Verilog | the planner's test of the block netlist over every operand pair |
+| Icarus Verilog | `treslice/gatesim.py`, every operand pair of the planner's and the routed block's netlist, with the cells' specify delays (`-gspecify`) |
+| OpenROAD-flow-scripts in `$FLOW_HOME`, OpenROAD, OpenSTA | the block mult8 (`make block`) and the kit-only block (`make kit-block`), two threads each |
 | Yosys 0.69 | `benches/kit_compositions.py`, which writes the kit references in `benches/kit/` |
 | Python 3.11 with gdstk, numpy, networkx, klayout, pytest | the generator and its tests; klayout's `db` module runs the drawer's space check and the contact rule |
 | the IHP SG13G2 kit under `$PDK_ROOT` | rule decks, layer map and the kit's cells as neighbours and reference |
@@ -41,7 +42,7 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. `make test` fails un
 | `benches/` | ngspice benches and their scripts: `versus_kit.py` is the sign-off bench that compares every drawn arithmetic cell with its kit reference, `kit_compositions.py` maps each function onto the kit's cells with Yosys into `benches/kit/`, `versus_kit_check.py` and `char_check.py` repeat figures of the bench and of the Liberty by other means, and `xor2_sizing.py` chose the NOR2 widths of xor2_1 |
 | `signoff/` | sign-off configuration, locked limits and the open items |
 | `tests/` | pytest; own inputs in `tests/cases/`, fault patches in `tests/faults/` |
-| `block/mult8/` | the block's netlist, written by `python -m treslice.tree --width 8 --out block/mult8/mult8.v`. The planner prints the stages, counters, counter area and critical-path estimate of both strategies. `--counters c53,c43,fa,ha` restricts the compressor plan's counters, and `--liberty` names the Liberty of the estimate (the committed typical one by default) |
+| `block/mult8/` | the block's ORFS configuration, floorplan, tap and track scripts, constraints and netlist, the last written by `make netlist` (`python -m treslice.tree --width 8 --counters fa,ha --buffer sg13g2_buf_4 --spares xor2_1,ha_1,fa_1`). The planner prints the stages, counters, counter area and critical-path estimate of both strategies. `--counters c53,c43,fa,ha` restricts the compressor plan's counters, and `--liberty` names the Liberty of the estimate (the committed typical one by default) |
 | `doc/` | reference manual |
 
 GDS, extraction and sign-off results are built into `build/` and never committed.
