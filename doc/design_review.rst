@@ -24,8 +24,11 @@ the plan that will cover it.
      - blocks sign-off
      - Netlist through ``SYNTH_NETLIST_FILES``, ``dont_touch`` on every
        library instance before floorplan, Icarus with the kit's whole Verilog.
-     - Block step, by a test counting each library cell in the final netlist,
-       and ``routed``.
+     - ``make block``: ``python -m treslice.census`` counts each library
+       cell of the final netlist and DEF against the plan
+       (``tests/test_census.py``), ``python -m treslice.gatesim`` runs every
+       product of the routed netlist with the kit's whole Verilog, and
+       ``routed`` in every sign-off run (:doc:`block`).
    * - 2
      - Characterising every arc over a 7 x 7 grid with a side-state search per
        arc takes 69 to 152 min per corner, longer than CI may run.
@@ -54,14 +57,17 @@ the plan that will cover it.
      - Kit offset 0 and pitch 0.48 um kept, slice pins on inner tracks at
        x = 0.48 k um.
      - ``tests/test_router.py`` checks every pin's track. The block's route
-       covers the rest.
+       found an access point for every slice pin and ended with no
+       violation (:doc:`block`).
    * - 5
      - OpenROAD's tapcell at a distance of 36 um leaves a row start 36 um from
        a tie, against 20 um in LU.a and LU.b.
      - blocks sign-off
      - The tie distance is stated on devices (18 um, row ends included), and
        the tap also serves as end cap.
-     - Tie-distance test on the placed block, drc of ``routed``.
+     - ``python -m treslice.ties`` on the routed block's GDS in
+       ``make block`` (``tests/test_ties.py``, :doc:`ties`), drc of
+       ``routed``.
    * - 6
      - A 7-3 of 40 to 61 um with ties only at its ends has its centre 20 to
        30 um from a tie and breaks LU.a in signoff's drc.
@@ -417,3 +423,53 @@ concern the planner and what covers each.
        ``test_equal_area_goes_to_the_fixed_order``,
        ``test_the_order_of_a_counter_set_never_changes_the_plan``,
        ``test_same_plan_every_run``.
+
+Block trial
+-----------
+
+A trial of the block's ORFS flow with the drawn cells, outside the project,
+and a second reading of the changed plan gave the rows below. The block now
+built in ``make block`` follows the trial's facts (see :doc:`block`).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 11 29 20
+
+   * - no.
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - P1
+     - xor2_1's X pin reached down to y = 0.22 um. The power grid puts a
+       Metal2 pad on each rail under every TopMetal1 stripe, so an xor2_1
+       under a stripe put its pin about 0.075 um from the pad (M2.b 0.21 um). The
+       first routed mult8, with the spare xor2_1 under the stripe, showed
+       exactly this finding at (32.64, 56.88) um.
+     - blocks sign-off
+     - Every Metal2 shape of a cell lies between y = 0.43 and 3.35 um, and
+       the generator refuses to draw one outside. xor2_1's X pin now runs
+       from 0.43 to 1.27 um.
+     - ``tests/test_band.py`` (every built cell, a shape just outside each
+       edge), and the spare xor2_1 placed with its X pin under the first
+       TopMetal1 stripe by ``block/mult8/under_stripe.tcl``, so that
+       ``routed`` checks it in every sign-off run.
+   * - P2
+     - ``set_dont_touch`` makes ``global_connect`` skip the instance, so in
+       the trial every slice's VDD and VSS were on no net and only LVS would
+       have shown it.
+     - blocks sign-off
+     - ``block/mult8/keep.tcl`` joins the supplies first, then sets
+       ``dont_touch`` on every instance of the planner's netlist, and stops
+       the flow if any supply pin is left on no net.
+     - The lvs item of ``routed`` (1986 devices match) in every sign-off run.
+   * - B1
+     - With ``treslice:routed`` pending as a whole, the routed check's drc and
+       lvs items are open too, and a block with floating slices or a pin
+       against a power pad lands green.
+     - costly
+     - No whole-check row. Each row cell that is not drawn has its own row,
+       on the item that signoff names after the cell while its layout is
+       missing (``treslice:routed:buf_4`` and the like), so the block's drc,
+       lvs and ``uses/CELL`` items gate CI.
+     - ``signoff/pending`` and every sign-off run in CI.
