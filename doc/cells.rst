@@ -146,37 +146,51 @@ of the two ratios after extraction.
 
 xor2_1 is now routed on the slice grid on Metal1 alone, with no horizontal
 Metal2 and no jumper, in 8 sites (3.84 x 3.78 um, 14.5152 um², the size of the
-kit's sg13g2_xor2_1). The table gives its figures after the change, from the
-netlists that ``signoff extract`` wrote for this layout and for the kit's
-cells, and ``benches/xor2_sizing.py --extracted build/extracted`` at each
-corner. Wiring is the sum of the extracted capacitors.
+kit's sg13g2_xor2_1). Its X pin lies on the lowest slice track, so the pin's
+Metal2 was then moved into the Metal2 band of :doc:`template`, from 0.22 to
+1.06 um up to 0.43 to 1.27 um, with its Via1 and every other shape in place.
+The table gives the figures of each step, from the netlists that ``signoff
+extract`` wrote for the layout and for the kit's cells, and
+``benches/xor2_sizing.py --extracted DIR`` at each corner. Wiring is the sum of
+the extracted capacitors. The last step was measured on 2026-12-20 from
+commit d7a5bde with the pin moved, with ``signoff run signoff/treslice.toml
+--only drc,abutment,lvs,pex,lef,original,rebuilt,spec`` (``xor2_1.wiring_fF``)
+and the bench on the netlists of that run. The same command and bench on
+d7a5bde itself gave the slice-grid column again.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 20 20
+   :widths: 32 17 17 17 17
 
    * - figure
      - first router
      - slice grid
+     - X pin in the band
      - kit sg13g2_xor2_1
    * - wiring capacitance (fF)
      - 4.29
-     - 3.72
+     - 3.723
+     - 3.722
      - 3.31
    * - delay ratio, typ / slow
      - 1.020 / 1.022
      - 1.020 / 1.022
+     - 1.020 / 1.023
      - 1
    * - energy ratio, typ / slow
      - 1.030 / 1.031
      - 1.019 / 1.020
+     - 1.019 / 1.021
      - 1
 
 The kit's cell measured 202.9 ps and 14.40 fJ per vector at typ and 306.9 ps
-and 11.56 fJ at slow, and xor2_1 207.0 ps and 14.67 fJ, and 313.8 ps and
-11.80 fJ. The comparison bench (:doc:`comparison`) gives 1.019 and 1.022 in
-delay and 1.016 and 1.020 in energy for this layout, over the specification's
-limit of 1.0.
+and 11.56 fJ at slow, and xor2_1 with the pin in the band 207.0 ps and
+14.67 fJ, and 313.9 ps and 11.80 fJ. Moving the pin took 0.007 fF from X to
+VSS and added 0.004 fF between X and nor, and X's wiring fell from 0.891 to
+0.890 fF. The comparison bench (:doc:`comparison`) gives 1.019 and 1.022 in
+delay and 1.016 and 1.020 in energy for this layout (1.0194, 1.0220, 1.0162
+and 1.0198 as printed, against 1.0192, 1.0217, 1.0162 and 1.0197 before the
+pin moved), over the specification's limit of 1.0.
 
 Wiring study
 ~~~~~~~~~~~~
@@ -188,7 +202,9 @@ at both corners and ``signoff run --only drc,lvs``. Every candidate passed drc
 and lvs. Widths, column orders and stack orders were set through a study copy
 of ``treslice/cells/xor2.py``, and two generator changes were tried. The table
 keeps the candidates that show where the limit lies. Wiring is the sum of the
-extracted capacitors, and ratios are ours over sg13g2_xor2_1, typ / slow.
+extracted capacitors, and ratios are ours over sg13g2_xor2_1, typ / slow. The
+study ran before the Metal2 band, so its candidates have their pins centred on
+the Via1, and the first row gives this cell with its X pin in the band.
 
 .. list-table::
    :header-rows: 1
@@ -201,7 +217,7 @@ extracted capacitors, and ratios are ours over sg13g2_xor2_1, typ / slow.
      - energy ratio
    * - this cell (NOR2 0.55 / 0.84 um)
      - 8
-     - 3.723
+     - 3.722
      - 1.019 / 1.022
      - 1.016 / 1.020
    * - a diffusion break across a rail rather than X
@@ -278,36 +294,43 @@ and of the study's best candidate.
      - not met
 
 xor2_1 fixes no pin track, so the router places each pin on an inner track
-within one track of its net's devices.
+within one track of its net's devices. X has its Via1 on the lowest slice
+track (0.64 um), and its rectangle is moved up into the Metal2 band.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 20 20 40
+   :widths: 16 16 16 22 30
 
    * - pin
      - direction
      - layer
      - track x (um)
+     - y (um)
    * - A
      - input
      - Metal2
      - 1.44
+     - 1.24 to 2.08
    * - B
      - input
      - Metal2
      - 0.96
+     - 1.92 to 2.76
    * - X
      - output
      - Metal2
      - 2.88
+     - 0.43 to 1.27
    * - VDD
      - inout
      - Metal1
      - top rail
+     - 3.56 to 4.00
    * - VSS
      - inout
      - Metal1
      - bottom rail
+     - -0.22 to 0.22
 
 ha_1
 ----

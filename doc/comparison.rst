@@ -134,8 +134,9 @@ signoff's ``spec`` check printed the same values.
      - stretch
      - met
 
-The worst arc of xor2_1 is B rising with A low (206.8 ps against 202.9 ps at
-typ), that of ha_1 B rising with A low to S (217.8 ps against 212.8 ps), and
+The worst arc of xor2_1 is B rising with A low (206.9 ps against 202.9 ps at
+typ, from signoff's ``spec`` check on 2026-12-20 after its X pin moved into the
+Metal2 band, which left its ratios unchanged at three places), that of ha_1 B rising with A low to S (217.8 ps against 212.8 ps), and
 that of fa_1, the mirror adder, B falling with A low and CI high to S
 (353.4 ps against the composition's 350.4 ps for CI rising to S). The rows that are not met stand in
 ``signoff/pending`` with these figures. The bench runs 18 ngspice runs for

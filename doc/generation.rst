@@ -95,8 +95,9 @@ site of its own source or drain, and then:
    room for one, using the contact rule's own definition of that room.
 
 It then checks that no two nets come closer than a space rule, runs KLayout's
-space check on every layer, and checks the metal area rules and the side-edge
-keep-outs. Any finding fails the placement, and the build goes on to the next.
+space check on every layer, checks that every Metal2 shape lies inside the
+Metal2 band of :doc:`template`, and checks the metal area rules and the
+side-edge keep-outs. Any finding fails the placement, and the build goes on to the next.
 
 The build prints, for each logic cell, its sites, transistors, the pieces and
 length of horizontal Metal2 and of Metal2 jumpers, and the routing passes.

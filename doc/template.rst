@@ -99,6 +99,12 @@ Constants
    * - ``PIN_MIN_HEIGHT``
      - 0.84
      - M2.d
+   * - ``METAL2_BAND_LOW``
+     - 0.43
+     - M2.b above a 0.44 um Metal2 pad centred on the VSS rail, which the block's power grid drops under every TopMetal1 stripe (design review, P1)
+   * - ``METAL2_BAND_HIGH``
+     - 3.35
+     - M2.b below the same pad on the VDD rail
    * - ``SLICE_PITCH_TRACKS``
      - 8 tracks (3.84)
      - default slice pitch P between bit columns
@@ -225,12 +231,46 @@ the cell (see :doc:`generation`), and the build report of every cell gives the p
 and length of its horizontal Metal2 and of its jumpers. Every Metal2 shape of
 a slice other than its pins is written to the LEF as obstruction.
 
+Metal2 band
+-----------
+
+The block's power grid drops a via stack onto each rail under every TopMetal1
+stripe, and the stack's Metal2 pad covers the rail's 0.44 um width. A cell can
+lie under a stripe anywhere in its row, so every Metal2 shape of a cell, pins
+included, lies between ``METAL2_BAND_LOW`` (0.43 um) and ``METAL2_BAND_HIGH``
+(3.35 um), which keeps M2.b from such a pad on either rail. A Via1 on the
+lowest slice track keeps M2.c1 inside the band with 0.065 um to spare, and one
+on the highest track with 0.185 um. Both horizontal Metal2 levels and every
+Metal2 node of the router lie inside the band.
+
+The generator keeps to the band in three places. A pin on the lowest or
+highest slice track is moved into the band (see Pins). A jumper that M2.d
+lengthens past an edge of the band is moved back inside it. Before a cell is
+written, the drawer checks every Metal2 shape of every net, and a shape
+outside the band fails the placement with a message that names the cell, the
+net and the shape in um.
+
+``python -m treslice.band`` reads built GDS files and lists every shape on any
+Metal2 datatype that leaves the band (the kit's layer map gives 10/0 for
+drawing, 10/2 for pins and 10/22 for fill, and every datatype of layer 10 in
+the file is read), in the cell's own um. It exits with 1 where it finds such a
+shape and with 2 where a file is missing or cannot be read. A cell without
+any Metal2 fails, because a logic cell without Metal2 has lost its pins. tap
+and fill_1 draw no Metal2, so the check names them as having none and passes
+them. ``tests/test_band.py`` runs the check on every built cell and on small
+GDS files with a shape 5 nm outside each edge of the band and one exactly on
+it.
+
 Pins
 ----
 
 A signal pin is a Metal2 rectangle ``PIN_WIDTH`` wide and ``PIN_MIN_HEIGHT``
-tall, centred on an inner track and on the Via1 that joins it to the net. No
-signal pin lies on a cell edge. A cell with two outputs is at least P + 2 sites
+tall, centred on an inner track and on the Via1 that joins it to the net. A
+centred pin on the lowest or highest slice track would leave the Metal2 band,
+so there the rectangle starts at ``METAL2_BAND_LOW`` or ends at
+``METAL2_BAND_HIGH`` and still covers its Via1 with M2.c1 (xor2_1's X pin,
+on a Via1 at 0.64 um, runs from 0.43 to 1.27 um). No signal pin lies on a cell
+edge. A cell with two outputs is at least P + 2 sites
 wide and one with three outputs 2P + 2, and its outputs lie on tracks t, t + P
 and t + 2P, the most significant to the left. Every pin needs an inner track of
 its own. VDD and VSS are the Metal1 rails, marked as abutment shapes in the

@@ -45,6 +45,11 @@ LIMITS = [
     ("M2.a pin width", "PIN_WIDTH", -5),
     # margin in nm2, so the step ends at the first height under 144000 nm2
     ("M2.d pin area", "PIN_MIN_HEIGHT", -125),
+    ("M2.b metal2 band off the VSS power pad", "METAL2_BAND_LOW", -5),
+    ("M2.b metal2 band off the VDD power pad", "METAL2_BAND_HIGH", 5),
+    ("a pin fits in the metal2 band", "PIN_MIN_HEIGHT", 2085),
+    ("M2.c1 via1 on the lowest slice track in the metal2 band", "METAL2_BAND_LOW", 70),
+    ("M2.c1 via1 on the highest slice track in the metal2 band", "METAL2_BAND_HIGH", -190),
     ("Act.b activ off the side edge", "EDGE_ACTIV", -5),
     ("Gat.b poly off the side edge", "EDGE_POLY", -5),
     ("M1.b metal1 off the side edge", "EDGE_METAL1", -5),

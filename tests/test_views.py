@@ -12,13 +12,6 @@ ROOT = Path(__file__).resolve().parents[1]
 TEXT_VIEWS = ("lef", "cdl", "verilog")
 
 
-@pytest.fixture(scope="module")
-def built(tmp_path_factory):
-    out = tmp_path_factory.mktemp("views")
-    assert build.main(["--out", str(out)]) == 0
-    return out
-
-
 def text_views(root):
     return sorted(path.relative_to(root) for folder in TEXT_VIEWS for path in (root / folder).glob("*")
                   if path.is_file())

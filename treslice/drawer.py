@@ -200,6 +200,8 @@ def draw(name, stack, grid, routing):
         raise router.RouteError(f"cell {name}: {layer} space under the rule at "
                                 f"({x0 / 1000:.3f}, {y0 / 1000:.3f}) to ({x1 / 1000:.3f}, {y1 / 1000:.3f}) um")
 
+    check_band(name, drawing.nets)
+
     shapes = prim.Shapes(name, stack.width)
     prim.frame_layers(shapes)
     shapes.add_all(prim.active_shapes(stack))
@@ -235,6 +237,17 @@ def check_metal_area(shapes):
                 x, y = polygon.points[0]
                 raise prim.LayoutError(f"cell {shapes.name}: {name} piece at ({x:.0f}, {y:.0f}) nm has "
                                        f"{polygon.area():.0f} nm2, under the {limit} nm2 of the area rule")
+
+
+def check_band(name, nets):
+    """Every Metal2 shape of every net, pins included, lies inside the Metal2 band."""
+    for net in sorted(nets):
+        for layer, (x0, y0, x1, y1) in nets[net]:
+            if layer == "metal2" and prim.outside_band((x0, y0, x1, y1)):
+                raise prim.LayoutError(
+                    f"cell {name}: net {net}: Metal2 from ({x0 / 1000:.3f}, {y0 / 1000:.3f}) to "
+                    f"({x1 / 1000:.3f}, {y1 / 1000:.3f}) um leaves the Metal2 band from "
+                    f"{frame.METAL2_BAND_LOW / 1000:.3f} to {frame.METAL2_BAND_HIGH / 1000:.3f} um")
 
 
 def check_edges(shapes):

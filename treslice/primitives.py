@@ -96,15 +96,30 @@ def gate_pad(x, y, shifted):
     return [box("gatpoly", x - half, y - half, x + half, y + half), contact(x, y), metal]
 
 
-def via_stack(x, y, metal2_height=0):
+def via_stack(x, y):
     """Via1 with its Metal1 endcaps to the sides and its Metal2 endcaps above and below."""
     half_m1 = HALF_VIA + rule("via1_m1_enclosure")
-    half_m2 = max(HALF_VIA + VIA_M2_END, metal2_height // 2)
+    half_m2 = HALF_VIA + VIA_M2_END
     return [
         box("via1", x - HALF_VIA, y - HALF_VIA, x + HALF_VIA, y + HALF_VIA),
         box("metal1", x - HALF_VIA - VIA_M1_END, y - half_m1, x + HALF_VIA + VIA_M1_END, y + half_m1),
         box("metal2", x - M2_WIDTH // 2, y - half_m2, x + M2_WIDTH // 2, y + half_m2),
     ]
+
+
+def pin_stack(x, y):
+    """Via1 of a pin under a Metal2 rectangle PIN_MIN_HEIGHT tall, centred on the Via1 where the Metal2 band
+    allows it and moved into the band on the lowest and highest slice tracks."""
+    half = frame.PIN_MIN_HEIGHT // 2
+    low = min(max(y - half, frame.METAL2_BAND_LOW), frame.METAL2_BAND_HIGH - frame.PIN_MIN_HEIGHT)
+    via, metal1, _ = via_stack(x, y)
+    return [via, metal1, box("metal2", x - frame.PIN_WIDTH // 2, low, x + frame.PIN_WIDTH // 2,
+                             low + frame.PIN_MIN_HEIGHT)]
+
+
+def outside_band(box):
+    """True for a Metal2 box that leaves the Metal2 band."""
+    return box[1] < frame.METAL2_BAND_LOW or box[3] > frame.METAL2_BAND_HIGH
 
 
 def frame_layers(shapes, wells=True):

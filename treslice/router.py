@@ -213,7 +213,7 @@ class Grid:
             for x in [self.fixed_tracks[net]] if net in self.fixed_tracks else near:
                 for y in PIN_YS:
                     node = ("pin", net, x, y)
-                    graph.add_node(node, shapes=prim.via_stack(x, y, frame.PIN_MIN_HEIGHT), cost=VIA_COST, owner=net)
+                    graph.add_node(node, shapes=prim.pin_stack(x, y), cost=VIA_COST, owner=net)
                     graph.add_edge(node, ("m1", x, y), cost=0, shapes=[])
         return graph
 
@@ -340,6 +340,10 @@ def jumper(x, low, high):
     if short > 0:
         grow = -(-short // 2 // 5) * 5
         y0, y1 = y0 - grow, y1 + grow
+
+    # a jumper grown past an edge of the metal2 band is moved back into it
+    move = max(frame.METAL2_BAND_LOW - y0, 0) - max(y1 - frame.METAL2_BAND_HIGH, 0)
+    y0, y1 = y0 + move, y1 + move
     return prim.box("metal2", x - prim.M2_WIDTH // 2, y0, x + prim.M2_WIDTH // 2, y1)
 
 

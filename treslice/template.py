@@ -38,6 +38,11 @@ M2_PITCH = SITE_WIDTH
 PIN_WIDTH = 200
 PIN_MIN_HEIGHT = 840
 
+# The block's power grid drops a via stack onto each rail under every TopMetal1 stripe, and its Metal2 pad
+# covers the rail's width, so every Metal2 shape of a cell keeps M2.b from such a pad wherever it is placed.
+METAL2_BAND_LOW = 430
+METAL2_BAND_HIGH = 3350
+
 # slices
 SLICE_PITCH_TRACKS = 8
 TIE_DISTANCE = 18000
@@ -86,6 +91,7 @@ def check(values=None):
     v.update(values or {})
     half_cont = rule("cont_size") // 2
     half_wire = rule("m1_width") // 2
+    half_via = rule("via1_size") // 2
     lowest = v["PAD_Y"] - v["TRACKS_BELOW_PAD"] * v["M1_PITCH"]
     highest = v["PAD_Y"] + v["TRACKS_ABOVE_PAD"] * v["M1_PITCH"]
     tie_low = v["VSS_Y"] + v["TIE_HALF_HEIGHT"]
@@ -130,6 +136,13 @@ def check(values=None):
          - rule("m1_wide_space")),
         ("M2.a pin width", v["PIN_WIDTH"] - rule("m2_width")),
         ("M2.d pin area", v["PIN_WIDTH"] * v["PIN_MIN_HEIGHT"] - rule("m2_area")),
+        ("M2.b metal2 band off the VSS power pad", v["METAL2_BAND_LOW"] - (v["VSS_Y"] + rail) - rule("m2_space")),
+        ("M2.b metal2 band off the VDD power pad", v["VDD_Y"] - rail - rule("m2_space") - v["METAL2_BAND_HIGH"]),
+        ("a pin fits in the metal2 band", v["METAL2_BAND_HIGH"] - v["METAL2_BAND_LOW"] - v["PIN_MIN_HEIGHT"]),
+        ("M2.c1 via1 on the lowest slice track in the metal2 band", lowest - half_via - rule("m2_via1_endcap")
+         - v["METAL2_BAND_LOW"]),
+        ("M2.c1 via1 on the highest slice track in the metal2 band", v["METAL2_BAND_HIGH"]
+         - (highest + half_via + rule("m2_via1_endcap"))),
         ("Act.b activ off the side edge", 2 * v["EDGE_ACTIV"] - rule("act_space")),
         ("Gat.b poly off the side edge", 2 * v["EDGE_POLY"] - rule("poly_space")),
         ("M1.b metal1 off the side edge", 2 * v["EDGE_METAL1"] - rule("m1_space")),
