@@ -4,7 +4,7 @@ TIMED = scripts/timed
 CONFIG = signoff/treslice.toml
 DRAWN = $(shell $(PYTHON) -c "from treslice.build import CELLS; print(*CELLS)")
 
-.PHONY: all views update-views pytest extract lib update-lib kit netlist contacts block block-flow update-block-report signoff pending test clean
+.PHONY: all views update-views pytest extract lib update-lib kit netlist contacts band block block-flow update-block-report signoff pending test clean
 
 all: views
 
@@ -52,6 +52,10 @@ kit:
 contacts: views
 	$(TIMED) contacts $(PYTHON) -m treslice.contacts build/gds/*.gds
 
+# every Metal2 shape of every built cell inside the template's band
+band: views
+	$(TIMED) band $(PYTHON) -m treslice.band build/gds/*.gds
+
 # ORFS from $$FLOW_HOME on two threads, all work in build/block/
 block-flow: lib
 	@test -d "$(FLOW_HOME)/platforms/ihp-sg13g2" || { echo "FLOW_HOME does not hold ORFS with ihp-sg13g2" >&2; exit 1; }
@@ -81,7 +85,7 @@ update-block-report:
 pending:
 	@cat signoff/pending
 
-test: pytest kit contacts signoff
+test: pytest kit contacts band signoff
 
 clean:
 	rm -rf build

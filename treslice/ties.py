@@ -7,12 +7,11 @@ from pathlib import Path
 import klayout.db as kdb
 import numpy as np
 
-from treslice import rules, template
+from treslice import contacts, rules, template
 
 LIMIT = template.TIE_DISTANCE / 1000
 KINDS = ("NMOS", "PMOS")
 TIE_NAMES = {"NMOS": "substrate tie", "PMOS": "NWell tie"}
-GDS_HEADER = b"\x00\x06\x00\x02"
 LAYER_NAMES = ("activ", "gatpoly", "psd", "nsd_block", "nwell", "pwell_block", "salblock", "cont")
 
 # search of the farthest points: stop within this fraction of a database unit, fail past this many boxes or levels
@@ -64,23 +63,10 @@ class Report:
 
 
 def read(path):
-    path = Path(path)
     try:
-        with path.open("rb") as stream:
-            start = stream.read(len(GDS_HEADER))
-    except FileNotFoundError:
-        raise TieError(f"{path}: missing") from None
-    except OSError as error:
-        raise TieError(f"{path}: {error.strerror}") from None
-    if start != GDS_HEADER:
-        raise TieError(f"{path}: not a GDS file")
-
-    layout = kdb.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise TieError(f"{path}: cannot be read ({error})") from None
-    return layout
+        return contacts.read(path)
+    except contacts.ContactError as error:
+        raise TieError(str(error)) from None
 
 
 def top_cell(layout, path, name=None):

@@ -1,0 +1,301 @@
+Block mult8
+===========
+
+The block mult8 multiplies two unsigned 8-bit operands ``a`` and ``b`` into
+the 16-bit product ``p``. It is the planner's netlist placed and routed by
+ORFS with the library's cells beside the kit's, and it shows that the slices
+abut, route and time in a real block. ``make block`` builds it in
+``build/block/`` after the views and both Liberty corners, and every sign-off
+run checks it in ``routed``.
+
+Netlist
+-------
+
+``make netlist`` writes the netlist with
+``python -m treslice.tree --width 8 --counters fa,ha --buffer sg13g2_buf_4
+--spares xor2_1,ha_1,fa_1``, and ``block/mult8/mult8.v`` is the committed
+copy that signoff's ``rebuilt`` compares with it. The counter set holds the
+counters that are drawn, so the compressor plan equals Dadda's plan here
+(4 stages, 42 counters). The cells that the plan's block needs and that are
+not drawn yet have stand-ins from the kit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 40 32
+
+   * - part
+     - cells
+     - in place of
+   * - operand fan-out
+     - 16 sg13g2_buf_4, one on each operand input
+     - buf_4
+   * - partial products
+     - 64 sg13g2_and2_1
+     -
+   * - reduction tree
+     - 35 fa_1, 7 ha_1 in 4 stages
+     - c73_1, c53_1 and c43_1 of the compressor plan
+   * - final adder
+     - 13 fa_1 and 1 ha_1 as a ripple adder; ``p[0]`` and ``p[15]`` are
+       wired
+     - fa_2 on the carry chain
+   * - spare group
+     - one xor2_1, ha_1 and fa_1, each with its inputs held low by its own
+       sg13g2_tielo, outputs unused
+     - inv_1 and tiehilo
+   * - taps and fill
+     - ``tap`` from the tap script, ``fill_1`` in every gap
+     -
+
+Column 15 of the 8 x 8 plan holds a single bit, so the plan uses no xor2_1,
+and the spare group places one so that the block holds every drawn row cell.
+
+Flow
+----
+
+``make block`` runs ``make -C $FLOW_HOME ... finish`` on the platform
+ihp-sg13g2 with two threads and ``WORK_HOME=build/block``. The files in
+``block/mult8/`` set the flow up.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - file
+     - contents
+   * - ``config.mk``
+     - the netlist through ``SYNTH_NETLIST_FILES``, which skips synthesis;
+       the library's LEF and GDS from ``build/``; the Liberty of both
+       corners through ``ADDITIONAL_TYP_LIBS`` and ``ADDITIONAL_SLOW_LIBS``;
+       the scripts below; ``FILL_CELLS = fill_1``; placement density 0.60.
+       ``lef/treslice_site.lef`` is left out because the kit's technology
+       LEF defines ``CoreSite``.
+   * - ``die.mk``
+     - die 119.04 x 117.18 um, core from (19.2, 18.9) to (99.84, 98.28) um
+       (80.64 x 79.38 um, 21 rows). The core origin lies on a multiple of
+       0.48 um, so slice pins meet the Metal2 tracks. The kit-only block uses
+       the same file.
+   * - ``constraint.sdc``
+     - a virtual clock of 5 ns, zero input and output delay, inputs driven by
+       sg13g2_buf_1 and 0.0234 pF on every output
+   * - ``keep.tcl``
+     - before floorplan: joins VDD and VSS with ``global_connect``, then sets
+       ``dont_touch`` on every instance of the netlist, and stops the flow
+       if any supply pin is left on no net
+   * - ``tracks.tcl``
+     - Metal2 and Metal4 at 0.48 um pitch and offset 0, Metal1, Metal3 and
+       Metal5 at 0.42 um, TopMetal1 and TopMetal2 as the platform's
+   * - ``tap.tcl``
+     - ``tapcell -distance 15`` with ``tap`` as tap cell and end cap
+   * - ``under_stripe.tcl``
+     - before global placement: places the spare xor2_1, fixed, in a middle
+       row with its X pin inside the first TopMetal1 stripe of the core,
+       where the power grid puts a Metal2 pad on each rail
+
+``global_connect`` skips an instance marked ``dont_touch``, so the supplies
+are joined first (design review P2). ``dont_touch`` keeps the spare group,
+the tie cells and the operand buffers, which the stock flow would purge or
+remove, and keeps the resizer from changing any cell. A slice output
+therefore drives its loads alone, and the flow adds no port buffers.
+
+After the flow, ``make block`` runs the block's own checks. Each exits
+non-zero on a finding or on an input it cannot read.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 64
+
+   * - command
+     - checks
+   * - ``python -m treslice.census``
+     - every instance of the planner's netlist is in the final netlist under
+       its own name and cell and is placed as that cell in the final DEF, no
+       library cell was added, and every drawn row cell (xor2_1, ha_1, fa_1,
+       tap, fill_1) is in the block. The kit's cells that the flow adds are
+       allowed.
+   * - ``python -m treslice.gatesim``
+     - every one of the 65,536 operand pairs on the routed netlist
+       ``6_final.v`` in Icarus, with the library's Verilog and the kit's
+       whole Verilog (see :doc:`tree`)
+   * - ``tests/block/wrong_product.py``
+     - the same bench on a copy of ``6_final.v`` with ``u_pp_3_5`` replaced
+       by a constant 0 must report wrong products (a deliberate test bug in
+       a copy)
+   * - ``python -m treslice.ties``
+     - every device of ``6_final.gds`` within 18 um of a tie of its kind
+       (see :doc:`ties`)
+   * - ``python -m treslice.block_report``
+     - writes ``build/block/report.txt`` with the figures below, timed by
+       ``block/report.tcl`` at both corners (see :doc:`kit_block`);
+       ``make update-block-report`` copies it to
+       ``block/mult8/report.txt``
+
+signoff's ``routed`` then checks that the block uses every row cell as now
+drawn and that its GDS passes the kit's DRC deck and LVS. The rows of
+``signoff/pending`` for this check name only the row cells that are not drawn
+yet (design review B1), so the block's drc and lvs gate CI.
+
+Results
+-------
+
+The figures come from ``make block`` in the clean-clone CI run of commit
+f9422d9 on 2026-12-20 (``build/block/report.txt``, committed as
+``block/mult8/report.txt``), and from ``signoff run`` in the same run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14
+
+   * - cell
+     - plan
+     - final netlist
+     - placed
+   * - fa_1
+     - 49
+     - 49
+     - 49
+   * - ha_1
+     - 9
+     - 9
+     - 9
+   * - xor2_1
+     - 1
+     - 1
+     - 1
+   * - tap
+     -
+     -
+     - 99
+   * - fill_1
+     -
+     -
+     - 1677
+   * - sg13g2_and2_1
+     - 64
+     - 64
+     - 64
+   * - sg13g2_buf_4
+     - 16
+     - 16
+     - 16
+   * - sg13g2_tielo
+     - 3
+     - 3
+     - 3
+
+The 142 cells of the netlist cover 3178.8 um² of the 6401.2 um² core
+(49.7 %), and the flow reports 52.5 % with the taps. The detailed router
+ended its passes with 20, 2, 7 and 0 violations, found an access point for
+every pin, and laid 3788 um of wire (1857 um on Metal2, 1845 um on Metal3,
+86 um on Metal4) with 663 vias. signoff's ``routed`` found no DRC violation
+in the kit's deck, matched 1986 devices in LVS, and found every drawn row
+cell in the block. The deck's chip-wide density rules are not counted in
+this check and wait for ``make shuttle``. The gate-level run gave 65,536
+products with none wrong, and the copy with one partial product tied low
+gave 16,384 wrong. The worst tie distance was 7.28 um for an NMOS and
+7.35 um for a PMOS, both in fa_1 instances next to a tap.
+
+Before xor2_1's X pin was moved into the Metal2 band, the first routed block
+showed one DRC finding, M2.b at (32.64, 56.88) um, between the spare
+xor2_1's X pin and the power grid's Metal2 pad under the stripe (design
+review P1). With the pin in the band that finding is gone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 28 28
+
+   * - timing, port to port, against 5 ns
+     - typ_1p20V_25C
+     - slow_1p08V_125C
+   * - worst slack (ns)
+     - 2.109
+     - 0.388
+   * - critical path (ns)
+     - 2.892
+     - 4.613
+
+The critical path at typ runs from ``b[3]`` through its sg13g2_buf_4, the
+partial product ``u_pp_1_3``, a half adder and two full adders of the tree
+and the final adder's carry chain from ``u_add_4`` to ``u_add_14`` into
+``p[14]``, 16 cells in all. The planner's estimate of the same plan (see
+:doc:`tree`) is 3404.2 ps through its 14 counters, because it takes every
+cell at the bench point of 0.0234 pF, where the block's slice outputs carry
+0.010 to 0.026 pF. As a hand check, the cell and wire delays that
+``report_checks`` lists add up to the reported arrival of 2.8915 ns
+(16 cells 2.8614 ns, wires 0.0104 ns, input 0.0196 ns), and the fa_1 arc
+``u_add_7`` CI to CO falling, at its input slew of 0.0576 ns and load of
+0.0117 pF, interpolates in the typical Liberty to 0.1705 ns against
+OpenSTA's 0.1700 ns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20
+
+   * - flow stage
+     - elapsed (s)
+   * - synthesis (the netlist copied)
+     - 1.1
+   * - floorplan, taps and power grid
+     - 2.2
+   * - placement
+     - 3.9
+   * - clock tree (nothing to build)
+     - 6.4
+   * - routing
+     - 39.0
+   * - finish
+     - 8.2
+   * - whole run of the flow, with its start-up
+     - 103
+
+Comparison with the kit-only block
+----------------------------------
+
+:doc:`kit_block` builds the same product from ``assign p = a * b`` through
+the stock flow on the kit's cells alone, on the same die and with the same
+SDC. Its figures come from ``make kit-block`` at commit ce029e7 and
+``make kit-block-report`` at f2497b9.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - figure
+     - library block
+     - kit-only block
+   * - cells
+     - 142
+     - 524
+   * - cell area (um²)
+     - 3178.8
+     - 5170.2
+   * - utilisation of the same core
+     - 49.7 %
+     - 80.8 %
+   * - detailed route violations per pass
+     - 20, 2, 7, 0
+     - 291, 106, 104, 0
+   * - wire length, vias
+     - 3788 um, 663
+     - 8658 um, 3148
+   * - critical path at typ (ns)
+     - 2.892
+     - 2.896
+   * - critical path at slow (ns)
+     - 4.613
+     - 4.562
+   * - total power at typ, input activity 0.5 (uW)
+     - 1717.3
+     - 2327.5
+   * - whole flow (s)
+     - 103
+     - 489
+
+The library's block takes 61 % of the kit-only block's cell area and 74 % of
+its power at the same critical path at typ, and is 1.1 % slower at slow. The
+power figures come from OpenSTA's propagated activity, which counts every
+glitch as a full transition (see :doc:`kit_block`), so they rank the two
+blocks and are not a prediction of either. The kit-only block routed on the
+platform's 0.42 um Metal2 tracks and the library's block on the 0.48 um
+tracks of ``tracks.tcl``, and the kit-only block's routing took most of its
+run, mostly in pin access.
