@@ -186,13 +186,22 @@ The critical path of the conventional plans lies mostly in the ripple adder
 Block netlist
 -------------
 
-``python -m treslice.tree --width 8 --out block/mult8/mult8.v`` writes the
-structural Verilog of ``mult8`` from the compressor plan with every counter:
-64 sg13g2_and2_1 partial products, the plan's counters by their library
-names, and a ripple adder of ha_1 and fa_1 with xor2_1 in column 15, whose
-carry out is always 0. Counters that are not drawn yet (c43_1, c53_1, c73_1)
-keep their names, so the same netlist serves once they exist. Their ports are
-I0 to I6 and X1 to X3, least significant first.
+``python -m treslice.tree --width 8 --out mult8.v`` writes the structural
+Verilog of ``mult8`` from the compressor plan with every counter: 64
+sg13g2_and2_1 partial products, the plan's counters by their library names,
+and a ripple adder of ha_1 and fa_1 with xor2_1 in column 15, whose carry out
+is always 0. Counters that are not drawn yet (c43_1, c53_1, c73_1) keep their
+names, so the same netlist serves once they exist. Their ports are I0 to I6
+and X1 to X3, least significant first.
+
+Two options prepare the netlist for a block. ``--buffer sg13g2_buf_4`` puts
+the named kit buffer on each operand input, so that each drives its eight
+partial products through one buffer. ``--spares xor2_1,ha_1,fa_1`` adds one
+instance of each named cell, its inputs held low by a sg13g2_tielo of its
+own and its outputs on nets that nothing reads. The first line of the netlist
+records the counter set, the buffer and the spares. ``block/mult8/mult8.v`` is
+written with ``--counters fa,ha --buffer sg13g2_buf_4 --spares
+xor2_1,ha_1,fa_1``, the counters that are drawn (see :doc:`block`).
 
 ``tests/test_tree.py`` simulates the netlist in Icarus with the library's
 Verilog models, a functional model of each counter not drawn yet (written
@@ -265,8 +274,9 @@ while other jobs shared its eight cores.
      - 0
      - 3.151 ns
      - 3.2 s
-   * - ``block/mult8/mult8.v`` with ``--models`` holding the planner's
-       functional models of c43_1, c53_1 and c73_1
+   * - the compressor plan with every counter (``block/mult8/mult8.v`` at
+       32985fe) with ``--models`` holding the planner's functional models of
+       c43_1, c53_1 and c73_1
      - 65,536
      - 0
      - 3.238 ns
