@@ -203,11 +203,11 @@ records the counter set, the buffer and the spares. ``block/mult8/mult8.v`` is
 written with ``--counters fa,ha --buffer sg13g2_buf_4 --spares
 xor2_1,ha_1,fa_1``, the counters that are drawn (see :doc:`block`).
 
-``tests/test_tree.py`` simulates the netlist in Icarus with the library's
-Verilog models, a functional model of each counter not drawn yet (written
-into the test's folder only) and the kit's Verilog, over all 65,536 operand
-pairs against the product, and a 16 x 16 netlist over 2,000 pairs from seed 1
-plus the all-ones, all-zeros and single-bit operands.
+``tests/test_tree.py`` runs ``block/mult8/mult8.v`` through the gate-level
+bench below over all 65,536 operand pairs, with a functional model of each
+counter not drawn yet (written into the test's folder only), and simulates a
+16 x 16 netlist in Icarus over 2,000 pairs from seed 1 plus the all-ones,
+all-zeros and single-bit operands.
 
 Gate-level bench
 ----------------

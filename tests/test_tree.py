@@ -11,7 +11,7 @@ from pathlib import Path
 
 import pytest
 
-from treslice import liberty, tree
+from treslice import gatesim, liberty, tree
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = tomllib.loads((ROOT / "tests" / "cases" / "tree_cases.toml").read_text())
@@ -228,8 +228,9 @@ def test_operand_buffers_and_spare_group(tmp_path):
     assert ("fa_1 u_spare_fa_1 (.A(spare_fa_1_low), .B(spare_fa_1_low), .CI(spare_fa_1_low), "
             ".S(spare_fa_1_S), .CO(spare_fa_1_CO));") in netlist
     assert "xor2_1 u_spare_xor2_1 (.A(spare_xor2_1_low), .B(spare_xor2_1_low), .X(spare_xor2_1_X));" in netlist
-    pairs = list(itertools.product(range(16), repeat=2))
-    assert simulate(tmp_path, netlist, 4, pairs) == "checked 256 errors 0"
+    (tmp_path / "mult4.v").write_text(netlist)
+    result = gatesim.run(tmp_path / "mult4.v", "mult4", 4, work=tmp_path / "work")
+    assert (result.checked, result.wrong, result.passed) == (256, 0, True)
 
 
 @pytest.mark.parametrize("buffer, spares, message", [
@@ -453,6 +454,17 @@ def test_placement_area(tmp_path):
 
 
 # the block netlist
+def models(tmp_path):
+    """Folders of functional models of the counters that are not drawn yet, none once every one is."""
+    folder = tmp_path / "models"
+    folder.mkdir(exist_ok=True)
+    for name in ("c43", "c53", "c73"):
+        if not (ROOT / "verilog" / f"{tree.counter(name).cell}.v").exists():
+            (folder / f"{name}_model.v").write_text(tree.model(name))
+    return [folder] if any(folder.iterdir()) else []
+
+
+# pairs picked by the test, for widths past the gate-level bench's every-pair run
 def simulate(tmp_path, netlist, width, pairs):
     if shutil.which("iverilog") is None:
         pytest.fail("iverilog is not on PATH")
@@ -514,8 +526,8 @@ def test_mult8_every_product_in_icarus(tmp_path):
     netlist = (ROOT / "block" / "mult8" / "mult8.v").read_text()
     counters, buffer, spares = block_options(netlist.splitlines()[0])
     assert netlist == tree.verilog(tree.plan(8, "compressor", counters), "mult8", buffer, spares)
-    pairs = list(itertools.product(range(256), repeat=2))
-    assert simulate(tmp_path, netlist, 8, pairs) == "checked 65536 errors 0"
+    result = gatesim.run(ROOT / "block" / "mult8" / "mult8.v", "mult8", 8, models(tmp_path), tmp_path / "work")
+    assert (result.checked, result.wrong, result.passed) == (65536, 0, True)
 
 
 def test_mult16_fixed_vectors_in_icarus(tmp_path):

@@ -4,12 +4,9 @@ add_global_connection -net VSS -pin_pattern {^VSS$} -ground
 global_connect
 
 # the planner's instances stay as written: no purge of the spares, no buffer removal, no resizing
-set kept 0
-foreach inst [[ord::get_db_block] getInsts] {
-  set_dont_touch [get_cells [$inst getName]]
-  incr kept
-}
-puts "treslice: dont_touch on $kept instances after joining the supplies"
+set cells [get_cells *]
+set_dont_touch $cells
+puts "treslice: dont_touch on [llength $cells] instances after joining the supplies"
 
 foreach inst [[ord::get_db_block] getInsts] {
   foreach term [$inst getITerms] {
