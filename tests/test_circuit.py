@@ -3,7 +3,7 @@ import itertools
 import pytest
 
 from treslice import build
-from treslice.cells import xor2
+from treslice.cells import c43, xor2
 from treslice.circuit import Circuit, CircuitError, Device
 
 
@@ -83,3 +83,41 @@ def test_nmos_on_vdd():
 def test_unknown_kind():
     with pytest.raises(CircuitError, match=r"device MN1: kind 'nfet'"):
         Device("MN1", "nfet", "Y", "A", "VSS", 740)
+
+
+# c43_1
+COUNTER_INPUTS = ("I0", "I1", "I2", "I3")
+
+
+@pytest.fixture(scope="module")
+def counter():
+    return c43.circuit()
+
+
+@pytest.mark.parametrize("bits", list(itertools.product((0, 1), repeat=4)))
+def test_counter_counts(counter, bits):
+    driven = levels(counter, dict(zip(COUNTER_INPUTS, bits)))
+    ones = sum(bits)
+    assert (driven["X3"], driven["X2"], driven["X1"]) == ({ones >> 2 & 1}, {ones >> 1 & 1}, {ones & 1})
+    assert all(len(driven[device.gate]) == 1 for device in counter.devices)
+
+
+def test_counter_functions(counter):
+    for bits in itertools.product((0, 1), repeat=4):
+        values = dict(zip(COUNTER_INPUTS, bits))
+        ones = sum(bits)
+        assert [eval(c43.FUNCTIONS[pin], {}, values) for pin in ("X3", "X2", "X1")] == \
+            [ones >> 2 & 1, ones >> 1 & 1, ones & 1]
+
+
+def test_counter_weight_two(counter):
+    """The parallel-add stage's X2 = (c1 | c2 | t) & !X3 holds only because its three inputs never
+    hold three ones and t = s1 & s2 is never high with a carry; every input vector shows it."""
+    seen = set()
+    for bits in itertools.product((0, 1), repeat=4):
+        driven = levels(counter, dict(zip(COUNTER_INPUTS, bits)))
+        c1, c2 = 1 - next(iter(driven["c1b"])), 1 - next(iter(driven["c2b"]))
+        t = (1 - next(iter(driven["s1b"]))) & (1 - next(iter(driven["s2b"])))
+        assert c1 + c2 + t < 3 and not (t and (c1 or c2))
+        seen.add((c1, c2, t))
+    assert seen == {(0, 0, 0), (1, 0, 0), (0, 1, 0), (0, 0, 1), (1, 1, 0)}

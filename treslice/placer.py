@@ -124,20 +124,23 @@ def chain(stage, start):
     return tuple(order)
 
 
-def placements(name, circuit, stages, min_sites=1, keep=KEEP, outputs=()):
+def placements(name, circuit, stages, min_sites=1, keep=KEEP, outputs=(), stage_gap=0):
     """Placements of a cell's stages, best first by the count of passing nets, then width.
 
     Stages keep the given left-to-right order. Each stage in turn takes its
     best order with the others fixed: every fewest-break order of a stage of
     up to MAX_EXHAUSTIVE columns, else a fixed number of pairwise swaps.
+    stage_gap in nm is added between neighbouring stages.
     """
+    ends = list(itertools.accumulate(len(stage) for stage in stages))[:-1]
+    widen = {end - 1: stage_gap for end in ends} if stage_gap else None
     seen = {}
 
     def evaluate(orders):
         key = tuple(orders)
         if key not in seen:
             columns = [stage[i] for stage, order in zip(stages, orders) for i in order]
-            stack = prim.place(name, circuit, columns, min_sites, outputs)
+            stack = prim.place(name, circuit, columns, min_sites, outputs, widen)
             stack.order = key
             seen[key] = (rank(stack, outputs), key, stack)
         return seen[key]

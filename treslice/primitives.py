@@ -240,12 +240,13 @@ class Stack:
     order: tuple = ()
 
 
-def place(name, circuit, columns, min_sites=1, outputs=()):
+def place(name, circuit, columns, min_sites=1, outputs=(), widen=None):
     """X of every gate and diffusion contact of a row of columns.
 
     Outputs listed most significant first are spread to lie SLICE_PITCH_TRACKS
     Metal2 tracks apart where the row is short of that, and the slack of a
-    wider cell spreads the other contacted gaps.
+    wider cell spreads the other contacted gaps. widen maps the index of a gap
+    (after that column) to extra room in nm, for wires between stages.
     """
     for column in columns:
         if column.nmos and column.pmos and column.nmos.gate != column.pmos.gate:
@@ -274,6 +275,16 @@ def place(name, circuit, columns, min_sites=1, outputs=()):
                 slot[row] = ("ends", left[1] if left else None, right[0] if right else None)
         gaps.append(need)
         slots.append(slot)
+    for index, extra in sorted((widen or {}).items()):
+        if extra % 10 or extra < 0:
+            raise LayoutError(f"cell {name}: extra room of {extra} nm after column {index} is not a "
+                              "non-negative multiple of 10 nm")
+        if not 0 <= index < len(gaps):
+            raise LayoutError(f"cell {name}: no gap after column {index} in a row of {len(columns)} columns")
+        if any(entry[0] == "none" for entry in slots[index].values()):
+            raise LayoutError(f"cell {name}: the gap after column {index} holds uncontacted diffusion, "
+                              "which cannot be widened")
+        gaps[index] += extra
     contacted = [index for index, slot in enumerate(slots) if any(entry[0] != "none" for entry in slot.values())]
 
     # outputs P tracks apart

@@ -9,47 +9,53 @@ FUNCTIONS = {
     "X3": "I0 & I1 & I2 & I3",
 }
 
-# inner gates at the half adder's nand2 widths; every output stage at the _1 drive
+# the nand2 of each half adder; every other stage at the _1 drive
 NAND_NMOS = 640
 NAND_PMOS = 840
 
 
-def nand2(output, a, b, first, tag):
+def half_adder(a, b, first, tag):
+    # carry and sum both inverted: c = !(a & b), s = !((a | b) & c), as nand2 into oai21
+    carry, total = f"c{tag}b", f"s{tag}b"
+    n, p = (lambda k: f"MN{first + k}"), (lambda k: f"MP{first + k}")
     return [
-        Device(f"MN{first}", "nmos", output, a, f"n{tag}", NAND_NMOS),
-        Device(f"MN{first + 1}", "nmos", f"n{tag}", b, "VSS", NAND_NMOS),
-        Device(f"MP{first}", "pmos", output, a, "VDD", NAND_PMOS),
-        Device(f"MP{first + 1}", "pmos", output, b, "VDD", NAND_PMOS),
+        Device(n(0), "nmos", carry, a, f"nc{tag}", NAND_NMOS),
+        Device(n(1), "nmos", f"nc{tag}", b, "VSS", NAND_NMOS),
+        Device(p(0), "pmos", carry, a, "VDD", NAND_PMOS),
+        Device(p(1), "pmos", carry, b, "VDD", NAND_PMOS),
+        Device(n(2), "nmos", total, a, f"ns{tag}", 740),
+        Device(n(3), "nmos", total, b, f"ns{tag}", 740),
+        Device(n(4), "nmos", f"ns{tag}", carry, "VSS", 740),
+        Device(p(2), "pmos", f"ps{tag}", a, "VDD", 1120),
+        Device(p(3), "pmos", total, b, f"ps{tag}", 1120),
+        Device(p(4), "pmos", total, carry, "VDD", 1120),
     ]
 
 
 def devices():
-    # two half adders: carries kept inverted (c1b, c2b), sums s1 and s2 restored by the aoi21 of xor2_1
-    found = nand2("c1b", "I0", "I1", 1, "c1")
-    found += xor2.devices("s1", first=3, inputs=("I0", "I1"), tag="1")
-    found += nand2("c2b", "I2", "I3", 8, "c2")
-    found += xor2.devices("s2", first=10, inputs=("I2", "I3"), tag="2")
+    found = half_adder("I0", "I1", 1, "1") + half_adder("I2", "I3", 6, "2")
 
-    # weight 1: X1 = s1 ^ s2
-    found += xor2.devices("X1", first=15, inputs=("s1", "s2"), tag="3")
+    # weight 1: X1 = s1 ^ s2, the same as the xor of the inverted sums
+    found += xor2.devices("X1", first=11, inputs=("s1b", "s2b"))
 
     # weight 2: the carries c1, c2 and t = s1 & s2 are never all three high, and t never with either
     # carry, so X3 = c1 & c2 and X2 = (c1 | c2 | t) & !X3
-    found += nand2("tb", "s1", "s2", 20, "t")
     found += [
-        Device("MN22", "nmos", "X3", "c1b", "VSS", 740),
-        Device("MN23", "nmos", "X3", "c2b", "VSS", 740),
-        Device("MP22", "pmos", "x3p", "c1b", "VDD", 1120),
-        Device("MP23", "pmos", "X3", "c2b", "x3p", 1120),
-        # X2 = !(X3 | c1b & c2b & tb)
-        Device("MN24", "nmos", "X2", "X3", "VSS", 740),
-        Device("MN25", "nmos", "X2", "c1b", "x2n1", 740),
-        Device("MN26", "nmos", "x2n1", "c2b", "x2n2", 740),
-        Device("MN27", "nmos", "x2n2", "tb", "VSS", 740),
-        Device("MP24", "pmos", "X2", "X3", "x2p", 1120),
-        Device("MP25", "pmos", "x2p", "c1b", "VDD", 1120),
-        Device("MP26", "pmos", "x2p", "c2b", "VDD", 1120),
-        Device("MP27", "pmos", "x2p", "tb", "VDD", 1120),
+        Device("MN16", "nmos", "X3", "c1b", "VSS", 740),
+        Device("MN17", "nmos", "X3", "c2b", "VSS", 740),
+        Device("MP16", "pmos", "x3p", "c1b", "VDD", 1120),
+        Device("MP17", "pmos", "X3", "c2b", "x3p", 1120),
+        # X2 = !(X3 | c1b & c2b & (s1b | s2b))
+        Device("MN18", "nmos", "X2", "X3", "VSS", 740),
+        Device("MN19", "nmos", "X2", "c1b", "x2n1", 740),
+        Device("MN20", "nmos", "x2n1", "c2b", "x2n2", 740),
+        Device("MN21", "nmos", "x2n2", "s1b", "VSS", 740),
+        Device("MN22", "nmos", "x2n2", "s2b", "VSS", 740),
+        Device("MP18", "pmos", "X2", "X3", "x2p1", 1120),
+        Device("MP19", "pmos", "x2p1", "c1b", "VDD", 1120),
+        Device("MP20", "pmos", "x2p1", "c2b", "VDD", 1120),
+        Device("MP21", "pmos", "x2p1", "s1b", "x2p2", 1120),
+        Device("MP22", "pmos", "x2p2", "s2b", "VDD", 1120),
     ]
     return found
 
@@ -64,9 +70,9 @@ def columns(cell, numbers):
 
 def stages(cell):
     return [
-        columns(cell, range(1, 8)),
-        columns(cell, (22, 23)),
-        columns(cell, range(8, 15)),
-        columns(cell, (20, 21, 24, 25, 26, 27)),
-        columns(cell, range(15, 20)),
+        columns(cell, range(1, 6)),
+        columns(cell, (16, 17)),
+        columns(cell, range(18, 23)),
+        columns(cell, range(11, 16)),
+        columns(cell, range(6, 11)),
     ]
