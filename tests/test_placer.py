@@ -129,3 +129,85 @@ def test_a_column_of_two_gates_fails():
     column = prim.Column(cell.device("MN1"), cell.device("MP1"))
     with pytest.raises(prim.LayoutError, match="MN1 and MP1 share a gate column but their gates are A and B"):
         prim.place("nokit", cell, [column])
+
+
+# orientation
+def xor2_row(order):
+    module = build.LOGIC_CELLS["xor2_1"]
+    cell = module.circuit()
+    [stage] = module.stages(cell)
+    return cell, [stage[i] for i in order]
+
+
+def widened_nets(sides):
+    """Unshared ends of breaks and row ends, and nodes that the other row shares across a break."""
+    found = []
+    for row in prim.ROWS:
+        for index, side in enumerate(sides):
+            if side[row] and (index == 0 or not sides[index - 1][row]):
+                found.append(side[row][0])
+            if side[row] and (index == len(sides) - 1 or not sides[index + 1][row]):
+                found.append(side[row][1])
+    for left, right in zip(sides, sides[1:]):
+        broken = [row for row in prim.ROWS if left[row] and right[row] and left[row][1] != right[row][0]]
+        for row in prim.ROWS:
+            if row in broken:
+                found += [left[row][1], right[row][0]]
+            elif broken and left[row] and right[row]:
+                found.append(left[row][1])
+    return found
+
+
+def score(sides, outputs):
+    nets = [net for net in widened_nets(sides) if net not in prim.RAILS]
+    breaks = sum(1 for left, right in zip(sides, sides[1:]) for row in prim.ROWS
+                 if left[row] and right[row] and left[row][1] != right[row][0])
+    return breaks, sum(net in outputs for net in nets), sum(net not in outputs for net in nets)
+
+
+def every_orientation(columns):
+    for flips in itertools.product([(n, p) for n in (False, True) for p in (False, True)], repeat=len(columns)):
+        yield [{row: (None if column.device(row) is None else
+                      (column.device(row).source, column.device(row).drain) if flip
+                      else (column.device(row).drain, column.device(row).source))
+                for row, flip in zip(prim.ROWS, pair)} for column, pair in zip(columns, flips)]
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_break_kept_off_the_shared_output_drain(reverse):
+    # the first optimum put the PMOS break between the AOI21's B and nor gates, across the NMOS drain
+    # that they share on X, and widened it to the break pitch
+    cell, columns = xor2_row((1, 0, 2, 3, 4))
+    columns = columns[::-1] if reverse else columns
+    sides = prim.orient(columns, cell.outputs)
+    assert "X" not in widened_nets(sides)[4:]
+    assert score(sides, cell.outputs)[:2] == (1, 1)
+    [(left, right)] = [(left, right) for left, right in zip(sides, sides[1:])
+                       if left["pmos"][1] != right["pmos"][0]]
+    assert left["nmos"][1] == right["nmos"][0] == "VSS"
+
+
+@pytest.mark.parametrize("order", list(itertools.permutations(range(5)))[::7])
+def test_orientation_is_the_least_of_every_flip(order):
+    cell, columns = xor2_row(order)
+    best = min(score(sides, cell.outputs) for sides in every_orientation(columns))
+    assert score(prim.orient(columns, cell.outputs), cell.outputs) == best
+
+
+def test_fewest_breaks_before_the_output():
+    # two breaks would leave X unshared twice, one break leaves it three times
+    devices = [Device("MN1", "nmos", "X", "G1", "n1", 740), Device("MP1", "pmos", "p1", "G1", "VDD", 1120),
+               Device("MN2", "nmos", "VSS", "G2", "X", 740), Device("MP2", "pmos", "X", "G2", "p2", 1120),
+               Device("MN3", "nmos", "VSS", "G3", "X", 740)]
+    columns = [prim.Column(devices[0], devices[1]), prim.Column(devices[2], devices[3]), prim.Column(devices[4])]
+    every = [score(sides, ("X",)) for sides in every_orientation(columns)]
+    assert min(every) == (1, 3, 3) and min(outputs for _, outputs, _ in every) == 2
+    assert score(prim.orient(columns, ("X",)), ("X",)) == (1, 3, 3)
+    assert placer.breaks(columns) == 1
+
+
+def test_orientation_without_columns():
+    assert prim.orient([], ("X",)) == []
+    cell, _ = xor2_row(range(5))
+    with pytest.raises(prim.LayoutError, match="cell xor2_1: no gate column to place"):
+        prim.place("xor2_1", cell, [])

@@ -4,6 +4,7 @@ import sys
 from pathlib import Path
 from types import SimpleNamespace
 
+import klayout.db as kdb
 import pytest
 
 from treslice import build, drawer, placer, router
@@ -203,3 +204,76 @@ def test_mirror_adder_with_inverters_inside_stages_routes_in_28_sites():
     stack = placer.placements(cell.name, cell, mirror_adder.stages(cell), 28, outputs=cell.outputs)[0]
     tracks = build.output_tracks(stack, cell.outputs)[0]
     build.route(cell.name, stack, nets, list(cell.outputs) + list(cell.inputs), tracks)
+
+
+# notch fill between the facing edges
+def notch_case(gap, other):
+    """Two Metal1 boxes of net D whose facing edges overlap from x = 600 to 1000 nm, `gap` nm apart,
+    and a box of net G left of the upper one."""
+    nets = {
+        "D": [("metal1", (0, 0, 1000, 200)), ("metal1", (600, 200 + gap, 1000, 400 + gap))],
+        "G": [("metal1", other)],
+    }
+    grid = SimpleNamespace(fixed=list(nets.items()), cell="notch", keys=[], shapes=[], sites={})
+    return drawer.Drawing(grid, router.Routing())
+
+
+def test_notch_filled_between_the_facing_edges():
+    # the pair's bounding box reaches x = 509 nm, 89 nm from G, and the facing part keeps 180 nm
+    drawing = notch_case(155, (0, 380, 420, 600))
+    drawing.close_gaps()
+    assert ("metal1", (600, 200, 1000, 355)) in drawing.nets["D"]
+    assert drawing.shorts() == [] and drawing.markers() == []
+
+
+@pytest.mark.parametrize("right, filled", [(420, True), (425, False)])
+def test_notch_fill_refused_where_it_clashes(right, filled):
+    # G lies in the notch's height, over 180 nm from either box of D and 180 or 175 nm from the facing fill
+    drawing = notch_case(155, (0, 0, 1, 1))
+    drawing.nets["D"][0] = ("metal1", (600, 0, 1000, 200))
+    drawing.nets["G"] = [("metal1", (right - 200, 275, right, 280))]
+    assert not router.clash(drawing.nets["G"], drawing.nets["D"], same_net=False)
+    drawing.close_gaps()
+    assert (("metal1", (600, 200, 1000, 355)) in drawing.nets["D"]) == filled
+    assert [layer for layer, _ in drawing.markers()] == ([] if filled else ["metal1"])
+
+
+def test_no_fill_at_the_rule():
+    for gap, added in ((175, 1), (180, 0)):
+        drawing = notch_case(gap, (0, 600, 100, 800))
+        drawing.close_gaps()
+        assert len(drawing.nets["D"]) == 2 + added
+
+
+@pytest.mark.parametrize("flip", [False, True])
+def test_facing_box_in_either_edge_order(flip):
+    lower, upper = kdb.Edge(509, 200, 1000, 200), kdb.Edge(1000, 355, 600, 355)
+    pair = kdb.EdgePair(upper, lower) if flip else kdb.EdgePair(lower, upper)
+    assert drawer.facing(pair) == (600, 200, 1000, 355)
+    sideways = kdb.EdgePair(kdb.Edge(200, 600, 200, 0), kdb.Edge(355, 100, 355, 800))
+    assert drawer.facing(sideways) == (200, 100, 355, 600)
+
+
+def test_corner_to_corner_keeps_the_bounding_box():
+    pair = kdb.EdgePair(kdb.Edge(0, 0, 100, 0), kdb.Edge(200, 100, 150, 100))
+    assert drawer.facing(pair) == (0, 0, 200, 100)
+
+
+def test_xor2_1_order_refused_by_the_bounding_box_fill(monkeypatch):
+    # xor2_1 in 9 sites with its AOI21 first; before the fill kept to the facing edges, a notch of B
+    # was filled up to a VDD strap and the placement failed with a Metal1 space under the rule
+    module = build.LOGIC_CELLS["xor2_1"]
+    cell = module.circuit()
+    [stage] = module.stages(cell)
+    stack = prim.place("xor2_1", cell, [stage[i] for i in (2, 3, 4, 0, 1)], 9, cell.outputs)
+    nets, pins = nets_of(cell), list(cell.outputs) + list(cell.inputs)
+    _, _, shapes = build.route("xor2_1", stack, nets, pins, {})
+    assert shapes.width == 9 * frame.SITE_WIDTH
+
+    def bounding_box(pair):
+        box = pair.bbox()
+        return (box.left, box.bottom, box.right, box.top)
+
+    monkeypatch.setattr(drawer, "facing", bounding_box)
+    with pytest.raises(router.RouteError, match=r"cell xor2_1: metal1 space under the rule"):
+        build.route("xor2_1", stack, nets, pins, {})

@@ -76,10 +76,10 @@ class Drawing:
         for _ in range(GAP_ROUNDS):
             added = False
             for net in sorted(self.nets):
-                for layer, gap in router.space_markers([self.nets[net]]):
+                for layer, pair in router.space_pairs([self.nets[net]]):
                     if layer != "metal1":
                         continue
-                    fill = (layer, on_grid(gap))
+                    fill = (layer, on_grid(facing(pair)))
                     if self.fits(net, [fill]):
                         self.nets[net].append(fill)
                         added = True
@@ -159,6 +159,31 @@ def region(boxes):
     for box in boxes:
         result.insert(kdb.Box(*box))
     return result.merged()
+
+
+def facing(pair):
+    """The box between the two edges of a space or notch, over the length where they face each other.
+
+    KLayout's Euclidean check also reports the parts of the edges that lie
+    within the rule of the other edge's corner, so the pair's bounding box can
+    reach past the notch to another net. Edges that do not face each other
+    over any length (corner to corner) keep the bounding box.
+    """
+    edges = (pair.first, pair.second)
+    if all(edge.p1.y == edge.p2.y for edge in edges):
+        spans = [sorted((edge.p1.x, edge.p2.x)) for edge in edges]
+        low, high = max(span[0] for span in spans), min(span[1] for span in spans)
+        if low < high:
+            near, far = sorted(edge.p1.y for edge in edges)
+            return (low, near, high, far)
+    if all(edge.p1.x == edge.p2.x for edge in edges):
+        spans = [sorted((edge.p1.y, edge.p2.y)) for edge in edges]
+        low, high = max(span[0] for span in spans), min(span[1] for span in spans)
+        if low < high:
+            near, far = sorted(edge.p1.x for edge in edges)
+            return (near, low, far, high)
+    box = pair.bbox()
+    return (box.left, box.bottom, box.right, box.top)
 
 
 def on_grid(box):

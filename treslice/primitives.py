@@ -177,6 +177,7 @@ class Terminal:
 
 
 ROWS = ("nmos", "pmos")
+RAILS = ("VDD", "VSS")
 
 
 def _ends(column, flips):
@@ -190,15 +191,44 @@ def _ends(column, flips):
     return result
 
 
-def orient(columns):
+def orient(columns, outputs=()):
     """Flip each device so that neighbours share diffusion where they can.
 
-    Dynamic programming over the columns, each row in two orientations; a
-    break costs one, and the first optimum found is kept, so every run gives
-    the same stack.
+    Dynamic programming over the columns, each row in two orientations. The
+    fewest breaks come first. Among orientations with as many breaks, the one
+    that leaves the fewest output nets, and then the fewest other signal nets,
+    on a widened diffusion is taken: the unshared ends of each break and of
+    each row end, and a node that the other row shares across a break, which
+    the break widens to the break pitch. Rails count nothing there. The first
+    optimum found is kept, so every run gives the same stack.
     """
+    if not columns:
+        return []
     choices = [(flip_n, flip_p) for flip_n in (False, True) for flip_p in (False, True)]
-    cost = [{choice: (0, None) for choice in choices}]
+    outputs = set(outputs)
+
+    def widened(nets):
+        nets = [net for net in nets if net is not None and net not in RAILS]
+        return (0, sum(1 for net in nets if net in outputs), sum(1 for net in nets if net not in outputs))
+
+    def row_end(column, choice, side):
+        ends = _ends(column, choice)
+        return widened([ends[row][side] for row in ROWS if ends[row]])
+
+    def gap(there, here):
+        breaks, loose, shared = 0, [], []
+        for row in ROWS:
+            left, right = there[row], here[row]
+            if left and right and left[1] != right[0]:
+                breaks += 1
+                loose += [left[1], right[0]]
+            elif left and right:
+                shared.append(left[1])
+            else:
+                loose += [left[1] if left else None, right[0] if right else None]
+        return _add((breaks, 0, 0), widened(loose + (shared if breaks else [])))
+
+    cost = [{choice: (row_end(columns[0], choice, 0), None) for choice in choices}]
     for index in range(1, len(columns)):
         step = {}
         for choice in choices:
@@ -206,16 +236,21 @@ def orient(columns):
             best = None
             for previous, (total, _) in cost[index - 1].items():
                 there = _ends(columns[index - 1], previous)
-                breaks = sum(1 for row in ROWS if here[row] and there[row] and here[row][0] != there[row][1])
-                if best is None or total + breaks < best[0]:
-                    best = (total + breaks, previous)
+                trial = _add(total, gap(there, here))
+                if best is None or trial < best[0]:
+                    best = (trial, previous)
             step[choice] = best
         cost.append(step)
-    picked = [min(cost[-1], key=lambda choice: cost[-1][choice][0])]
+    last = columns[-1]
+    picked = [min(choices, key=lambda choice: _add(cost[-1][choice][0], row_end(last, choice, 1)))]
     for index in range(len(columns) - 1, 0, -1):
         picked.append(cost[index][picked[-1]][1])
     picked.reverse()
     return [_ends(column, choice) for column, choice in zip(columns, picked)]
+
+
+def _add(first, second):
+    return tuple(a + b for a, b in zip(first, second))
 
 
 def internal_nets(circuit):
@@ -247,6 +282,8 @@ def place(name, circuit, columns, min_sites=1, outputs=()):
     Metal2 tracks apart where the row is short of that, and the slack of a
     wider cell spreads the other contacted gaps.
     """
+    if not columns:
+        raise LayoutError(f"cell {name}: no gate column to place")
     for column in columns:
         if column.nmos and column.pmos and column.nmos.gate != column.pmos.gate:
             raise LayoutError(f"cell {name}: {column.nmos.name} and {column.pmos.name} share a gate column but "
@@ -256,7 +293,7 @@ def place(name, circuit, columns, min_sites=1, outputs=()):
                 raise LayoutError(f"cell {name}: {device.name} is {device.width} nm wide, over the "
                                   f"{limit} nm of its region; draw it as parallel fingers")
     internal = internal_nets(circuit)
-    sides = orient(columns)
+    sides = orient(columns, circuit.outputs)
     gaps, slots = [], []
     for index in range(len(columns) - 1):
         need, slot = 0, {}

@@ -76,9 +76,9 @@ def centre(shapes):
     return (x0 + x1) / 2000, (y0 + y1) / 2000
 
 
-def space_markers(groups):
-    """Boxes of every space or notch under the rule in the merged shapes."""
-    markers = []
+def space_pairs(groups):
+    """KLayout's edge pair of every space or notch under the rule in the merged shapes, with its layer."""
+    pairs = []
     for layer, space in SPACE.items():
         region = kdb.Region()
         for shapes in groups:
@@ -86,9 +86,16 @@ def space_markers(groups):
                 if shape_layer == layer:
                     region.insert(kdb.Box(*box))
         region.merge()
-        for pair in region.space_check(space).each():
-            box = pair.bbox()
-            markers.append((layer, (box.left, box.bottom, box.right, box.top)))
+        pairs += [(layer, pair) for pair in region.space_check(space).each()]
+    return pairs
+
+
+def space_markers(groups):
+    """Boxes of every space or notch under the rule in the merged shapes."""
+    markers = []
+    for layer, pair in space_pairs(groups):
+        box = pair.bbox()
+        markers.append((layer, (box.left, box.bottom, box.right, box.top)))
     return markers
 
 
