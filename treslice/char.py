@@ -585,9 +585,10 @@ def corner_library(corner, extracted, lef_folder, out, work, limit=MAX_RUNS, log
     bench = Bench(Session([OSDI]), corner, counter)
     lines = header(corner)
     for cell in targets:
-        before = counter.runs
+        before, begun = counter.runs, time.monotonic()
         lines += logic_cell(cell, characterise(cell, bench))
-        log(f"char: {corner.name}: {cell.name}: {counter.runs - before} runs, "
+        runs, spent = counter.runs - before, time.monotonic() - begun
+        log(f"char: {corner.name}: {cell.name}: {runs} runs in {spent:.0f} s, {spent / runs:.2f} s a run, "
             f"{time.monotonic() - started:.0f} s from the start")
     lines += support_cell("tap", area("tap", lef_folder), "tap")
     lines += support_cell("fill_1", area("fill_1", lef_folder), "fill")
