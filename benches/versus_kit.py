@@ -11,6 +11,7 @@ import subprocess
 import sys
 import threading
 import time
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -22,6 +23,7 @@ import kit_compositions as kit  # noqa: E402
 from treslice import char  # noqa: E402
 
 EXTRACTED = ROOT / "build" / "extracted"
+CONFIG = ROOT / "signoff" / "treslice.toml"
 BUFFER, LOAD = "sg13g2_buf_1", "sg13g2_inv_1"
 
 RAMP = 100e-12  # 0 to 100 %, so 60 ps from 20 to 80 %
@@ -144,6 +146,20 @@ def needed_subcircuits(cells, folder=kit.FOLDER):
         names.append(cell)
         names += [instance[0] for instance in composition(kit.function_of(cell), folder)["instances"]]
     return list(dict.fromkeys(names))
+
+
+
+def unlisted(cells, config=CONFIG):
+    """Netlists that the bench needs for the cells and that the versus_kit bench of the configuration
+    does not list, so that signoff would not extract them."""
+    try:
+        entries = tomllib.loads(Path(config).read_text()).get("bench", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise BenchError(f"cannot read the benches of {config}: {error}") from None
+    listed = [entry.get("cell", []) for entry in entries if entry.get("name") == "versus_kit"]
+    if len(listed) != 1:
+        raise BenchError(f"{config} holds {len(listed)} versus_kit benches, not one")
+    return [name for name in needed_subcircuits(cells) if name not in listed[0]]
 
 
 def composition_spice(function, netlist, subcircuits):

@@ -82,3 +82,179 @@ netlist is copied), floorplan with taps and power grid 2.2 s, placement
 3.9 s, the clock-tree stage 6.4 s with nothing to build, routing 39.0 s and
 finish 8.2 s, and the rest of the 103 s is the flow's start-up for each step.
 :doc:`block` gives the block's figures.
+
+Characterisation with the counters
+----------------------------------
+
+c43_1 has no layout yet, so its figures below come from its schematic
+netlist in place of the extracted one. The devices of its CDL were written
+as ``signoff extract`` writes a netlist, as the kit's device
+subcircuits with their drawn widths, diffusion areas that the kit's models
+derive from the widths and no wiring capacitance. xor2_1, ha_1 and fa_1 were
+characterised from their extracted netlists in the same run. The figures of
+c43_1 from its extracted netlist will replace these.
+
+The run began on 2026-12-20 at commit 2299ec1 with both corners at once, one
+process and one ngspice thread each, as ``python -m treslice.char`` runs them.
+The run limit was raised for this run alone, because the four cells took 1322
+runs against the 1200 that the commit allowed. The machine's other six cores
+were busy with other work throughout (load average about 7.5 on eight cores).
+xor2_1, ha_1 and fa_1 took 461 s here against 307 to 315 s in the clean-clone
+run above, so the times of this run are about 1.5 times those of an idle
+machine.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 12 10 13 13 13 13
+
+   * - cell
+     - transistors
+     - runs
+     - typ (s)
+     - typ, s a run
+     - slow (s)
+     - slow, s a run
+   * - xor2_1
+     - 10
+     - 106
+     - 42
+     - 0.40
+     - 41
+     - 0.39
+   * - ha_1
+     - 16
+     - 106
+     - 58
+     - 0.55
+     - 57
+     - 0.54
+   * - fa_1
+     - 28
+     - 311
+     - 361
+     - 1.16
+     - 360
+     - 1.16
+   * - c43_1, schematic netlist
+     - 54
+     - 799
+     - 1772
+     - 2.22
+     - 1821
+     - 2.28
+   * - all four
+     -
+     - 1322
+     - 2233
+     -
+     - 2280
+     -
+
+Both corners together took 2281 s, 38 minutes. The cost of a run follows the
+transistor count, at 0.034 to 0.042 s per transistor in every cell of this
+run. Within a cell it depends most on the load, because the step limit is a
+thirtieth of 0.03 ns plus 10 ns per pF of load (1.3 ps at 0.001 pF). Nine
+single runs of c43_1's I0 at the slow corner, timed by hand on the same
+machine with ``run_point``, took 3.7 to 4.4 s at the fastest slew and the
+lightest load, and 0.7 to 0.9 s at the middle point and at the slowest slew
+and heaviest load.
+
+The plan's table counts two kept states for each input. fa_1 keeps all 12 of
+its side states (300 grid runs against the 150 planned), and c43_1 kept 31 of
+its 32 (775 grid runs against 200). The count of c43_1 follows from its runs,
+because 16 leakage points, 4 searches, 25 grid runs for each kept state and 4
+corner runs for each state that is timed at the grid's corners only make 799
+only as 16 + 4 + 25 × 31 + 4 × 1. Characterisation now prints the kept states
+of each cell. No two side states cover the arcs of a 4-3 input (see
+:doc:`characterisation`), and the rest are kept because the slowest state
+differs between the rising and the falling edge and between the grid's
+corners.
+
+The comparison bench grew too. On the same netlists, with c43_1 from its
+schematic, ``python benches/versus_kit.py --corner CORNER`` took 400 s at typ
+and 444 s at slow (777 s and 875 s in ngspice on its two slots), against 52 to
+75 s without c43_1. Each of c43_1's two delay runs, 64 transitions in one
+transient of 128 ns at a step of 2 ps, took 166 to 212 s.
+
+Projection
+~~~~~~~~~~
+
+c53_1 and c73_1 are counted from the circuits of this library. c53_1 is a half
+adder and a full adder on the inputs, then a half adder on the two weight-1
+sums and a full adder on the three weight-2 carries, 16 + 28 + 16 + 28 = 88
+transistors. c73_1 is c43_1 and a full adder on the inputs, then a half adder
+at weight 1, a full adder at weight 2 and an xor2_1 at weight 4, where the
+stage never carries because seven ones give 111. That makes
+54 + 28 + 16 + 28 + 10 = 136 transistors. A drawn counter can share stages as
+c43_1 does (54 transistors against 76 for three half adders and a full adder),
+so these counts are upper estimates.
+
+The runs of a cell are one leakage point for each input state, one search for
+each input and 25 grid runs for each kept state. c53_1 has 16 side states for
+each input and keeps at least three, and c73_1 has 64 and keeps at least
+three. An input's five arcs choose at most 50 states (two edges at five grid
+points each), so c73_1 keeps at most 50 an input. The seconds per run are
+0.041 s per transistor as in this run, and two thirds of that on an idle
+machine.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 10 10 12 17 17
+
+   * - cells, kept states
+     - transistors
+     - runs
+     - s a run
+     - minutes a corner, this run
+     - minutes a corner, idle machine
+   * - xor2_1, ha_1 and fa_1, all
+     -
+     - 523
+     -
+     - 7.7
+     - 5.2 (measured)
+   * - c43_1, 31 of 32 (measured, schematic)
+     - 54
+     - 799
+     - 2.25
+     - 30
+     - 20
+   * - c53_1, every state
+     - 88
+     - 2037
+     - 3.6
+     - 122
+     - 82
+   * - c53_1, three an input
+     - 88
+     - 412
+     - 3.6
+     - 25
+     - 17
+   * - c73_1, 50 an input
+     - 136
+     - 8885
+     - 5.6
+     - 826
+     - 550
+   * - c73_1, three an input
+     - 136
+     - 660
+     - 5.6
+     - 61
+     - 41
+
+With c53_1 in and the procedure of today, the library of xor2_1, ha_1, fa_1,
+c43_1 and c53_1 would take about 5 + 20 + 82 = 107 minutes a corner on an idle
+machine, against the budget of 12. Even if both counters kept only three states
+an input, c43_1 would take 320 runs (8 minutes) and c53_1 17 minutes, about 30
+minutes a corner in all. The two corners share CI's two cores, so
+characterisation alone would exceed CI's 60 minutes with c53_1 in, and the
+other steps of CI took 20 minutes in the clean-clone run before the counters
+grew the comparison bench. With c43_1 alone the library takes about 25 minutes
+a corner on an idle machine, over the 12 minutes, and CI stays near 50
+minutes. Characterisation of the whole library with c53_1 in therefore stays
+within neither budget, and the cheaper procedure of the plan is needed before
+c53_1 joins, not only before c73_1. The step that costs most is the lightest
+load, and the kept states multiply every grid point, so both are where the
+procedure can save.

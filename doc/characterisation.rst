@@ -58,15 +58,32 @@ For each cell the runs are:
    the slew and internal energy of that state. The window of an edge and the
    step limit follow the slew and the load of the point.
 
-An arc that holds for only some side states (XOR arcs, and the sum arcs of
-the adders) is split by sense, and each part carries a ``when`` condition
-naming its states. Internal energy is the supply energy of an edge's window
-less leakage over the window and less C·V² of every load that the supply
-charges. Where one input edge switches both outputs of an adder, the energy
-is shared equally between the two arcs, so that a timer which adds them gets
-the whole. tap and fill_1 are cells with their area and power pins only.
+An arc that holds for only some side states (XOR arcs, the sum arcs of the
+adders and every arc of a counter) is split by sense, and each part carries a
+``when`` condition naming its states. Internal energy is the supply energy of
+an edge's window less leakage over the window and less C·V² of every load that
+the supply charges. Where one input edge switches several outputs (both outputs
+of an adder, or X1, X2 and X3 of a 4-3 counter whose count passes from three to
+four), the energy is shared equally among their arcs, so that a timer which
+adds them gets the whole. tap and fill_1 are cells with their area and power
+pins only.
 
-Every limit is a count: ``MAX_RUNS`` (1200) runs in a corner, ``POINTS``
+Each output's function is written once in the cell's module and goes into the
+Verilog model as an ``assign`` and into the Liberty file as the pin's
+``function``. Verilog and Python bind ``&`` before ``^``, and Liberty, as
+OpenSTA reads it, binds ``^`` before ``&``, so the functions are written with
+parentheses. Before any run, ``check_functions`` evaluates each function in
+every input state both ways, and characterisation fails if the two readings
+differ.
+
+A 4-3 counter has eight side states for each input, so its search takes 32
+pulses in four transients. Each input has five arcs (X1 and X2 in either
+sense, X3 rising only). The rising X1 arc holds where the other inputs have an
+even count of ones, the rising X2 arc where they have exactly one and the X3
+arc where they have three, so no two states cover an input and at least three
+states are kept for each input.
+
+Every limit is a count: ``MAX_RUNS`` (1400) runs in a corner, ``POINTS``
 (600) printed points in a transient and a step limit of a thirtieth of the
 fastest output edge that the load allows. A run that goes past the count, an
 ngspice error, a missing vector, an output that does not cross 50 % or does

@@ -141,3 +141,42 @@ that of fa_1, the mirror adder, B falling with A low and CI high to S
 (353.4 ps against the composition's 350.4 ps for CI rising to S). The rows that are not met stand in
 ``signoff/pending`` with these figures. The bench runs 18 ngspice runs for
 each corner, at most two at a time, and took 52 to 75 s for each corner.
+
+c43_1 has no layout yet. Its composition uses sg13g2_inv_1, and2_1, xor2_1,
+a21oi_1, xnor2_1, nor3_1, o21ai_1 and nor2b_1, which are all in the bench's
+cell list, as is c43_1. ``python benches/versus_kit.py --corner CORNER``
+ran on 2026-12-21 with ``--netlist`` naming c43_1's schematic netlist in place
+of its extracted one (the devices of its CDL, with no wiring capacitance) and
+the extracted netlists of the other cells and of the kit's cells. The other
+cells' ratios came out as in the table above. The ratios of c43_1 below favour
+c43_1, because the kit's side carries its wiring and ours does not, so they
+are not the figures of the specification, which come from the extracted
+netlist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - c43_1 on its schematic netlist
+     - typ
+     - slow
+     - limit
+   * - delay ratio
+     - 0.651
+     - 0.641
+     - 1.0
+   * - energy ratio
+     - 0.815
+     - 0.816
+     - 1.0
+   * - leakage ratio
+     - 0.803
+     - 0.742
+     - stretch
+
+The worst arc of c43_1 was I1 rising with I0 and I3 low and I2 high to X2 at
+typ (402.2 ps) and I3 rising with I0 high and I1 and I2 low to X2 at slow
+(619.4 ps). That of the composition was I0 rising with the others high to X2
+falling (617.8 ps and 966.4 ps). The bench ran 24 ngspice runs for each
+corner and took 400 s at typ and 444 s at slow, of which c43_1's two delay
+runs took 166 to 212 s each (:doc:`budget`).

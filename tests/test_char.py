@@ -1,8 +1,12 @@
+import itertools
+
 import numpy
 import pytest
 
 from treslice import build, char, liberty
+from treslice.cells import c43
 from treslice.spice import Session, SpiceError
+from treslice.views import verilog
 
 
 def test_slowest_state_in_both_orders():
@@ -33,6 +37,29 @@ def test_run_limit_just_past():
         counter.count()
 
 
+def library_cells():
+    found = []
+    for name, module in build.LOGIC_CELLS.items():
+        circuit = module.circuit()
+        found.append(char.Cell(name, list(circuit.inputs), list(circuit.outputs), dict(module.FUNCTIONS), 1.0, None))
+    return found
+
+
+def test_most_runs_of_the_library_within_the_limit():
+    most = {cell.name: char.most_runs(cell) for cell in library_cells()}
+    assert {name: most[name] for name in ("xor2_1", "ha_1", "fa_1", "c43_1")} == {
+        "xor2_1": 4 + 2 + 4 * 25, "ha_1": 4 + 2 + 4 * 25, "fa_1": 8 + 3 + 12 * 25, "c43_1": 16 + 4 + 32 * 25}
+    char.check_run_limit(library_cells(), char.MAX_RUNS)
+
+
+def test_run_limit_of_the_cells_just_past():
+    cells = library_cells()
+    total = sum(char.most_runs(cell) for cell in cells)
+    char.check_run_limit(cells, total)
+    with pytest.raises(char.CharError, match=f"can take {total} runs .* more than the limit of {total - 1}"):
+        char.check_run_limit(cells, total - 1)
+
+
 def test_arcs_of_a_full_adder():
     cell = char.Cell("fa_1", ["A", "B", "CI"], ["CO", "S"], dict(build.LOGIC_CELLS["fa_1"].FUNCTIONS), 1.0, None)
     arcs = {(arc.pin, arc.output, arc.sense): arc.states for arc in char.arcs_of(cell)}
@@ -42,6 +69,167 @@ def test_arcs_of_a_full_adder():
     assert ("A", "CO", "negative_unate") not in arcs
     arc = char.Arc("A", "S", "positive_unate", arcs[("A", "S", "positive_unate")])
     assert char.when(arc, char.side_states(cell, "A")) == "(!B&!CI) | (B&CI)"
+
+
+
+def counter_cell():
+    return char.Cell("c43_1", ["I0", "I1", "I2", "I3"], ["X3", "X2", "X1"], dict(c43.FUNCTIONS), 1.0, None)
+
+
+def test_counter_functions_count_the_ones_in_python_and_liberty():
+    cell = counter_cell()
+    for values in itertools.product((0, 1), repeat=4):
+        state, count = dict(zip(cell.inputs, values)), sum(values)
+        expected = {"X3": count >> 2 & 1, "X2": count >> 1 & 1, "X1": count & 1}
+        assert {output: cell.value(output, state) for output in cell.outputs} == expected
+        assert {output: liberty.function_value(cell.functions[output], state) for output in cell.outputs} == expected
+    char.check_functions(cell)
+
+
+def test_function_that_reads_otherwise_in_liberty_fails():
+    cell = counter_cell()
+    cell.functions["X2"] = "I0 & I1 ^ I2 & I3 ^ (I0 ^ I1) & (I2 ^ I3)"
+    with pytest.raises(char.CharError, match="X2 = .* reads otherwise in Liberty"):
+        char.check_functions(cell)
+    cell.functions["X2"] = "I0 & nokit"
+    with pytest.raises(char.CharError, match="nokit is not a pin"):
+        char.check_functions(cell)
+    del cell.functions["X2"]
+    with pytest.raises(char.CharError, match="functions for X1, X3, outputs X1, X2, X3"):
+        char.check_functions(cell)
+
+
+def test_liberty_function_binding_by_hand():
+    levels = {"A": 0, "B": 0, "C": 1}
+    # ^ before &: 0 & (0 ^ 1) in Liberty, (0 & 0) ^ 1 in Python
+    assert liberty.function_value("A & B ^ C", levels) == 0
+    assert liberty.function_value("A ^ B & C", levels) == 0
+    assert liberty.function_value("A B + C", levels) == 1
+    assert liberty.function_value("!A B' C", levels) == 1
+    assert liberty.function_value("(A | C) * !(B + A)", levels) == 1
+
+
+@pytest.mark.parametrize("text", ["A &", "(A | B", "A | nokit", "A % B", ")", ""])
+def test_garbled_liberty_function_fails(text):
+    with pytest.raises(liberty.LibertyError):
+        liberty.function_value(text, {"A": 1, "B": 0})
+
+
+def test_arcs_of_a_4_3_counter():
+    cell = counter_cell()
+    arcs = {(arc.pin, arc.output, arc.sense): arc for arc in char.arcs_of(cell)}
+    assert len(arcs) == 20
+    every = char.side_states(cell, "I2")
+    assert len(every) == 8
+    assert sum(len(char.side_states(cell, pin)) for pin in cell.inputs) == 32
+    assert ("I2", "X3", "negative_unate") not in arcs
+    assert char.when(arcs[("I2", "X3", "positive_unate")], every) == "I0&I1&I3"
+    assert char.when(arcs[("I2", "X2", "negative_unate")], every) == "I0&I1&I3"
+    assert char.when(arcs[("I2", "X2", "positive_unate")], every) == "(!I0&!I1&I3) | (!I0&I1&!I3) | (I0&!I1&!I3)"
+    assert [len(arcs[("I2", "X1", sense)].states) for sense in ("positive_unate", "negative_unate")] == [4, 4]
+
+
+@pytest.mark.parametrize("name, least", [("fa_1", 2), ("c43_1", 3)])
+def test_fewest_states_that_cover_every_arc_of_an_input(name, least):
+    # the plan counts two kept states an input; X1 rising wants an even count of other ones, X2 rising
+    # exactly one and X3 all three, so a 4-3 input keeps three at the least
+    module = build.LOGIC_CELLS[name]
+    circuit = module.circuit()
+    cell = char.Cell(name, list(circuit.inputs), list(circuit.outputs), dict(module.FUNCTIONS), 1.0, None)
+    for pin in cell.inputs:
+        arcs = [arc for arc in char.arcs_of(cell) if arc.pin == pin]
+        states = char.side_states(cell, pin)
+
+        def covers(chosen):
+            return all(any(state in chosen for state in arc.states) for arc in arcs)
+
+        assert not any(covers(chosen) for chosen in itertools.combinations(states, least - 1))
+        assert any(covers(chosen) for chosen in itertools.combinations(states, least))
+
+
+def level_at(wave, moment):
+    times, levels = zip(*wave)
+    return float(numpy.interp(moment, times, levels))
+
+
+def test_search_of_a_counter_input_holds_each_side_state_through_its_edges():
+    cell = counter_cell()
+    states = char.side_states(cell, "I1")
+    waves, windows, stop = char.search_waves(cell, "I1", states, char.SLEWS[2], char.LOADS[2])
+    assert len(windows) == 8 and stop == windows[-1][1][1]
+    full = char.ramp(char.SLEWS[2])
+    for state, ((rise, fall), (_, end)) in zip(states, windows):
+        for name, value in state.items():
+            assert level_at(waves[name], rise) == level_at(waves[name], end) == value
+        assert level_at(waves["I1"], rise) == 0 and level_at(waves["I1"], rise + full) == 1
+        assert level_at(waves["I1"], fall) == 1 and level_at(waves["I1"], fall + full) == 0
+
+
+def test_one_edge_that_switches_three_outputs():
+    cell, vdd, load = counter_cell(), 1.2, 0.001
+    side = {"I1": 1, "I2": 1, "I3": 1}
+    waves, windows, stop = char.pulse_waves(cell, "I0", side, char.SLEWS[0], load)
+    bounds = [moment for pair in windows for moment in pair]
+    times = numpy.unique(numpy.concatenate([numpy.linspace(0, stop, 8001), bounds]))
+    pin = numpy.interp(times, *zip(*waves["I0"]))
+    vectors = {"time": times, "v(in_I0)": pin * vdd, "i(vdd)": numpy.full_like(times, -1e-6)}
+    # X3 follows I0 up, X2 and X1 go the other way, each after a delay of its own
+    delays = {"X3": 0.1e-9, "X2": 0.3e-9, "X1": 0.2e-9}
+    for output, delay in delays.items():
+        follower = numpy.interp(times - delay, times, pin)
+        vectors[f"v(out_{output})"] = (follower if output == "X3" else 1 - follower) * vdd
+    edges = char.measure_pulse(cell, vectors, "I0", side, windows, vdd, "case")
+    assert sorted(edges) == [(output, rising) for output in ("X1", "X2", "X3") for rising in (False, True)]
+    for (output, _), result in edges.items():
+        assert result.delay == pytest.approx(delays[output], rel=1e-3)
+    # 1 uA throughout and no leakage: the rising pin charges the load of X3, the falling pin those of X2 and X1
+    rise, fall = char.energies(cell, vectors, "I0", side, windows, vdd, load, 0.0)
+    charge = load * 1e-12 * vdd * vdd
+    assert rise == pytest.approx(1e-6 * vdd * (windows[0][1] - windows[0][0]) - charge, rel=1e-6)
+    assert fall == pytest.approx(1e-6 * vdd * (windows[1][1] - windows[1][0]) - 2 * charge, rel=1e-6)
+
+
+def test_liberty_and_verilog_delays_of_a_4_3_counter():
+    cell = counter_cell()
+    arcs = char.arcs_of(cell)
+    for number, arc in enumerate(arcs):
+        for rising in (True, False):
+            # unequal values, with the greater on the positive part for some paths and the negative for others
+            base = (number * 7) % 20 + (0.5 if rising else 0.0)
+            values = [[base + i + 0.1 * j for j in range(len(char.LOADS))] for i in range(len(char.SLEWS))]
+            arc.tables[rising] = (values, values)
+            arc.power[rising] = values
+    states = list(itertools.product((0, 1), repeat=4))
+    result = {"arcs": arcs, "leakage": {values: 1e-10 for values in states},
+              "capacitance": {pin: {True: 0.002, False: 0.0021} for pin in cell.inputs}}
+    text = "\n".join(char.header(char.CORNERS["typ_1p20V_25C"]) + char.logic_cell(cell, result) + ["}"])
+    library = liberty.parse(text)
+
+    group = library.child("cell", "c43_1")
+    assert len(group.children("leakage_power")) == 16
+    for output in cell.outputs:
+        function = group.child("pin", output).attributes["function"]
+        assert all(liberty.function_value(function, dict(zip(cell.inputs, values))) == cell.value(
+            output, dict(zip(cell.inputs, values))) for values in states)
+    assert len(group.child("pin", "X2").children("timing")) == 8
+
+    delays = liberty.delays(library, "c43_1", build.DELAY_POINT)
+    assert sorted(delays) == sorted((pin, output) for pin in cell.inputs for output in cell.outputs)
+    greater = {True: set(), False: set()}
+    for pin in cell.inputs:
+        for output in cell.outputs:
+            parts = [arc for arc in arcs if (arc.pin, arc.output) == (pin, output)]
+            point = [max(arc.tables[rising][0][1][1] for arc in parts) for rising in (True, False)]
+            assert delays[(pin, output)] == pytest.approx(tuple(point))
+            if len(parts) == 2:
+                greater[parts[0].tables[True][0][1][1] > parts[1].tables[True][0][1][1]].add((pin, output))
+    assert greater[True] and greater[False]
+
+    model = verilog.module("c43_1", cell.inputs, cell.outputs, assigns=cell.functions, delays=delays,
+                           source="nokit.lib")
+    assert model.count(" => ") == 12
+    rise, fall = delays[("I3", "X1")]
+    assert f"    (I3 => X1) = ({rise:.3f}, {fall:.3f});" in model.splitlines()
 
 
 def ramp_wave(start, stop, points=200):

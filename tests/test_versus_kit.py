@@ -63,12 +63,32 @@ def test_ratio_takes_the_slowest_state(ours):
 
 
 def test_every_transition_once():
-    for count in (2, 3, 5):
+    for count in (2, 3, 4, 5):
         states = bench.every_transition(count)
         steps = list(zip(states, states[1:]))
         assert len(steps) == count * 2 ** count == len(set(steps))
         assert all(sum(old != new for old, new in zip(*step)) == 1 for step in steps)
     assert bench.arc_count("xor2") == 8 and bench.arc_count("fa") == 36
+    # 4-3 counter: up from 0, 1, 2 and 3 ones over 4, 12, 12 and 4 transitions switch 1, 2, 1 and 3 outputs,
+    # and each transition back the same
+    assert bench.arc_count("c43") == 2 * (4 * 1 + 12 * 2 + 12 * 1 + 4 * 3)
+
+
+@pytest.mark.parametrize("order", [(390e-12, 420e-12), (420e-12, 390e-12)])
+def test_slowest_of_three_outputs_either_order(order):
+    states = bench.every_transition(4)
+    delays = []
+    for before, after in zip(states, states[1:]):
+        # I3 and I0 rising into four ones switch all three outputs, with the unequal delays
+        into_four = sum(after) == 4
+        delays.append(order[0] if into_four and before[3] == 0 else
+                      order[1] if into_four and before[0] == 0 else 100e-12)
+    arcs = bench.arcs_of("case", "c43", states, wave_of(states, delays, "c43"), VDD)
+    assert len(arcs) == bench.arc_count("c43")
+    worst = bench.slowest(arcs)
+    assert worst.delay == pytest.approx(420e-12, abs=0.5e-12)
+    assert worst.pin == ("I3" if order[0] > order[1] else "I0") and worst.edge == "rise"
+    assert {arc.output for arc in arcs if arc.delay > 300e-12} == {"X3", "X2", "X1"}
 
 
 # counted limits
@@ -89,6 +109,35 @@ def test_runs_just_past_the_limit(monkeypatch):
     monkeypatch.setattr(bench, "RUNS_PER_CORNER", 17)
     with pytest.raises(bench.BenchError, match="18 ngspice runs .* over the limit of 17"):
         bench.plan_runs(cells)
+
+
+def test_a_counter_takes_one_delay_run_a_side():
+    runs = bench.plan_runs(["c43_1"])
+    assert [(run.side, run.kind) for run in runs] == [(side, kind) for side in ("ours", "kit")
+                                                      for kind in ("delay", "energy", "leakage")]
+    assert len(runs[0].states) == bench.ARCS_PER_RUN + 1 and len(runs[2].states) == 16
+
+
+def test_bench_lists_every_netlist_it_needs(tmp_path):
+    assert bench.unlisted(bench.arithmetic_cells()) == []
+    text = bench.CONFIG.read_text()
+    short = tmp_path / "short.toml"
+    short.write_text(text.replace('"c43_1",', "").replace('"sg13g2_nor3_1",', ""))
+    assert bench.unlisted(["fa_1", "c43_1"], short) == ["c43_1", "sg13g2_nor3_1"]
+    assert bench.unlisted(["fa_1"], short) == []
+
+
+def test_bench_list_that_cannot_be_read_fails(tmp_path):
+    with pytest.raises(bench.BenchError, match="cannot read the benches"):
+        bench.unlisted(["xor2_1"], tmp_path / "nokit.toml")
+    garbled = tmp_path / "garbled.toml"
+    garbled.write_text("[[bench]\nname = ")
+    with pytest.raises(bench.BenchError, match="cannot read the benches"):
+        bench.unlisted(["xor2_1"], garbled)
+    other = tmp_path / "other.toml"
+    other.write_text('[[bench]]\nname = "nokit"\ncell = ["xor2_1"]\n')
+    with pytest.raises(bench.BenchError, match="holds 0 versus_kit benches"):
+        bench.unlisted(["xor2_1"], other)
 
 
 def test_whole_library_within_the_run_limit():

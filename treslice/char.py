@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy
 
-from . import build
+from . import build, liberty
 from .spice import Session, library_section
 
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
@@ -59,8 +59,9 @@ GRID_CORNERS = ((0, 0), (0, 4), (4, 0), (4, 4))
 
 # the slowest few states of an arc, timed again at the grid's corners
 SLOWEST_FEW = 2
-# runs of one corner at the most, every cell, search and grid together
-MAX_RUNS = 1200
+# runs of one corner at the most, every cell, search and grid together. xor2_1, ha_1, fa_1 and c43_1 took
+# 1322 and can take 1343, when every side state is kept
+MAX_RUNS = 1400
 # printed points of one transient, and the step limit: a share of the fastest output edge that the load
 # allows, because a lightly loaded output switches fast even under a slow input ramp
 POINTS = 600
@@ -102,6 +103,23 @@ class Arc:
     chosen: list = field(default_factory=list)
     tables: dict = field(default_factory=dict)
     power: dict = field(default_factory=dict)
+
+
+def check_functions(cell):
+    """Every output has a function that reads alike in Python, which Verilog follows, and in Liberty."""
+    if sorted(cell.functions) != sorted(cell.outputs):
+        raise CharError(f"{cell.name}: functions for {', '.join(sorted(cell.functions))}, "
+                        f"outputs {', '.join(sorted(cell.outputs))}")
+    for values in itertools.product((0, 1), repeat=len(cell.inputs)):
+        state = dict(zip(cell.inputs, values))
+        for output in cell.outputs:
+            try:
+                level = liberty.function_value(cell.functions[output], state)
+            except liberty.LibertyError as error:
+                raise CharError(f"{cell.name}: {error}") from None
+            if level != cell.value(output, state):
+                raise CharError(f"{cell.name}: {output} = {cell.functions[output]} reads otherwise in Liberty, "
+                                f"where ^ binds before &, at {key_text(state)}")
 
 
 def side_states(cell, pin):
@@ -247,6 +265,21 @@ class Counter:
         if self.runs >= self.limit:
             raise CharError(f"more than {self.limit} runs in one corner; the limit is MAX_RUNS")
         self.runs += 1
+
+
+def most_runs(cell):
+    """Runs of a cell when every side state of every input is kept: leakage, search and the whole grid."""
+    states = sum(len(side_states(cell, pin)) for pin in cell.inputs)
+    return 2 ** len(cell.inputs) + len(cell.inputs) + states * len(SLEWS) * len(LOADS)
+
+
+def check_run_limit(cells, limit):
+    """Fails before any run where the cells could take more runs than the limit."""
+    most = {cell.name: most_runs(cell) for cell in cells}
+    if sum(most.values()) > limit:
+        listing = ", ".join(f"{name} {count}" for name, count in most.items())
+        raise CharError(f"the cells can take {sum(most.values())} runs in one corner ({listing}), "
+                        f"more than the limit of {limit}")
 
 
 def ramp(slew_ns):
@@ -420,7 +453,9 @@ def characterise(cell, bench):
                 power_table.append(rows[2])
             arc.tables[rising] = (delay_table, slew_table)
             arc.power[rising] = power_table
-    return {"arcs": arcs, "leakage": leakage, "capacitance": capacitance}
+    kept = {(arc.pin, key_of(side)) for arc in arcs for side in arc.chosen}
+    return {"arcs": arcs, "leakage": leakage, "capacitance": capacitance, "kept": len(kept),
+            "states": sum(len(found) for found in states.values())}
 
 
 # liberty
@@ -568,8 +603,10 @@ def cells(extracted, lef_folder):
         ports = [port.upper() for port in circuit.outputs + circuit.inputs + ["VDD", "VSS"]]
         if not subckt or subckt[1] != name or [word.upper() for word in subckt[2:]] != ports:
             raise CharError(f"{name}: {netlist} does not hold .subckt {name} {' '.join(ports)}")
-        found.append(Cell(name, list(circuit.inputs), list(circuit.outputs), dict(module.FUNCTIONS),
-                          area(name, lef_folder), netlist))
+        cell = Cell(name, list(circuit.inputs), list(circuit.outputs), dict(module.FUNCTIONS),
+                    area(name, lef_folder), netlist)
+        check_functions(cell)
+        found.append(cell)
     return found
 
 
@@ -579,6 +616,7 @@ def corner_library(corner, extracted, lef_folder, out, work, limit=MAX_RUNS, log
     work = Path(work).resolve()
     work.mkdir(parents=True, exist_ok=True)
     targets = cells(extracted, lef_folder)
+    check_run_limit(targets, limit)
     os.chdir(work)
     started = time.monotonic()
     counter = Counter(limit)
@@ -586,9 +624,11 @@ def corner_library(corner, extracted, lef_folder, out, work, limit=MAX_RUNS, log
     lines = header(corner)
     for cell in targets:
         before, begun = counter.runs, time.monotonic()
-        lines += logic_cell(cell, characterise(cell, bench))
+        result = characterise(cell, bench)
+        lines += logic_cell(cell, result)
         runs, spent = counter.runs - before, time.monotonic() - begun
         log(f"char: {corner.name}: {cell.name}: {runs} runs in {spent:.0f} s, {spent / runs:.2f} s a run, "
+            f"{result['kept']} of {result['states']} side states kept, "
             f"{time.monotonic() - started:.0f} s from the start")
     lines += support_cell("tap", area("tap", lef_folder), "tap")
     lines += support_cell("fill_1", area("fill_1", lef_folder), "fill")

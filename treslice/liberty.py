@@ -225,3 +225,68 @@ def delays_at(library, cell, slew, load):
     """Rise and fall delay in ns of every input to output pin pair of a cell at one input slew (ns) and
     output load (pF), the greatest over the pair's timing groups."""
     return _arcs(library, cell, lambda group: lookup(library, group, slew, load))
+
+
+FUNCTION_TOKEN = re.compile(r"\s*(?:([A-Za-z_][\w\[\]]*)|([01])|([!'^&*|+()]))")
+# binding strength in Liberty, as OpenSTA reads it: ^ binds before & and *, which bind before | and +,
+# so "A & B ^ C" is A & (B ^ C) here and (A & B) ^ C in Verilog and Python
+BINDING = {"|": 1, "+": 1, "&": 2, "*": 2, "^": 3}
+
+
+def function_value(text, levels):
+    """Level (0 or 1) of a Liberty function at the given pin levels."""
+    items, position = [], 0
+    while position < len(text.rstrip()):
+        found = FUNCTION_TOKEN.match(text, position)
+        if not found:
+            raise LibertyError(f"function {text!r}: cannot read {text[position:].strip()[:20]!r}")
+        name, constant, mark = found.groups()
+        if name is not None and name not in levels:
+            raise LibertyError(f"function {text!r}: {name} is not a pin")
+        items.append(("value", int(levels[name]) & 1) if name is not None else
+                     ("value", int(constant)) if constant is not None else ("mark", mark))
+        position = found.end()
+    index = 0
+
+    def peek():
+        return items[index] if index < len(items) else ("end", None)
+
+    def terminal():
+        nonlocal index
+        kind, value = peek()
+        index += 1
+        if kind == "value":
+            result = value
+        elif (kind, value) == ("mark", "("):
+            result = expression(0)
+            if peek() != ("mark", ")"):
+                raise LibertyError(f"function {text!r}: a parenthesis is not closed")
+            index += 1
+        elif (kind, value) == ("mark", "!"):
+            return 1 - terminal()
+        else:
+            raise LibertyError(f"function {text!r}: a pin or a parenthesis expected, found {value or 'the end'}")
+        while peek() == ("mark", "'"):
+            index += 1
+            result = 1 - result
+        return result
+
+    def expression(least):
+        nonlocal index
+        left = terminal()
+        while True:
+            kind, value = peek()
+            # a pin, a constant, ! or ( right after a term is an implicit and
+            implicit = kind == "value" or value in ("!", "(")
+            strength = BINDING["&"] if implicit else BINDING.get(value)
+            if strength is None or strength <= least:
+                return left
+            if not implicit:
+                index += 1
+            right = expression(strength)
+            left = {1: left | right, 2: left & right, 3: left ^ right}[strength]
+
+    result = expression(0)
+    if index != len(items):
+        raise LibertyError(f"function {text!r}: cannot read from {items[index][1]!r}")
+    return result
