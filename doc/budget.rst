@@ -150,9 +150,15 @@ machine.
      - 2280
      -
 
-Both corners together took 2281 s, 38 minutes. The cost of a run follows the
-transistor count, at 0.034 to 0.042 s per transistor in every cell of this
-run. Within a cell it depends most on the load, because the step limit is a
+Both corners together took 2281 s, 38 minutes. A second run, begun on
+2026-12-21 with the characterisation of this change and with xor2_1, ha_1 and
+fa_1 from schematic netlists written in the same way, took 47, 70 and 378 to
+383 s for them (0.44, 0.66 and 1.22 s a run). That is no faster than from
+their extracted netlists, so within the spread of this busy machine the
+schematic stand-in does not understate c43_1's cost.
+
+The cost of a run follows the transistor count, at 0.034 to 0.042 s per
+transistor in every cell of the first run. Within a cell it depends most on the load, because the step limit is a
 thirtieth of 0.03 ns plus 10 ns per pF of load (1.3 ps at 0.001 pF). Nine
 single runs of c43_1's I0 at the slow corner, timed by hand on the same
 machine with ``run_point``, took 3.7 to 4.4 s at the fastest slew and the

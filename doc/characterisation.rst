@@ -78,17 +78,21 @@ differ.
 
 A 4-3 counter has eight side states for each input, so its search takes 32
 pulses in four transients. Each input has five arcs (X1 and X2 in either
-sense, X3 rising only). The rising X1 arc holds where the other inputs have an
-even count of ones, the rising X2 arc where they have exactly one and the X3
-arc where they have three, so no two states cover an input and at least three
-states are kept for each input.
+sense, X3 positive only). The positive X1 arc holds where the other inputs
+have an even count of ones, the positive X2 arc where they have exactly one and
+the X3 arc where they have three, so no two states cover an input and at least
+three states are kept for each input.
 
 Every limit is a count: ``MAX_RUNS`` (1400) runs in a corner, ``POINTS``
 (600) printed points in a transient and a step limit of a thirtieth of the
 fastest output edge that the load allows. A run that goes past the count, an
 ngspice error, a missing vector, an output that does not cross 50 % or does
 not settle in its window, and a netlist that does not hold the cell each fail
-characterisation with a message.
+characterisation with a message. Before any run, the runs that the cells
+would take with every side state kept (``most_runs``) are compared with
+``MAX_RUNS``, and characterisation fails at once if they could pass it. Each
+cell's line in the log gives its runs, seconds, seconds a run and kept
+states.
 
 ngspice in shared mode became slower with every deck that read the kit's
 ``.lib`` file again (0.08 s to 0.8 s per load over 250 loads), so the model
