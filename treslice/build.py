@@ -66,7 +66,8 @@ def logic_cell(module):
     failures, routed = [], []
     sites = max(min_sites(circuit), getattr(module, "SITES", 0))
     for _ in range(WIDER + 1):
-        stacks = placer.placements(module.NAME, circuit, stages, sites, outputs=circuit.outputs)
+        stacks = placer.placements(module.NAME, circuit, stages, sites, outputs=circuit.outputs,
+                                    stage_gap=getattr(module, "STAGE_GAP", 0))
         for tried, stack in enumerate(stacks[:PLACEMENT_TRIES]):
             for tracks in output_tracks(stack, circuit.outputs):
                 try:

@@ -101,10 +101,16 @@ def breaks(columns):
     return count
 
 
+class Fixed(list):
+    """A stage whose columns keep the given order."""
+
+
 def euler_orders(stage):
     """Orders of a stage's columns with the fewest diffusion breaks: every order up to
-    MAX_EXHAUSTIVE columns, else a greedy chain from each start."""
+    MAX_EXHAUSTIVE columns, else a greedy chain from each start. A Fixed stage has its own order only."""
     count = len(stage)
+    if isinstance(stage, Fixed):
+        return [tuple(range(count))]
     if count <= MAX_EXHAUSTIVE:
         orders = list(itertools.permutations(range(count)))
     else:
@@ -149,7 +155,7 @@ def placements(name, circuit, stages, min_sites=1, keep=KEEP, outputs=(), stage_
     current = [options[0] for options in candidates]
     for _ in range(DESCENT_ROUNDS):
         for index, stage in enumerate(stages):
-            if len(stage) <= MAX_EXHAUSTIVE:
+            if len(stage) <= MAX_EXHAUSTIVE or isinstance(stage, Fixed):
                 trials = candidates[index]
                 best = min(evaluate(current[:index] + [order] + current[index + 1:]) for order in trials)
                 current[index] = best[1][index]

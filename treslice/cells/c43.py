@@ -35,27 +35,25 @@ def half_adder(a, b, first, tag):
 def devices():
     found = half_adder("I0", "I1", 1, "1") + half_adder("I2", "I3", 6, "2")
 
-    # weight 1: X1 = s1 ^ s2, the same as the xor of the inverted sums
+    # weight 1: X1 = s1 ^ s2, the same as the xor of the inverted sums; its nor2 gives t = s1 & s2
     found += xor2.devices("X1", first=11, inputs=("s1b", "s2b"))
+    found += [Device("MN16", "nmos", "tb", "nor", "VSS", 740), Device("MP16", "pmos", "tb", "nor", "VDD", 1120)]
 
-    # weight 2: the carries c1, c2 and t = s1 & s2 are never all three high, and t never with either
-    # carry, so X3 = c1 & c2 and X2 = (c1 | c2 | t) & !X3
+    # weight 2: the carries c1, c2 and t are never all three high, and t never with either carry,
+    # so X3 = c1 & c2 and X2 = (c1 | c2 | t) & !X3 = !(X3 | c1b & c2b & tb)
     found += [
-        Device("MN16", "nmos", "X3", "c1b", "VSS", 740),
-        Device("MN17", "nmos", "X3", "c2b", "VSS", 740),
-        Device("MP16", "pmos", "x3p", "c1b", "VDD", 1120),
-        Device("MP17", "pmos", "X3", "c2b", "x3p", 1120),
-        # X2 = !(X3 | c1b & c2b & (s1b | s2b))
-        Device("MN18", "nmos", "X2", "X3", "VSS", 740),
-        Device("MN19", "nmos", "X2", "c1b", "x2n1", 740),
-        Device("MN20", "nmos", "x2n1", "c2b", "x2n2", 740),
-        Device("MN21", "nmos", "x2n2", "s1b", "VSS", 740),
-        Device("MN22", "nmos", "x2n2", "s2b", "VSS", 740),
-        Device("MP18", "pmos", "X2", "X3", "x2p1", 1120),
-        Device("MP19", "pmos", "x2p1", "c1b", "VDD", 1120),
-        Device("MP20", "pmos", "x2p1", "c2b", "VDD", 1120),
-        Device("MP21", "pmos", "x2p1", "s1b", "x2p2", 1120),
-        Device("MP22", "pmos", "x2p2", "s2b", "VDD", 1120),
+        Device("MN17", "nmos", "X3", "c1b", "VSS", 740),
+        Device("MN18", "nmos", "X3", "c2b", "VSS", 740),
+        Device("MP17", "pmos", "x3p", "c1b", "VDD", 1120),
+        Device("MP18", "pmos", "X3", "c2b", "x3p", 1120),
+        Device("MN19", "nmos", "X2", "X3", "VSS", 740),
+        Device("MN20", "nmos", "X2", "c1b", "x2n1", 740),
+        Device("MN21", "nmos", "x2n1", "c2b", "x2n2", 740),
+        Device("MN22", "nmos", "x2n2", "tb", "VSS", 740),
+        Device("MP19", "pmos", "X2", "X3", "x2p", 1120),
+        Device("MP20", "pmos", "x2p", "c1b", "VDD", 1120),
+        Device("MP21", "pmos", "x2p", "c2b", "VDD", 1120),
+        Device("MP22", "pmos", "x2p", "tb", "VDD", 1120),
     ]
     return found
 
@@ -71,8 +69,9 @@ def columns(cell, numbers):
 def stages(cell):
     return [
         columns(cell, range(1, 6)),
-        columns(cell, (16, 17)),
-        columns(cell, range(18, 23)),
+        columns(cell, (17, 18)),
+        columns(cell, (19, 20, 21, 22)),
+        columns(cell, (16,)),
         columns(cell, range(11, 16)),
         columns(cell, range(6, 11)),
     ]
