@@ -56,6 +56,9 @@ VIA_M1_END = rule("via1_m1_endcap")
 VIA_M2_END = rule("m2_via1_endcap")
 M2_WIDTH = rule("m2_width")
 PAD_SHIFT = frame.M1_PITCH - GATE_TO_CONT
+# the room between the two horizontal Metal2 levels, at M2.b from each
+LEVELS_LOW = frame.M2_LEVELS[0] + M2_WIDTH // 2 + rule("m2_space")
+LEVELS_HIGH = frame.M2_LEVELS[1] - M2_WIDTH // 2 - rule("m2_space")
 SPREAD_MAX = 2 * (HALF_CONT + M1_ENDCAP + rule("m1_space") + M1_WIDTH // 2 - GATE_TO_CONT)
 
 
@@ -109,9 +112,13 @@ def via_stack(x, y):
 
 def pin_stack(x, y):
     """Via1 of a pin under a Metal2 rectangle PIN_MIN_HEIGHT tall, centred on the Via1 where the Metal2 band
-    allows it and moved into the band on the lowest and highest slice tracks."""
+    allows it and moved into the band on the lowest and highest slice tracks. Where the Via1 allows, the
+    rectangle lies between the two horizontal Metal2 levels, so that a level passes its track."""
     half = frame.PIN_MIN_HEIGHT // 2
     low = min(max(y - half, frame.METAL2_BAND_LOW), frame.METAL2_BAND_HIGH - frame.PIN_MIN_HEIGHT)
+    reach = HALF_VIA + VIA_M2_END
+    if LEVELS_LOW <= y - reach and y + reach <= LEVELS_HIGH:
+        low = min(max(low, LEVELS_LOW), LEVELS_HIGH - frame.PIN_MIN_HEIGHT)
     via, metal1, _ = via_stack(x, y)
     return [via, metal1, box("metal2", x - frame.PIN_WIDTH // 2, low, x + frame.PIN_WIDTH // 2,
                              low + frame.PIN_MIN_HEIGHT)]
@@ -273,6 +280,26 @@ class Stack:
     terminals: list
     columns: list
     order: tuple = ()
+    # column indices after which a part of a side-by-side cell ends, never shared diffusion
+    seams: frozenset = frozenset()
+
+
+def side_by_side(name, stacks):
+    """One stack of parts placed left to right, each keeping its own x positions and edge margins."""
+    gates, terminals, columns, seams = [], [], [], set()
+    origin = 0
+    for stack in stacks:
+        gates += [x + origin for x in stack.gates]
+        terminals += [Terminal(t.net, t.kind, t.x + origin, t.row, t.width) for t in stack.terminals]
+        columns += stack.columns
+        seams |= {index + len(columns) - len(stack.columns) for index in stack.seams}
+        seams.add(len(columns) - 1)
+        origin += stack.width
+    seams.discard(len(columns) - 1)
+    if not columns:
+        raise LayoutError(f"cell {name}: no part to place")
+    return Stack(gates, origin, origin // frame.SITE_WIDTH, terminals, columns,
+                 tuple(stack.order for stack in stacks), frozenset(seams))
 
 
 def place(name, circuit, columns, min_sites=1, outputs=(), widen=None):
@@ -431,6 +458,10 @@ def active_shapes(stack):
             right = x + GATE_TO_CONT + CONT_TO_ACTIV_END
             before = stack.columns[index - 1][1][row] if index > 0 else None
             after = stack.columns[index + 1][1][row] if index + 1 < len(stack.columns) else None
+            if index - 1 in stack.seams:
+                before = None
+            if index in stack.seams:
+                after = None
             if before and before[1] == sides[row][0]:
                 left = step(stack.gates[index - 1], x, stack.columns[index - 1][0].device(row).width, device.width)
             if after and after[0] == sides[row][1]:

@@ -75,3 +75,23 @@ def stages(cell):
         columns(cell, range(11, 16)),
         columns(cell, range(6, 11)),
     ]
+
+
+# the half adders at the ends and the weight-1 xor2 are routed on their own, each with the nets that it
+# shares on the tracks next to its neighbours; the weight-2 stage between them is routed in the cell
+HALF_ADDER_SITES = 9
+XOR_SITES = 11
+
+
+def parts(cell):
+    from ..build import Part
+    from ..placer import Fixed
+    return [
+        Part([Fixed(columns(cell, (1, 2, 5, 4, 3)))], alone=True, leaving={"c1b": "right", "s1b": "right"},
+             sites=HALF_ADDER_SITES),
+        Part([columns(cell, (17, 18)), columns(cell, (19, 20, 21, 22)), columns(cell, (16,))]),
+        Part([Fixed(columns(cell, (15, 14, 13, 11, 12)))], alone=True,
+             leaving={"s1b": "left", "nor": "left", "s2b": "right"}, sites=XOR_SITES),
+        Part([Fixed(columns(cell, (6, 7, 8, 9, 10)))], alone=True, leaving={"c2b": "left", "s2b": "left"},
+             sites=HALF_ADDER_SITES),
+    ]
