@@ -7,8 +7,8 @@ module xor2_1 (X, A, B);
   input B;
   assign X = A ^ B;
   specify
-    (A => X) = (0.235, 0.180);
-    (B => X) = (0.234, 0.178);
+    (A => X) = (0.232, 0.179);
+    (B => X) = (0.232, 0.177);
   endspecify
 endmodule
 `endcelldefine
