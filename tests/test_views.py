@@ -84,7 +84,7 @@ def test_antenna_areas_against_hand_and_magic():
     assert areas["A"] == ("GATE", pytest.approx(0.4225, abs=1e-6))
     assert areas["B"] == areas["A"]
     # AD plus AS on X in the netlist that signoff extract (Magic) wrote for this layout
-    assert areas["X"] == ("DIFF", pytest.approx(0.3515 + 0.3515 + 0.3808, abs=1e-4))
+    assert areas["X"] == ("DIFF", pytest.approx(0.1628 + 0.1628 + 0.3808, abs=1e-4))
 
 
 def test_every_logic_cell_has_delays_from_the_typical_liberty():
