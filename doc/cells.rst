@@ -156,31 +156,40 @@ the extracted capacitors. The last step was measured on 2026-12-20 from
 commit d7a5bde with the pin moved, with ``signoff run signoff/treslice.toml
 --only drc,abutment,lvs,pex,lef,original,rebuilt,spec`` (``xor2_1.wiring_fF``)
 and the bench on the netlists of that run. The same command and bench on
-d7a5bde itself gave the slice-grid column again.
+d7a5bde itself gave the slice-grid column again. The last column but one is
+the cell after the two mends of :doc:`generation`, the orientation tie-break
+and the notch fill between facing edges, measured on 2026-12-20 from commit
+d8d9a66 with ``signoff run signoff/treslice.toml --only
+drc,abutment,lvs,pex,lef,original,spec`` and the bench on the netlists of
+that run. The same command on c316b0f gave the X pin column again.
 
 .. list-table::
    :header-rows: 1
-   :widths: 32 17 17 17 17
+   :widths: 24 15 15 15 15 16
 
    * - figure
      - first router
      - slice grid
      - X pin in the band
+     - mended generator
      - kit sg13g2_xor2_1
    * - wiring capacitance (fF)
      - 4.29
      - 3.723
      - 3.722
+     - 3.806
      - 3.31
    * - delay ratio, typ / slow
      - 1.020 / 1.022
      - 1.020 / 1.022
      - 1.020 / 1.023
+     - 1.012 / 1.013
      - 1
    * - energy ratio, typ / slow
      - 1.030 / 1.031
      - 1.019 / 1.020
      - 1.019 / 1.021
+     - 1.024 / 1.025
      - 1
 
 The kit's cell measured 202.9 ps and 14.40 fJ per vector at typ and 306.9 ps
@@ -191,6 +200,25 @@ VSS and added 0.004 fF between X and nor, and X's wiring fell from 0.891 to
 delay and 1.016 and 1.020 in energy for this layout (1.0194, 1.0220, 1.0162
 and 1.0198 as printed, against 1.0192, 1.0217, 1.0162 and 1.0197 before the
 pin moved), over the specification's limit of 1.0.
+
+On the mended generator the placer keeps the same column order (B and A of
+the NOR2, then A, B and nor of the AOI21), but the orientation tie-break
+moves the PMOS diffusion break. It lay between B and nor of the AOI21, where
+it widened the NMOS drain that they share on X to the break pitch, and now
+lies between the two A columns, where the NMOS share VSS. X's NMOS drain
+area falls from 0.703 to 0.326 um² (Magic gives X 0.706 um² of drain in all,
+against 1.084 um²), and X's wiring from 0.890 to 0.772 fF. The new route
+lengthens the inputs, which rise from 0.710 to 0.817 fF (A) and from 1.208 to
+1.418 fF (B), so the cell's wiring rises to 3.806 fF. The notch fill also
+shortens some Metal1 fill shapes of this cell, and the two mends were not
+measured apart. xor2_1 then measured 205.4 ps and 14.74 fJ at typ and
+310.9 ps and 11.85 fJ at slow with ``benches/xor2_sizing.py``. The comparison
+bench gives 1.012 at both corners in delay (1.0115 and 1.0124 as printed)
+and 1.018 and 1.021 in energy (1.0179 and 1.0206). Its worst arc is still B
+rising with A low, 205.3 ps against the kit's 202.9 ps at typ, and the
+energy that it adds is mostly in the input buffers (8.92 against 8.77 fJ per
+vector at typ), which drive the longer A and B. The delay is nearer the
+limit and the energy farther from it, and neither meets it.
 
 Wiring study
 ~~~~~~~~~~~~
@@ -203,8 +231,10 @@ and lvs. Widths, column orders and stack orders were set through a study copy
 of ``treslice/cells/xor2.py``, and two generator changes were tried. The table
 keeps the candidates that show where the limit lies. Wiring is the sum of the
 extracted capacitors, and ratios are ours over sg13g2_xor2_1, typ / slow. The
-study ran before the Metal2 band, so its candidates have their pins centred on
-the Via1, and the first row gives this cell with its X pin in the band.
+study ran before the Metal2 band and before the two mends of
+:doc:`generation`, so its candidates have their pins centred on the Via1,
+and the first row gives the cell of commit c316b0f with its X pin in the
+band.
 
 .. list-table::
    :header-rows: 1
@@ -261,18 +291,109 @@ the Via1, and the first row gives this cell with its X pin in the band.
      - 1.022 / 1.034
      - 1.028 / 1.035
 
+The two generator changes of the first study are now the orientation
+tie-break and the notch fill of :doc:`generation`. The table's candidates
+were built again on 2026-12-21 from commit d8d9a66 in a scratch copy of the
+project, each through ``make views CELLS=xor2_1``, ``signoff extract
+signoff/treslice.toml xor2_1``, ``python benches/versus_kit.py --cells xor2_1
+--corner CORNER`` at both corners and ``signoff run signoff/treslice.toml
+--only drc,lvs,pex`` (``xor2_1.wiring_fF``). A study copy of
+``treslice/cells/xor2.py`` set the NOR2 widths, the order of the NOR2's PMOS
+stack, the width of the AOI21's output PMOS and, where the row names one, a
+fixed column order. The kit's column order is A and B of the NOR2, then A, B
+and nor of the AOI21. The order that keeps the inputs within two columns is
+B and A of the AOI21, B and A of the NOR2, then nor, with B's PMOS of the
+NOR2 at VDD, so that X has a drain at each end of the NMOS row. The
+candidate with the rail break is now this cell, which the placer and the
+orientation tie-break give on their own, and the NOR2 sizes of the next three
+rows were left to the placer in the same way. Every candidate passed drc and
+lvs. The first study's wiring is given beside each row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 8 11 11 17 17
+
+   * - candidate on the mended generator
+     - sites
+     - wiring (fF)
+     - first study (fF)
+     - delay ratio
+     - energy ratio
+   * - this cell, the break across a rail (NOR2 0.55 / 0.84 um)
+     - 8
+     - 3.806
+     - 3.812
+     - 1.012 / 1.012
+     - 1.018 / 1.021
+   * - NOR2 0.48 / 0.74 um
+     - 8
+     - 3.729
+     - 3.733
+     - 1.021 / 1.024
+     - 1.005 / 1.007
+   * - NOR2 0.64 / 0.84 um
+     - 8
+     - 3.843
+     - 3.814
+     - 0.997 / 1.004
+     - 1.027 / 1.030
+   * - the kit's NOR2 widths 0.55 / 1.00 um
+     - 8
+     - 3.784
+     - 3.790
+     - 1.020 / 1.021
+     - 1.027 / 1.029
+   * - the kit's column order
+     - 8
+     - 4.180
+     - 4.195
+     - 1.029 / 1.041
+     - 1.040 / 1.043
+   * - inputs kept within two columns, B at VDD in the NOR2, 0.55 / 0.77 um
+     - 8
+     - 3.783
+     - 3.791
+     - 0.999 / 1.000
+     - 1.005 / 1.008
+   * - the same with 1.24 um on the AOI21's output PMOS
+     - 8
+     - 3.774
+     - 3.781
+     - 0.985 / 0.986
+     - 1.010 / 1.013
+   * - the same order, NOR2 0.55 / 0.74 um
+     - 9
+     - 4.681
+     - 4.58
+     - 1.033 / 1.036
+     - 1.040 / 1.044
+
+Against the first study, the wiring of each candidate moves by less than
+0.03 fF and its ratios by at most 0.001, with two exceptions. The kit's
+column order is 0.032 and 0.033 faster and 0.016 and 0.017 higher in energy,
+and the 9-site candidate now routes with eight pieces of horizontal Metal2
+and 0.10 fF more wiring. The first study needed the notch fill to route the
+kit's order, but the unmended drawer of c316b0f already routes it in 8
+sites, so the test of the notch fill uses another order (the AOI21 first, in
+9 sites). The inputs-within-two-columns candidate at 0.55 / 0.77 um meets the
+delay limit at both corners (0.9994 and 0.9996 as printed), and with 1.24 um
+on the output PMOS by a wider margin, but both miss the energy limit.
+
 No candidate meets both limits at both corners. The slowest arc is the same
-in all of them: B rising with A low, where nor falls through the 0.55 um NMOS
-and X rises through two series PMOS. Sizing trades delay for energy, at about
-2.4 parts of delay for one of energy, and the output stage may not go below
-the kit's ``_1`` widths, so the worse of the two ratios stays above 1.005.
-The remaining gap is wiring. In the best candidate X carries 1.106 fF against
-0.640 fF in the kit's cell, because its drains lie at both ends of the cell;
-with X's wiring set to the kit's value in the extracted netlist it would give
-0.979 / 0.978 in delay and 0.990 / 0.993 in energy. Other orders that keep X
-short pay 0.4 to 0.6 fF more on A, B or nor. The kit joins each input's two
-gates with bent poly and has its pins on Metal1, where this generator uses
-straight poly, pads on Metal1 and every pin on Metal2 with a Via1.
+in nearly all of them: B rising with A low, where nor falls through the
+0.55 um NMOS and X rises through two series PMOS. The exceptions are the
+kit's column order at both corners and NOR2 0.64 / 0.84 um at slow, whose
+slowest arc is A falling with B low. Sizing trades delay for
+energy, at about 2.4 parts of delay for one of energy, and the output stage
+may not go below the kit's ``_1`` widths, so the worse of the two ratios
+stays above 1.005. The remaining gap is wiring. In the best candidate X
+carries 1.100 fF against 0.640 fF in the kit's cell, because its drains lie
+at both ends of the cell. In the first study, X's wiring set to the kit's
+value in the extracted netlist of that candidate gave 0.979 / 0.978 in delay
+and 0.990 / 0.993 in energy. Other orders that keep X short pay 0.4 to
+0.6 fF more on A, B or nor. The kit joins each input's two gates with bent
+poly and has its pins on Metal1, where this generator uses straight poly,
+pads on Metal1 and every pin on Metal2 with a Via1.
 
 The best candidate is not adopted, because it misses the energy limit too and
 needs a column order that the placer does not choose on its own. The
@@ -459,6 +580,10 @@ B passing, so the router offers the two Metal2 levels. The build uses 3 pieces
 of horizontal Metal2 (1.44 um) and 7 steps of Metal2 jumpers (2.38 um). Its
 extracted wiring is 6.51 fF, against 3.31 fF for the kit's sg13g2_xor2_1 and
 2.16 fF for its sg13g2_and2_1 (5.48 fF for the pair), summed the same way.
+On the mended generator (commit d8d9a66) the notch fill between facing edges
+shortened a few Metal1 fill shapes of ha_1 and changed no device orientation.
+Its wiring went from 6.512 to 6.509 fF, and the ratios of the comparison
+bench stayed at 1.024 and 1.025 in delay and 1.033 and 1.036 in energy.
 
 .. list-table::
    :header-rows: 1
@@ -579,20 +704,22 @@ fa_1 is 24 sites (11.52 x 3.78 um, 43.546 um² of placement area), under the
 specification's limit of 28 sites (50.8032 um²) and over the stretch goal of
 30.4819 um². None of the first eight placements routed in 22 or 23 sites. It
 uses eight pieces of horizontal Metal2 (3.84 um) on the two levels and 23
-steps of Metal2 jumpers (7.82 um). ``signoff run`` on this layout measured
-13.20 fF of extracted wiring, against 12.02 fF for the kit composition
+steps of Metal2 jumpers (7.82 um). On the mended generator (commit d8d9a66)
+the notch fill between facing edges shortened a few Metal1 fill shapes and
+changed no device orientation. ``signoff run`` on that layout measured
+13.19 fF of extracted wiring (13.20 fF before the mends), against 12.02 fF for the kit composition
 summed the same way from the netlists that ``signoff extract`` writes for the
 kit's cells (3.31 fF for each sg13g2_xor2_1, 2.16 fF for sg13g2_and2_1 and
 3.22 fF for sg13g2_a21o_1).
 
 Against the kit composition (two sg13g2_xor2_1, an sg13g2_and2_1 and an
-sg13g2_a21o_1) the versus_kit bench in the ``signoff run`` of this change
-gives a delay ratio of
-1.008 at typ and 1.021 at slow, over the limit of 1.0, an energy ratio of
-0.880 and 0.877 and a leakage ratio of 0.693 and 0.616. The worst arc is B
-falling with A low and CI high to S rising (353.4 ps against the
-composition's 350.4 ps at typ). The carry is faster than the composition's:
-the slowest arc from CI to CO takes 249.1 ps at typ and 381.7 ps at slow,
+sg13g2_a21o_1) the versus_kit bench in the ``signoff run`` of d8d9a66
+gives a delay ratio of 1.008 at typ and 1.021 at slow, over the limit of 1.0,
+an energy ratio of 0.880 and 0.876 and a leakage ratio of 0.693 and 0.616.
+The worst arc is B falling with A low and CI high to S rising (353.3 ps
+against the composition's 350.4 ps at typ). The carry is faster than the
+composition's. In the run before the mends, the slowest arc from CI to CO
+took 249.1 ps at typ and 381.7 ps at slow,
 against 328.7 ps and 512.4 ps. Where the carry propagates with A high and B
 low, both take about the same time (249.1 against 249.3 ps at typ).
 

@@ -89,13 +89,13 @@ signoff's ``spec`` check printed the same values.
      - limit
      - status
    * - xor2_1 delay ratio
-     - 1.019
-     - 1.022
+     - 1.012
+     - 1.012
      - 1.0
      - not met
    * - xor2_1 energy ratio
-     - 1.016
-     - 1.020
+     - 1.018
+     - 1.021
      - 1.0
      - not met
    * - xor2_1 leakage ratio
@@ -125,7 +125,7 @@ signoff's ``spec`` check printed the same values.
      - not met
    * - fa_1 energy ratio
      - 0.880
-     - 0.877
+     - 0.876
      - 1.0
      - met
    * - fa_1 leakage ratio
@@ -134,10 +134,12 @@ signoff's ``spec`` check printed the same values.
      - stretch
      - met
 
-The worst arc of xor2_1 is B rising with A low (206.9 ps against 202.9 ps at
-typ, from signoff's ``spec`` check on 2026-12-20 after its X pin moved into the
-Metal2 band, which left its ratios unchanged at three places), that of ha_1 B rising with A low to S (217.8 ps against 212.8 ps), and
-that of fa_1, the mirror adder, B falling with A low and CI high to S
-(353.4 ps against the composition's 350.4 ps for CI rising to S). The rows that are not met stand in
-``signoff/pending`` with these figures. The bench runs 18 ngspice runs for
+The table is from signoff's ``spec`` check on 2026-12-20 on commit d8d9a66,
+whose orientation tie-break and notch fill (:doc:`generation`) changed the
+layouts of all three cells. The worst arc of xor2_1 is B rising with A low
+(205.3 ps against 202.9 ps at typ, 206.9 ps before the mends), that of ha_1
+B rising with A low to S (217.8 ps against 212.8 ps), and that of fa_1, the
+mirror adder, B falling with A low and CI high to S (353.3 ps against the
+composition's 350.4 ps for CI rising to S). The rows that are not met stand
+in ``signoff/pending`` with these figures. The bench runs 18 ngspice runs for
 each corner, at most two at a time, and took 52 to 75 s for each corner.

@@ -21,6 +21,17 @@ columns and is improved by ``SWAP_ROUNDS`` (3) rounds of pairwise swaps.
 Stages keep their left-to-right order, and each stage in turn takes its best
 order with the others fixed, for ``DESCENT_ROUNDS`` (2) rounds.
 
+Each device of an order is then flipped, by dynamic programming over its
+columns, so that the row has the fewest diffusion breaks. Several
+orientations often give as many breaks, and among them the one that leaves
+the fewest outputs, and then the fewest other signal nets, on widened
+diffusion is taken. Widened diffusion is an unshared source or drain at a
+break or at a row end, and a node that the other row shares across a break,
+because the break pitch stretches it. Rails count nothing there. In xor2_1
+this moves the PMOS break from the gap where the NMOS share X to one where
+they share VSS, which halves the drain area of X. Of equal orientations the
+first found is kept, so the same order always gives the same stack.
+
 Orders are ranked by the count of nets that pass each gate and contact
 column against the Metal1 tracks left there. Every column loses the gate-pad
 track, and a contact column also one track for each source or drain that it
@@ -88,11 +99,21 @@ The drawer draws every routed item, with a Cont wherever a net uses a contact
 site of its own source or drain, and then:
 
 1. adds contact fill on further sites of each terminal (see :doc:`template`);
-2. closes every space under M1.b between shapes of one net, where the fill
-   keeps clear of other nets;
+2. closes every space under M1.b between shapes of one net (see below);
 3. lengthens a Metal1 piece under M1.d along one of its wires;
 4. adds a Cont wherever a net's Metal1 still lies over its own diffusion with
    room for one, using the contact rule's own definition of that room.
+
+A space under M1.b is found by KLayout's space check on the merged Metal1
+of one net, which returns a pair of edges. The fill is the box between the
+two edges over the length where they face each other, rounded out to the
+5 nm grid. The Euclidean check also reports the parts of both edges that lie
+within the rule of the other edge's corner, so the bounding box of the pair
+can reach past the notch to another net, and a fill of that box was refused
+in several column orders of xor2_1 that route. Edges that meet only corner to
+corner are filled with the bounding box of the pair. A fill is left out
+where it comes closer than a space rule to another net, and the space then
+stays for the check below.
 
 It then checks that no two nets come closer than a space rule, runs KLayout's
 space check on every layer, checks that every Metal2 shape lies inside the
