@@ -29,8 +29,9 @@ diffusion is taken. Widened diffusion is an unshared source or drain at a
 break or at a row end, and a node that the other row shares across a break,
 because the break pitch stretches it. Rails count nothing there. In xor2_1
 this moves the PMOS break from the gap where the NMOS share X to one where
-they share VSS, which halves the drain area of X. Of equal orientations the
-first found is kept, so the same order always gives the same stack.
+they share VSS, which cuts the NMOS drain area of X from 0.703 to
+0.326 um². Of equal orientations the first found is kept, so the same order
+always gives the same stack.
 
 Orders are ranked by the count of nets that pass each gate and contact
 column against the Metal1 tracks left there. Every column loses the gate-pad
