@@ -22,11 +22,11 @@ def test_slowest_of_nothing_fails():
 
 
 def test_merge_in_both_orders():
-    first, second = {"A": 0, "B": 1}, {"A": 1, "B": 0}
-    one = char.merge({"rise": first, "fall": second, "corner": first})
-    other = char.merge({"rise": second, "fall": first, "corner": second})
+    first, second = (("A", 0), ("B", 1)), (("A", 1), ("B", 0))
+    one = char.merge({"rise": [first], "fall": [second], "corner": [first]})
+    other = char.merge({"rise": [second], "fall": [first], "corner": [second]})
     assert one == other == [first, second]
-    assert char.merge({"rise": first, "fall": first}) == [first]
+    assert char.merge({"rise": [first], "fall": [first]}) == [first]
 
 
 def test_run_limit_just_past():
@@ -48,7 +48,8 @@ def library_cells():
 def test_most_runs_of_the_library_within_the_limit():
     most = {cell.name: char.most_runs(cell) for cell in library_cells()}
     assert {name: most[name] for name in ("xor2_1", "ha_1", "fa_1", "c43_1")} == {
-        "xor2_1": 4 + 2 + 4 * 25, "ha_1": 4 + 2 + 4 * 25, "fa_1": 8 + 3 + 12 * 25, "c43_1": 16 + 4 + 32 * 25}
+        "xor2_1": 4 + 2 + 4 * 25 + 10, "ha_1": 4 + 2 + 4 * 25 + 10, "fa_1": 8 + 3 + 12 * 25 + 10,
+        "c43_1": 16 + 4 + 32 * 25 + 10}
     char.check_run_limit(library_cells(), char.MAX_RUNS)
 
 

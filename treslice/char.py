@@ -57,20 +57,33 @@ LOADS = (0.001, 0.0234, 0.0648, 0.18, 0.3)
 MIDDLE = (2, 2)
 GRID_CORNERS = ((0, 0), (0, 4), (4, 0), (4, 4))
 
-# the slowest few states of an arc, timed again at the grid's corners
-SLOWEST_FEW = 2
-# runs of one corner at the most, every cell, search and grid together. xor2_1, ha_1, fa_1 and c43_1 took
-# 1322 and can take 1343, when every side state is kept
+# a state within this share of an arc's slowest delay at a timed point counts as slowest there, so that
+# twin states (I2 or I3 high under the same half adder, 0.01 to 0.3 % apart in c43_1) keep one state
+TIE = 0.01
+# runs of one corner at the most, every cell, search and grid together, when every side state is kept
+# and each cell runs RERUNS points again
 MAX_RUNS = 1400
 # printed points of one transient, and the step limit: a share of the fastest output edge that the load
-# allows, because a lightly loaded output switches fast even under a slow input ramp
+# allows, because a lightly loaded output switches fast even under a slow input ramp. 15 steps an edge
+# moved c43_1's delays and slews by 0.15 % at the most against 30, at half the cost
 POINTS = 600
-STEPS_PER_EDGE = 30
+STEPS_PER_EDGE = 15
 STEP_MARGIN = 0.03e-9
 STEP_PER_LOAD = 10e-9
 
 LOW, HIGH = 0.2, 0.8
 SETTLE = 0.4e-9
+# the tail of an edge's window after the input ramp: the full tail, or at the inner grid points twice the
+# time the outputs took at the grid's corners to come within SETTLED of their rails
+FULL_TAIL = 1.5e-9
+TAIL_PER_LOAD = 30e-9
+TAIL_FACTOR = 2
+LEAST_TAIL = 0.1e-9
+SETTLED = 0.02
+# share at the end of a shorter tail that the outputs must spend settled
+SETTLED_END = 0.25
+# inner points of a cell whose outputs do not settle in the shorter window and run again with the full tail
+RERUNS = 10
 
 
 @dataclass
@@ -197,20 +210,84 @@ def slowest(measured):
     return max(sorted(measured), key=lambda key: measured[key])
 
 
-def merge(slowest_states):
-    """The fewest states that hold the slowest state of every arc and edge, in a fixed order."""
-    chosen = []
-    for key in sorted(slowest_states):
-        state = slowest_states[key]
-        if state not in chosen:
-            chosen.append(state)
-    return sorted(chosen, key=lambda state: sorted(state.items()))
+def tie_floor(measured):
+    """The least delay that ties with the greatest; a delay may be negative under a slow ramp."""
+    if not measured:
+        raise CharError("no measured state to pick the slowest from")
+    if not all(numpy.isfinite(value) for value in measured.values()):
+        raise CharError(f"delays {sorted(measured.values())} are not all finite")
+    top = measured[slowest(measured)]
+    return top - TIE * abs(top)
+
+
+def tied(measured):
+    """The keys within TIE of the greatest delay, slowest first."""
+    floor = tie_floor(measured)
+    return sorted((key for key in measured if measured[key] >= floor), key=lambda key: (-measured[key], key))
+
+
+def merge(needs):
+    """The fewest states that hold one state of every need, each need being the states tied for the slowest of
+    one arc and edge at one point, slowest first. Among covers of that size the first found is kept, trying
+    the slowest state of the most constrained need first."""
+    if not needs:
+        raise CharError("no arc to choose states for")
+    empty = sorted(name for name, options in needs.items() if not options)
+    if empty:
+        raise CharError(f"no state measured for {empty[0]}")
+    names = sorted(needs, key=str)
+
+    def search(chosen, size):
+        open_needs = [name for name in names if not any(option in chosen for option in needs[name])]
+        if not open_needs:
+            return chosen
+        if len(chosen) == size:
+            return None
+        first = min(open_needs, key=lambda name: len(needs[name]))
+        for option in needs[first]:
+            found = search(chosen + [option], size)
+            if found is not None:
+                return found
+        return None
+
+    for size in range(1, len(names) + 1):
+        found = search([], size)
+        if found is not None:
+            return sorted(found)
+    raise CharError("no cover of the needs")
+
+
+def corner_candidates(measured, chosen):
+    """The states of one arc and edge timed again at the grid's corners: the slowest of the chosen states and
+    the slowest state that is not tied with the slowest."""
+    floor = tie_floor(measured)
+    order = sorted(measured, key=lambda key: (-measured[key], key))
+    found = [next(key for key in order if key in chosen)]
+    slower = [key for key in order if measured[key] < floor]
+    if slower and slower[0] not in found:
+        found.append(slower[0])
+    return found
 
 
 # decks
-def window(slew_ns, load_pf):
-    """Length of one edge's window in s, from the ramp and the load."""
-    return (slew_ns / (HIGH - LOW) + 1.5 + 30 * load_pf) * 1e-9
+def full_tail(load_pf):
+    return FULL_TAIL + TAIL_PER_LOAD * load_pf
+
+
+def window(slew_ns, load_pf, tail=None):
+    """Length of one edge's window in s, the ramp and a tail, by default the full one for the load."""
+    return ramp(slew_ns) + (full_tail(load_pf) if tail is None else tail)
+
+
+def inner_tail(settled, load_pf):
+    """The tail at a load from the settling times (s after the ramp) at the lightest and heaviest load,
+    straight between them, or None where that is not shorter than the full tail."""
+    light, heavy = settled[0], settled[len(LOADS) - 1]
+    share = (load_pf - LOADS[0]) / (LOADS[-1] - LOADS[0])
+    if not 0 <= share <= 1:
+        raise CharError(f"load {load_pf} pF is outside the grid")
+    tail = max(LEAST_TAIL, TAIL_FACTOR * (light + (heavy - light) * share))
+    return tail if tail < full_tail(load_pf) else None
 
 
 class Bench:
@@ -268,9 +345,10 @@ class Counter:
 
 
 def most_runs(cell):
-    """Runs of a cell when every side state of every input is kept: leakage, search and the whole grid."""
+    """Runs of a cell when every side state of every input is kept: leakage, search, the whole grid and the
+    points run again with the full tail."""
     states = sum(len(side_states(cell, pin)) for pin in cell.inputs)
-    return 2 ** len(cell.inputs) + len(cell.inputs) + states * len(SLEWS) * len(LOADS)
+    return 2 ** len(cell.inputs) + len(cell.inputs) + states * len(SLEWS) * len(LOADS) + RERUNS
 
 
 def check_run_limit(cells, limit):
@@ -286,10 +364,10 @@ def ramp(slew_ns):
     return slew_ns / (HIGH - LOW) * 1e-9
 
 
-def pulse_waves(cell, pin, side, slew_ns, load_pf):
+def pulse_waves(cell, pin, side, slew_ns, load_pf, tail=None):
     """The pin rises and falls once under one side state: waves, the two edge windows and the end."""
     full = ramp(slew_ns)
-    span = window(slew_ns, load_pf)
+    span = window(slew_ns, load_pf, tail)
     rise = SETTLE
     fall = rise + span
     stop = fall + span
@@ -355,22 +433,50 @@ def energies(cell, vectors, pin, side, windows, vdd, load_pf, leakage):
     return result
 
 
+def settling(cell, vectors, pin, side, windows, vdd, full):
+    """Time in s after each window's input ramp at which every output has come for good within SETTLED of the
+    rail it ends at, the greater of the two windows. Fails where an output ends off its rail."""
+    times = vectors["time"]
+    latest = 0.0
+    for (start, stop), rising in zip(windows, (True, False)):
+        inside = (times >= start) & (times <= stop)
+        for output in cell.outputs:
+            rail = vdd * cell.value(output, {**side, pin: 1 if rising else 0})
+            away = numpy.abs(vectors[f"v(out_{output})"][inside] - rail) > SETTLED * vdd
+            if away[-1]:
+                return None
+            if away.any():
+                last = times[inside][numpy.nonzero(away)[0][-1] + 1]
+                latest = max(latest, last - start - full)
+    return latest
+
+
 @dataclass
 class Point:
     """One transient at one grid point: the pin rises and then falls under one side state."""
     edges: dict
     energy: list
     switching: int
+    settled: float = 0.0
 
 
-def run_point(cell, bench, pin, side, point, leakage):
+def run_point(cell, bench, pin, side, point, leakage, tail=None):
+    """One grid point, with the full tail or a shorter one; a shorter tail whose last SETTLED_END the outputs
+    do not spend settled gives None."""
     slew_ns, load_pf = SLEWS[point[0]], LOADS[point[1]]
-    waves, windows, stop = pulse_waves(cell, pin, side, slew_ns, load_pf)
+    waves, windows, stop = pulse_waves(cell, pin, side, slew_ns, load_pf, tail)
     vectors = bench.transient(cell, waves, slew_ns, load_pf, stop)
-    edges = measure_pulse(cell, vectors, pin, side, windows, bench.corner.vdd,
+    vdd = bench.corner.vdd
+    settled = settling(cell, vectors, pin, side, windows, vdd, ramp(slew_ns))
+    if tail is not None and (settled is None or settled > tail * (1 - SETTLED_END)):
+        return None
+    edges = measure_pulse(cell, vectors, pin, side, windows, vdd,
                           f"{cell.name} {pin} under {key_text(side)} at {slew_ns} ns and {load_pf} pF")
-    power = energies(cell, vectors, pin, side, windows, bench.corner.vdd, load_pf, leakage)
-    return Point(edges, power, len(edges) // 2)
+    # a full tail that ends off the rail counts as needing the full tail
+    if settled is None:
+        settled = full_tail(load_pf)
+    power = energies(cell, vectors, pin, side, windows, vdd, load_pf, leakage)
+    return Point(edges, power, len(edges) // 2, settled)
 
 
 def key_of(side):
@@ -412,27 +518,52 @@ def characterise(cell, bench):
                 charges[rising].append(abs(integral(vectors["time"], vectors[f"i(v{pin})"], start, end)) / vdd)
         capacitance[pin] = {rising: max(values) * 1e12 for rising, values in charges.items()}
 
-    # the slowest state of each arc and edge, and the slowest few timed again at the grid's corners
+    # the fewest states of each input that hold a slowest state of every arc and edge, first at the middle point,
+    # then also at the grid's corners, where the chosen states and the slowest untied one are timed again
     runs = {}
+    reruns = []
+    tails = {}
 
     def point_of(pin, side, point):
         key = (pin, key_of(side), point)
         if key not in runs:
-            runs[key] = run_point(cell, bench, pin, side, point, mean_leakage)
+            run = None
+            if point not in GRID_CORNERS and tails[pin][point[1]] is not None:
+                run = run_point(cell, bench, pin, side, point, mean_leakage, tails[pin][point[1]])
+                if run is None:
+                    if len(reruns) >= RERUNS:
+                        raise CharError(f"{cell.name}: the outputs did not settle in the shorter window at more "
+                                        f"than {RERUNS} points")
+                    reruns.append(key)
+            runs[key] = run or run_point(cell, bench, pin, side, point, mean_leakage)
         return runs[key]
 
-    for arc in arcs:
-        chosen = {}
-        for rising in (True, False):
-            measured = {key_of(side): delays[(arc.pin, arc.output, rising, key_of(side))] for side in arc.states}
-            chosen[(MIDDLE, rising)] = slowest(measured)
-            if len(measured) > 1:
-                few = sorted(measured, key=lambda key: (-measured[key], key))[:SLOWEST_FEW]
+    chosen = {}
+    for pin in cell.inputs:
+        mine = [arc for arc in arcs if arc.pin == pin]
+        needs, measured = {}, {}
+        for arc in mine:
+            for rising in (True, False):
+                measured[(arc.output, arc.sense, rising)] = {
+                    key_of(side): delays[(pin, arc.output, rising, key_of(side))] for side in arc.states}
+                needs[(arc.output, arc.sense, rising, MIDDLE)] = tied(measured[(arc.output, arc.sense, rising)])
+        first = merge(needs)
+        for arc in mine:
+            if len(arc.states) == 1:
+                continue
+            for rising in (True, False):
+                few = corner_candidates(measured[(arc.output, arc.sense, rising)], first)
                 for point in GRID_CORNERS:
-                    timed = {key: point_of(arc.pin, dict(key), point).edges[(arc.output, rising)].delay
-                             for key in few}
-                    chosen[(point, rising)] = slowest(timed)
-        arc.chosen = merge({name: dict(key) for name, key in chosen.items()})
+                    needs[(arc.output, arc.sense, rising, point)] = tied(
+                        {key: point_of(pin, dict(key), point).edges[(arc.output, rising)].delay for key in few})
+        chosen[pin] = merge(needs)
+        for arc in mine:
+            arc.chosen = [dict(key) for key in chosen[pin] if dict(key) in arc.states]
+        # the tail of the inner points from the settling of the chosen states at the corners
+        settled = {column: max(point_of(pin, dict(key), (row, column)).settled for key in chosen[pin]
+                               for row in (0, len(SLEWS) - 1))
+                   for column in (0, len(LOADS) - 1)}
+        tails[pin] = {column: inner_tail(settled, LOADS[column]) for column in range(len(LOADS))}
 
     # grid: each chosen state at every point, the greatest delay of them with its slew and energy
     for arc in arcs:
@@ -455,7 +586,7 @@ def characterise(cell, bench):
             arc.power[rising] = power_table
     kept = {(arc.pin, key_of(side)) for arc in arcs for side in arc.chosen}
     return {"arcs": arcs, "leakage": leakage, "capacitance": capacitance, "kept": len(kept),
-            "states": sum(len(found) for found in states.values())}
+            "states": sum(len(found) for found in states.values()), "reruns": len(reruns)}
 
 
 # liberty
@@ -628,7 +759,7 @@ def corner_library(corner, extracted, lef_folder, out, work, limit=MAX_RUNS, log
         lines += logic_cell(cell, result)
         runs, spent = counter.runs - before, time.monotonic() - begun
         log(f"char: {corner.name}: {cell.name}: {runs} runs in {spent:.0f} s, {spent / runs:.2f} s a run, "
-            f"{result['kept']} of {result['states']} side states kept, "
+            f"{result['kept']} of {result['states']} side states kept, {result['reruns']} points run again, "
             f"{time.monotonic() - started:.0f} s from the start")
     lines += support_cell("tap", area("tap", lef_folder), "tap")
     lines += support_cell("fill_1", area("fill_1", lef_folder), "fill")
