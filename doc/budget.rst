@@ -264,3 +264,100 @@ within neither budget, and the cheaper procedure of the plan is needed before
 c53_1 joins, not only before c73_1. The step that costs most is the lightest
 load, and the kept states multiply every grid point, so both are where the
 procedure can save.
+
+Cheaper characterisation
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The procedure of :doc:`characterisation` now merges states tied within 1 %,
+times the kept state and the slowest untied state of every arc and edge at the
+grid's corners, takes fifteen steps an edge in place of thirty, and shortens
+the tail of the inner points. The figures below come from one run of the slow
+corner on 2026-12-21 at commit a95f552, ``python -m treslice.char`` called
+through ``corner_library`` for the four cells with one ngspice thread. c43_1
+was again its schematic stand-in, now of 44 transistors, written from
+``treslice.cells.c43.circuit().cdl("treslice.build")`` as before. xor2_1, ha_1
+and fa_1 came from ``signoff extract signoff/treslice.toml xor2_1 ha_1 fa_1``
+after ``make views CELLS="xor2_1 ha_1 fa_1"`` at the same commit. At the same
+time the procedure of commit 13251ac characterised the same c43_1 stand-in at
+the slow corner as the second ngspice process. The load average of the
+machine was 3 to 7.5 on eight cores.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 10 10 12 12 14
+
+   * - cell
+     - transistors
+     - kept states
+     - runs
+     - slow (s)
+     - s a run
+     - s a run and transistor
+   * - xor2_1
+     - 10
+     - 4 of 4
+     - 106
+     - 27
+     - 0.25
+     - 0.025
+   * - ha_1
+     - 16
+     - 4 of 4
+     - 106
+     - 37
+     - 0.35
+     - 0.022
+   * - fa_1
+     - 28
+     - 10 of 12
+     - 269
+     - 175
+     - 0.65
+     - 0.023
+   * - c43_1, schematic netlist
+     - 44
+     - 19 of 32
+     - 507
+     - 562
+     - 1.11
+     - 0.025
+   * - all four
+     -
+     -
+     - 988
+     - 801
+     -
+     -
+   * - c43_1 by commit 13251ac
+     - 44
+     - 22 of 32
+     - 578
+     - 1146
+     - 1.98
+     - 0.045
+
+The four cells took 13.4 minutes at the slow corner against the budget of 12,
+and c43_1 took 9.4 minutes against 19.1 by the procedure before. No inner
+point needed the full tail again. c43_1 keeps 4 to 5 states an input, not the
+3 that cover its arcs, because the slowest state at a corner of the grid often
+differs from the one at the middle point. The old procedure timed the two
+slowest states of the middle point at the corners, which for c43_1 were often
+twins, and so missed the slower state at a heavy load. Its Liberty gave
+1.543 ns for I2 to X1 falling (positive arc) at 0.0186 ns and 0.3 pF, where
+the new one gives 2.219 ns. Single runs of I0 by the earlier procedure show a
+gap of the same kind at that point, 2.243 ns with the other inputs low against
+1.568 ns with I1 and I3 high, a state tied for the slowest at the middle
+point.
+
+Projection
+^^^^^^^^^^
+
+At 0.025 s a run for each transistor and 4.75 kept states an input as in
+c43_1, c53_1 (88 transistors, 5 inputs) would take about 24 kept states, 650
+runs and 2.2 s a run, 24 minutes a corner, and c73_1 (136 transistors,
+7 inputs) about 1030 runs at 3.4 s, 58 minutes. The library with c53_1 would
+take about 37 minutes a corner against the budget of 12. Characterisation runs
+its corners side by side on CI's two cores, and the other steps took about
+20 minutes in the clean-clone run, so CI's 60 minutes would not hold with
+c53_1 in. The 4 x 4 grid for the counters (16 points against 25) and fewer
+states at the corners are the steps still open.

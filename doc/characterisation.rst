@@ -48,15 +48,31 @@ For each cell the runs are:
    moves the input up and down. It gives the delay of every output edge in
    every side state, and the input's rise and fall capacitance as the charge
    drawn from its source over the swing (the greatest over the states).
-3. Each arc, an input to an output in one sense, keeps the slowest state of
-   each edge. The ``SLOWEST_FEW`` (2) slowest states of an arc are timed again
-   at the four corners of the grid, and the slowest there join its states
-   (case R2.2 of the design review). ``merge`` keeps each state once.
+3. Each input keeps the fewest side states that hold, for every arc and
+   output edge, a state tied for the slowest. A state whose delay lies within
+   ``TIE`` (1 %) of the slowest counts as tied. Twin states, such as I2 or I3
+   high under the same half adder of c43_1, lie 0.01 to 0.3 % apart, and
+   without the margin each twin is kept for the edges where it happens to be
+   the slower. For each arc and edge, its kept state and the slowest state
+   that is not tied with the slowest are timed again at the four corners of
+   the grid (case R2.2 of the design review). ``merge`` then chooses the
+   fewest states that hold a tied slowest state of every arc and edge at the
+   middle point and at each corner, trying the slowest state of the most
+   constrained arc first. Every arc takes the kept states of its input that
+   its ``when`` allows.
 4. The grid: one transient for each input, kept state and grid point, with
    a rising and a falling input edge, measuring every output that switches.
    Each table entry is the arc's greatest delay over its kept states, with
-   the slew and internal energy of that state. The window of an edge and the
-   step limit follow the slew and the load of the point.
+   the slew and internal energy of that state. The step limit follows the
+   load of the point. An edge's window is the input ramp and a tail. At the
+   grid's corners the tail is the full one, 1.5 ns and 30 ns for each pF of
+   load. At the inner points it is twice the time after the ramp that the
+   outputs of the input's kept states took at the corners to come within
+   ``SETTLED`` (2 %) of their rails, the greater of the two slews and
+   straight between the lightest and the heaviest load, where that is
+   shorter than the full tail. An inner run whose outputs are not within 2 %
+   of their rails over the last quarter of its tail runs again with the full
+   tail.
 
 An arc that holds for only some side states (XOR arcs, the sum arcs of the
 adders and every arc of a counter) is split by sense, and each part carries a
@@ -84,15 +100,24 @@ the X3 arc where they have three, so no two states cover an input and at least
 three states are kept for each input.
 
 Every limit is a count: ``MAX_RUNS`` (1400) runs in a corner, ``POINTS``
-(600) printed points in a transient and a step limit of a thirtieth of the
-fastest output edge that the load allows. A run that goes past the count, an
-ngspice error, a missing vector, an output that does not cross 50 % or does
-not settle in its window, and a netlist that does not hold the cell each fail
-characterisation with a message. Before any run, the runs that the cells
-would take with every side state kept (``most_runs``) are compared with
+(600) printed points in a transient, a step limit of a fifteenth of the
+fastest output edge that the load allows, and ``RERUNS`` (10) inner points
+of a cell run again with the full tail. A run that goes past the count, more
+points run again than ``RERUNS``, an ngspice error, a missing vector, an
+output that does not cross 50 % or does not settle in its window, and a
+netlist that does not hold the cell each fail characterisation with a
+message. Before any run, the runs that the cells would take with every side
+state kept and ``RERUNS`` points run again (``most_runs``) are compared with
 ``MAX_RUNS``, and characterisation fails at once if they could pass it. Each
-cell's line in the log gives its runs, seconds, seconds a run and kept
-states.
+cell's line in the log gives its runs, seconds, seconds a run, kept states
+and points run again.
+
+Fifteen steps an edge in place of thirty moved the delays and slews of
+c43_1's I0 by at most 0.15 % (0.34 ps) and the internal energies by at most
+0.05 %, at half the time of a run. These were single runs of ``run_point``
+at the slow corner on 2026-12-21 under two side states, at 0.0186 and
+2.5074 ns with 0.001 pF and at 0.3294 ns with 0.0234 pF. Ten steps an edge
+moved them by up to 0.6 %.
 
 ngspice in shared mode became slower with every deck that read the kit's
 ``.lib`` file again (0.08 s to 0.8 s per load over 250 loads), so the model

@@ -370,3 +370,134 @@ def test_liberty_lookup_fails_outside_and_on_bad_tables():
         liberty.delays_at(liberty.parse(LIBRARY), "x2", 0.1, 0.1)
     with pytest.raises(liberty.LibertyError, match="not all finite"):
         liberty.delays_at(liberty.parse(interpolated("0.0, 0.2", "0.0, 0.4", '"1, nan", "5, 11"')), "x2", 0.1, 0.1)
+
+
+def test_tie_just_past_the_margin_and_in_both_orders():
+    slow, twin, fast = (("A", 0),), (("A", 1),), (("A", 2),)
+    top = 1e-9
+    edge = top * (1 - char.TIE)
+    assert char.tied({slow: top, twin: edge, fast: edge * 0.999}) == [slow, twin]
+    assert char.tied({twin: edge, slow: top, fast: edge * 0.999}) == [slow, twin]
+    assert char.tied({slow: edge * 0.999, twin: top}) == [twin]
+    # a negative delay under a slow ramp ties downwards too
+    assert char.tied({slow: -1e-11, twin: -1e-11 * (1 + char.TIE) * 1.001}) == [slow]
+
+
+@pytest.mark.parametrize("measured, message", [({}, "no measured state"),
+                                               ({(("A", 0),): float("nan"), (("A", 1),): 1e-9}, "not all finite")])
+def test_tie_of_nothing_or_garbled_fails(measured, message):
+    with pytest.raises(char.CharError, match=message):
+        char.tied(measured)
+
+
+def test_merge_of_an_unmet_need_fails():
+    with pytest.raises(char.CharError, match="no state measured for fall"):
+        char.merge({"rise": [(("A", 0),)], "fall": []})
+    with pytest.raises(char.CharError, match="no arc"):
+        char.merge({})
+
+
+def counter_delays(cell, pin, slower):
+    """Delays in s of every arc, edge and side state of a counter input: states differ by 5 % steps, except
+    that a state with a high input that is its twin's low one lies 0.2 % away, as I2 and I3 of one half adder."""
+    found = {}
+    for number, arc in enumerate(char.arcs_of(cell)):
+        if arc.pin != pin:
+            continue
+        for rising in (True, False):
+            for rank, side in enumerate(arc.states):
+                twin = side.get("I3", 0) and not side.get("I2", 1)
+                step = rank if slower else len(arc.states) - rank
+                value = 1e-10 * (1 + 0.05 * step + 0.01 * number) * (1.002 if twin else 1.0)
+                if rising:
+                    value *= 1.01
+                found[(arc.output, arc.sense, rising, char.key_of(side))] = value
+    return found
+
+
+@pytest.mark.parametrize("slower", [True, False])
+def test_merge_of_a_counter_input_keeps_a_slowest_state_of_every_arc(slower):
+    cell = counter_cell()
+    for pin in cell.inputs:
+        delays = counter_delays(cell, pin, slower)
+        needs, measured = {}, {}
+        for arc in (arc for arc in char.arcs_of(cell) if arc.pin == pin):
+            for rising in (True, False):
+                name = (arc.output, arc.sense, rising)
+                measured[name] = {char.key_of(side): delays[name + (char.key_of(side),)] for side in arc.states}
+                needs[name] = char.tied(measured[name])
+        chosen = char.merge(needs)
+        assert 3 <= len(chosen) <= 4
+        for name, values in measured.items():
+            held = [key for key in chosen if key in values]
+            # the slowest state or one within the tie margin, and never one more than the margin below
+            assert max(values[key] for key in held) >= max(values.values()) * (1 - char.TIE)
+            assert char.slowest(values) in held or any(
+                values[key] >= values[char.slowest(values)] * (1 - char.TIE) for key in held)
+
+
+def test_merge_picks_the_slowest_of_unequal_states_in_both_orders():
+    cell = counter_cell()
+    arcs = [arc for arc in char.arcs_of(cell) if arc.pin == "I0"]
+    for reverse in (False, True):
+        needs, measured = {}, {}
+        for number, arc in enumerate(arcs):
+            for rising in (True, False):
+                order = list(reversed(arc.states)) if reverse else arc.states
+                values = {char.key_of(side): 1e-10 * (1 + 0.1 * rank) for rank, side in enumerate(order)}
+                measured[(arc.output, arc.sense, rising)] = values
+                needs[(arc.output, arc.sense, rising)] = char.tied(values)
+        chosen = char.merge(needs)
+        for values in measured.values():
+            assert char.slowest(values) in chosen
+
+
+def test_corner_candidates_in_both_orders():
+    first, twin, other = (("A", 0),), (("A", 1),), (("A", 2),)
+    measured = {first: 1.000e-9, twin: 0.999e-9, other: 0.9e-9}
+    assert char.corner_candidates(measured, [twin]) == [twin, other]
+    assert char.corner_candidates(measured, [first, other]) == [first, other]
+    measured = {first: 0.9e-9, twin: 0.999e-9, other: 1.000e-9}
+    assert char.corner_candidates(measured, [twin]) == [twin, first]
+    # every state tied: the chosen one alone
+    assert char.corner_candidates({first: 1e-9, twin: 1e-9}, [twin]) == [twin]
+
+
+def test_inner_tail_by_hand_and_just_past_the_full_tail():
+    light, heavy = char.LOADS[0], char.LOADS[-1]
+    settled = {0: 0.2e-9, len(char.LOADS) - 1: 4e-9}
+    assert char.inner_tail(settled, light) == pytest.approx(0.4e-9)
+    middle = (light + heavy) / 2
+    assert char.inner_tail(settled, middle) == pytest.approx(char.TAIL_FACTOR * 2.1e-9)
+    assert char.inner_tail(settled, heavy) == pytest.approx(8e-9)
+    # twice the settling past the full tail keeps the full tail
+    assert char.inner_tail({0: 0.2e-9, 4: 6e-9}, heavy) is None
+    just = char.full_tail(light) / char.TAIL_FACTOR
+    assert char.inner_tail({0: just * 0.999, 4: 6e-9}, light) is not None
+    assert char.inner_tail({0: just, 4: 6e-9}, light) is None
+    assert char.inner_tail({0: 0.0, 4: 0.0}, light) == char.LEAST_TAIL
+    with pytest.raises(char.CharError, match="outside the grid"):
+        char.inner_tail(settled, heavy * 1.01)
+    with pytest.raises(KeyError):
+        char.inner_tail({0: 0.2e-9}, light)
+
+
+def settling_case(end_level):
+    """xor2_1's A rises and falls with B low; X follows after 0.1 ns on a 0.2 ns ramp of its own and ends the
+    falling window at end_level of the supply."""
+    cell = char.Cell("xor2_1", ["A", "B"], ["X"], {"X": "A ^ B"}, 1.0, None)
+    times = numpy.linspace(0, 2e-9, 2001)
+    windows = ((0.0, 1e-9), (1e-9, 2e-9))
+    pin = numpy.where(times < 1e-9, 1.0, 0.0)
+    up = numpy.clip((times - 0.1e-9) / 0.2e-9, 0, 1)
+    down = 1 - numpy.clip((times - 1.1e-9) / 0.2e-9, 0, 1)
+    output = numpy.where(times < 1e-9, up, numpy.maximum(down, end_level))
+    vectors = {"time": times, "v(in_A)": pin, "v(out_X)": output}
+    return char.settling(cell, vectors, "A", {"B": 0}, windows, 1.0, 0.0)
+
+
+def test_settling_by_hand_and_just_past_the_band():
+    # 2 % of the swing is reached 0.1 + 0.98 x 0.2 ns into each window
+    assert settling_case(0.0) == pytest.approx(0.296e-9, abs=2e-12)
+    assert settling_case(char.SETTLED * 0.99) == pytest.approx(0.296e-9, abs=2e-12)
+    assert settling_case(char.SETTLED * 1.01) is None
