@@ -145,12 +145,19 @@ deck as lines.
      - 100
    * - fa_1
      - 3
-     - 12
-     - 311
-     - 300
+     - 10
+     - 269
+     - 250
+   * - c43_1, schematic netlist
+     - 4
+     - 19
+     - 507
+     - 475
 
-The run of this change took 523 runs for each corner and 267 s with both
-corners at once, against a budget of 12 minutes for each corner.
+These are the kept states and runs of the slow corner in the run of commit
+a95f552 that :doc:`budget` describes, 988 runs in 801 s against a budget of
+12 minutes for each corner. The runs that are neither leakage, search nor
+grid are states timed at the grid's corners only.
 
 Verilog delays
 --------------
