@@ -337,7 +337,11 @@ machine was 3 to 7.5 on eight cores.
      - 0.045
 
 The four cells took 13.4 minutes at the slow corner against the budget of 12,
-and c43_1 took 9.4 minutes against 19.1 by the procedure before. No inner
+and c43_1 took 9.4 minutes against 19.1 by the procedure before. The typical
+corner, run next at the same commit beside other work, took 996 runs in 746 s
+(12.4 minutes), of which c43_1 took 515 runs in 542 s (1.05 s a run, 19 of 32
+states kept), fa_1 269 runs in 150 s, ha_1 106 runs in 33 s and xor2_1 106
+runs in 21 s. No inner
 point needed the full tail again. c43_1 keeps 4 to 5 states an input, not the
 3 that cover its arcs, because the slowest state at a corner of the grid often
 differs from the one at the middle point. The old procedure timed the two
