@@ -117,7 +117,10 @@ c43_1's I0 by at most 0.15 % (0.34 ps) and the internal energies by at most
 0.05 %, at half the time of a run. These were single runs of ``run_point``
 at the slow corner on 2026-12-21 under two side states, at 0.0186 and
 2.5074 ns with 0.001 pF and at 0.3294 ns with 0.0234 pF. Ten steps an edge
-moved them by up to 0.6 %.
+moved them by up to 0.6 %. At the heaviest load the change is greater. In
+the slow corner's run of :doc:`budget`, the c43_1 arc from I2 to X3, which has
+a single state, lies 1.0 % under the run of the earlier procedure at
+0.3294 ns and 0.3 pF, and no delay of c43_1 lies more than 1.4 % under it.
 
 ngspice in shared mode became slower with every deck that read the kit's
 ``.lib`` file again (0.08 s to 0.8 s per load over 250 loads), so the model

@@ -65,7 +65,7 @@ TIE = 0.01
 MAX_RUNS = 1400
 # printed points of one transient, and the step limit: a share of the fastest output edge that the load
 # allows, because a lightly loaded output switches fast even under a slow input ramp. 15 steps an edge
-# moved c43_1's delays and slews by 0.15 % at the most against 30, at half the cost
+# moved c43_1's delays against 30 by up to 0.15 % at light loads and 1 % at the heaviest, at half the cost
 POINTS = 600
 STEPS_PER_EDGE = 15
 STEP_MARGIN = 0.03e-9
