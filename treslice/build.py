@@ -1,8 +1,6 @@
 import argparse
-import itertools
 import re
 import sys
-from dataclasses import dataclass, field
 from pathlib import Path
 
 import gdstk
@@ -62,8 +60,6 @@ def logic_cell(module):
     circuit = module.circuit()
     nets = sorted(net for net in circuit.nets() if net not in ("VDD", "VSS"))
     pins = list(circuit.outputs) + list(circuit.inputs)
-    if hasattr(module, "parts"):
-        return views(module, circuit, *side_by_side(module, circuit, nets, pins))
     stages = module.stages(circuit)
 
     # of the placements that route in the fewest sites, the one with the least metal
@@ -85,14 +81,14 @@ def logic_cell(module):
             break
         sites = min(stack.sites for stack in stacks) + 1
     if not routed:
-        summary = failure_summary(failures)
+        kinds = {}
+        for failure in failures:
+            kind = re.sub(r"^cell \S+: |( near| at| after| by| in| for)\b.*$|nets \S+ and \S+ ", "", failure)
+            kinds[kind] = kinds.get(kind, 0) + 1
+        summary = ", ".join(f"{count} {kind}" for kind, count in sorted(kinds.items(), key=lambda item: -item[1]))
         raise router.RouteError(f"cell {module.NAME}: none of {len(failures)} placements and pin choices routes "
                                 f"({summary}); the first said: {failures[0]}")
     _, _, _, shapes, routing, stack, grid = min(routed, key=lambda item: item[:3])
-    return views(module, circuit, shapes, routing, stack, grid)
-
-
-def views(module, circuit, shapes, routing, stack, grid):
     directions = {pin: "INPUT" for pin in circuit.inputs}
     directions.update({pin: "OUTPUT" for pin in circuit.outputs})
     directions.update({"VDD": "INOUT", "VSS": "INOUT"})
@@ -108,191 +104,6 @@ def views(module, circuit, shapes, routing, stack, grid):
         "stack": stack,
         "metal2": drawer.metal2_report(grid, routing),
     }
-
-
-def failure_summary(failures):
-    kinds = {}
-    for failure in failures:
-        kind = re.sub(r"^cell \S+: |( near| at| after| by| in| for)\b.*$|nets \S+ and \S+ ", "", failure)
-        kinds[kind] = kinds.get(kind, 0) + 1
-    return ", ".join(f"{count} {kind}" for kind, count in sorted(kinds.items(), key=lambda item: -item[1]))
-
-
-@dataclass
-class Part:
-    """Stages of a side-by-side cell. A part routed alone has the nets that it shares with other parts
-    on its own tracks nearest the side given for each (leaving), and keeps its routes in the cell."""
-    stages: list
-    alone: bool = False
-    leaving: dict = field(default_factory=dict)
-    sites: int = 1
-
-    def columns(self):
-        return [column for stage in self.stages for column in stage]
-
-
-PADDING = 4
-
-
-def side_by_side(module, circuit, nets, pins):
-    """A cell of parts placed left to right. Each part marked alone is routed on its own, with an output
-    pin on the track that the cell's pitch gives it, and every other net is routed in the whole cell
-    around the routes of those parts, which stay as they are. Empty sites before a part that holds an
-    output move that output onto its track."""
-    name = module.NAME
-    parts = module.parts(circuit)
-    free = [index for index, part in enumerate(parts) if not part.alone]
-    if len(free) != 1:
-        raise prim.LayoutError(f"cell {name}: a side-by-side cell needs exactly one part routed in the cell")
-    free = free[0]
-    stacks = {}
-    for index, part in enumerate(parts):
-        if part.alone:
-            stacks[index] = prim.place(name, circuit, part.columns(), part.sites, ())
-    routed = {}
-
-    def alone(index, tracks):
-        key = (index, tuple(sorted(tracks.items())))
-        if key not in routed:
-            try:
-                routed[key] = route_alone(name, circuit, parts[index], stacks[index], nets, pins, tracks)
-            except (router.RouteError, prim.LayoutError) as error:
-                routed[key] = error
-        return routed[key]
-
-    failures = []
-    own_outputs = [pin for pin in circuit.outputs if pin in nets_of(parts[free])]
-    holder = {pin: index for index in stacks for pin in circuit.outputs if pin in nets_of(parts[index])}
-    if len(holder) > 1 or any(index < free for index in holder.values()):
-        raise prim.LayoutError(f"cell {name}: a side-by-side cell has at most one output in a part routed "
-                               "alone, right of the part routed in the cell")
-    candidates = placer.placements(name, circuit, parts[free].stages, 1, outputs=own_outputs,
-                                   stage_gap=getattr(module, "STAGE_GAP", 0))
-    pitch = frame.SLICE_PITCH_TRACKS * frame.M2_PITCH
-    for stack in candidates[:PLACEMENT_TRIES]:
-        pieces = [stack if index == free else stacks[index] for index in range(len(parts))]
-        origins = list(itertools.accumulate([0] + [piece.width for piece in pieces]))
-        # every first track that puts the free part's outputs within two tracks of their drains
-        choices = []
-        for first in frame.inner_tracks(sum(piece.sites for piece in pieces) + PADDING):
-            tracks = {pin: first + pitch * k for k, pin in enumerate(circuit.outputs)}
-            far = sum(abs(tracks[pin] - origins[free] - prim.drain_centre(stack.terminals, pin)) for pin in own_outputs)
-            if all(abs(tracks[pin] - origins[free] - prim.drain_centre(stack.terminals, pin)) <= 2 * frame.M2_PITCH
-                   for pin in own_outputs):
-                choices.append((far, first, tracks))
-        for _, _, tracks in sorted(choices):
-            trials = [(0, tracks, {})]
-            for pin, index in holder.items():
-                trials = []
-                piece = stacks[index]
-                for local in frame.inner_tracks(piece.sites):
-                    padding, rest = divmod(tracks[pin] - local - origins[index], frame.SITE_WIDTH)
-                    if rest == 0 and 0 <= padding <= PADDING:
-                        trials.append((padding, tracks, {index: {pin: local}}))
-            for padding, tracks, fixed in sorted(trials, key=lambda trial: trial[0]):
-                placed = list(pieces)
-                if padding:
-                    placed.insert(free + 1, prim.Stack([], frame.cell_width(padding), padding, [], []))
-                where = list(itertools.accumulate([0] + [piece.width for piece in placed]))
-                results, error = {}, None
-                for position, piece in enumerate(placed):
-                    index = next((i for i in stacks if stacks[i] is piece), None)
-                    if index is None:
-                        continue
-                    result = alone(index, fixed.get(index, {}))
-                    if isinstance(result, Exception):
-                        error = str(result)
-                        break
-                    results[index] = (result, where[position], sum(len(p.columns) for p in placed[:position]))
-                if error:
-                    failures.append(error)
-                    continue
-                whole = prim.side_by_side(name, placed)
-                try:
-                    grid = router.Grid(name, whole, nets, pins, tracks, metal2_levels=True)
-                    seeds, frozen = part_seeds(name, grid, parts, results)
-                    routing = router.Router(grid).route(seeds, frozen)
-                    shapes = drawer.draw(name, whole, grid, routing)
-                except (router.RouteError, prim.LayoutError) as error:
-                    failures.append(str(error))
-                    continue
-                return shapes, routing, whole, grid
-    raise router.RouteError(f"cell {name}: none of {len(failures)} placements, paddings and pin choices routes "
-                            f"({failure_summary(failures)}); the first said: "
-                            f"{failures[0] if failures else 'no placement'}")
-
-
-def nets_of(part):
-    return {net for column in part.columns() for device in (column.nmos, column.pmos) if device
-            for net in (device.drain, device.source, device.gate)}
-
-
-def route_alone(name, circuit, part, stack, nets, pins, fixed):
-    """One part on its own: its outputs on the tracks given, each net it shares on the free track nearest
-    its side."""
-    here = {terminal.net for terminal in stack.terminals}
-    own_pins = [pin for pin in pins if pin in here] + list(part.leaving)
-    inner = [x for x in frame.inner_tracks(stack.sites) if x not in fixed.values()]
-    lefts = [net for net in part.leaving if part.leaving[net] == "left"]
-    rights = [net for net in part.leaving if part.leaving[net] == "right"]
-    failures = []
-    for left_order in itertools.permutations(lefts):
-        for right_order in itertools.permutations(rights):
-            tracks = dict(fixed)
-            tracks.update(zip(left_order, inner))
-            tracks.update(zip(right_order, inner[::-1]))
-            if len(set(tracks.values())) < len(tracks):
-                raise prim.LayoutError(f"cell {name}: a part of {stack.sites} sites has too few tracks for its pins")
-            # without horizontal Metal2 first, which leaves both levels free for the cell's joins
-            for levels in (False, True) if placer.metal2_levels_needed(stack) else (False,):
-                try:
-                    grid = router.Grid(name, stack, nets, own_pins, tracks, metal2_levels=levels)
-                    routing = router.Router(grid).route()
-                    drawer.draw(name, stack, grid, routing)
-                except (router.RouteError, prim.LayoutError) as error:
-                    failures.append(str(error))
-                    continue
-                return stack, grid, routing
-    raise router.RouteError(f"cell {name}: a part of {stack.sites} sites does not route on its own; "
-                            f"the first try said: {failures[0]}")
-
-
-def part_seeds(name, grid, parts, results):
-    """The routes of every part routed alone, moved to its place in the cell. A net that stays inside its
-    part is frozen, and a net that leaves keeps its route up to the Metal1 under its leaving track."""
-    edges = {frozenset(key): item for item, key in enumerate(grid.keys) if item >= grid.node_count}
-    seeds, frozen = {}, set()
-    for index, ((stack, own, routing), origin, first) in sorted(results.items()):
-        leaving = parts[index].leaving
-
-        def moved(key):
-            if key[0] in ("m1", "m2"):
-                return (key[0], key[1] + origin, key[2])
-            if key[0] == "pad":
-                return ("pad", key[1] + first, key[2], key[3])
-            if key[1] in leaving:
-                return ("m1", key[2] + origin, key[3])
-            return ("pin", key[1], key[2] + origin, key[3])
-
-        for net, items in routing.nets.items():
-            found = set()
-            for item in items:
-                key = own.keys[item]
-                if item < own.node_count:
-                    target = grid.ids.get(moved(key))
-                else:
-                    ends = frozenset((moved(key[0]), moved(key[1])))
-                    if len(ends) == 1:
-                        continue
-                    target = edges.get(ends)
-                if target is None:
-                    raise router.RouteError(f"cell {name}: the route of {net} in a part routed alone has "
-                                            f"{key}, which the cell's grid lacks")
-                found.add(target)
-            seeds.setdefault(net, []).append(found)
-            if net not in leaving:
-                frozen.add(net)
-    return seeds, frozen
 
 
 def path_delays(cell, path=None):

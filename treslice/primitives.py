@@ -280,26 +280,6 @@ class Stack:
     terminals: list
     columns: list
     order: tuple = ()
-    # column indices after which a part of a side-by-side cell ends, never shared diffusion
-    seams: frozenset = frozenset()
-
-
-def side_by_side(name, stacks):
-    """One stack of parts placed left to right, each keeping its own x positions and edge margins."""
-    gates, terminals, columns, seams = [], [], [], set()
-    origin = 0
-    for stack in stacks:
-        gates += [x + origin for x in stack.gates]
-        terminals += [Terminal(t.net, t.kind, t.x + origin, t.row, t.width) for t in stack.terminals]
-        columns += stack.columns
-        seams |= {index + len(columns) - len(stack.columns) for index in stack.seams}
-        seams.add(len(columns) - 1)
-        origin += stack.width
-    seams.discard(len(columns) - 1)
-    if not columns:
-        raise LayoutError(f"cell {name}: no part to place")
-    return Stack(gates, origin, origin // frame.SITE_WIDTH, terminals, columns,
-                 tuple(stack.order for stack in stacks), frozenset(seams))
 
 
 def place(name, circuit, columns, min_sites=1, outputs=(), widen=None):
@@ -458,10 +438,6 @@ def active_shapes(stack):
             right = x + GATE_TO_CONT + CONT_TO_ACTIV_END
             before = stack.columns[index - 1][1][row] if index > 0 else None
             after = stack.columns[index + 1][1][row] if index + 1 < len(stack.columns) else None
-            if index - 1 in stack.seams:
-                before = None
-            if index in stack.seams:
-                after = None
             if before and before[1] == sides[row][0]:
                 left = step(stack.gates[index - 1], x, stack.columns[index - 1][0].device(row).width, device.width)
             if after and after[0] == sides[row][1]:

@@ -362,34 +362,21 @@ class Router:
     def __init__(self, grid):
         self.grid = grid
 
-    def route(self, seeds=None, frozen=()):
-        """seeds maps a net to pieces of route that it keeps in every pass, each from a part routed on its
-        own for example, and the net joins them; a frozen net keeps its pieces alone and is never routed
-        again."""
+    def route(self):
         grid = self.grid
-        seeds = {net: [set(piece) for piece in pieces] for net, pieces in (seeds or {}).items()}
-        for net in frozen:
-            if net not in seeds:
-                raise RouteError(f"cell {grid.cell}: net {net} is frozen but has no seed")
         order = sorted(grid.nets, key=grid.span)
         terminals = {net: grid.terminals(net) for net in order}
         history = [0.0] * len(grid.shapes)
         users = [set() for _ in grid.shapes]
         routes = {}
-        for net in frozen:
-            routes[net] = set().union(*seeds[net])
-            for item in routes[net]:
-                users[item].add(net)
         present = FIRST_PRESENT
         clashes = []
         for passes in range(1, MAX_PASSES + 1):
             for net in order:
-                if net in frozen:
-                    continue
                 if net in routes:
                     for item in routes[net]:
                         users[item].discard(net)
-                routes[net] = self._route_net(net, terminals[net], history, users, present, seeds.get(net))
+                routes[net] = self._route_net(net, terminals[net], history, users, present)
                 for item in routes[net]:
                     users[item].add(net)
             clashes = self._clashes(routes, users)
@@ -412,7 +399,7 @@ class Router:
                             found.append((net, other_net, item, other))
         return found
 
-    def _route_net(self, net, terminals, history, users, present, seed=None):
+    def _route_net(self, net, terminals, history, users, present):
         grid = self.grid
         memo = {}
 
@@ -427,22 +414,11 @@ class Router:
 
         if len(terminals) < 2 and net not in grid.pins:
             raise RouteError(f"cell {grid.cell}: net {net} has one terminal and no pin")
-        if seed:
-            # the first piece starts the tree, the others are terminals, and so is every terminal none reaches
-            pieces = [sorted(item for item in piece if item < grid.node_count) for piece in seed]
-            covered = set().union(*seed)
-            start = pieces[0]
-            terminals = pieces + [nodes for nodes in terminals if not set(nodes) & covered]
-            tree = set(seed[0])
-            sources = {node: 0.0 for node in start}
-        else:
-            start = [node for node in terminals[0] if cost(node) is not None]
-            tree = set()
-            sources = {node: cost(node) for node in start}
+        start = [node for node in terminals[0] if cost(node) is not None]
+        tree = set()
+        sources = {node: cost(node) for node in start}
         left = [set(nodes) for nodes in terminals[1:]]
         if not left:
-            if seed:
-                return tree
             best = min(sources, key=lambda node: (sources[node], node))
             return {best}
         while left:
@@ -454,9 +430,6 @@ class Router:
                                  f"to {len(left)} more of its terminals")
             tree.update(path)
             left = [nodes for nodes in left if not nodes & tree]
-            for piece in seed or ():
-                if piece & tree:
-                    tree |= piece
             sources = {item: 0.0 for item in tree if item < grid.node_count}
         return tree
 

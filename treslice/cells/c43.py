@@ -1,4 +1,5 @@
 from ..circuit import Circuit, Device
+from ..placer import Fixed
 from ..primitives import Column
 from . import xor2
 
@@ -12,6 +13,10 @@ FUNCTIONS = {
 # the nand2 of each half adder; every other stage at the _1 drive
 NAND_NMOS = 640
 NAND_PMOS = 840
+
+# the build starts here, with room between the stages for the nets that pass them
+SITES = 46
+STAGE_GAP = 480
 
 
 def half_adder(a, b, first, tag):
@@ -67,31 +72,12 @@ def columns(cell, numbers):
 
 
 def stages(cell):
+    # the half adders at the ends in orders that route with their carry and sum leaving towards the middle
     return [
-        columns(cell, range(1, 6)),
+        Fixed(columns(cell, (1, 2, 5, 4, 3))),
         columns(cell, (17, 18)),
         columns(cell, (19, 20, 21, 22)),
         columns(cell, (16,)),
-        columns(cell, range(11, 16)),
-        columns(cell, range(6, 11)),
-    ]
-
-
-# the half adders at the ends and the weight-1 xor2 are routed on their own, each with the nets that it
-# shares on the tracks next to its neighbours; the weight-2 stage between them is routed in the cell
-HALF_ADDER_SITES = 9
-XOR_SITES = 11
-
-
-def parts(cell):
-    from ..build import Part
-    from ..placer import Fixed
-    return [
-        Part([Fixed(columns(cell, (1, 2, 5, 4, 3)))], alone=True, leaving={"c1b": "right", "s1b": "right"},
-             sites=HALF_ADDER_SITES),
-        Part([columns(cell, (17, 18)), columns(cell, (19, 20, 21, 22)), columns(cell, (16,))]),
-        Part([Fixed(columns(cell, (15, 14, 13, 11, 12)))], alone=True,
-             leaving={"s1b": "left", "nor": "left", "s2b": "right"}, sites=XOR_SITES),
-        Part([Fixed(columns(cell, (6, 7, 8, 9, 10)))], alone=True, leaving={"c2b": "left", "s2b": "left"},
-             sites=HALF_ADDER_SITES),
+        Fixed(columns(cell, (15, 14, 13, 11, 12))),
+        Fixed(columns(cell, (6, 7, 8, 9, 10))),
     ]
