@@ -12,12 +12,12 @@ Netlist
 -------
 
 ``make netlist`` writes the netlist with
-``python -m treslice.tree --width 8 --counters fa,ha --buffer sg13g2_buf_4
+``python -m treslice.tree --width 8 --counters c43,fa,ha --buffer sg13g2_buf_4
 --spares xor2_1,ha_1,fa_1``, and ``block/mult8/mult8.v`` is the committed
 copy that signoff's ``rebuilt`` compares with it. The counter set holds the
-counters that are drawn, so the compressor plan equals Dadda's plan here
-(4 stages, 42 counters). The cells that the plan's block needs and that are
-not drawn yet have stand-ins from the kit.
+counters that are drawn, and the compressor plan with them takes 4 stages and
+42 counters, as Dadda's does (see :doc:`tree`). The cells that the plan's
+block needs and that are not drawn yet have stand-ins from the kit.
 
 .. list-table::
    :header-rows: 1
@@ -33,11 +33,11 @@ not drawn yet have stand-ins from the kit.
      - 64 sg13g2_and2_1
      -
    * - reduction tree
-     - 35 fa_1, 7 ha_1 in 4 stages
-     - c73_1, c53_1 and c43_1 of the compressor plan
+     - 3 c43_1, 31 fa_1 and 8 ha_1 in 4 stages
+     - c73_1 and c53_1 of the compressor plan
    * - final adder
-     - 13 fa_1 and 1 ha_1 as a ripple adder; ``p[0]`` and ``p[15]`` are
-       wired
+     - 1 ha_1, 13 fa_1 and the xor2_1 of column 15 as a ripple adder;
+       ``p[0]`` is wired
      - fa_2 on the carry chain
    * - spare group
      - one xor2_1, ha_1 and fa_1, each with its inputs held low by its own
@@ -47,8 +47,8 @@ not drawn yet have stand-ins from the kit.
      - ``tap`` from the tap script, ``fill_1`` in every gap
      -
 
-Column 15 of the 8 x 8 plan holds a single bit, so the plan uses no xor2_1,
-and the spare group places one so that the block holds every drawn row cell.
+With c43 in the set, column 15 of the plan holds two bits, so the ripple
+adder ends in an xor2_1. The spare group keeps its xor2_1, ha_1 and fa_1.
 
 Flow
 ----
@@ -111,7 +111,7 @@ non-zero on a finding or on an input it cannot read.
      - every instance of the planner's netlist is in the final netlist under
        its own name and cell and is placed as that cell in the final DEF, no
        library cell was added, and every drawn row cell (xor2_1, ha_1, fa_1,
-       tap, fill_1) is in the block. The kit's cells that the flow adds are
+       c43_1, tap, fill_1) is in the block. The kit's cells that the flow adds are
        allowed.
    * - ``python -m treslice.gatesim``
      - every one of the 65,536 operand pairs on the routed netlist
@@ -138,9 +138,10 @@ yet (design review B1), so the block's drc and lvs gate CI.
 Results
 -------
 
-The figures come from ``make block`` in the clean-clone CI run of commit
-f9422d9 on 2026-12-20 (``build/block/report.txt``, committed as
-``block/mult8/report.txt``), and from ``signoff run`` in the same run.
+The figures come from ``make block`` at commit 657dea9 with the views and
+Liberty of this issue on 2026-12-21 (``build/block/report.txt``, committed as
+``block/mult8/report.txt``), and from ``signoff run`` in the clean-clone CI
+run named in :doc:`budget`, which gave the same report.
 
 .. list-table::
    :header-rows: 1
@@ -150,18 +151,22 @@ f9422d9 on 2026-12-20 (``build/block/report.txt``, committed as
      - plan
      - final netlist
      - placed
+   * - c43_1
+     - 3
+     - 3
+     - 3
    * - fa_1
-     - 49
-     - 49
-     - 49
+     - 45
+     - 45
+     - 45
    * - ha_1
-     - 9
-     - 9
-     - 9
+     - 10
+     - 10
+     - 10
    * - xor2_1
-     - 1
-     - 1
-     - 1
+     - 2
+     - 2
+     - 2
    * - tap
      -
      -
@@ -169,7 +174,7 @@ f9422d9 on 2026-12-20 (``build/block/report.txt``, committed as
    * - fill_1
      -
      -
-     - 1677
+     - 1615
    * - sg13g2_and2_1
      - 64
      - 64
@@ -183,17 +188,15 @@ f9422d9 on 2026-12-20 (``build/block/report.txt``, committed as
      - 3
      - 3
 
-The 142 cells of the netlist cover 3178.8 um² of the 6401.2 um² core
-(49.7 %), and the flow reports 52.5 % with the taps. The detailed router
-ended its passes with 20, 2, 7 and 0 violations, found an access point for
-every pin, and laid 3788 um of wire (1857 um on Metal2, 1845 um on Metal3,
-86 um on Metal4) with 663 vias. signoff's ``routed`` found no DRC violation
-in the kit's deck, matched 1986 devices in LVS, and found every drawn row
-cell in the block. The deck's chip-wide density rules are not counted in
-this check and wait for ``make shuttle``. The gate-level run gave 65,536
-products with none wrong, and the copy with one partial product tied low
-gave 16,384 wrong. The worst tie distance was 7.28 um for an NMOS and
-7.35 um for a PMOS, both in fa_1 instances next to a tap.
+The 143 cells of the netlist cover 3291.3 um² of the 6401.2 um² core
+(51.4 %), and the flow reports 54.2 % with the taps. The detailed router
+ended its passes with 20, 6, 8 and 0 violations and laid 3970 um of wire with
+711 vias. The gate-level run gave 65,536 products with none wrong, and the
+copy with one partial product tied low gave 16,384 wrong. The worst tie
+distance was 7.28 um for an NMOS and 7.35 um for a PMOS, both in c43_1
+instances. The block with fa and ha alone (commit f9422d9) had
+142 cells on 3178.8 um², 3788 um of wire and 663 vias, and routed with 20,
+2, 7 and 0 violations.
 
 Before xor2_1's X pin was moved into the Metal2 band, the first routed block
 showed one DRC finding, M2.b at (32.64, 56.88) um, between the spare
@@ -208,24 +211,23 @@ review P1). With the pin in the band that finding is gone.
      - typ_1p20V_25C
      - slow_1p08V_125C
    * - worst slack (ns)
-     - 2.109
-     - 0.388
+     - 1.927
+     - 0.074
    * - critical path (ns)
-     - 2.892
-     - 4.613
+     - 3.073
+     - 4.926
 
-The critical path at typ runs from ``b[3]`` through its sg13g2_buf_4, the
-partial product ``u_pp_1_3``, a half adder and two full adders of the tree
-and the final adder's carry chain from ``u_add_4`` to ``u_add_14`` into
-``p[14]``, 16 cells in all. The planner's estimate of the same plan (see
-:doc:`tree`) is 3404.2 ps through its 14 counters, because it takes every
-cell at the bench point of 0.0234 pF, where the block's slice outputs carry
-0.010 to 0.026 pF. As a hand check, the cell and wire delays that
-``report_checks`` lists add up to the reported arrival of 2.8915 ns
-(16 cells 2.8614 ns, wires 0.0104 ns, input 0.0196 ns), and the fa_1 arc
-``u_add_7`` CI to CO falling, at its input slew of 0.0576 ns and load of
-0.0117 pF, interpolates in the typical Liberty to 0.1705 ns against
-OpenSTA's 0.1700 ns.
+The critical path at typ runs from ``b[5]`` through its sg13g2_buf_4, the
+partial product ``u_pp_1_5``, the c43_1 ``u_s1_w6_c0`` (0.356 ns), three
+full adders of the tree and the final adder's carry chain from ``u_add_6`` to
+``u_add_14`` into the xor2_1 ``u_add_15`` and ``p[15]``, 16 cells in all.
+The cell delays that ``report_checks`` lists add up to 3.049 ns of the
+3.073 ns arrival, and the rest is wire and input delay. With fa and ha alone
+the path was 2.892 ns at typ and 4.613 ns at slow, so c43_1 in the tree's
+first stage costs 0.18 ns at typ and 0.31 ns at slow, and the planner's
+estimate ranks the two plans the same way (3637.5 ps against 3400.1 ps, see
+:doc:`tree`). Power at typ with every input at activity 0.5 is 1822.4 uW,
+against 1717.3 uW with fa and ha alone.
 
 .. list-table::
    :header-rows: 1
@@ -234,19 +236,19 @@ OpenSTA's 0.1700 ns.
    * - flow stage
      - elapsed (s)
    * - synthesis (the netlist copied)
-     - 1.1
+     - 1.4
    * - floorplan, taps and power grid
-     - 2.2
+     - 2.9
    * - placement
-     - 3.9
+     - 4.8
    * - clock tree (nothing to build)
      - 6.4
    * - routing
-     - 39.0
+     - 49.6
    * - finish
-     - 8.2
+     - 8.9
    * - whole run of the flow, with its start-up
-     - 103
+     - 127
 
 Comparison with the kit-only block
 ----------------------------------
@@ -264,38 +266,39 @@ SDC. Its figures come from ``make kit-block`` at commit ce029e7 and
      - library block
      - kit-only block
    * - cells
-     - 142
+     - 143
      - 524
    * - cell area (um²)
-     - 3178.8
+     - 3291.3
      - 5170.2
    * - utilisation of the same core
-     - 49.7 %
+     - 51.4 %
      - 80.8 %
    * - detailed route violations per pass
-     - 20, 2, 7, 0
+     - 20, 6, 8, 0
      - 291, 106, 104, 0
    * - wire length, vias
-     - 3788 um, 663
+     - 3970 um, 711
      - 8658 um, 3148
    * - critical path at typ (ns)
-     - 2.892
+     - 3.073
      - 2.896
    * - critical path at slow (ns)
-     - 4.613
+     - 4.926
      - 4.562
    * - total power at typ, input activity 0.5 (uW)
-     - 1717.3
+     - 1822.4
      - 2327.5
    * - whole flow (s)
-     - 103
+     - 127
      - 489
 
-The library's block takes 61 % of the kit-only block's cell area and 74 % of
-its power at the same critical path at typ, and is 1.1 % slower at slow. The
-power figures come from OpenSTA's propagated activity, which counts every
-glitch as a full transition (see :doc:`kit_block`), so they rank the two
-blocks and are not a prediction of either. The kit-only block routed on the
-platform's 0.42 um Metal2 tracks and the library's block on the 0.48 um
-tracks of ``tracks.tcl``, and the kit-only block's routing took most of its
-run, mostly in pin access.
+The library's block takes 64 % of the kit-only block's cell area and 78 % of
+its power, and is 6.1 % slower at typ and 8.0 % slower at slow. With fa and
+ha alone it was as fast as the kit-only block at typ (2.892 against
+2.896 ns). The power figures come from OpenSTA's propagated activity, which
+counts every glitch as a full transition (see :doc:`kit_block`), so they rank
+the two blocks and are not a prediction of either. The kit-only block routed
+on the platform's 0.42 um Metal2 tracks and the library's block on the
+0.48 um tracks of ``tracks.tcl``, and the kit-only block's routing took most
+of its run, mostly in pin access.

@@ -353,8 +353,71 @@ gap of the same kind at that point, 2.243 ns with the other inputs low against
 1.568 ns with I1 and I3 high, a state tied for the slowest at the middle
 point.
 
+The drawn c43_1
+^^^^^^^^^^^^^^^
+
+The first characterisation of the drawn c43_1 ran on 2026-12-21 at commit
+657dea9 as ``python -m treslice.char --out build/lib``, both corners at once,
+on the netlists that ``signoff extract signoff/treslice.toml`` wrote for the
+four cells. ``signoff run --only drc,abutment,lvs,pex,lef,original,spec``
+ran beside it, with its versus_kit bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 14 16 16 18
+
+   * - cell
+     - transistors
+     - kept states
+     - runs, typ / slow
+     - seconds, typ / slow
+     - s a run, typ / slow
+   * - xor2_1
+     - 10
+     - 4 of 4
+     - 106 / 106
+     - 23 / 23
+     - 0.21 / 0.22
+   * - ha_1
+     - 16
+     - 4 of 4
+     - 106 / 106
+     - 27 / 32
+     - 0.26 / 0.30
+   * - fa_1
+     - 28
+     - 10 of 12
+     - 269 / 269
+     - 140 / 148
+     - 0.52 / 0.55
+   * - c43_1
+     - 44
+     - 17 of 32
+     - 481 / 473
+     - 470 / 482
+     - 0.98 / 1.02
+   * - all four
+     -
+     -
+     - 962 / 954
+     - 660 / 685
+     -
+
+Both corners took 686 s, 11.4 minutes, within the budget of 12 minutes a
+corner. The drawn c43_1 costs 0.022 to 0.023 s a run for each transistor,
+less than its schematic stand-in, and keeps 17 of its 32 states.
+
 Projection
 ^^^^^^^^^^
+
+At 0.023 s a run for each transistor and 4.25 kept states an input as in the
+drawn c43_1, c53_1 (88 transistors, 5 inputs) would take about 21 kept
+states, 570 runs and 2.0 s a run, about 19 minutes a corner, and c73_1
+(136 transistors, 7 inputs) about 900 runs at 3.1 s, about 47 minutes. The
+library with c53_1 would take about 30 minutes a corner against the budget of
+12, and CI on two cores with it about 19 minutes longer than the two-core
+run of this version, FILL_TWO_CORE. The projection of the schematic run
+follows.
 
 At 0.025 s a run for each transistor and 4.75 kept states an input as in
 c43_1, c53_1 (88 transistors, 5 inputs) would take about 24 kept states, 650

@@ -1,7 +1,7 @@
 Cells
 =====
 
-The drawn cells are three logic cells, xor2_1, ha_1 and fa_1, and the two
+The drawn cells are four logic cells, xor2_1, ha_1, fa_1 and c43_1, and the two
 cells that complete a row, tap and fill_1. All five use the slice frame, and
 the logic cells are placed and routed as :doc:`generation` describes.
 
@@ -219,6 +219,11 @@ rising with A low, 205.3 ps against the kit's 202.9 ps at typ, and the
 energy that it adds is mostly in the input buffers (8.92 against 8.77 fJ per
 vector at typ), which drive the longer A and B. The delay is nearer the
 limit and the energy farther from it, and neither meets it.
+
+The A pin then moved 0.05 um up, from 1.24 to 2.08 um to 1.29 to 2.13 um, when
+pins were kept out of the horizontal Metal2 levels (:doc:`generation`). The
+``spec`` check at commit 657dea9 gives 1.0117 and 1.0125 in delay and 1.0181
+and 1.0208 in energy for that layout.
 
 Wiring study
 ~~~~~~~~~~~~
@@ -751,6 +756,122 @@ low, both take about the same time (249.1 against 249.3 ps at typ).
      - input
      - Metal2
      - 1.92
+   * - VDD
+     - inout
+     - Metal1
+     - top rail
+   * - VSS
+     - inout
+     - Metal1
+     - bottom rail
+
+c43_1
+-----
+
+c43_1 counts the ones among I0 to I3 into X3 X2 X1, the most significant
+first, so four ones give 100 (``treslice/cells/c43.py``, 44 transistors). It
+is drawn as two half adders and a parallel-add stage. Each half adder keeps
+its carry and sum inverted: a NAND2 gives c1b = not(I0·I1), and an OAI21 on
+I0, I1 and c1b gives s1b = not((I0 + I1)·c1b), which is the inverted sum.
+The second half adder gives c2b and s2b from I2 and I3 the same way. Every
+gate is static CMOS, inputs reach gates only, and every node that leaves a
+gate is restored.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 28 34 18
+
+   * - stage
+     - devices
+     - function
+     - widths NMOS / PMOS (um)
+   * - half adders
+     - MN1 to MN10, MP1 to MP10
+     - c1b, s1b from I0, I1 and c2b, s2b from I2, I3
+     - NAND2 0.64 / 0.84, OAI21 0.74 / 1.12
+   * - weight 1
+     - MN11 to MN15, MP11 to MP15
+     - the NOR2 and AOI21 of xor2_1 on s1b and s2b: t = not(s1b + s2b) = s1·s2
+       and X1 = s1 xor s2
+     - 0.55 / 0.84, 0.74 / 1.12
+   * - weight 2
+     - MN16 to MN22, MP16 to MP22
+     - tb = not t, X3 = not(c1b + c2b), X2 = not(X3 + c1b·c2b·tb)
+     - 0.74 / 1.12
+
+The weight-2 stage of the plan is a full adder on the two carries c1 and c2
+and on t, the carry of the weight-1 half adder. Its three inputs never hold
+three ones, because c1 and c2 both high means four ones and s1 = s2 = 0, and
+t is never high with a carry, because a carry clears its own half adder's sum.
+So the full adder reduces to X3 = c1·c2 and X2 = (c1 + c2 + t)·not X3, which
+is the AOI31 above with X3 as one of its inputs. ``test_counter_weight_two``
+in ``tests/test_circuit.py`` runs all 16 input vectors through the switch-level
+model and finds (c1, c2, t) only in the five states 000, 100, 010, 001 and
+110, and ``test_counter_counts`` checks X3 X2 X1 for each of them.
+
+The cell is one slice of 46 sites (22.08 x 3.78 um, 83.462 um² of placement
+area), under the specification's limit of 52 sites (94.3488 um², the kit
+composition) and over the stretch goal of 26 sites (47.1744 um²). Its stages
+are placed in this order: the first half adder, the NOR2 of X3, the AOI31 of
+X2, the inverter of tb, the weight-1 xor2 and the second half adder. The half
+adders and the xor2 keep orders given by the cell module, because the
+orders that the placer picks did not route. Each half adder's order is one
+that routed on its own in 9 sites with its carry and sum on the two tracks
+next to the middle of the cell, and the xor2 has X1's drain at its left, next
+to X2. There is 0.48 um of room between stages (``STAGE_GAP``). The router
+uses 26 pieces of horizontal Metal2 (12.48 um) on the two levels and 29 steps
+of Metal2 jumpers (9.86 um), and the build takes about two minutes.
+
+The arrangement was found by trial runs of the placer and router from scripts
+outside the product, which were not kept. A first circuit of 54 transistors,
+with the half adders of ha_1 and a NAND2 and AOI31 for X2, failed in all 136
+placements and pin choices tried, in 31 to 48 sites. A second of 44
+transistors, with X2 from one five-input gate on X3, c1b, c2b, s1b and s2b,
+failed in all 559, in 29 to 53 sites. With the circuit above, 329 tries
+failed before the pin change, among them cells built of parts that were
+routed on their own and then joined by the router, which was not kept
+either. In almost every failure two nets still clashed after 50 passes,
+either in the first half adder (I0, I1, c1b and s1b) or at X1 against the
+nets that cross the xor2 (c2b and the xor2's nor). Output pins on the tracks
+at 1.66 and 2.00 um then reached into a horizontal Metal2 level, and once
+they no longer did (see :doc:`generation`), 2 of the next 65 tries routed,
+both in 46 sites with the orders above.
+
+``signoff run`` on this layout (commit 657dea9) passed drc, lvs, lef,
+original, pex and abutment, and measured 24.14 fF of extracted wiring. The
+versus_kit bench gives a delay ratio of 0.728 at typ and 0.734 at slow, an
+energy ratio of 0.820 and 0.825 and a leakage ratio of 0.719 and 0.669
+against the kit composition, so c43_1 meets the delay and energy limits and
+the stretch goal of 0.8 for delay (see :doc:`comparison`).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 40
+
+   * - pin
+     - direction
+     - layer
+     - track x (um)
+   * - X3
+     - output
+     - Metal2
+     - 5.28 (track t = 11)
+   * - X2
+     - output
+     - Metal2
+     - 9.12 (track t + 8)
+   * - X1
+     - output
+     - Metal2
+     - 12.96 (track t + 16)
+   * - I0, I1
+     - input
+     - Metal2
+     - 0.48, 1.44
+   * - I2, I3
+     - input
+     - Metal2
+     - 20.16, 20.64
    * - VDD
      - inout
      - Metal1

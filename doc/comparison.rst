@@ -144,41 +144,49 @@ composition's 350.4 ps for CI rising to S). The rows that are not met stand
 in ``signoff/pending`` with these figures. The bench runs 18 ngspice runs for
 each corner, at most two at a time, and took 52 to 75 s for each corner.
 
-c43_1 has no layout yet. Its composition uses sg13g2_inv_1, and2_1, xor2_1,
-a21oi_1, xnor2_1, nor3_1, o21ai_1 and nor2b_1, which are all in the bench's
-cell list, as is c43_1. ``python benches/versus_kit.py --corner CORNER``
-ran on 2026-12-21 with ``--netlist`` naming c43_1's schematic netlist in place
-of its extracted one (the devices of its CDL, with no wiring capacitance) and
-the extracted netlists of the other cells and of the kit's cells. The other
-cells' ratios came out as in the table above. The ratios of c43_1 below favour
-c43_1, because the kit's side carries its wiring and ours does not, so they
-are not the figures of the specification, which come from the extracted
-netlist.
+c43_1 is compared with its kit composition of ten cells (sg13g2_inv_1,
+and2_1, xor2_1, a21oi_1, xnor2_1, nor3_1, o21ai_1 and nor2b_1, all in the
+bench's cell list). The figures below come from signoff's ``spec`` check on
+2026-12-21 at commit 657dea9, with c43_1 as drawn in 46 sites and extracted
+by ``signoff extract``.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 20 20
+   :widths: 40 15 15 15 15
 
-   * - c43_1 on its schematic netlist
+   * - c43_1
      - typ
      - slow
      - limit
+     - result
    * - delay ratio
-     - 0.651
-     - 0.641
+     - 0.728
+     - 0.734
      - 1.0
+     - met
    * - energy ratio
-     - 0.815
-     - 0.816
+     - 0.820
+     - 0.825
      - 1.0
+     - met
    * - leakage ratio
-     - 0.803
-     - 0.742
+     - 0.719
+     - 0.669
      - stretch
+     - met
+   * - delay ratio against the goal
+     - 0.728
+     - 0.734
+     - 0.8 (stretch)
+     - met
 
-The worst arc of c43_1 was I1 rising with I0 and I3 low and I2 high to X2 at
-typ (402.2 ps) and I3 rising with I0 high and I1 and I2 low to X2 at slow
-(619.4 ps). That of the composition was I0 rising with the others high to X2
-falling (617.8 ps and 966.4 ps). The bench ran 24 ngspice runs for each
-corner and took 400 s at typ and 444 s at slow, of which c43_1's two delay
-runs took 166 to 212 s each (:doc:`budget`).
+The worst arc of c43_1 is I1 falling with I0 and I2 high and I3 low, to X1
+falling (449.7 ps at typ, 708.9 ps at slow). That of the composition is I0
+rising with the other inputs high, to X2 falling (617.8 ps and 966.4 ps).
+The mean energy over the 256
+vectors is 61.77 fJ against 75.33 fJ at typ and 49.23 fJ against 59.68 fJ at
+slow, and the mean leakage 818.7 pW against 1139.2 pW at typ. Both sides
+search all 104 side states of their arcs. Before the layout existed the
+bench ran once on a schematic netlist of the first 54-transistor circuit
+(no wiring capacitance) and gave 0.651 and 0.641 in delay, 0.815 and 0.816
+in energy.

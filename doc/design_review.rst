@@ -473,3 +473,23 @@ built in ``make block`` follows the trial's facts (see :doc:`block`).
        missing (``treslice:routed:buf_4`` and the like), so the block's drc,
        lvs and ``uses/CELL`` items gate CI.
      - ``signoff/pending`` and every sign-off run in CI.
+   * - B2
+     - Characterisation cost grows with the transistors and the kept side
+       states, and the plan's estimate put c43_1 and c53_1 at about 18
+       minutes a corner more, which would break the budget of 12 minutes a
+       corner and CI's 60 minutes on two cores. The first run on c43_1's
+       schematic kept 31 of its 32 states and took about 20 minutes a
+       corner, because twin states within 0.3 % of each other were all kept.
+     - blocks sign-off
+     - States within 1 % of the slowest count as tied, the fewest states
+       that hold a tied-slowest state for every arc are kept, the corners of
+       the grid time the kept and the slowest untied state, and inner points
+       take fewer steps and a shorter tail (see :doc:`characterisation`).
+       The drawn c43_1 keeps 17 of 32 states, and the four logic cells take
+       11.4 minutes for both corners at once. With c53_1 the projection is
+       about 30 minutes a corner, so the next cheaper step comes before
+       c53_1 joins.
+     - The runs, seconds and kept states that ``treslice.char`` prints for
+       every cell, the tests of the merge in ``tests/test_char.py``, and
+       :doc:`budget` (the measured run, the projection and the whole CI run
+       under ``taskset -c 0,1``).

@@ -33,6 +33,13 @@ they share VSS, which cuts the NMOS drain area of X from 0.703 to
 0.326 um². Of equal orientations the first found is kept, so the same order
 always gives the same stack.
 
+A cell module can give a stage as ``placer.Fixed``, whose columns keep the
+order given, and can ask for room between its stages with ``STAGE_GAP`` in
+nm, which widens the contacted gap after the last column of every stage but
+the last. c43_1 uses both (see :doc:`cells`). A gap that holds uncontacted
+diffusion cannot be widened, and asking for it fails, as does room that is
+negative, not a multiple of 10 nm or after the last column.
+
 Orders are ranked by the count of nets that pass each gate and contact
 column against the Metal1 tracks left there. Every column loses the gate-pad
 track, and a contact column also one track for each source or drain that it
@@ -63,7 +70,12 @@ eight slice tracks at every gate, moved-pad, contact and Metal2 track
 position, joined by wires along the tracks and across them. A gate is reached
 at one of its pads, a source or drain at one of its contact sites and a pin at
 a Via1 under its Metal2 rectangle on an inner track within one track of its
-net's devices. Via1 joins Metal1 to Metal2 on every inner track and slice
+net's devices. A pin's rectangle is 0.84 um tall and centred on its Via1,
+except that it is kept inside the Metal2 band of :doc:`template` and, where
+the Via1 allows it (Via1 on the tracks at 1.66 and 2.00 um), between the two
+horizontal Metal2 levels at M2.b from each (from 1.29 to 2.37 um), so that a
+level can pass under or over the pin's track. Centred on the Via1, a pin on
+either track reached into one level. Via1 joins Metal1 to Metal2 on every inner track and slice
 track, and vertical Metal2 jumpers join the Via1 of one track. Every node and
 edge carries the shapes that it draws, and before routing each item is
 checked against the rails, rail straps, gate lines and side-edge keep-outs and

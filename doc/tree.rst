@@ -121,7 +121,15 @@ of the same counters. The longest path is counted in counters.
      - 42 (35 fa, 7 ha)
      - 1676.5
      - 1943.2
-     - 3404.2
+     - 3400.1
+   * - 8 x 8
+     - compressor with c43, fa and ha (the block's set)
+     - 4
+     - 4
+     - 42 (3 c43, 31 fa, 8 ha)
+     - 1774.5
+     - 2046.6
+     - 3637.5
    * - 8 x 8
      - compressor, every counter
      - 3
@@ -145,7 +153,15 @@ of the same counters. The longest path is counted in counters.
      - 210 (195 fa, 15 ha)
      - 8818.0
      - 10260.4
-     - 6953.7
+     - 6943.3
+   * - 16 x 16
+     - compressor with c43, fa and ha
+     - 6
+     - 6
+     - 204 (23 c43, 171 fa, 10 ha)
+     - 9583.7
+     - 11093.2
+     - 7183.3
    * - 16 x 16
      - compressor, every counter
      - 4
@@ -171,10 +187,15 @@ reference's because Dadda's rule with full and half adders is used in place
 of chained 4-2 compressors. The reference's stage count is compared and not
 required.
 
-What is not estimated, and why: c43_1, c53_1 and c73_1 are not drawn, so
-they have neither LEF nor Liberty, and every compressor plan above uses them.
-Their placement area and critical path stay open (pending row
-``tree:counter_estimates``). The compressor plans of 8 x 8 use fewer counters
+What is not estimated, and why: c53_1 and c73_1 are not drawn, so they have
+neither LEF nor Liberty, and the compressor plans with every counter and
+without c73 use them. Their placement area and critical path stay open
+(pending row ``tree:counter_estimates``). With c43, fa and ha the compressor
+plan takes as many stages as Dadda's for 8 x 8 and 16 x 16, and its counters
+cover more placement area and give a longer critical path than the
+conventional plan's, because c43_1 (83.46 um²) is larger than the full and
+half adder it replaces (65.32 um²) and its path from an input to X1 runs
+through four gates (NAND2, OAI21, NOR2 and AOI21). The compressor plans of 8 x 8 use fewer counters
 than the conventional one but more kit-composition area, since a 7-3
 composition costs as much as 4.4 full adders. Whether the drawn counters
 change that is the question of their area goals. The compressor rule with fa
@@ -200,8 +221,11 @@ partial products through one buffer. ``--spares xor2_1,ha_1,fa_1`` adds one
 instance of each named cell, its inputs held low by a sg13g2_tielo of its
 own and its outputs on nets that nothing reads. The first line of the netlist
 records the counter set, the buffer and the spares. ``block/mult8/mult8.v`` is
-written with ``--counters fa,ha --buffer sg13g2_buf_4 --spares
-xor2_1,ha_1,fa_1``, the counters that are drawn (see :doc:`block`).
+written with ``--counters c43,fa,ha --buffer sg13g2_buf_4 --spares
+xor2_1,ha_1,fa_1``, the counters that are drawn (see :doc:`block`). That plan
+places 3 c43_1, and with it column 15 holds two bits, so the ripple adder
+ends in an xor2_1 and the block uses every drawn row cell outside its spare
+group too.
 
 ``tests/test_tree.py`` runs ``block/mult8/mult8.v`` through the gate-level
 bench below over all 65,536 operand pairs, with a functional model of each

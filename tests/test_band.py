@@ -163,7 +163,24 @@ def test_a_pin_on_every_slice_track_keeps_to_the_band(y):
     assert y1 - y0 == frame.PIN_MIN_HEIGHT
     assert not prim.outside_band((x0, y0, x1, y1))
     assert y0 <= via[1][1] - prim.VIA_M2_END and y1 >= via[1][3] + prim.VIA_M2_END
-    if frame.METAL2_BAND_LOW + frame.PIN_MIN_HEIGHT // 2 <= y <= frame.METAL2_BAND_HIGH - frame.PIN_MIN_HEIGHT // 2:
+    reach = prim.HALF_VIA + prim.VIA_M2_END
+    if prim.LEVELS_LOW <= y - reach and y + reach <= prim.LEVELS_HIGH:
+        assert prim.LEVELS_LOW <= y0 and y1 <= prim.LEVELS_HIGH
+    elif frame.METAL2_BAND_LOW + frame.PIN_MIN_HEIGHT // 2 <= y <= frame.METAL2_BAND_HIGH - frame.PIN_MIN_HEIGHT // 2:
+        assert y0 + y1 == 2 * y
+
+
+def test_pins_between_the_levels():
+    # the two slice tracks whose Via1 lies between the levels, and one Via1 5 nm past each edge of that room
+    reach = prim.HALF_VIA + prim.VIA_M2_END
+    inside = [y for y in frame.SLICE_TRACKS if prim.LEVELS_LOW <= y - reach and y + reach <= prim.LEVELS_HIGH]
+    assert inside == [1660, 2000]
+    assert prim.LEVELS_LOW == frame.M2_LEVELS[0] + prim.M2_WIDTH // 2 + 210 == 1290
+    assert prim.LEVELS_HIGH == frame.M2_LEVELS[1] - prim.M2_WIDTH // 2 - 210 == 2370
+    assert prim.pin_stack(960, 1660)[2][1][1:4:2] == (1290, 2130)
+    assert prim.pin_stack(960, 2000)[2][1][1:4:2] == (1530, 2370)
+    for y in (prim.LEVELS_LOW + reach - 5, prim.LEVELS_HIGH - reach + 5):
+        _, (_, y0, _, y1) = prim.pin_stack(960, y)[2]
         assert y0 + y1 == 2 * y
 
 

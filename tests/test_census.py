@@ -12,6 +12,7 @@ module mult8 (a, b, p);
   fa_1 u_s0 (.A(a[1]), .B(b[1]), .CI(x), .S(p[1]), .CO(p[2]));
   ha_1 u_s1 (.A(a[1]), .B(b[0]), .S(x), .CO(p[3]));
   xor2_1 u_spare_xor2_1 (.A(x), .B(x), .X());
+  c43_1 u_spare_c43_1 (.I0(x), .I1(x), .I2(x), .I3(x), .X1(), .X2(), .X3());
   assign p[3] = x;
 endmodule
 """
@@ -27,12 +28,13 @@ FINAL = """module mult8 (a,
  fa_1 u_s0 (.A(a[1]), .B(b[1]), .CI(x), .S(p[1]), .CO(p[2]));
  ha_1 u_s1 (.A(a[1]), .B(b[0]), .S(x), .CO(p[3]));
  xor2_1 u_spare_xor2_1 (.A(x), .B(x), .X());
+ c43_1 u_spare_c43_1 (.I0(x), .I1(x), .I2(x), .I3(x), .X1(), .X2(), .X3());
  assign p[3] = x;
 endmodule
 """
 
 PLACED = {"input1": "sg13g2_buf_1", "u_pp_0_0": "sg13g2_and2_1", "u_s0": "fa_1", "u_s1": "ha_1",
-          "u_spare_xor2_1": "xor2_1", "TAP_1": "tap", "FILLER_0_1": "fill_1"}
+          "u_spare_xor2_1": "xor2_1", "u_spare_c43_1": "c43_1", "TAP_1": "tap", "FILLER_0_1": "fill_1"}
 
 
 def def_text(placed):
@@ -69,7 +71,7 @@ def test_an_instance_not_placed_as_in_the_netlist():
 @pytest.mark.parametrize("text, message", [
     (FINAL.replace("fa_1 u_s0 (", "fa_1 u_s0 .("), "cannot read the statement"),
     (FINAL.replace("endmodule", ""), "text outside a module"),
-    (FINAL.replace("(.A(x), .B(x), .X());", "(.A(x), .B(x), .X())"), "cannot read the statement"),
+    (FINAL.replace(".X3());", ".X3())"), "cannot read the statement"),
     (FINAL + FINAL, "2 modules"),
     (FINAL.replace(" ha_1 u_s1", " ha_1 u_s0"), "instance u_s0 appears twice"),
     ("module mult8 (a);\n input a;\nendmodule\n", "no instances"),
@@ -83,8 +85,8 @@ def test_garbled_netlists_fail(text, message):
 def test_garbled_def_fails():
     with pytest.raises(census.CensusError, match="no COMPONENTS"):
         census.components("DESIGN mult8 ;\nEND DESIGN\n")
-    with pytest.raises(census.CensusError, match="declares 8 and lists 7"):
-        census.components(def_text(PLACED).replace("COMPONENTS 7", "COMPONENTS 8"))
+    with pytest.raises(census.CensusError, match="declares 9 and lists 8"):
+        census.components(def_text(PLACED).replace("COMPONENTS 8", "COMPONENTS 9"))
     with pytest.raises(census.CensusError, match="cannot read the component"):
         census.components(def_text(PLACED).replace("- u_s0 fa_1", "u_s0 fa_1"))
 

@@ -105,6 +105,48 @@ def test_best_placement_in_either_order(flip):
     assert placer.rank(best) == min(ranks)
 
 
+def test_a_fixed_stage_keeps_its_order():
+    cell, stage = stage_of(4)
+    order = [stage[2], stage[0], stage[3], stage[1]]
+    stack = placer.placements("chain", cell, [placer.Fixed(order)])[0]
+    assert [column for column, _ in stack.columns] == order
+    assert placer.euler_orders(placer.Fixed(order)) == [(0, 1, 2, 3)]
+
+
+def test_room_between_stages():
+    cell = fanout_cell(3)
+    inverters = [prim.Column(cell.device(f"MN{k}"), cell.device(f"MP{k}")) for k in range(3)]
+    sinks = [prim.Column(cell.device(f"MS{k}"), None) for k in range(3)]
+    stages = [placer.Fixed(inverters), placer.Fixed(sinks)]
+    tight = placer.placements("fan", cell, stages)[0]
+    roomy = placer.placements("fan", cell, stages, stage_gap=480)[0]
+    gaps = [right - left for left, right in zip(tight.gates, tight.gates[1:])]
+    wider = [right - left for left, right in zip(roomy.gates, roomy.gates[1:])]
+    assert [b - a for a, b in zip(gaps, wider)] == [0, 0, 480, 0, 0]
+
+
+@pytest.mark.parametrize("widen, message", [
+    ({0: 485}, "485 nm after column 0 is not a non-negative multiple of 10 nm"),
+    ({0: -10}, "-10 nm after column 0 is not a non-negative multiple of 10 nm"),
+    ({5: 10}, "no gap after column 5 in a row of 6 columns")])
+def test_room_that_cannot_be_given(widen, message):
+    cell = fanout_cell(3)
+    columns = [prim.Column(cell.device(f"MN{k}"), cell.device(f"MP{k}")) for k in range(3)]
+    columns += [prim.Column(cell.device(f"MS{k}"), None) for k in range(3)]
+    with pytest.raises(prim.LayoutError, match=message):
+        prim.place("fan", cell, columns, widen=widen)
+
+
+def test_no_room_inside_unshared_diffusion():
+    # a series pair shares a node that nothing else touches, so it has no contact to widen
+    cell = Circuit("nand", inputs=["A", "B"], outputs=["Y"], devices=[
+        Device("MN1", "nmos", "Y", "A", "n1", 640), Device("MN2", "nmos", "n1", "B", "VSS", 640),
+        Device("MP1", "pmos", "Y", "A", "VDD", 840), Device("MP2", "pmos", "Y", "B", "VDD", 840)]).check()
+    columns = [prim.Column(cell.device("MN1"), cell.device("MP1")), prim.Column(cell.device("MN2"), cell.device("MP2"))]
+    with pytest.raises(prim.LayoutError, match="gap after column 0 holds uncontacted diffusion"):
+        prim.place("nand", cell, columns, widen={0: 100})
+
+
 def test_device_wider_than_its_region():
     cell = Circuit("wide", inputs=["A"], outputs=["Y"], devices=[
         Device("MN1", "nmos", "Y", "A", "VSS", frame.NMOS_WIDTH_MAX + 5),

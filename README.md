@@ -42,7 +42,7 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. `make test` fails un
 | `benches/` | ngspice benches and their scripts: `versus_kit.py` is the sign-off bench that compares every drawn arithmetic cell with its kit reference, `kit_compositions.py` maps each function onto the kit's cells with Yosys into `benches/kit/`, `versus_kit_check.py` and `char_check.py` repeat figures of the bench and of the Liberty by other means, and `xor2_sizing.py` chose the NOR2 widths of xor2_1 |
 | `signoff/` | sign-off configuration, locked limits and the open items |
 | `tests/` | pytest; own inputs in `tests/cases/`, fault patches in `tests/faults/` |
-| `block/mult8/` | the block's ORFS configuration, floorplan, tap and track scripts, constraints and netlist, the last written by `make netlist` (`python -m treslice.tree --width 8 --counters fa,ha --buffer sg13g2_buf_4 --spares xor2_1,ha_1,fa_1`). The planner prints the stages, counters, counter area and critical-path estimate of both strategies. `--counters c53,c43,fa,ha` restricts the compressor plan's counters, and `--liberty` names the Liberty of the estimate (the committed typical one by default) |
+| `block/mult8/` | the block's ORFS configuration, floorplan, tap and track scripts, constraints and netlist, the last written by `make netlist` (`python -m treslice.tree --width 8 --counters c43,fa,ha --buffer sg13g2_buf_4 --spares xor2_1,ha_1,fa_1`). The planner prints the stages, counters, counter area and critical-path estimate of both strategies. `--counters c53,c43,fa,ha` restricts the compressor plan's counters, and `--liberty` names the Liberty of the estimate (the committed typical one by default) |
 | `doc/` | reference manual |
 
 GDS, extraction and sign-off results are built into `build/` and never committed.
