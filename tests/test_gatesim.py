@@ -225,11 +225,11 @@ def test_missing_models(tmp_path, monkeypatch, capsys):
 def test_undrawn_counters_through_further_models(tmp_path):
     folder = tmp_path / "counters"
     folder.mkdir()
-    for name in ("c43", "c53"):
-        (folder / f"{tree.counter(name).cell}.v").write_text(tree.model(name))
-    path = write(tmp_path, tree.verilog(tree.plan(5, "compressor", ("c53", "c43", "fa", "ha"))))
-    assert "c43_1" in path.read_text()
+    # c53_1 is not drawn, so its model comes from the planner; c43_1 is drawn and comes from verilog/
+    (folder / "c53_1.v").write_text(tree.model("c53"))
+    path = write(tmp_path, tree.verilog(tree.plan(6, "compressor", ("c53", "c43", "fa", "ha"))))
+    assert "c53_1 " in path.read_text() and "c43_1 " in path.read_text()
     with pytest.raises(gatesim.GatesimError, match="iverilog failed"):
-        gatesim.run(path, "mult5", 5)
-    result = gatesim.run(path, "mult5", 5, [folder])
-    assert (result.checked, result.wrong, result.passed) == (1024, 0, True)
+        gatesim.run(path, "mult6", 6)
+    result = gatesim.run(path, "mult6", 6, [folder])
+    assert (result.checked, result.wrong, result.passed) == (4096, 0, True)

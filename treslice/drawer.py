@@ -169,19 +169,14 @@ def facing(pair):
     reach past the notch to another net. Edges that do not face each other
     over any length (corner to corner) keep the bounding box.
     """
-    edges = (pair.first, pair.second)
-    if all(edge.p1.y == edge.p2.y for edge in edges):
-        spans = [sorted((edge.p1.x, edge.p2.x)) for edge in edges]
-        low, high = max(span[0] for span in spans), min(span[1] for span in spans)
-        if low < high:
-            near, far = sorted(edge.p1.y for edge in edges)
-            return (low, near, high, far)
-    if all(edge.p1.x == edge.p2.x for edge in edges):
-        spans = [sorted((edge.p1.y, edge.p2.y)) for edge in edges]
-        low, high = max(span[0] for span in spans), min(span[1] for span in spans)
-        if low < high:
-            near, far = sorted(edge.p1.x for edge in edges)
-            return (near, low, far, high)
+    edges = [((edge.p1.x, edge.p1.y), (edge.p2.x, edge.p2.y)) for edge in (pair.first, pair.second)]
+    for along, across in ((0, 1), (1, 0)):
+        if all(start[across] == end[across] for start, end in edges):
+            spans = [sorted((start[along], end[along])) for start, end in edges]
+            low, high = max(span[0] for span in spans), min(span[1] for span in spans)
+            if low < high:
+                near, far = sorted(start[across] for start, _ in edges)
+                return (low, near, high, far) if along == 0 else (near, low, far, high)
     box = pair.bbox()
     return (box.left, box.bottom, box.right, box.top)
 
