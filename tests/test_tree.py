@@ -11,7 +11,7 @@ from pathlib import Path
 
 import pytest
 
-from treslice import gatesim, liberty, tree
+from treslice import build, gatesim, liberty, tree
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = tomllib.loads((ROOT / "tests" / "cases" / "tree_cases.toml").read_text())
@@ -436,7 +436,7 @@ def test_committed_liberty_estimates_the_conventional_plan():
     estimate = tree.critical_path(tree.plan(8, "conventional"))
     assert estimate.delay is not None and estimate.output == "p[14]"
     assert estimate.delay == pytest.approx(sum(step[4] for step in estimate.path))
-    assert tree.critical_path(tree.plan(8, "compressor")).reason.startswith("c43_1, c53_1, c73_1 are not in")
+    assert tree.critical_path(tree.plan(8, "compressor")).reason.startswith("c53_1, c73_1 are not in")
 
 
 # counter area from the LEF
@@ -474,7 +474,7 @@ def simulate(tmp_path, netlist, width, pairs):
         if not (ROOT / "verilog" / f"{tree.counter(name).cell}.v").exists():
             path.write_text(tree.model(name))
             models.append(path)
-    cells = [ROOT / "verilog" / f"{cell}.v" for cell in ("fa_1", "ha_1", "xor2_1")]
+    cells = [ROOT / "verilog" / f"{cell}.v" for cell in build.LOGIC_CELLS]
     vectors = tmp_path / "vectors.txt"
     vectors.write_text("".join(f"{a:x} {b:x} {a * b:x}\n" for a, b in pairs))
     bench = tmp_path / "bench.v"
