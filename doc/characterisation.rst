@@ -151,16 +151,17 @@ deck as lines.
      - 10
      - 269
      - 250
-   * - c43_1, schematic netlist
+   * - c43_1
      - 4
-     - 19
-     - 507
-     - 475
+     - 17
+     - 473
+     - 425
 
-These are the kept states and runs of the slow corner in the run of commit
-a95f552 that :doc:`budget` describes, 988 runs in 801 s against a budget of
-12 minutes for each corner. The runs that are neither leakage, search nor
-grid are states timed at the grid's corners only.
+These are the kept states and runs of the slow corner in the first run on
+the drawn c43_1 (commit 657dea9), 954 runs in 685 s against a budget of 12
+minutes for each corner (see :doc:`budget`). The runs that are neither
+leakage, search nor grid are states timed at the grid's corners only. c43_1's
+schematic netlist had kept 19 states in 507 runs at commit a95f552.
 
 Verilog delays
 --------------

@@ -485,10 +485,11 @@ built in ``make block`` follows the trial's facts (see :doc:`block`).
        that hold a tied-slowest state for every arc are kept, the corners of
        the grid time the kept and the slowest untied state, and inner points
        take fewer steps and a shorter tail (see :doc:`characterisation`).
-       The drawn c43_1 keeps 17 of 32 states, and the four logic cells take
-       11.4 minutes for both corners at once. With c53_1 the projection is
-       about 30 minutes a corner, so the next cheaper step comes before
-       c53_1 joins.
+       The drawn c43_1 keeps 17 of 32 states, and the four logic cells took
+       11.4 minutes for both corners at once in one run and 12.4 and 12.6
+       minutes in the two CI runs, just over the budget. A whole CI run took
+       52 minutes on two cores. With c53_1 the projection is about 30
+       minutes a corner, so the next cheaper step comes before c53_1 joins.
      - The runs, seconds and kept states that ``treslice.char`` prints for
        every cell, the tests of the merge in ``tests/test_char.py``, and
        :doc:`budget` (the measured run, the projection and the whole CI run
