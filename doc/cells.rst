@@ -825,17 +825,18 @@ of Metal2 jumpers (9.86 um), and the build takes about two minutes.
 The arrangement was found by trial runs of the placer and router from scripts
 outside the product, which were not kept. A first circuit of 54 transistors,
 with the half adders of ha_1 and a NAND2 and AOI31 for X2, failed in all 136
-placements and pin choices tried, in 31 to 48 sites. A second of 44
+placements and pin choices tried, in 37 to 53 sites. A second of 44
 transistors, with X2 from one five-input gate on X3, c1b, c2b, s1b and s2b,
-failed in all 559, in 29 to 53 sites. With the circuit above, 329 tries
-failed before the pin change, among them cells built of parts that were
-routed on their own and then joined by the router, which was not kept
-either. In almost every failure two nets still clashed after 50 passes,
-either in the first half adder (I0, I1, c1b and s1b) or at X1 against the
-nets that cross the xor2 (c2b and the xor2's nor). Output pins on the tracks
-at 1.66 and 2.00 um then reached into a horizontal Metal2 level, and once
-they no longer did (see :doc:`generation`), 2 of the next 65 tries routed,
-both in 46 sites with the orders above.
+failed in all 559, in 29 to 46 sites. With the circuit above, 150 tries
+failed while output pins were centred on their Via1, among them cells built
+of parts that were routed on their own and then joined by the router, an
+approach that was not kept. In almost every failure two nets still clashed
+after 50 passes, either in the first half adder (I0, I1, c1b and s1b) or at
+X1 against the nets that cross the xor2 (c2b and the xor2's nor). Pins on the
+tracks at 1.66 and 2.00 um reached into a horizontal Metal2 level, and once
+they no longer did (see :doc:`generation`), 114 further tries of cells built
+of parts still failed, and of 67 tries of the whole cell 2 routed, both in
+46 sites with the orders above.
 
 ``signoff run`` on this layout (commit 657dea9) passed drc, lvs, lef,
 original, pex and abutment, and measured 24.14 fF of extracted wiring. The
