@@ -148,7 +148,6 @@ def needed_subcircuits(cells, folder=kit.FOLDER):
     return list(dict.fromkeys(names))
 
 
-
 def unlisted(cells, config=CONFIG):
     """Netlists that the bench needs for the cells and that the versus_kit bench of the configuration
     does not list, so that signoff would not extract them."""
@@ -581,8 +580,11 @@ def main(argv=None, environment=None):
         for path in files:
             subcircuits |= read_subcircuits(path.read_text())
         if absent := [name for name in names if name.lower() not in subcircuits]:
+            # signoff extracts only the cells that the bench lists, so name the ones it leaves out
+            left_out = unlisted(cells, CONFIG) if signoff else []
+            hint = f"; {CONFIG.name} does not list {', '.join(left_out)} in its versus_kit bench" if left_out else ""
             raise BenchError(f"the netlists {', '.join(map(str, files))} hold no {', '.join(absent)}; the bench needs "
-                             f"{' '.join(names)}")
+                             f"{' '.join(names)}{hint}")
         plan = {"files": [path.resolve() for path in files], "subcircuits": subcircuits,
                 "compositions": {kit.function_of(cell): composition(kit.function_of(cell)) for cell in cells}}
         out = Path(args.out or environment.get("SIGNOFF_DIR") or ROOT / "build" / "versus_kit" / corner.name)

@@ -292,3 +292,19 @@ def test_composition_netlist_in_spice():
 def test_netlist_reader_refuses_other_forms(statement):
     with pytest.raises(kit.NetlistError):
         kit.read_netlist(f"module m(A, X);\n  input A;\n  output X;\n  {statement}\nendmodule\n")
+
+
+def test_netlist_without_a_cell_that_the_bench_does_not_list(tmp_path, capsys, monkeypatch):
+    # under signoff the netlist holds only what the bench lists, so the message names what it leaves out
+    config = tmp_path / "short.toml"
+    config.write_text('[[bench]]\nname = "versus_kit"\ncell = ["xor2_1", "sg13g2_buf_1", "sg13g2_inv_1"]\n')
+    monkeypatch.setattr(bench, "CONFIG", config)
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt sg13g2_buf_1 X A VDD VSS\n.ends\n")
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n")
+    environment = {"SIGNOFF_CORNER": "typ_1p20V_25C", "SIGNOFF_PROCESS": "tt", "SIGNOFF_HEADER": str(header),
+                   "SIGNOFF_VDD": "1.2", "SIGNOFF_TEMP": "25", "SIGNOFF_NETLIST": str(netlist),
+                   "SIGNOFF_DIR": str(tmp_path / "out")}
+    assert bench.main(["--cells", "xor2_1"], environment=environment) == 1
+    assert "short.toml does not list sg13g2_xor2_1 in its versus_kit bench" in capsys.readouterr().err
