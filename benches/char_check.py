@@ -1,8 +1,10 @@
 """usage: python benches/char_check.py [--corner NAME] [--lib DIR] [--extracted DIR]
 
 Repeats one pin capacitance, one leakage state and one internal energy of
-xor2_1 from the Liberty with a batch ngspice deck of its own (.meas and .op,
-the model section read by .lib), and prints each beside the Liberty value.
+xor2_1, and the delays and slews of both edges of one c43_1 arc at an inner
+grid point, from the Liberty with batch ngspice decks of their own (.meas and
+.op, the model section read by .lib, a fixed step), and prints each beside
+the Liberty value.
 """
 
 import argparse
@@ -84,6 +86,70 @@ def run(corner, lib_folder, extracted):
         print(f"{name} | {table * scale:.4g} {unit} | {second * scale:.4g} {unit} | {table / second:.3f}")
 
 
+# c43_1's I0 to X3 with the other inputs high, the arc's one state, at an inner point of the grid
+COUNTER_POINT = (1, 3)
+
+COUNTER_DECK = """* c43_1 I0 to X3 repeated apart from char.py
+.lib {models} {process}
+.include {netlist}
+.temp {temp}
+vdd vdd 0 {vdd}
+vss vss 0 0
+vi0 i0 0 pwl(0 0 {rise} 0 {risen} {vdd} {fall} {vdd} {fallen} 0)
+vi1 i1 0 {vdd}
+vi2 i2 0 {vdd}
+vi3 i3 0 {vdd}
+xdut x3 x2 x1 i0 i1 i2 i3 vdd vss c43_1
+cl3 x3 0 {load}p
+cl2 x2 0 {load}p
+cl1 x1 0 {load}p
+.control
+set num_threads=1
+pre_osdi {osdi}
+tran {step} {stop} 0 {step}
+meas tran rise_delay trig v(i0) val={half} rise=1 targ v(x3) val={half} rise=1
+meas tran fall_delay trig v(i0) val={half} fall=1 targ v(x3) val={half} fall=1
+meas tran rise_slew trig v(x3) val={low} rise=1 targ v(x3) val={high} rise=1
+meas tran fall_slew trig v(x3) val={high} fall=1 targ v(x3) val={low} fall=1
+.endc
+.end
+"""
+
+
+def counter_run(corner, lib_folder, extracted):
+    corner = char.CORNERS[corner]
+    vdd = corner.vdd
+    slew_ns, load_pf = char.SLEWS[COUNTER_POINT[0]], char.LOADS[COUNTER_POINT[1]]
+    ramp = char.ramp(slew_ns)
+    span = char.window(slew_ns, load_pf)
+    rise, fall = 1e-9, 1e-9 + span
+    text = COUNTER_DECK.format(
+        models=char.MODELS, process=corner.models, netlist=(Path(extracted) / "c43_1.spice").resolve(),
+        temp=corner.temp, vdd=vdd, rise=rise, risen=rise + ramp, fall=fall, fallen=fall + ramp, load=load_pf,
+        osdi=char.OSDI, step=1e-12, stop=fall + span, half=vdd / 2, low=vdd * char.LOW, high=vdd * char.HIGH)
+    with tempfile.TemporaryDirectory() as folder:
+        deck = Path(folder) / "counter.sp"
+        deck.write_text(text)
+        done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=folder)
+    values = dict(re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)", done.stdout, re.M))
+    names = ("rise_delay", "fall_delay", "rise_slew", "fall_slew")
+    if done.returncode or not set(names) <= set(values):
+        raise SystemExit(f"ngspice failed:\n{done.stdout[-1500:]}\n{done.stderr[-1500:]}")
+
+    library = liberty.read(Path(lib_folder) / f"treslice_{corner.name}.lib")
+    timing = next(group for group in library.child("cell", "c43_1").child("pin", "X3").children("timing")
+                  if group.attributes["related_pin"] == "I0")
+    tables = {name: liberty.table(timing.children(group)[0])[COUNTER_POINT[0]][COUNTER_POINT[1]] * 1e-9
+              for name, group in (("rise_delay", "cell_rise"), ("fall_delay", "cell_fall"),
+                                  ("rise_slew", "rise_transition"), ("fall_slew", "fall_transition"))}
+    print(f"corner {corner.name}, c43_1 I0 to X3 with I1 I2 I3 high, slew {slew_ns} ns, load {load_pf} pF")
+    print("figure | Liberty | second simulation | ratio")
+    for name in names:
+        second = float(values[name])
+        print(f"{name.replace('_', ' ')} | {tables[name] * 1e12:.2f} ps | {second * 1e12:.2f} ps | "
+              f"{tables[name] / second:.4f}")
+
+
 def main():
     parser = argparse.ArgumentParser(prog="python benches/char_check.py")
     parser.add_argument("--corner", default="typ_1p20V_25C", choices=sorted(char.CORNERS))
@@ -91,6 +157,7 @@ def main():
     parser.add_argument("--extracted", default="build/extracted")
     args = parser.parse_args()
     run(args.corner, args.lib, args.extracted)
+    counter_run(args.corner, args.lib, args.extracted)
 
 
 if __name__ == "__main__":

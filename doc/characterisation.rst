@@ -56,23 +56,52 @@ For each cell the runs are:
    the slower. For each arc and edge, its kept state and the slowest state
    that is not tied with the slowest are timed again at the four corners of
    the grid (case R2.2 of the design review). ``merge`` then chooses the
-   fewest states that hold a tied slowest state of every arc and edge at the
-   middle point and at each corner, trying the slowest state of the most
-   constrained arc first. Every arc takes the kept states of its input that
-   its ``when`` allows.
+   fewest states, among those timed at the corners, that hold a tied slowest
+   state of every arc and edge at the middle point and at each corner, trying
+   the slowest state of the most constrained arc first. An input keeps at
+   most ``KEPT`` (6) states, and the merge fails with the cell and the input
+   where it needs more. Every arc takes the kept states of its input that its
+   ``when`` allows.
 4. The grid: one transient for each input, kept state and grid point, with
    a rising and a falling input edge, measuring every output that switches.
    Each table entry is the arc's greatest delay over its kept states, with
-   the slew and internal energy of that state. The step limit follows the
-   load of the point. An edge's window is the input ramp and a tail. At the
-   grid's corners the tail is the full one, 1.5 ns and 30 ns for each pF of
-   load. At the inner points it is twice the time after the ramp that the
-   outputs of the input's kept states took at the corners to come within
-   ``SETTLED`` (2 %) of their rails, the greater of the two slews and
-   straight between the lightest and the heaviest load, where that is
-   shorter than the full tail. An inner run whose outputs are not within 2 %
-   of their rails over the last quarter of its tail runs again with the full
-   tail.
+   the slew and internal energy of that state. An edge's window is the input
+   ramp and a tail. At the grid's corners the tail is the full one, 1.5 ns
+   and 30 ns for each pF of load. At the inner points it is twice the time
+   after the ramp that the outputs of the input's kept states took at the
+   corners to come within ``SETTLED`` (2 %) of their rails, the greater of the
+   two slews and straight between the lightest and the heaviest load, where
+   that is shorter than the full tail. An inner run whose outputs are not
+   within 2 % of their rails over the last quarter of its tail runs again with
+   the full tail.
+
+Runs
+----
+
+Each cell's netlist is loaded once in a corner's session, with the kit's model
+section, its input sources, a load on every output and ``.options reltol=1e-5
+trtol=1``. Between runs only the sources' waves (``alter`` of each PWL), the
+loads (``alter`` of each capacitance) and the analysis change. ngspice's
+``alter`` reads about 1000 characters of a vector and drops or garbles the
+rest without an error, so a wave longer than ``ALTER_CHARACTERS`` (800), such
+as a search wave, goes into a deck of its own, and the next run loads the
+cell's deck again. An operating point keeps the DC value that the last
+``alter`` gave a source, so every leakage point sets each input itself.
+
+After each run every input is compared with its wave at each of the wave's
+corners, within 0.1 % of the supply, and every load's capacitance is read
+back from ngspice. A source or a load that kept its old value fails the run,
+and ``tests/test_char.py`` shows both, with the commands that set them
+dropped on purpose, on an inverter of the kit's devices.
+
+The step limit is 15 ps plus 0.6 % of the input slew, the fastest output edge
+(20 to 80 %) at no load in the drawn cells' tables, plus 0.375 ns for each pF
+of load, an eighth of what a pF adds to that edge. ngspice's truncation-error
+control sets shorter steps where the waveforms bend. A step of the whole
+edge at the heaviest load put the internal energy of c43_1's falling inputs
+up to 4 % under the converged reference at the slowest slew. Output crossings
+are read from the cubic through the two time points either side, and the
+input's from the straight line, because a source is piecewise linear.
 
 An arc that holds for only some side states (XOR arcs, the sum arcs of the
 adders and every arc of a counter) is split by sense, and each part carries a
@@ -99,28 +128,22 @@ have an even count of ones, the positive X2 arc where they have exactly one and
 the X3 arc where they have three, so no two states cover an input and at least
 three states are kept for each input.
 
-Every limit is a count: ``MAX_RUNS`` (1400) runs in a corner, ``POINTS``
-(600) printed points in a transient, a step limit of a fifteenth of the
-fastest output edge that the load allows, and ``RERUNS`` (10) inner points
-of a cell run again with the full tail. A run that goes past the count, more
-points run again than ``RERUNS``, an ngspice error, a missing vector, an
-output that does not cross 50 % or does not settle in its window, and a
-netlist that does not hold the cell each fail characterisation with a
-message. Before any run, the runs that the cells would take with every side
-state kept and ``RERUNS`` points run again (``most_runs``) are compared with
-``MAX_RUNS``, and characterisation fails at once if they could pass it. Each
-cell's line in the log gives its runs, seconds, seconds a run, kept states
-and points run again.
-
-Fifteen steps an edge in place of thirty moved the delays and slews of
-c43_1's I0 by at most 0.15 % (0.34 ps) and the internal energies by at most
-0.05 %, at half the time of a run. These were single runs of ``run_point``
-at the slow corner on 2026-12-21 under two side states, at 0.0186 and
-2.5074 ns with 0.001 pF and at 0.3294 ns with 0.0234 pF. Ten steps an edge
-moved them by up to 0.6 %. At the heaviest load the change is greater. In
-the slow corner's run of :doc:`budget`, the c43_1 arc from I2 to X3, which has
-a single state, lies 1.0 % under the run of the earlier procedure at
-0.3294 ns and 0.3 pF, and no delay of c43_1 lies more than 1.4 % under it.
+Every limit is a count. An input keeps at most ``KEPT`` (6) side states, the
+search for the fewest states takes at most ``MERGE_STEPS`` (200,000) steps,
+at most ``RERUNS`` (10) inner points of a cell run again with the full tail,
+and a corner takes at most ``MAX_RUNS`` runs. Before any run, ``most_runs``
+counts each cell's worst case: its leakage points, its searches, the points
+run again, and for each input ``KEPT`` states at the 21 inner points and, at
+the 4 corners, the states of the first merge and one more for each arc and
+edge of more than one state (all of an input's states where it has fewer).
+Characterisation fails at once if the cells' worst cases add up to more than
+``MAX_RUNS``. A run past the count, more points run again than ``RERUNS``,
+an ngspice error, a missing vector, an input or a load that did not take its
+value, an output that does not cross 50 % or does not settle in its window,
+and a netlist that does not hold the cell each fail characterisation with a
+message. Each cell's line in the log gives its runs, seconds, seconds a run,
+kept states and points run again, and ``kept_states.txt`` in the corner's
+folder lists the kept states of every input.
 
 ngspice in shared mode became slower with every deck that read the kit's
 ``.lib`` file again (0.08 s to 0.8 s per load over 250 loads), so the model
@@ -129,39 +152,194 @@ deck as lines.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 14 14 14 28
+   :widths: 20 10 14 14 14 14 14
 
    * - cell
      - inputs
-     - kept states
-     - runs
-     - of which grid runs
+     - kept states, typ / slow
+     - runs, typ / slow
+     - seconds, typ / slow
+     - earlier procedure, seconds
+     - s a run, typ / slow
    * - xor2_1
      - 2
-     - 4
-     - 106
-     - 100
+     - 4 / 4
+     - 106 / 106
+     - 8 / 8
+     - 12 / 15
+     - 0.08 / 0.07
    * - ha_1
      - 2
-     - 4
-     - 106
-     - 100
+     - 4 / 4
+     - 106 / 106
+     - 14 / 14
+     - 22 / 25
+     - 0.13 / 0.13
    * - fa_1
      - 3
-     - 10
-     - 269
-     - 250
+     - 10 / 10
+     - 269 / 269
+     - 73 / 76
+     - 108 / 108
+     - 0.27 / 0.28
    * - c43_1
      - 4
-     - 17
-     - 473
-     - 425
+     - 17 / 18
+     - 473 / 498
+     - 251 / 264
+     - 319 / 326
+     - 0.53 / 0.53
+   * - all four
+     -
+     -
+     - 954 / 979
+     - 347 / 361
+     - 462 / 473
+     - 0.36 / 0.37
 
-These are the kept states and runs of the slow corner in the first run on
-the drawn c43_1 (commit 657dea9), 954 runs in 685 s against a budget of 12
-minutes for each corner (see :doc:`budget`). The runs that are neither
-leakage, search nor grid are states timed at the grid's corners only. c43_1's
-schematic netlist had kept 19 states in 507 runs at commit a95f552.
+These figures come from ``python -m treslice.char --out build/lib`` (both
+corners at once under ``taskset -c 0,1``) on the working tree of this change
+on 2026-12-21, on the netlists of ``signoff extract``. The earlier procedure
+(commit a20288a) ran at the same time under ``taskset -c 2,3`` on the same
+netlists and took 474 s for both corners against 362 s. Two more cores were
+busy with the stand-ins of :doc:`budget`. The runs that are neither leakage,
+search nor grid are states timed at the grid's corners only. ``MAX_RUNS``
+(1900) times the mean of 0.37 s a run lies within the 12 minutes of a corner,
+and the cells' worst case by ``most_runs`` is 1215 runs.
+
+Accuracy
+--------
+
+``python benches/char_reference.py --corner CORNER`` runs every input of
+xor2_1, ha_1, fa_1 and c43_1 under every side state at the four corners and
+the middle point of the grid twice, once as characterisation runs it and
+once as the converged reference: the same run with a step limit of a
+sixtieth of 0.03 ns plus 10 ns for each pF and ``reltol`` 1e-4. The bar is
+0.5 % or 1 ps in delay and slew, and 1 % or 0.5 fJ in internal energy. Both
+corners ran on 2026-12-21 on the working tree of this change, 260 runs each,
+and no figure lies outside the bar.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 30 14 14 18
+
+   * - corner
+     - kind
+     - largest difference (where)
+     - reference
+     - ours
+     - share of the bar
+   * - typ
+     - delay
+     - c43_1 I1 to X1 falling, I0 and I3 high, at (0, 4)
+     - 1026.97 ps
+     - 1023.28 ps
+     - 0.72
+   * - typ
+     - slew
+     - c43_1 I2 to X1 falling, I0 and I1 high, at (4, 0)
+     - 86.71 ps
+     - 87.14 ps
+     - 0.43
+   * - typ
+     - energy
+     - c43_1 I1 rising, I0 and I3 high, at (0, 4)
+     - 36.96 fJ
+     - 36.61 fJ
+     - 0.69
+   * - slow
+     - delay
+     - c43_1 I3 to X1 falling, I1 and I2 high, at (0, 4)
+     - 1625.89 ps
+     - 1623.38 ps
+     - 0.31
+   * - slow
+     - slew
+     - c43_1 I2 to X1 falling, I0 and I1 high, at (4, 0)
+     - 120.59 ps
+     - 121.19 ps
+     - 0.60
+   * - slow
+     - energy
+     - c43_1 I3 falling, the other inputs high, at (4, 4)
+     - 27.27 fJ
+     - 26.96 fJ
+     - 0.62
+
+Points are given as (slew index, load index). Before the step limit took an
+eighth of the time a pF adds to an edge, three energies of c43_1 at the slow
+corner, at the slowest slew and heaviest load, lay 1.5 to 2.3 times the bar
+under the reference. A study of c43_1's I0 at the slow corner, at seven grid
+points under two states, found every delay within the bar with a step of the
+whole edge and ``reltol`` 1e-5, but slews up to 1.3 times the bar off while
+crossings were read from a straight line between time points, and within
+half the bar from the cubic.
+
+The same bench compares two Liberty files with ``--before`` and ``--after``.
+Against the earlier procedure's Liberty (commit a20288a, which the committed
+``lib/`` held, equal to a fresh run of that commit) the largest changes are
+below. They are reported, not gated, because the earlier procedure was itself
+up to 1.4 % under a finer run at the heaviest load, and because a different
+kept state changes a table entry and its energy with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 10 16 36 14 14
+
+   * - corner
+     - kind
+     - entries past the bar
+     - largest change (where)
+     - before
+     - after
+   * - typ
+     - delay
+     - 384 of 1950
+     - c43_1 I0 to X2 falling, positive arc, at (3, 4)
+     - 2.2394 ns
+     - 2.3162 ns
+   * - typ
+     - slew
+     - 377 of 1950
+     - ha_1 A to CO falling at (3, 2)
+     - 0.2138 ns
+     - 0.2101 ns
+   * - typ
+     - energy
+     - 85 of 1950
+     - c43_1 I2 to X1, rising output, at (2, 4)
+     - 18.22 fJ
+     - 11.27 fJ
+   * - slow
+     - delay
+     - 207 of 1950
+     - fa_1 A to S falling, negative arc, at (3, 4)
+     - 1.8840 ns
+     - 1.8552 ns
+   * - slow
+     - slew
+     - 6 of 1950
+     - ha_1 A to CO falling at (4, 2)
+     - 0.3544 ns
+     - 0.3524 ns
+   * - slow
+     - energy
+     - 14 of 1950
+     - c43_1 I1 to X1, rising output, at (3, 4)
+     - 27.99 fJ
+     - 26.88 fJ
+
+xor2_1, ha_1 and fa_1 keep the same states as before (``kept_states.txt``
+of both runs). c43_1 keeps other states at all four inputs at typ and at
+three at slow. Five of the changes are twins across the 1 % margin (I2 high
+and I3 low in place of I2 low and I3 high, under the same half adder), I0
+keeps a fifth state (I3 alone high) in both corners, and the rest drop or
+exchange a state. The largest delay change, c43_1's I0 to X2 at (3, 4), comes
+from that added state. The committed ``lib/`` now holds the new Liberty, copied with ``make
+update-lib``, and the Verilog delays in ``verilog/`` follow it (``make
+update-views``). signoff's ``liberty``, ``arcs`` and ``rebuilt`` pass on it
+(``signoff run signoff/treslice.toml --only liberty,arcs,rebuilt``, every
+other item open on a pending row of a cell not drawn yet).
 
 Verilog delays
 --------------
@@ -181,9 +359,13 @@ signoff's ``arcs`` check simulates every delay and slew table again within
 5 %, but pin capacitance, leakage and internal energy only within a factor of
 1.35, and the ``versus_kit`` ratios not at all. Each of these was repeated at
 one point by a second simulation. ``python benches/char_check.py --corner
-CORNER`` runs a batch ngspice deck of its own (the model section read by
-``.lib``, ``.meas`` integrals and an ``.op``) for xor2_1 at the middle point,
-with B low.
+CORNER`` runs batch ngspice decks of their own (the model section read by
+``.lib``, ``.meas`` integrals, triggers and targets, an ``.op`` and a fixed
+step of 1 ps for the delays) for xor2_1 at the middle point with B low, and
+for c43_1's I0 to X3 with the other inputs high at 0.0966 ns and 0.18 pF, an
+inner point of the grid, where X3 rises and falls in more than twice the time
+in one sense than in the other. The figures below are from its runs on
+2026-12-21 on the new Liberty.
 
 .. list-table::
    :header-rows: 1
@@ -193,24 +375,40 @@ with B low.
      - Liberty
      - second simulation
      - ratio
-   * - A rise capacitance (fF)
-     - 4.696 / 4.501
-     - 4.697 / 4.501
+   * - xor2_1 A rise capacitance (fF)
+     - 4.839 / 4.644
+     - 4.839 / 4.644
      - 1.000 / 1.000
-   * - leakage, A = B = 0 (pW)
+   * - xor2_1 leakage, A = B = 0 (pW)
      - 167.8 / 661.6
      - 167.8 / 661.6
      - 1.000 / 1.000
-   * - A to X rise energy, B = 0 (fJ)
-     - 4.453 / 3.659
-     - 4.441 / 3.655
-     - 1.003 / 1.001
+   * - xor2_1 A to X rise energy, B = 0 (fJ)
+     - 3.830 / 3.101
+     - 3.822 / 3.094
+     - 1.002 / 1.002
+   * - c43_1 I0 to X3 rise delay (ps)
+     - 1229.74 / 1926.76
+     - 1229.78 / 1926.94
+     - 1.0000 / 0.9999
+   * - c43_1 I0 to X3 fall delay (ps)
+     - 564.67 / 899.71
+     - 564.75 / 899.90
+     - 0.9999 / 0.9998
+   * - c43_1 X3 rise slew (ps)
+     - 1500.31 / 2326.84
+     - 1500.11 / 2326.63
+     - 1.0001 / 1.0001
+   * - c43_1 X3 fall slew (ps)
+     - 562.09 / 932.14
+     - 561.97 / 931.97
+     - 1.0002 / 1.0002
 
 As a hand check of the capacitance, the four gates on A (0.55 and 0.74 um
 NMOS, 0.84 and 1.12 um PMOS, 0.13 um long) hold 0.42 um² of gate, about
 7.0 fF at full inversion with the oxides of the kit's models (2.24 nm NMOS,
 1.97 nm PMOS). A swing through the thresholds charges only part of that, so
-4.7 fF is of the right size, and a factor of 2 or a unit slip would show.
+4.8 fF is of the right size, and a factor of 2 or a unit slip would show.
 
 For versus_kit, ``python benches/versus_kit_check.py --corner CORNER``
 repeats one delay with a deck of its own (``.meas`` trigger and target, both

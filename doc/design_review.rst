@@ -494,3 +494,77 @@ built in ``make block`` follows the trial's facts (see :doc:`block`).
        every cell, the tests of the merge in ``tests/test_char.py``, and
        :doc:`budget` (the measured run, the projection and the whole CI run
        under ``taskset -c 0,1``).
+
+Throughput
+----------
+
+c43_1 added 27 minutes to the two-core CI run, and the plan's
+*Characterisation* section was changed to state a budget for the whole
+library, a cap on kept states and an accuracy bar against a converged
+reference. A reviewer recomputed the budget and ran ngspice's ``alter`` on a
+small circuit in shared mode. The rows below keep that review's numbering,
+and R2 belongs to the comparison bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 11 29 20
+
+   * - no.
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - R1
+     - A third of the cost of a run leaves the whole library at 27 to 32
+       minutes a corner, against the budget of 12, because c53_1 and c73_1
+       add about 19 and 47 to 61 minutes to today's 12.5.
+     - blocks sign-off
+     - Each cell's deck is loaded once a corner and only its sources, loads
+       and analysis change. The step limit follows slew and load with
+       ngspice's truncation-error control held tight. Inputs keep at most six
+       states. On the same machine at the same time the four drawn cells took
+       462 and 473 s a corner by the earlier procedure and 347 and 361 s by
+       this one, 24 % less, because the tighter tolerances that the accuracy
+       bar needs take back most of what the cheaper runs save. The whole
+       library is still short of the budget (see :doc:`budget`).
+     - The runs of :doc:`budget` (``python -m treslice.char`` beside the
+       earlier procedure, ``benches/char_standins.py``) and the row
+       ``budget:characterisation`` in ``signoff/pending``.
+   * - R3
+     - Holding a new procedure within 1 % of the old one fails a better
+       procedure, because the old one is itself up to 1.4 % under a finer
+       run at the heaviest load.
+     - blocks sign-off
+     - Every input of xor2_1, ha_1, fa_1 and c43_1 under every side state at
+       the grid's corners and middle point, 260 runs a corner, against the
+       same run at 60 steps an edge and reltol 1e-4. No figure lies outside
+       0.5 % or 1 ps in delay and slew or 1 % or 0.5 fJ in energy; the
+       largest is 0.72 of the bar. The differences from the earlier Liberty
+       and the kept states that changed are reported, not gated.
+     - ``python benches/char_reference.py`` at both corners
+       (:doc:`characterisation`, Accuracy), and signoff's ``liberty``,
+       ``arcs`` and ``rebuilt`` on the new Liberty.
+   * - R4
+     - The run limit counted every side state kept, 2,047 runs for c53_1
+       alone against 1,400, so c53_1 failed before its first run, and a limit
+       large enough for c73_1 would guard nothing.
+     - blocks sign-off
+     - ``KEPT`` (6) states an input, the merge failing with the cell and the
+       input where it needs more, ``most_runs`` counted with the cap, and
+       ``MAX_RUNS`` (1900) chosen so that it runs at the measured 0.37 s a
+       run fit in 12 minutes. The c53_1 stand-in needs 7 or 8 states at four
+       of its inputs, so a 5-3 of that structure fails the cap by name.
+     - ``test_merge_just_past_the_cap_names_the_input``,
+       ``test_run_limit_of_the_cells_just_past``,
+       ``test_most_runs_of_the_library_within_the_limit``,
+       ``test_most_runs_of_the_counter_stand_ins_with_the_cap``, and the
+       stand-in run of :doc:`budget`.
+   * - R5
+     - The cost of a run grows faster than the transistor count, so a
+       projection per transistor understates c73_1 about threefold.
+     - blocks sign-off
+     - The projection comes from schematic stand-ins of c53_1 and c73_1
+       (``tests/cases/counter_standins.py``) characterised with the procedure
+       in use.
+     - :doc:`budget` (Characterisation throughput) and
+       ``tests/test_standins.py``.

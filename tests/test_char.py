@@ -8,6 +8,8 @@ from treslice.cells import c43
 from treslice.spice import Session, SpiceError
 from treslice.views import verilog
 
+from cases import counter_standins
+
 
 def test_slowest_state_in_both_orders():
     slow, fast = (("A", 0),), (("A", 1),)
@@ -48,10 +50,26 @@ def library_cells():
 
 def test_most_runs_of_the_library_within_the_limit():
     most = {cell.name: char.most_runs(cell) for cell in library_cells()}
+    # leakage, searches and reruns, then for each input its kept states at 21 inner points and the states
+    # timed at the 4 corners: every state of the two- and three-input cells, and for c43_1 all 8 of an input
+    # (6 kept and one for each of its 6 edges of arcs with more than one state)
     assert {name: most[name] for name in ("xor2_1", "ha_1", "fa_1", "c43_1")} == {
-        "xor2_1": 4 + 2 + 4 * 25 + 10, "ha_1": 4 + 2 + 4 * 25 + 10, "fa_1": 8 + 3 + 12 * 25 + 10,
-        "c43_1": 16 + 4 + 32 * 25 + 10}
+        "xor2_1": 4 + 2 + 10 + 2 * (2 * 21 + 2 * 4), "ha_1": 4 + 2 + 10 + 2 * (2 * 21 + 2 * 4),
+        "fa_1": 8 + 3 + 10 + 3 * (4 * 21 + 4 * 4), "c43_1": 16 + 4 + 10 + 4 * (6 * 21 + 8 * 4)}
     char.check_run_limit(library_cells(), char.MAX_RUNS)
+
+
+def test_run_limit_fits_the_budget_at_the_measured_cost():
+    assert char.MAX_RUNS * char.RUN_SECONDS <= char.BUDGET_SECONDS
+    assert (char.MAX_RUNS + 100) * char.RUN_SECONDS > char.BUDGET_SECONDS
+
+
+def test_most_runs_of_the_counter_stand_ins_with_the_cap():
+    # 16 and 64 side states an input, of which 6 kept and 6 + 10 timed at the corners
+    for function, inputs in ((counter_standins.c53, 5), (counter_standins.c73, 7)):
+        circuit, functions = function()
+        cell = char.Cell(circuit.name, list(circuit.inputs), list(circuit.outputs), functions, 1.0, None)
+        assert char.most_runs(cell) == 2 ** inputs + inputs + 10 + inputs * (6 * 21 + 16 * 4)
 
 
 def test_run_limit_of_the_cells_just_past():
@@ -502,3 +520,146 @@ def test_settling_by_hand_and_just_past_the_band():
     assert settling_case(0.0) == pytest.approx(0.296e-9, abs=2e-12)
     assert settling_case(char.SETTLED * 0.99) == pytest.approx(0.296e-9, abs=2e-12)
     assert settling_case(char.SETTLED * 1.01) is None
+
+
+def test_cubic_crossing_of_a_coarse_smooth_edge():
+    # v = (1 + tanh((t - 1 ns) / 0.1 ns)) / 2 sampled every 40 ps: 80 % is crossed at 1 ns + 0.1 ns x atanh(0.6)
+    times = numpy.arange(0, 2e-9, 40e-12) + 7e-12
+    values = (1 + numpy.tanh((times - 1e-9) / 0.1e-9)) / 2
+    exact = 1e-9 + 0.1e-9 * numpy.arctanh(0.6)
+    cubic = char.crossing(times, values, 0.8, True, 0)
+    straight = char.crossing(times, values, 0.8, True, 0, smooth=False)
+    assert abs(cubic - exact) < 0.3e-12
+    assert abs(straight - exact) > 1e-12
+    # falling the same way
+    assert abs(char.crossing(times, 1 - values, 0.2, False, 0) - exact) < 0.3e-12
+
+
+def test_crossing_of_a_straight_ramp_and_at_the_ends():
+    times = numpy.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    values = numpy.array([0.0, 0.25, 0.5, 0.75, 1.0])
+    assert char.crossing(times, values, 0.6, True, 0) == pytest.approx(2.4)
+    # the first and last steps have no point on one side, so they take the straight line
+    assert char.crossing(times, values, 0.1, True, 0) == pytest.approx(0.4)
+    assert char.crossing(times, values, 0.9, True, 0) == pytest.approx(3.6)
+    assert char.crossing(times, values, 0.6, False, 0) is None
+
+
+def test_merge_just_past_the_cap_names_the_input():
+    states = [(("A", value),) for value in range(char.KEPT + 1)]
+    needs = {f"need {number}": [state] for number, state in enumerate(states)}
+    with pytest.raises(char.CharError, match=f"nokit_1 input A needs more than {char.KEPT} side states"):
+        char.merge(needs, char.KEPT, "nokit_1 input A")
+    del needs[f"need {char.KEPT}"]
+    assert char.merge(needs, char.KEPT, "nokit_1 input A") == sorted(states[:char.KEPT])
+
+
+def test_merge_search_just_past_its_steps(monkeypatch):
+    # four needs of two states each that only four states cover: the search tries the smaller sizes first
+    needs = {number: [(("A", number),), (("B", number),)] for number in range(4)}
+    steps = []
+    original = char.merge
+
+    def counted(limit):
+        monkeypatch.setattr(char, "MERGE_STEPS", limit)
+        return original(needs, char.KEPT, "nokit_1 input A")
+
+    for limit in range(1, 200):
+        try:
+            counted(limit)
+        except char.CharError as error:
+            assert f"more than {limit} steps" in str(error)
+            continue
+        steps.append(limit)
+        break
+    least = steps[0]
+    assert len(counted(least)) == 4
+    with pytest.raises(char.CharError, match=f"more than {least - 1} steps"):
+        counted(least - 1)
+
+
+INVERTER = """.subckt inv_case Y A VDD VSS
+XMN Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+XMP Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
+.ends
+"""
+
+
+@pytest.fixture(scope="module")
+def inverter_bench(tmp_path_factory):
+    netlist = tmp_path_factory.mktemp("inverter") / "inv_case.spice"
+    netlist.write_text(INVERTER)
+    cell = char.Cell("inv_case", ["A"], ["Y"], {"Y": "1 ^ A"}, 1.0, netlist)
+    bench = char.Bench(Session([char.OSDI]), char.CORNERS["typ_1p20V_25C"], char.Counter(1000))
+    return cell, bench
+
+
+def inverter_pulse(cell, bench, load_pf):
+    waves, windows, stop = char.pulse_waves(cell, "A", {}, char.SLEWS[0], load_pf)
+    return bench.transient(cell, waves, char.SLEWS[0], load_pf, stop), windows
+
+
+def test_loaded_deck_takes_each_new_load_and_wave(inverter_bench):
+    cell, bench = inverter_bench
+    slews = {}
+    for load in (char.LOADS[0], char.LOADS[-1], char.LOADS[0]):
+        vectors, windows = inverter_pulse(cell, bench, load)
+        found = char.measure_pulse(cell, vectors, "A", {}, windows, bench.corner.vdd, "inverter case")
+        slews.setdefault(load, []).append(found[("Y", False)].slew)
+    # the heavy load slows the edge, and the light load gives its first figure again
+    assert slews[char.LOADS[-1]][0] > 10 * slews[char.LOADS[0]][0]
+    assert slews[char.LOADS[0]][0] == pytest.approx(slews[char.LOADS[0]][1], rel=1e-9)
+
+
+def dropping(session, words):
+    command = session.command
+
+    def dropped(text):
+        if not text.startswith(words):
+            command(text)
+    return dropped
+
+
+def test_load_that_keeps_its_old_value_fails(inverter_bench, monkeypatch):
+    cell, bench = inverter_bench
+    inverter_pulse(cell, bench, char.LOADS[0])
+    monkeypatch.setattr(bench.session, "command", dropping(bench.session, "alter @cly"))
+    with pytest.raises(char.CharError, match="the load of Y is 0.001 pF, not 0.3 pF"):
+        inverter_pulse(cell, bench, char.LOADS[-1])
+
+
+def test_source_that_keeps_its_old_wave_fails(inverter_bench, monkeypatch):
+    cell, bench = inverter_bench
+    inverter_pulse(cell, bench, char.LOADS[0])
+    monkeypatch.setattr(bench.session, "command", dropping(bench.session, "alter @va"))
+    with pytest.raises(char.CharError, match="input A is at .* where its source should be"):
+        inverter_pulse(cell, bench, char.LOADS[2])
+
+
+def test_operating_point_that_keeps_an_old_input_fails(inverter_bench, monkeypatch):
+    cell, bench = inverter_bench
+    low, high = bench.leakage(cell, {"A": 0}), bench.leakage(cell, {"A": 1})
+    assert low > 0 and high > 0 and low != high
+    monkeypatch.setattr(bench.session, "command", dropping(bench.session, "alter @va[dc]"))
+    with pytest.raises(char.CharError, match="input A is at 1.2 V in the operating point of A=0"):
+        bench.leakage(cell, {"A": 0})
+
+
+def test_long_wave_goes_into_a_deck_of_its_own(inverter_bench):
+    cell, bench = inverter_bench
+    states = [{} for _ in range(40)]
+    waves, windows, stop = char.search_waves(cell, "A", states, char.SLEWS[0], char.LOADS[0])
+    assert len(char.pwl_text(waves["A"], bench.corner.vdd)) > 2000
+    vectors = bench.transient(cell, waves, char.SLEWS[0], char.LOADS[0], stop)
+    assert char.measure_pulse(cell, vectors, "A", {}, windows[-1], bench.corner.vdd, "last pulse")
+
+
+def test_alter_of_a_wave_just_past_what_ngspice_reads_is_caught(inverter_bench, monkeypatch):
+    # ngspice garbles the end of the wave or refuses it, and either way the run fails
+    cell, bench = inverter_bench
+    states = [{} for _ in range(20)]
+    waves, windows, stop = char.search_waves(cell, "A", states, char.SLEWS[0], char.LOADS[0])
+    assert 1050 < len(char.pwl_text(waves["A"], bench.corner.vdd)) < 1200
+    monkeypatch.setattr(char, "ALTER_CHARACTERS", 2000)
+    with pytest.raises((char.CharError, SpiceError)):
+        bench.transient(cell, waves, char.SLEWS[0], char.LOADS[0], stop)

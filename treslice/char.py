@@ -60,16 +60,36 @@ GRID_CORNERS = ((0, 0), (0, 4), (4, 0), (4, 4))
 # a state within this share of an arc's slowest delay at a timed point counts as slowest there, so that
 # twin states (I2 or I3 high under the same half adder, 0.01 to 0.3 % apart in c43_1) keep one state
 TIE = 0.01
-# runs of one corner at the most, every cell, search and grid together, when every side state is kept
-# and each cell runs RERUNS points again
-MAX_RUNS = 1400
-# printed points of one transient, and the step limit: a share of the fastest output edge that the load
-# allows, because a lightly loaded output switches fast even under a slow input ramp. 15 steps an edge
-# moved c43_1's delays against 30 by up to 0.15 % at light loads and 1 % at the heaviest, at half the cost
-POINTS = 600
-STEPS_PER_EDGE = 15
-STEP_MARGIN = 0.03e-9
-STEP_PER_LOAD = 10e-9
+# side states that one input may keep
+KEPT = 6
+# steps of the search for the fewest states
+MERGE_STEPS = 200000
+# runs of one corner at the most, every cell, search and grid together, in the worst case that most_runs counts,
+# so that MAX_RUNS runs at the seconds a run that the four drawn cells took on average fit in a corner's budget
+MAX_RUNS = 1900
+RUN_SECONDS = 0.37
+BUDGET_SECONDS = 12 * 60
+# the step limit: the fastest output edge (20 to 80 %) at no load, as the drawn cells' tables give it, and an
+# eighth of the 3 ns that each pF adds to that edge, because with a step of the whole edge the internal energy
+# at the heaviest load came out up to 4 % low against the converged reference; ngspice's truncation-error
+# control, held tight, shortens the step where the waveforms bend
+EDGE_LEAST = 15e-12
+EDGE_PER_SLEW = 0.006
+STEP_PER_LOAD = 3e-9 / 8
+RELTOL = 1e-5
+TRTOL = 1
+# the first step, as a share of the window
+FIRST_STEP = 1 / 50
+# the converged reference: sixty steps of the edge that the load alone allows, and reltol 1e-4
+REFERENCE_STEPS = 60
+REFERENCE_EDGE = 0.03e-9
+REFERENCE_EDGE_PER_LOAD = 10e-9
+REFERENCE_RELTOL = 1e-4
+# ngspice's alter reads about 1000 characters of a vector and drops or garbles the rest without an error,
+# so a longer wave goes into a deck of its own
+ALTER_CHARACTERS = 800
+# share of the supply within which an input must follow its source at each corner of its wave
+TAKEN = 1e-3
 
 LOW, HIGH = 0.2, 0.8
 SETTLE = 0.4e-9
@@ -174,20 +194,43 @@ def when(arc, all_states):
 
 
 # measurement
-def crossing(times, values, level, rising, after):
-    """First time after `after` that values cross level in the given sense, interpolated."""
+def crossing(times, values, level, rising, after, smooth=True):
+    """First time after `after` that values cross level in the given sense. A smooth wave is interpolated by
+    the cubic through the two steps either side, a piecewise-linear one (a source) by the straight line."""
     above = values >= level
     start = numpy.searchsorted(times, after)
     for index in range(max(start, 1), len(times)):
         if rising and above[index] and not above[index - 1] or not rising and not above[index] and above[index - 1]:
             t0, t1, v0, v1 = times[index - 1], times[index], values[index - 1], values[index]
-            return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+            straight = t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+            if not smooth or index < 2 or index + 1 >= len(times):
+                return straight
+            return cubic_crossing(times[index - 2:index + 2], values[index - 2:index + 2], level, straight)
     return None
+
+
+def cubic_crossing(times, values, level, straight):
+    """The crossing of level between the middle two of four points on the cubic through them, or the straight
+    estimate where the cubic does not cross there once."""
+    scale = times[2] - times[1]
+    shape = numpy.polyfit((times - times[1]) / scale, values - level, 3)
+    low, high = 0.0, 1.0
+    at_low = numpy.polyval(shape, low)
+    if at_low * numpy.polyval(shape, high) > 0:
+        return straight
+    for _ in range(50):
+        middle = (low + high) / 2
+        at_middle = numpy.polyval(shape, middle)
+        if at_low * at_middle <= 0:
+            high = middle
+        else:
+            low, at_low = middle, at_middle
+    return times[1] + (low + high) / 2 * scale
 
 
 def edge(times, input_wave, output_wave, vdd, input_rising, output_rising, start, stop, what):
     """Delay from the input's 50 % to the output's, and the output's 20 to 80 % slew, in s."""
-    source = crossing(times, input_wave, vdd / 2, input_rising, start)
+    source = crossing(times, input_wave, vdd / 2, input_rising, start, smooth=False)
     middle = crossing(times, output_wave, vdd / 2, output_rising, start)
     first = crossing(times, output_wave, vdd * (LOW if output_rising else HIGH), output_rising, start)
     if source is None or middle is None or first is None:
@@ -226,18 +269,22 @@ def tied(measured):
     return sorted((key for key in measured if measured[key] >= floor), key=lambda key: (-measured[key], key))
 
 
-def merge(needs):
-    """The fewest states that hold one state of every need, each need being the states tied for the slowest of
-    one arc and edge at one point, slowest first. Among covers of that size the first found is kept, trying
-    the slowest state of the most constrained need first."""
+def merge(needs, most=KEPT, what="the input"):
+    """The fewest states, at most `most`, that hold one state of every need, each need being the states tied for
+    the slowest of one arc and edge at one point, slowest first. Among covers of that size the first found is
+    kept, trying the slowest state of the most constrained need first."""
     if not needs:
         raise CharError("no arc to choose states for")
     empty = sorted(name for name, options in needs.items() if not options)
     if empty:
         raise CharError(f"no state measured for {empty[0]}")
     names = sorted(needs, key=str)
+    steps = [0]
 
     def search(chosen, size):
+        steps[0] += 1
+        if steps[0] > MERGE_STEPS:
+            raise CharError(f"{what}: the search for the fewest side states took more than {MERGE_STEPS} steps")
         open_needs = [name for name in names if not any(option in chosen for option in needs[name])]
         if not open_needs:
             return chosen
@@ -250,11 +297,11 @@ def merge(needs):
                 return found
         return None
 
-    for size in range(1, len(names) + 1):
+    for size in range(1, min(len(names), most) + 1):
         found = search([], size)
         if found is not None:
             return sorted(found)
-    raise CharError("no cover of the needs")
+    raise CharError(f"{what} needs more than {most} side states to hold a slowest state of every arc and edge")
 
 
 def corner_candidates(measured, chosen):
@@ -291,46 +338,98 @@ def inner_tail(settled, load_pf):
 
 
 class Bench:
-    def __init__(self, session, corner, counter):
+    """One corner's ngspice session. Each cell's deck is loaded once, and between runs only its sources, its
+    loads and the analysis change; the reference bench takes the converged settings of the study instead."""
+
+    def __init__(self, session, corner, counter, reference=False):
         self.session = session
         self.corner = corner
         self.counter = counter
+        self.reference = reference
+        self.models = None
+        self.token = object()
 
-    def header(self, cell):
-        if not hasattr(self, "models"):
+    def step(self, slew_ns, load_pf):
+        if self.reference:
+            return (REFERENCE_EDGE + REFERENCE_EDGE_PER_LOAD * load_pf) / REFERENCE_STEPS
+        return EDGE_LEAST + EDGE_PER_SLEW * slew_ns * 1e-9 + STEP_PER_LOAD * load_pf
+
+    def saved(self, cell):
+        return ([f"v(in_{name})" for name in cell.inputs] + [f"v(out_{name})" for name in cell.outputs]
+                + ["i(vdd)"] + [f"i(v{name})" for name in cell.inputs])
+
+    def deck(self, cell, waves=None, load_pf=0.001):
+        if self.models is None:
             self.models = library_section(MODELS, self.corner.models)
-        return [f"* {cell.name} at {self.corner.name}", *self.models,
-                *cell.netlist.read_text().splitlines(), f".temp {self.corner.temp}",
-                f"VDD vdd 0 {self.corner.vdd}", "VSS vss 0 0"]
-
-    def transient(self, cell, waves, slew_ns, load_pf, stop, probe_inputs=()):
-        self.counter.count()
-        step = (STEP_MARGIN + STEP_PER_LOAD * load_pf) / STEPS_PER_EDGE
         vdd = self.corner.vdd
-        lines = self.header(cell)
+        options = f".options reltol={REFERENCE_RELTOL}" if self.reference else \
+            f".options reltol={RELTOL} trtol={TRTOL}"
+        lines = [f"* {cell.name} at {self.corner.name}", *self.models, *cell.netlist.read_text().splitlines(),
+                 f".temp {self.corner.temp}", options, f"VDD vdd 0 {vdd}", "VSS vss 0 0"]
         for name in cell.inputs:
-            points = " ".join(f"{t:.6g} {v * vdd:.6g}" for t, v in waves[name])
-            lines.append(f"V{name} in_{name} 0 PWL({points})")
+            wave = waves[name] if waves else [(0.0, 0), (1e-9, 0)]
+            lines.append(f"V{name} in_{name} 0 PWL({pwl_text(wave, vdd)})")
         lines.append(f"XDUT {' '.join(f'out_{n}' for n in cell.outputs)} "
                      f"{' '.join(f'in_{n}' for n in cell.inputs)} vdd vss {cell.name}")
         for name in cell.outputs:
             lines.append(f"CL{name} out_{name} 0 {load_pf}p")
-        saved = [f"v(in_{n})" for n in cell.inputs] + [f"v(out_{n})" for n in cell.outputs] + ["i(vdd)"]
-        saved += [f"i(v{n})" for n in probe_inputs]
-        lines += [f".save {' '.join(saved)}", f".tran {stop / POINTS:.4g} {stop:.6g} 0 {step:.4g}", ".end"]
-        return self.session.run(lines, ["time"] + saved)
+        return lines + [f".save {' '.join(self.saved(cell))}", ".end"]
 
-    def leakage(self, cell, state):
+    def load(self, cell):
+        if self.session.tag != (self.token, cell.name):
+            self.session.load(self.deck(cell), (self.token, cell.name))
+
+    def transient(self, cell, waves, slew_ns, load_pf, stop):
         self.counter.count()
         vdd = self.corner.vdd
-        lines = self.header(cell)
+        if all(len(pwl_text(wave, vdd)) <= ALTER_CHARACTERS for wave in waves.values()):
+            self.load(cell)
+            for name in cell.inputs:
+                self.session.command(f"alter @v{name.lower()}[pwl] = [ {pwl_text(waves[name], vdd)} ]")
+            for name in cell.outputs:
+                self.session.command(f"alter @cl{name.lower()}[capacitance] = {load_pf * 1e-12:.6g}")
+        else:
+            self.session.load(self.deck(cell, waves, load_pf))
+        vectors = self.session.analyse(f"tran {stop * FIRST_STEP:.4g} {stop:.9g} 0 {self.step(slew_ns, load_pf):.4g}",
+                                       ["time"] + self.saved(cell))
+        self.taken(cell, vectors, waves, load_pf)
+        return vectors
+
+    def taken(self, cell, vectors, waves, load_pf):
+        """Fails where an input did not follow its new wave or a load did not take its new value."""
+        vdd = self.corner.vdd
+        times = vectors["time"]
         for name in cell.inputs:
-            lines.append(f"V{name} in_{name} 0 {state[name] * vdd}")
-        lines.append(f"XDUT {' '.join(f'out_{n}' for n in cell.outputs)} "
-                     f"{' '.join(f'in_{n}' for n in cell.inputs)} vdd vss {cell.name}")
-        lines += [".save i(vdd)", ".op", ".end"]
-        current = self.session.run(lines, ["i(vdd)"])["i(vdd)"][0]
-        return -current * vdd
+            for moment, level in waves[name]:
+                if moment > times[-1] * (1 + 1e-6):
+                    raise CharError(f"{cell.name}: the run ended at {times[-1] * 1e9:.4g} ns, before the corner of "
+                                    f"input {name}'s wave at {moment * 1e9:.4g} ns")
+                seen = float(numpy.interp(moment, times, vectors[f"v(in_{name})"]))
+                if abs(seen - level * vdd) > TAKEN * vdd:
+                    raise CharError(f"{cell.name}: input {name} is at {seen:.4g} V at {moment * 1e9:.4g} ns, "
+                                    f"where its source should be at {level * vdd:.4g} V")
+        for name in cell.outputs:
+            value = self.session.value(f"@cl{name.lower()}[capacitance]")
+            if abs(value - load_pf * 1e-12) > 1e-6 * load_pf * 1e-12:
+                raise CharError(f"{cell.name}: the load of {name} is {value * 1e12:.6g} pF, not {load_pf:.6g} pF")
+
+    def leakage(self, cell, state):
+        # an op keeps the DC value that the last alter gave, so every point sets each input itself
+        self.counter.count()
+        self.load(cell)
+        vdd = self.corner.vdd
+        for name in cell.inputs:
+            self.session.command(f"alter @v{name.lower()}[dc] = {state[name] * vdd}")
+        found = self.session.analyse("op", [f"v(in_{name})" for name in cell.inputs] + ["i(vdd)"])
+        for name in cell.inputs:
+            if abs(found[f"v(in_{name})"][0] - state[name] * vdd) > TAKEN * vdd:
+                raise CharError(f"{cell.name}: input {name} is at {found[f'v(in_{name})'][0]:.4g} V in the "
+                                f"operating point of {key_text(state)}")
+        return -found["i(vdd)"][0] * vdd
+
+
+def pwl_text(wave, vdd):
+    return " ".join(f"{moment:.9g} {level * vdd:.6g}" for moment, level in wave)
 
 
 class Counter:
@@ -345,10 +444,17 @@ class Counter:
 
 
 def most_runs(cell):
-    """Runs of a cell when every side state of every input is kept: leakage, search, the whole grid and the
-    points run again with the full tail."""
-    states = sum(len(side_states(cell, pin)) for pin in cell.inputs)
-    return 2 ** len(cell.inputs) + len(cell.inputs) + states * len(SLEWS) * len(LOADS) + RERUNS
+    """Runs of a cell at the most: leakage, search, and for each input its kept states at every grid point and
+    the other states timed at the grid's corners, which are the first merge's and one for each arc and edge
+    of more than one state, and the points run again with the full tail."""
+    inner = len(SLEWS) * len(LOADS) - len(GRID_CORNERS)
+    runs = 2 ** len(cell.inputs) + len(cell.inputs) + RERUNS
+    arcs = arcs_of(cell)
+    for pin in cell.inputs:
+        states = len(side_states(cell, pin))
+        edges = 2 * sum(1 for arc in arcs if arc.pin == pin and len(arc.states) > 1)
+        runs += min(states, KEPT) * inner + min(states, KEPT + edges) * len(GRID_CORNERS)
+    return runs
 
 
 def check_run_limit(cells, limit):
@@ -508,7 +614,7 @@ def characterise(cell, bench):
     delays, capacitance = {}, {}
     for pin in cell.inputs:
         waves, windows, stop = search_waves(cell, pin, states[pin], slew, load)
-        vectors = bench.transient(cell, waves, slew, load, stop, probe_inputs=[pin])
+        vectors = bench.transient(cell, waves, slew, load, stop)
         charges = {True: [], False: []}
         for side, pair in zip(states[pin], windows):
             found = measure_pulse(cell, vectors, pin, side, pair, vdd, f"{cell.name} search of {pin}")
@@ -547,16 +653,21 @@ def characterise(cell, bench):
                 measured[(arc.output, arc.sense, rising)] = {
                     key_of(side): delays[(pin, arc.output, rising, key_of(side))] for side in arc.states}
                 needs[(arc.output, arc.sense, rising, MIDDLE)] = tied(measured[(arc.output, arc.sense, rising)])
-        first = merge(needs)
+        what = f"{cell.name} input {pin}"
+        first = merge(needs, KEPT, what)
+        candidates = set(first)
         for arc in mine:
             if len(arc.states) == 1:
                 continue
             for rising in (True, False):
                 few = corner_candidates(measured[(arc.output, arc.sense, rising)], first)
+                candidates.update(few)
                 for point in GRID_CORNERS:
                     needs[(arc.output, arc.sense, rising, point)] = tied(
                         {key: point_of(pin, dict(key), point).edges[(arc.output, rising)].delay for key in few})
-        chosen[pin] = merge(needs)
+        # only states timed at the corners are kept, so that most_runs bounds the runs
+        needs = {name: [key for key in options if key in candidates] for name, options in needs.items()}
+        chosen[pin] = merge(needs, KEPT, what)
         for arc in mine:
             arc.chosen = [dict(key) for key in chosen[pin] if dict(key) in arc.states]
         # the tail of the inner points from the settling of the chosen states at the corners
@@ -753,10 +864,14 @@ def corner_library(corner, extracted, lef_folder, out, work, limit=MAX_RUNS, log
     counter = Counter(limit)
     bench = Bench(Session([OSDI]), corner, counter)
     lines = header(corner)
+    kept = []
     for cell in targets:
         before, begun = counter.runs, time.monotonic()
         result = characterise(cell, bench)
         lines += logic_cell(cell, result)
+        for pin in cell.inputs:
+            states = sorted({key_text(side) for arc in result["arcs"] if arc.pin == pin for side in arc.chosen})
+            kept.append(f"{cell.name} {pin}: " + " | ".join(states))
         runs, spent = counter.runs - before, time.monotonic() - begun
         log(f"char: {corner.name}: {cell.name}: {runs} runs in {spent:.0f} s, {spent / runs:.2f} s a run, "
             f"{result['kept']} of {result['states']} side states kept, {result['reruns']} points run again, "
@@ -767,6 +882,8 @@ def corner_library(corner, extracted, lef_folder, out, work, limit=MAX_RUNS, log
     path = Path(out) / f"{LIBRARY}_{corner.name}.lib"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines) + "\n")
+    # the side states that each input's tables come from
+    (work / "kept_states.txt").write_text("\n".join(kept) + "\n")
     log(f"char: {corner.name}: {counter.runs} runs in {time.monotonic() - started:.0f} s, wrote {path}")
     return counter.runs
 

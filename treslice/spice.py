@@ -23,36 +23,51 @@ _STATUS = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c
 _EXIT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_int, ctypes.c_bool, ctypes.c_bool, ctypes.c_int, ctypes.c_void_p)
 
 
+# the shared library holds one circuit for the whole process, whichever session loaded it
+_LOADED = {"deck": False, "tag": None}
+_SHARED = {}
+
+
 class Session:
     """One shared-library ngspice in this process, with one thread; every circuit is loaded, run and
     dropped in turn, and a run that prints an error or leaves a vector out fails."""
 
     def __init__(self, osdi=(), library="ngspice"):
-        path = ctypes.util.find_library(library)
-        if path is None:
-            raise SpiceError(f"no shared lib{library} on this machine")
-        self.lib = ctypes.CDLL(path)
-        self.lib.ngGet_Vec_Info.restype = ctypes.POINTER(_Vector)
-        self.lib.ngSpice_CurPlot.restype = ctypes.c_char_p
-        self.lines = []
-        self.exited = None
-        # the callbacks must outlive the session, so they stay on it
-        self._print = _PRINT(self._on_print)
-        self._status = _STATUS(lambda text, ident, user: 0)
-        self._exit = _EXIT(self._on_exit)
-        self.lib.ngSpice_Init(self._print, self._status, self._exit, None, None, None, None)
+        # ngspice takes one set of callbacks for the whole process, so every session shares the first one's
+        shared = _SHARED.get(library)
+        if shared is None:
+            path = ctypes.util.find_library(library)
+            if path is None:
+                raise SpiceError(f"no shared lib{library} on this machine")
+            shared = _SHARED[library] = {"lib": ctypes.CDLL(path), "lines": [], "exited": [], "osdi": set()}
+            lib = shared["lib"]
+            lib.ngGet_Vec_Info.restype = ctypes.POINTER(_Vector)
+            lib.ngSpice_CurPlot.restype = ctypes.c_char_p
+
+            def printed(text, ident, user):
+                shared["lines"].append(text.decode(errors="replace"))
+                return 0
+
+            def exited(status, unload, quit, ident, user):
+                shared["exited"].append(status)
+                return 0
+
+            # the callbacks must outlive every session, so they stay in the shared entry
+            shared["callbacks"] = (_PRINT(printed), _STATUS(lambda text, ident, user: 0), _EXIT(exited))
+            lib.ngSpice_Init(*shared["callbacks"], None, None, None, None)
+        self.lib = shared["lib"]
+        self.lines = shared["lines"]
+        self.shared = shared
         self.runs = 0
         self.command("set num_threads=1")
         for path in osdi:
-            self.command(f"osdi {path}")
+            if str(path) not in shared["osdi"]:
+                self.command(f"osdi {path}")
+                shared["osdi"].add(str(path))
 
-    def _on_print(self, text, ident, user):
-        self.lines.append(text.decode(errors="replace"))
-        return 0
-
-    def _on_exit(self, status, unload, quit, ident, user):
-        self.exited = status
-        return 0
+    @property
+    def exited(self):
+        return self.shared["exited"][-1] if self.shared["exited"] else None
 
     def errors(self, start):
         return [line for line in self.lines[start:]
@@ -65,18 +80,44 @@ class Session:
 
     def run(self, lines, vectors):
         """Load a deck, run its analysis and return the named vectors as arrays."""
+        self.load(lines)
+        try:
+            return self.analyse("run", vectors)
+        finally:
+            self.drop()
+
+    def load(self, lines, tag=None):
+        """Load a deck that stays until the next load, so that its analyses can be run by command; the tag
+        tells its user whether the loaded deck is still its own."""
+        self.drop()
         start = len(self.lines)
         deck = (ctypes.c_char_p * (len(lines) + 1))(*[line.encode() for line in lines], None)
         if self.lib.ngSpice_Circ(deck) != 0 or self.errors(start):
+            self.lib.ngSpice_Command(b"remcirc")
             raise SpiceError("ngspice refused the deck: " + " | ".join(self.errors(start)[:3]))
+        _LOADED.update(deck=True, tag=tag)
+
+    @property
+    def tag(self):
+        return _LOADED["tag"]
+
+    def drop(self):
+        if _LOADED["deck"]:
+            self.lib.ngSpice_Command(b"remcirc")
+            _LOADED.update(deck=False, tag=None)
+
+    def analyse(self, command, vectors):
+        """Run one analysis of the loaded deck and return the named vectors of its plot, which is then dropped."""
+        if not _LOADED["deck"]:
+            raise SpiceError(f"ngspice: {command} with no deck loaded")
         try:
-            self.command("run")
+            self.command(command)
             plot = self.lib.ngSpice_CurPlot()
             found = {}
             for name in vectors:
                 pointer = self.lib.ngGet_Vec_Info(plot + b"." + name.encode())
                 if not pointer:
-                    raise SpiceError(f"ngspice: no vector {name} after the run")
+                    raise SpiceError(f"ngspice: no vector {name} after {command}")
                 vector = pointer.contents
                 if vector.length < 1 or not vector.real:
                     raise SpiceError(f"ngspice: vector {name} is empty")
@@ -84,8 +125,20 @@ class Session:
         finally:
             self.runs += 1
             self.lib.ngSpice_Command(b"destroy all")
-            self.lib.ngSpice_Command(b"remcirc")
         return found
+
+    def value(self, expression):
+        """The value that ngspice prints for one expression, such as an instance parameter."""
+        start = len(self.lines)
+        self.command(f"print {expression}")
+        for line in reversed(self.lines[start:]):
+            words = line.split("=")
+            if len(words) == 2 and words[0].split()[-1:] == [expression.lower()]:
+                try:
+                    return float(words[1])
+                except ValueError:
+                    break
+        raise SpiceError(f"ngspice: print {expression} gave no value: " + " | ".join(self.lines[start:][-3:]))
 
 
 def _resolve(base, word):

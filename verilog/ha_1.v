@@ -11,8 +11,8 @@ module ha_1 (CO, S, A, B);
   specify
     (A => CO) = (0.161, 0.141);
     (B => CO) = (0.164, 0.147);
-    (A => S) = (0.233, 0.175);
-    (B => S) = (0.232, 0.173);
+    (A => S) = (0.234, 0.175);
+    (B => S) = (0.233, 0.173);
   endspecify
 endmodule
 `endcelldefine

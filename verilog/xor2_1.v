@@ -8,7 +8,7 @@ module xor2_1 (X, A, B);
   assign X = A ^ B;
   specify
     (A => X) = (0.232, 0.179);
-    (B => X) = (0.231, 0.178);
+    (B => X) = (0.232, 0.177);
   endspecify
 endmodule
 `endcelldefine
