@@ -44,27 +44,39 @@ meas tran qsupply integ i(vdd) from={rise} to={fall}
 """
 
 
-def run(corner, lib_folder, extracted):
-    corner = char.CORNERS[corner]
-    vdd = corner.vdd
-    slew_ns, load_pf = char.SLEWS[POINT[0]], char.LOADS[POINT[1]]
+def pulse(corner, cell, point):
+    """The deck's fields of one rising and falling input ramp at a grid point, windowed as char.py does."""
+    slew_ns, load_pf = char.SLEWS[point[0]], char.LOADS[point[1]]
     ramp = char.ramp(slew_ns)
     span = char.window(slew_ns, load_pf)
     rise, fall = 1e-9, 1e-9 + span
-    text = DECK.format(models=char.MODELS, process=corner.models, netlist=(Path(extracted) / "xor2_1.spice").resolve(),
-                       temp=corner.temp, vdd=vdd, rise=rise, risen=rise + ramp, fall=fall, fallen=fall + ramp,
-                       load=load_pf, osdi=char.OSDI, print_step=span / 2000, stop=fall + span, step=span / 2000)
+    return {"models": char.MODELS, "process": corner.models, "osdi": char.OSDI, "temp": corner.temp,
+            "vdd": corner.vdd, "rise": rise, "risen": rise + ramp, "fall": fall, "fallen": fall + ramp,
+            "load": load_pf, "stop": fall + span, "span": span, "slew": slew_ns,
+            "netlist": (Path(cell[1]) / f"{cell[0]}.spice").resolve()}
+
+
+def batch(text, names):
+    """Runs a deck with ngspice -b and returns its printed figures, failing where one of the names is missing."""
     with tempfile.TemporaryDirectory() as folder:
         deck = Path(folder) / "check.sp"
         deck.write_text(text)
         done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=folder)
-    values = dict(re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)", done.stdout, re.M))
-    leak = re.search(r"^-i\(vdd\)\s*=\s*([-+0-9.eE]+)", done.stdout, re.M)
-    if done.returncode or leak is None or not {"qa", "qsupply"} <= set(values):
+    values = dict(re.findall(r"^(\S+)\s*=\s*([-+0-9.eE]+)", done.stdout, re.M))
+    if done.returncode or not set(names) <= set(values):
         raise SystemExit(f"ngspice failed:\n{done.stdout[-1500:]}\n{done.stderr[-1500:]}")
-    leakage = float(leak.group(1)) * vdd
-    capacitance = abs(float(values["qa"])) / vdd
-    energy = -float(values["qsupply"]) * vdd - leakage * span - load_pf * 1e-12 * vdd * vdd
+    return {name: float(values[name]) for name in names}
+
+
+def run(corner, lib_folder, extracted):
+    corner = char.CORNERS[corner]
+    vdd = corner.vdd
+    fields = pulse(corner, ("xor2_1", extracted), POINT)
+    slew_ns, load_pf, span = fields["slew"], fields["load"], fields["span"]
+    values = batch(DECK.format(**fields, print_step=span / 2000, step=span / 2000), ("qa", "qsupply", "-i(vdd)"))
+    leakage = values["-i(vdd)"] * vdd
+    capacitance = abs(values["qa"]) / vdd
+    energy = -values["qsupply"] * vdd - leakage * span - load_pf * 1e-12 * vdd * vdd
 
     library = liberty.read(Path(lib_folder) / f"treslice_{corner.name}.lib")
     cell = library.child("cell", "xor2_1")
@@ -119,22 +131,11 @@ meas tran fall_slew trig v(x3) val={high} fall=1 targ v(x3) val={low} fall=1
 def counter_run(corner, lib_folder, extracted):
     corner = char.CORNERS[corner]
     vdd = corner.vdd
-    slew_ns, load_pf = char.SLEWS[COUNTER_POINT[0]], char.LOADS[COUNTER_POINT[1]]
-    ramp = char.ramp(slew_ns)
-    span = char.window(slew_ns, load_pf)
-    rise, fall = 1e-9, 1e-9 + span
-    text = COUNTER_DECK.format(
-        models=char.MODELS, process=corner.models, netlist=(Path(extracted) / "c43_1.spice").resolve(),
-        temp=corner.temp, vdd=vdd, rise=rise, risen=rise + ramp, fall=fall, fallen=fall + ramp, load=load_pf,
-        osdi=char.OSDI, step=1e-12, stop=fall + span, half=vdd / 2, low=vdd * char.LOW, high=vdd * char.HIGH)
-    with tempfile.TemporaryDirectory() as folder:
-        deck = Path(folder) / "counter.sp"
-        deck.write_text(text)
-        done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=folder)
-    values = dict(re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)", done.stdout, re.M))
+    fields = pulse(corner, ("c43_1", extracted), COUNTER_POINT)
+    slew_ns, load_pf = fields["slew"], fields["load"]
     names = ("rise_delay", "fall_delay", "rise_slew", "fall_slew")
-    if done.returncode or not set(names) <= set(values):
-        raise SystemExit(f"ngspice failed:\n{done.stdout[-1500:]}\n{done.stderr[-1500:]}")
+    values = batch(COUNTER_DECK.format(**fields, step=1e-12, half=vdd / 2, low=vdd * char.LOW,
+                                       high=vdd * char.HIGH), names)
 
     library = liberty.read(Path(lib_folder) / f"treslice_{corner.name}.lib")
     timing = next(group for group in library.child("cell", "c43_1").child("pin", "X3").children("timing")
@@ -145,7 +146,7 @@ def counter_run(corner, lib_folder, extracted):
     print(f"corner {corner.name}, c43_1 I0 to X3 with I1 I2 I3 high, slew {slew_ns} ns, load {load_pf} pF")
     print("figure | Liberty | second simulation | ratio")
     for name in names:
-        second = float(values[name])
+        second = values[name]
         print(f"{name.replace('_', ' ')} | {tables[name] * 1e12:.2f} ps | {second * 1e12:.2f} ps | "
               f"{tables[name] / second:.4f}")
 

@@ -26,27 +26,11 @@ def test_cdl(circuit):
 
 
 # switch-level logic
-RAIL_VALUES = {"VDD": 1, "VSS": 0}
-
-
 def levels(circuit, inputs):
-    """Rails that each net reaches through conducting devices, settled stage by stage."""
-    driven = {**{net: set() for net in circuit.nets()}, "VDD": {1}, "VSS": {0}}
-    driven.update({net: {value} for net, value in inputs.items()})
-    for _ in range(len(circuit.devices) + 1):
-        groups = {net: {net} for net in circuit.nets()}
-        for device in circuit.devices:
-            if driven[device.gate] == {1 if device.kind == "nmos" else 0}:
-                merged = groups[device.drain] | groups[device.source]
-                for net in merged:
-                    groups[net] = merged
-        settled = {net: {RAIL_VALUES[member] for member in group if member in RAIL_VALUES}
-                   for net, group in groups.items()}
-        settled.update({net: {value} for net, value in inputs.items()})
-        if settled == driven:
-            return driven
-        driven = settled
-    pytest.fail(f"{circuit.name} does not settle for {inputs}: a net is driven to both rails or floats")
+    driven = circuit.levels(inputs)
+    if driven is None:
+        pytest.fail(f"{circuit.name} does not settle for {inputs}: a net is driven to both rails or floats")
+    return driven
 
 
 @pytest.mark.parametrize("a, b", list(itertools.product((0, 1), repeat=2)))
@@ -121,3 +105,14 @@ def test_counter_weight_two(counter):
         assert c1 + c2 + t < 3 and not (t and (c1 or c2))
         seen.add((c1, c2, t))
     assert seen == {(0, 0, 0), (1, 0, 0), (0, 1, 0), (0, 0, 1), (1, 1, 0)}
+
+
+def test_levels_of_a_fight_and_a_floating_net():
+    fight = Circuit("nokit_fight", inputs=["A", "B"], outputs=["Y"], devices=[
+        Device("MN1", "nmos", "Y", "A", "VSS", 740), Device("MP1", "pmos", "Y", "A", "VDD", 1120),
+        Device("MN2", "nmos", "Y", "B", "VSS", 740), Device("MP2", "pmos", "Y", "B", "VDD", 1120)])
+    assert fight.levels({"A": 0, "B": 1})["Y"] == {0, 1}
+    assert fight.levels({"A": 1, "B": 1})["Y"] == {0}
+    floating = Circuit("nokit_float", inputs=["A"], outputs=["Y"], devices=[Device("MN1", "nmos", "Y", "A", "VSS", 740)])
+    assert floating.levels({"A": 0})["Y"] == set()
+    assert floating.levels({"A": 1})["Y"] == {0}

@@ -9,33 +9,11 @@ from treslice.cells import c43, fa, ha, xor2
 from treslice.circuit import CircuitError
 
 BUILDERS = {"c53": counter_standins.c53, "c73": counter_standins.c73}
-RAILS = {"VDD": 1, "VSS": 0}
-
-
-def settle(circuit, inputs):
-    """The rail levels that reach each net through conducting devices, or None where the levels never settle."""
-    driven = {**{net: set() for net in circuit.nets()}, **{net: {level} for net, level in RAILS.items()}}
-    driven.update({net: {level} for net, level in inputs.items()})
-    for _ in range(len(circuit.devices) + 1):
-        groups = {net: {net} for net in circuit.nets()}
-        for device in circuit.devices:
-            if driven[device.gate] == {1 if device.kind == "nmos" else 0}:
-                merged = groups[device.drain] | groups[device.source]
-                for net in merged:
-                    groups[net] = merged
-        levels = {net: {RAILS[member] for member in group if member in RAILS} for net, group in groups.items()}
-        levels.update({net: {level} for net, level in inputs.items()})
-        if levels == driven:
-            return driven
-        driven = levels
-    return None
-
-
 def miscounts(circuit):
     """Input vectors whose X3 X2 X1 is not the count of ones, or where a gate floats or fights."""
     wrong = []
     for bits in itertools.product((0, 1), repeat=len(circuit.inputs)):
-        driven = settle(circuit, dict(zip(circuit.inputs, bits)))
+        driven = circuit.levels(dict(zip(circuit.inputs, bits)))
         ones = sum(bits)
         expected = [{ones >> 2 & 1}, {ones >> 1 & 1}, {ones & 1}]
         if (driven is None or [driven[pin] for pin in circuit.outputs] != expected
