@@ -447,3 +447,159 @@ its corners side by side on CI's two cores, and the other steps took about
 20 minutes in the clean-clone run, so CI's 60 minutes would not hold with
 c53_1 in. The 4 x 4 grid for the counters (16 points against 25) and fewer
 states at the corners are the steps still open.
+
+Characterisation throughput
+---------------------------
+
+The procedure of :doc:`characterisation` now loads each cell's deck once a
+corner, steps by slew and load under tight truncation-error control, reads
+output crossings from a cubic, and keeps at most six states an input. On the
+same machine at the same time (2026-12-21, both corners at once on two cores
+each, see :doc:`characterisation`), the four drawn cells took 347 and 361 s a
+corner against 462 and 473 s by the procedure of commit a20288a, 24 % less.
+Loading the deck once and the step limit save more than that, but the
+tolerances that the accuracy bar needs take most of it back: the earlier
+procedure lay up to 1.4 % under the converged reference at the heaviest
+load, and a step of a whole edge there put energies up to 4 % under it.
+
+In the two-core CI run of commit 412bf08 (clean clone, empty HOME,
+``taskset -c 0,1``, on 2026-12-21, with two other cores busy with the
+stand-ins below), characterisation took 285 s for both corners at once,
+against 756 s in the two-core run of commit c7c3aca. Its cells took:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 14 16 16 16 14
+
+   * - cell
+     - transistors
+     - kept states, typ / slow
+     - runs, typ / slow
+     - seconds, typ / slow
+     - s a run
+   * - xor2_1
+     - 10
+     - 4 / 4
+     - 106 / 106
+     - 8 / 6
+     - 0.05 to 0.08
+   * - ha_1
+     - 16
+     - 4 / 4
+     - 106 / 106
+     - 13 / 13
+     - 0.12 to 0.13
+   * - fa_1
+     - 28
+     - 10 / 10
+     - 269 / 269
+     - 54 / 55
+     - 0.20
+   * - c43_1
+     - 44
+     - 17 / 18
+     - 473 / 498
+     - 208 / 209
+     - 0.42 to 0.44
+   * - all four
+     -
+     -
+     - 954 / 979
+     - 283 / 283
+     -
+
+Stand-ins of the counters
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``tests/cases/counter_standins.py`` composes the 5-3 and the 7-3 from the
+drawn cells' networks as the plan's *Cells* table describes them: a half
+adder and a full adder on the inputs of the 5-3, then a half adder on the two
+weight-1 sums and a full adder on the three weight-2 carries (88
+transistors); c43_1 and a full adder on the inputs of the 7-3, then a half
+adder at weight 1, a full adder at weight 2 and an xor2 at weight 4 (126
+transistors). ``tests/test_standins.py`` checks every input vector of both.
+``python benches/char_standins.py`` characterises them with the procedure in
+use, both corners at once.
+
+With the cap of six states an input, both corners stop at the 5-3's first
+input: ``c53_standin input I0 needs more than 6 side states to hold a slowest
+state of every arc and edge``. The X1 arcs of that input have eight states
+each, and their slowest state changes between the lightest and the heaviest
+load and between the edges. At the typical corner, I0 to X1 falling in the
+negative arc is slowest with I1, I2 and I3 high at the lightest load and with
+I2, I3 and I4 high at the heaviest. The X1 arcs and edges need seven states
+between them, and the rising X2 arc an eighth. So the stand-ins were timed with the cap raised to 16 for
+this bench alone (``--kept 16``), on 2026-12-21 on cores 6 and 7, beside
+other runs on four to six of the machine's other cores.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 24 14 16 16
+
+   * - stand-in
+     - transistors
+     - states kept an input, typ / slow
+     - runs, typ / slow
+     - seconds, typ / slow
+     - s a run
+   * - c53
+     - 88
+     - 5 to 8 / 4 to 7 (34 / 31 of 80)
+     - 927 / 856
+     - 973 / 865
+     - 1.01 to 1.05
+   * - c73
+     - 126
+     - 6 to 8 / 6 to 10 (51 / 52 of 448)
+     - 1606 / 1611
+     - 3318 / 3211
+     - 1.99 to 2.07
+
+Three or four of the 5-3's five inputs and five or six of the 7-3's seven
+keep more than six states. c43_1 ran at 0.53 s a run beside the same kind of load and
+at 0.43 s in the CI run, so the stand-ins' seconds are scaled by 0.8 below.
+
+Projection
+~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 14
+
+   * - cells
+     - basis
+     - seconds a corner
+   * - xor2_1, ha_1, fa_1, c43_1
+     - the CI run above
+     - 283
+   * - c53_1
+     - the stand-in, scaled
+     - 740
+   * - c73_1
+     - the stand-in, scaled
+     - 2610
+   * - fa_2
+     - as fa_1
+     - 55
+   * - inv_1, buf_4
+     - 28 runs each (two leakage points, a search, 25 grid runs) at the
+       0.05 s a run of xor2_1
+     - 3
+   * - tiehilo
+     - one leakage point
+     - 0
+   * - the whole library
+     -
+     - about 3690, 62 minutes
+
+The whole library is projected at about 62 minutes a corner against the
+budget of 12, and the worst case that ``most_runs`` counts with the cap, 4095
+runs, is over ``MAX_RUNS`` (1900). What is short is the count of runs more
+than their cost: the counters keep four to ten states an input against the
+plan's two, each of them at 25 grid points, and the cost of a run grows from
+0.43 s (44 transistors) to about 1.6 s (126) at the accuracy that the
+reference bar needs. Even within the cap of six, the 7-3 alone would take
+about 7 x 6 x 25 = 1050 grid runs, about 28 minutes a corner. Characterisation
+runs its corners side by side on CI's two cores, so with c53_1 in and nothing
+else changed CI's characterisation step would take about 17 minutes, and
+with c73_1 about an hour.

@@ -526,7 +526,8 @@ and R2 belongs to the comparison bench.
        462 and 473 s a corner by the earlier procedure and 347 and 361 s by
        this one, 24 % less, because the tighter tolerances that the accuracy
        bar needs take back most of what the cheaper runs save. The whole
-       library is still short of the budget (see :doc:`budget`).
+       library is projected at about 62 minutes a corner from the stand-ins,
+       still five times the budget (see :doc:`budget`).
      - The runs of :doc:`budget` (``python -m treslice.char`` beside the
        earlier procedure, ``benches/char_standins.py``) and the row
        ``budget:characterisation`` in ``signoff/pending``.
@@ -552,8 +553,11 @@ and R2 belongs to the comparison bench.
      - ``KEPT`` (6) states an input, the merge failing with the cell and the
        input where it needs more, ``most_runs`` counted with the cap, and
        ``MAX_RUNS`` (1900) chosen so that it runs at the measured 0.37 s a
-       run fit in 12 minutes. The c53_1 stand-in needs 7 or 8 states at four
-       of its inputs, so a 5-3 of that structure fails the cap by name.
+       run fit in 12 minutes. The stand-ins need more than the cap: the
+       c53_1 stand-in 7 or 8 states at three or four of its inputs and the
+       c73_1 stand-in 7 to 10 at five or six, so counters of that structure
+       fail the cap by name, and the library's worst case (4095 runs) is over
+       ``MAX_RUNS`` (row ``budget:kept_states``).
      - ``test_merge_just_past_the_cap_names_the_input``,
        ``test_run_limit_of_the_cells_just_past``,
        ``test_most_runs_of_the_library_within_the_limit``,
