@@ -465,7 +465,11 @@ load, and a step of a whole edge there put energies up to 4 % under it.
 In the two-core CI run of commit 412bf08 (clean clone, empty HOME,
 ``taskset -c 0,1``, on 2026-12-21, with two other cores busy with the
 stand-ins below), characterisation took 285 s for both corners at once,
-against 756 s in the two-core run of commit c7c3aca. Its cells took:
+against 756 s in the two-core run of commit c7c3aca, and the whole run 1560 s
+(pytest 301 s, views 197 s, signoff 664 s) against 3115 s. Steps that this
+change did not touch ran about twice as fast as in that run, which shared the
+machine with the six-core run, so only the same-machine comparison above
+measures the change itself. Its cells took:
 
 .. list-table::
    :header-rows: 1

@@ -75,6 +75,31 @@ For each cell the runs are:
    within 2 % of their rails over the last quarter of its tail runs again with
    the full tail.
 
+An arc that holds for only some side states (XOR arcs, the sum arcs of the
+adders and every arc of a counter) is split by sense, and each part carries a
+``when`` condition naming its states. Internal energy is the supply energy of
+an edge's window less leakage over the window and less C·V² of every load that
+the supply charges. Where one input edge switches several outputs (both outputs
+of an adder, or X1, X2 and X3 of a 4-3 counter whose count passes from three to
+four), the energy is shared equally among their arcs, so that a timer which
+adds them gets the whole. tap and fill_1 are cells with their area and power
+pins only.
+
+Each output's function is written once in the cell's module and goes into the
+Verilog model as an ``assign`` and into the Liberty file as the pin's
+``function``. Verilog and Python bind ``&`` before ``^``, and Liberty, as
+OpenSTA reads it, binds ``^`` before ``&``, so the functions are written with
+parentheses. Before any run, ``check_functions`` evaluates each function in
+every input state both ways, and characterisation fails if the two readings
+differ.
+
+A 4-3 counter has eight side states for each input, so its search takes 32
+pulses in four transients. Each input has five arcs (X1 and X2 in either
+sense, X3 positive only). The positive X1 arc holds where the other inputs
+have an even count of ones, the positive X2 arc where they have exactly one and
+the X3 arc where they have three, so no two states cover an input and at least
+three states are kept for each input.
+
 Runs
 ----
 
@@ -102,31 +127,6 @@ edge at the heaviest load put the internal energy of c43_1's falling inputs
 up to 4 % under the converged reference at the slowest slew. Output crossings
 are read from the cubic through the two time points either side, and the
 input's from the straight line, because a source is piecewise linear.
-
-An arc that holds for only some side states (XOR arcs, the sum arcs of the
-adders and every arc of a counter) is split by sense, and each part carries a
-``when`` condition naming its states. Internal energy is the supply energy of
-an edge's window less leakage over the window and less C·V² of every load that
-the supply charges. Where one input edge switches several outputs (both outputs
-of an adder, or X1, X2 and X3 of a 4-3 counter whose count passes from three to
-four), the energy is shared equally among their arcs, so that a timer which
-adds them gets the whole. tap and fill_1 are cells with their area and power
-pins only.
-
-Each output's function is written once in the cell's module and goes into the
-Verilog model as an ``assign`` and into the Liberty file as the pin's
-``function``. Verilog and Python bind ``&`` before ``^``, and Liberty, as
-OpenSTA reads it, binds ``^`` before ``&``, so the functions are written with
-parentheses. Before any run, ``check_functions`` evaluates each function in
-every input state both ways, and characterisation fails if the two readings
-differ.
-
-A 4-3 counter has eight side states for each input, so its search takes 32
-pulses in four transients. Each input has five arcs (X1 and X2 in either
-sense, X3 positive only). The positive X1 arc holds where the other inputs
-have an even count of ones, the positive X2 arc where they have exactly one and
-the X3 arc where they have three, so no two states cover an input and at least
-three states are kept for each input.
 
 Every limit is a count. An input keeps at most ``KEPT`` (6) side states, the
 search for the fewest states takes at most ``MERGE_STEPS`` (200,000) steps,
