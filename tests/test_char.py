@@ -40,9 +40,8 @@ def test_run_limit_just_past():
 
 
 def library_cells():
-    # the drawn cells and c43_1, the next to be drawn
     found = []
-    for name, module in {**build.LOGIC_CELLS, "c43_1": c43}.items():
+    for name, module in build.LOGIC_CELLS.items():
         circuit = module.circuit()
         found.append(char.Cell(name, list(circuit.inputs), list(circuit.outputs), dict(module.FUNCTIONS), 1.0, None))
     return found
@@ -153,7 +152,7 @@ def test_arcs_of_a_4_3_counter():
 def test_fewest_states_that_cover_every_arc_of_an_input(name, least):
     # the plan counts two kept states an input; X1 rising wants an even count of other ones, X2 rising
     # exactly one and X3 all three, so a 4-3 input keeps three at the least
-    module = {**build.LOGIC_CELLS, "c43_1": c43}[name]
+    module = build.LOGIC_CELLS[name]
     circuit = module.circuit()
     cell = char.Cell(name, list(circuit.inputs), list(circuit.outputs), dict(module.FUNCTIONS), 1.0, None)
     for pin in cell.inputs:
