@@ -2,15 +2,16 @@ Budget
 ======
 
 CI must end within 60 minutes on two cores. The table gives the time of every
-step of ``.ci/run`` in two runs of commit c7c3aca on clean clones with an
+step of ``.ci/run`` in two runs of commit 3d58a8a on clean clones with an
 empty HOME, started together on 2026-12-21, as ``scripts/timed`` and
 ``.ci/run`` printed them. One ran under ``taskset -c 0,1`` (two cores), the
 other under ``taskset -c 2-7`` (the machine's other six cores), so neither
 took cores from the other. Characterisation runs its two corners at once, one
 ngspice thread each, ``versus_kit`` runs at most two ngspice runs at a time,
 and the block's flow runs with two threads. Every other step of the project
-uses one core, and signoff runs its checks side by side. The runs of commit
-f9422d9, before c43_1, are in the last columns.
+uses one core, and signoff runs its checks side by side. The two runs of
+commit c7c3aca, with c43_1 and the earlier characterisation, were started
+together in the same way and are in the last columns.
 
 .. list-table::
    :header-rows: 1
@@ -19,87 +20,88 @@ f9422d9, before c43_1, are in the last columns.
    * - step
      - 2 cores (s)
      - 6 cores (s)
-     - f9422d9, 2 cores
-     - f9422d9, 6 cores
+     - c7c3aca, 2 cores
+     - c7c3aca, 6 cores
      - contents
    * - venv and pip
+     - 16
+     - 15
      - 25
      - 25
-     - 25
-     - 26
      - the virtual environment, ``requirements.txt``
    * - pytest
+     - 343
+     - 332
      - 651
      - 660
-     - 412
-     - 413
-     - 556 tests and one listed miss, with builds of every cell
+     - 583 tests and one listed miss, with builds of every cell
    * - kit
+     - 1
      - 2
      - 2
-     - 3
      - 2
      - the kit references mapped again and compared
    * - netlist and views
+     - 195
+     - 192
      - 381
      - 377
-     - 178
-     - 178
      - the block's netlist, then GDS, CDL, LEF and Verilog of every drawn
        cell
    * - contacts, band, extract
+     - 4
+     - 3
      - 6
      - 3
-     - 3
-     - 2
      - the contact rule and the Metal2 band on every GDS, ``signoff
        extract`` of the drawn cells
    * - char
+     - 322
+     - 327
      - 756
      - 746
-     - 317
-     - 323
-     - both corners, 962 and 954 runs (729 s and 755 s on two cores)
+     - both corners, 954 and 979 runs (320 s and 314 s on two cores)
    * - block flow
+     - 83
+     - 83
      - 126
      - 130
-     - 102
-     - 103
      - ORFS from the netlist to the final GDS, two threads
    * - block checks
+     - 6
+     - 6
      - 11
      - 11
-     - 10
-     - 10
      - cell count, 65,536 products and the wrong copy, tie distance, timing
        and power report
    * - signoff
+     - 742
+     - 598
      - 1156
      - 951
-     - 449
-     - 402
      - every check; of the checks run side by side, ``spec`` (the
-       versus_kit bench at both corners) took 890 s and 770 s, ``faults``
-       160 s and 179 s
+       versus_kit bench at both corners) took 566 s and 493 s, ``faults``
+       96 s and 104 s
    * - all of ``.ci/run``
+     - 1712
+     - 1560
      - 3115
      - 2906
-     - 1500
-     - 1460
      -
 
-A whole CI run takes 52 minutes on two cores, against the 60 minutes allowed,
-and 48 minutes on six. c43_1 added 27 minutes to the two-core run: its
-builds in pytest and in the views (about 2 minutes each time it is built),
-its characterisation (about 8.5 minutes a corner) and its comparison bench
-in signoff (``spec`` from 329 s to 890 s).
+A whole CI run takes 29 minutes on two cores, against the 60 minutes allowed,
+and 26 minutes on six. Characterisation took 322 s against 756 s, with the
+procedure of :doc:`characterisation`. The steps that this change did not touch
+took about half the time that they took in the runs of c7c3aca, so the machine
+itself ran faster on this day, and only the same-machine comparison in
+Characterisation throughput below measures the change in characterisation.
 
 The steps of the plan's budget compare as follows on two cores. pytest took
-10.9 minutes against the 2 planned, and cells, views and extraction 6.4
-minutes against 2. Characterisation took 12.6 minutes for both corners at
-once, over the 12 minutes for each corner. The block's flow and checks took
-2.3 minutes against the 15 planned for the block and the shuttle steps, of
-which the shuttle steps are not built. signoff took 19.3 minutes against 25.
+5.7 minutes against 5 for the whole library, and cells, views and extraction
+3.3 minutes against 5. Characterisation took 5.4 minutes for both corners at
+once, within the 12 minutes for each corner. The block's flow and checks took
+1.5 minutes against the 8 planned for the block and the shuttle steps, of
+which the shuttle steps are not built. signoff took 12.4 minutes against 25.
 
 Characterisation with the counters
 ----------------------------------

@@ -662,3 +662,12 @@ def test_alter_of_a_wave_just_past_what_ngspice_reads_is_caught(inverter_bench, 
     monkeypatch.setattr(char, "ALTER_CHARACTERS", 2000)
     with pytest.raises((char.CharError, SpiceError)):
         bench.transient(cell, waves, char.SLEWS[0], char.LOADS[0], stop)
+
+
+def test_analysis_with_no_deck_loaded_fails(inverter_bench):
+    cell, bench = inverter_bench
+    bench.session.drop()
+    with pytest.raises(SpiceError, match="with no deck loaded"):
+        bench.session.analyse("op", ["i(vdd)"])
+    # the bench loads its deck again on its next run
+    assert bench.leakage(cell, {"A": 0}) > 0
