@@ -28,8 +28,9 @@ update-views: views
 	cp build/cdl/*.cdl cdl/
 	cp build/verilog/*.v verilog/
 
-pytest:
-	$(TIMED) pytest $(PYTHON) -m pytest -q tests
+# the tests take their built cells from the views step, so that no cell is built twice in one run
+pytest: views
+	TRESLICE_BUILT=$(CURDIR)/build $(TIMED) pytest $(PYTHON) -m pytest -q tests
 
 extract: views
 	$(TIMED) extract signoff extract $(CONFIG) $(DRAWN)

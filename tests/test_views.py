@@ -108,3 +108,15 @@ def test_a_cell_missing_from_the_liberty_gets_no_delays(tmp_path, capsys):
     path.write_text("library (nokit) {\n}\n")
     assert build.path_delays("xor2_1", path) is None
     assert "not in nokit.lib" in capsys.readouterr().err
+
+
+def test_missing_views_of_a_build_folder(tmp_path):
+    assert "gds/xor2_1.gds" in build.missing_views(tmp_path)
+    assert len(build.missing_views(tmp_path, ["xor2_1"])) == 5
+    for folder, suffix in (("gds", "gds"), ("cdl", "cdl"), ("lef", "lef"), ("verilog", "v")):
+        (tmp_path / folder).mkdir()
+        (tmp_path / folder / f"xor2_1.{suffix}").write_text("")
+    assert build.missing_views(tmp_path, ["xor2_1"]) == ["lef/treslice_site.lef"]
+    (tmp_path / "lef" / "treslice_site.lef").write_text("")
+    assert build.missing_views(tmp_path, ["xor2_1"]) == []
+    assert build.missing_views(tmp_path, ["xor2_1", "nokit_1"])[0] == "gds/nokit_1.gds"

@@ -192,6 +192,14 @@ def write(cell, views, out):
     (out / "verilog" / f"{cell}.v").write_text(views["verilog"])
 
 
+def missing_views(out, cells=None):
+    """The views of the given cells (every drawn cell by default) that a build folder lacks."""
+    out = Path(out)
+    wanted = [f"{folder}/{cell}.{suffix}" for cell in (cells or CELLS)
+              for folder, suffix in (("gds", "gds"), ("cdl", "cdl"), ("lef", "lef"), ("verilog", "v"))]
+    return [name for name in wanted + ["lef/treslice_site.lef"] if not (out / name).is_file()]
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m treslice.build")
     parser.add_argument("--out", default="build")
