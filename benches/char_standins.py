@@ -31,7 +31,7 @@ def standins(work):
     for function in (counter_standins.c53, counter_standins.c73):
         circuit, functions = function()
         netlist = work / f"{circuit.name}.spice"
-        netlist.write_text(counter_standins.netlist(circuit))
+        netlist.write_text(circuit.schematic())
         cell = char.Cell(circuit.name, list(circuit.inputs), list(circuit.outputs), functions, 1.0, netlist)
         char.check_functions(cell)
         found.append((cell, len(circuit.devices)))

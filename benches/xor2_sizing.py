@@ -36,16 +36,6 @@ PMOS_WIDTHS = (740, 840, 1000)
 ARCS = [(0, 0), (1, 0), (0, 0), (0, 1), (1, 1), (0, 1), (0, 0), (1, 0), (1, 1), (1, 0)]
 
 
-def schematic(circuit, name):
-    lines = [f".subckt {name} X A B VDD VSS"]
-    for device in circuit.devices:
-        model = "sg13_lv_nmos" if device.kind == "nmos" else "sg13_lv_pmos"
-        lines.append(f"X{device.name} {device.drain} {device.gate} {device.source} {device.bulk} {model} "
-                     f"w={device.width}n l={device.length}n ng=1 m=1")
-    lines.append(".ends")
-    return "\n".join(lines) + "\n"
-
-
 def pwl(levels, vdd):
     points = [(0.0, levels[0] * vdd)]
     for index in range(1, len(levels)):
@@ -135,7 +125,7 @@ def main():
             cases = []
             for nmos, pmos in itertools.product(NMOS_WIDTHS, PMOS_WIDTHS):
                 path = Path(folder) / f"xor2_{nmos}_{pmos}.spice"
-                path.write_text(schematic(xor2.circuit(nmos, pmos), "xor2_1"))
+                path.write_text(xor2.circuit(nmos, pmos).schematic())
                 cases.append((f"nor2 {nmos} / {pmos} nm", path, "xor2_1"))
             reference = (KIT_SPICE, "sg13g2_xor2_1")
         with ThreadPoolExecutor(args.jobs) as pool:

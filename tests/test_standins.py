@@ -90,7 +90,7 @@ def test_copy_needs_every_pin():
 # netlist
 def test_netlist(standin):
     circuit, _ = standin
-    lines = counter_standins.netlist(circuit).splitlines()
+    lines = circuit.schematic().splitlines()
     assert lines[1] == f".subckt {circuit.name} X3 X2 X1 {' '.join(circuit.inputs)} VDD VSS"
     assert lines[-1] == f".ends {circuit.name}"
     devices = [line.split() for line in lines[2:-1]]

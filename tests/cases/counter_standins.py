@@ -1,6 +1,6 @@
 from dataclasses import replace
 
-from treslice.circuit import MODELS, SUPPLIES, Circuit, CircuitError
+from treslice.circuit import SUPPLIES, Circuit, CircuitError
 from treslice.cells import c43, fa, ha, xor2
 
 # counts of ones by weight, as c43_1 gives them; & and | always inside parentheses next to ^ because
@@ -58,14 +58,3 @@ def c73():
     circuit = Circuit("c73_standin", inputs=[f"I{k}" for k in range(7)], outputs=["X3", "X2", "X1"],
                       devices=devices)
     return circuit.check(), dict(C73_FUNCTIONS)
-
-
-def netlist(circuit):
-    # no ad, as, pd or ps: the kit's device subcircuits work them out from the width when they are absent
-    lines = [f"* {circuit.name}, schematic, no wiring capacitance",
-             f".subckt {circuit.name} {' '.join(circuit.ports)}"]
-    for device in circuit.devices:
-        lines.append(f"X{device.name} {device.drain} {device.gate} {device.source} {device.bulk} "
-                     f"{MODELS[device.kind]} w={device.width / 1000:g}u l={device.length / 1000:g}u ng=1 m=1")
-    lines.append(f".ends {circuit.name}")
-    return "\n".join(lines) + "\n"
