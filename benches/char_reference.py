@@ -77,16 +77,19 @@ def study(corner_name, names, extracted, lef):
 
 
 def report(corner_name, results, seconds, runs):
-    lines = [f"corner {corner_name}: {runs} runs at {len(POINTS)} points each way, "
+    lines = [f"corner {corner_name}: {runs} runs, each input and side state at {len(POINTS)} grid points, "
              f"{seconds['ours']:.0f} s ours, {seconds['reference']:.0f} s reference",
              "kind | figures | largest difference | where | reference | ours | share of the bar"]
     for kind in ("delay", "slew", "energy"):
         mine = [result for result in results if result[1] == kind]
+        if not mine:
+            raise SystemExit(f"no {kind} was compared")
         worst = max(mine, key=lambda result: (result[0], result[2]))
         scale, unit = (1e15, "fJ") if kind == "energy" else (1e12, "ps")
         difference = worst[4] - worst[3]
+        share = f"{difference / worst[3] * 100:+.3f} %" if worst[3] else "of nothing"
         lines.append(f"{kind} | {len(mine)} | {difference * scale:+.3f} {unit} "
-                     f"({difference / worst[3] * 100:+.3f} %) | {worst[2]} | {worst[3] * scale:.3f} | "
+                     f"({share}) | {worst[2]} | {worst[3] * scale:.3f} | "
                      f"{worst[4] * scale:.3f} | {worst[0]:.2f}")
     outside = sorted((result for result in results if result[0] > 1), key=lambda result: -result[0])
     lines.append(f"outside the bar: {len(outside)}")
