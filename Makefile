@@ -3,8 +3,11 @@ PYTHON ?= python
 TIMED = scripts/timed
 CONFIG = signoff/treslice.toml
 DRAWN = $(shell $(PYTHON) -c "from treslice.build import CELLS; print(*CELLS)")
+# the cores that this make may use (taskset narrows them); characterisation takes two beside pytest
+CORES := $(shell nproc)
+TEST_WORKERS ?= $(shell echo $$(( $(CORES) > 3 ? $(CORES) - 2 : 1 )))
 
-.PHONY: all views update-views pytest extract lib update-lib kit netlist contacts band block block-flow update-block-report signoff pending test clean
+.PHONY: all views update-views pytest extract lib update-lib kit netlist contacts band block block-flow update-block-report signoff pending test checks clean
 
 all: views
 
@@ -30,7 +33,7 @@ update-views: views
 
 # the tests take their built cells from the views step, so that no cell is built twice in one run
 pytest: views
-	TRESLICE_BUILT=$(CURDIR)/build $(TIMED) pytest $(PYTHON) -m pytest -q tests
+	TRESLICE_BUILT=$(CURDIR)/build $(TIMED) pytest $(PYTHON) -m pytest -q -p xdist -n $(TEST_WORKERS) tests
 
 extract: views
 	$(TIMED) extract signoff extract $(CONFIG) $(DRAWN)
@@ -61,7 +64,7 @@ band: views
 block-flow: lib
 	@test -d "$(FLOW_HOME)/platforms/ihp-sg13g2" || { echo "FLOW_HOME does not hold ORFS with ihp-sg13g2" >&2; exit 1; }
 	rm -rf $(BLOCK_WORK)/objects $(BLOCK_WORK)/results $(BLOCK_WORK)/logs $(BLOCK_WORK)/reports
-	start=$$(date +%s); TMPDIR=/tmp $(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/block/mult8/config.mk \
+	start=$$(date +%s); TMPDIR=/tmp $(MAKE) -j1 -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/block/mult8/config.mk \
 		TRESLICE_ROOT=$(CURDIR) WORK_HOME=$(BLOCK_WORK) NUM_CORES=2 finish; status=$$?; \
 	echo "[time] block-flow: $$(( $$(date +%s) - start )) s (exit $$status)" | tee $(BLOCK_WORK)/run_time.txt; \
 	exit $$status
@@ -86,7 +89,12 @@ update-block-report:
 pending:
 	@cat signoff/pending
 
-test: pytest kit contacts band signoff
+# steps that do not wait for each other run side by side, pytest beside extraction and characterisation;
+# each step's output is printed whole when it ends
+test:
+	$(MAKE) -j$(CORES) --output-sync=target checks
+
+checks: pytest kit contacts band signoff
 
 clean:
 	rm -rf build
