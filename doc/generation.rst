@@ -95,15 +95,33 @@ message that names the cell, the two nets and the place. Ties between equal
 paths break on the items' order, so every route is the same on every run and
 under any hash seed.
 
-Output pins are fixed on tracks t, t + P and so on. The build starts at the
-narrowest width that the pins allow, or at the width that a cell module
-gives as ``SITES`` (fa_1 gives 24, because its first eight placements did not
-route in 22 or 23 sites). It tries the output tracks nearest the output
-drains (three at most) and the first ``PLACEMENT_TRIES`` (8) placements at
-each width, and widens the cell a site at a time, up to ``WIDER`` (8) sites,
-until one routes. Of the placements that
+Output pins are fixed on tracks t, t + P and so on.
+
+Placement search
+----------------
+
+A build does not search. Each cell module keeps the placement that the search
+chose as ``PLACEMENT``: the sites, the column order of every stage by the
+first device of each column, the output tracks and the placer's rank. The
+build places the stages in that order, checks the result against the circuit
+and routes it once. A kept placement that names columns that a stage no longer
+holds, changes the order of a ``placer.Fixed`` stage, gives tracks to other
+outputs, or now places in other sites or at another rank fails with a message
+that names the cell and the search command. So does a kept placement that no
+longer routes.
+
+``python -m treslice.build --search CELL`` runs the search and prints the
+placement to keep, in the form of ``PLACEMENT``, and whether it equals the one
+that the module keeps. The search starts at the narrowest width that the pins
+allow, or at the width that a cell module gives as ``SITES`` (fa_1 gives 24,
+because its first eight placements did not route in 22 or 23 sites). It tries
+the output tracks nearest the output drains (three at most) and the first
+``PLACEMENT_TRIES`` (8) placements at each width, and widens the cell a site at
+a time, up to ``WIDER`` (8) sites, until one routes. Of the placements that
 route at the narrowest width, the one with the least Metal1 and Metal2 is
-kept.
+kept. The search must run again after any change to a cell's circuit, its
+stages, the rule table or the router, and its output then replaces the
+module's ``PLACEMENT``.
 
 Drawing
 -------
@@ -131,7 +149,7 @@ stays for the check below.
 It then checks that no two nets come closer than a space rule, runs KLayout's
 space check on every layer, checks that every Metal2 shape lies inside the
 Metal2 band of :doc:`template`, and checks the metal area rules and the
-side-edge keep-outs. Any finding fails the placement, and the build goes on to the next.
+side-edge keep-outs. Any finding fails the placement, and the search goes on to the next.
 
 The build prints, for each logic cell, its sites, transistors, the pieces and
 length of horizontal Metal2 and of Metal2 jumpers, and the routing passes.

@@ -56,26 +56,42 @@ def route(name, stack, nets, pins, tracks):
     return grid, routing, shapes
 
 
-def logic_cell(module):
-    circuit = module.circuit()
-    nets = sorted(net for net in circuit.nets() if net not in ("VDD", "VSS"))
-    pins = list(circuit.outputs) + list(circuit.inputs)
-    stages = module.stages(circuit)
+def signal_nets(circuit):
+    return sorted(net for net in circuit.nets() if net not in ("VDD", "VSS"))
 
-    # of the placements that route in the fewest sites, the one with the least metal
+
+def pin_nets(circuit):
+    return list(circuit.outputs) + list(circuit.inputs)
+
+
+def column_name(column):
+    return (column.nmos or column.pmos).name
+
+
+def search(module):
+    """Of the placements and output tracks that route in the fewest sites, the one with the least metal.
+
+    The best PLACEMENT_TRIES placements are tried in rank order, each with up
+    to TRACK_TRIES output-track choices until one routes, and the cell widens
+    by a site, at most WIDER times, while none routes. Returns the stack, its
+    output tracks and the count of routing attempts.
+    """
+    circuit = module.circuit()
+    nets, pins = signal_nets(circuit), pin_nets(circuit)
+    stages = module.stages(circuit)
     failures, routed = [], []
-    sites = max(min_sites(circuit), getattr(module, "SITES", 0))
+    sites = search_sites(module, circuit)
     for _ in range(WIDER + 1):
         stacks = placer.placements(module.NAME, circuit, stages, sites, outputs=circuit.outputs,
                                     stage_gap=getattr(module, "STAGE_GAP", 0))
         for tried, stack in enumerate(stacks[:PLACEMENT_TRIES]):
             for tracks in output_tracks(stack, circuit.outputs):
                 try:
-                    grid, routing, shapes = route(module.NAME, stack, nets, pins, tracks)
+                    _, _, shapes = route(module.NAME, stack, nets, pins, tracks)
                 except (router.RouteError, prim.LayoutError) as error:
                     failures.append(str(error))
                     continue
-                routed.append((stack.sites, metal_area(shapes), tried, shapes, routing, stack, grid))
+                routed.append((stack.sites, metal_area(shapes), tried, stack, tracks))
                 break
         if routed:
             break
@@ -88,7 +104,98 @@ def logic_cell(module):
         summary = ", ".join(f"{count} {kind}" for kind, count in sorted(kinds.items(), key=lambda item: -item[1]))
         raise router.RouteError(f"cell {module.NAME}: none of {len(failures)} placements and pin choices routes "
                                 f"({summary}); the first said: {failures[0]}")
-    _, _, _, shapes, routing, stack, grid = min(routed, key=lambda item: item[:3])
+    _, _, _, stack, tracks = min(routed, key=lambda item: item[:3])
+    return stack, tracks, len(failures) + len(routed)
+
+
+def search_sites(module, circuit):
+    """Where the search starts: the cell's SITES where it gives one, else the least that holds its pins."""
+    return max(min_sites(circuit), getattr(module, "SITES", 0))
+
+
+def placement(module, stack, tracks):
+    """A searched stack as the PLACEMENT that a cell module keeps, each column named by its first device."""
+    circuit = module.circuit()
+    stages = module.stages(circuit)
+    return {
+        "sites": stack.sites,
+        "stages": tuple(tuple(column_name(stage[index]) for index in order)
+                        for stage, order in zip(stages, stack.order)),
+        "tracks": {net: tracks[net] for net in circuit.outputs if net in tracks},
+        "rank": tuple(placer.rank(stack, circuit.outputs)),
+    }
+
+
+def placement_text(kept):
+    lines = ["PLACEMENT = {", f'    "sites": {kept["sites"]},', '    "stages": (']
+    for names in kept["stages"]:
+        quoted = [f'"{name}"' for name in names]
+        lines.append(f"        ({', '.join(quoted)}{',' if len(quoted) == 1 else ''}),")
+    lines.append("    ),")
+    lines.append('    "tracks": {' + ", ".join(f'"{net}": {x}' for net, x in kept["tracks"].items()) + "},")
+    lines.append(f'    "rank": {kept["rank"]},')
+    lines.append("}")
+    return "\n".join(lines) + "\n"
+
+
+def kept_placement(module, circuit, stages):
+    """The stack and output tracks of the placement that the cell's module keeps, checked against its circuit."""
+    name = module.NAME
+    again = (f"search again with `python -m treslice.build --search {name}` and keep what it prints as "
+             f"{module.__name__}.PLACEMENT")
+    kept = getattr(module, "PLACEMENT", None)
+    if not well_formed(kept):
+        raise prim.LayoutError(f"cell {name}: {module.__name__} keeps no placement in the form that the search "
+                               f"prints; {again}")
+    names = kept["stages"]
+    if len(names) != len(stages):
+        raise prim.LayoutError(f"cell {name}: the kept placement orders {len(names)} stages, and the circuit has "
+                               f"{len(stages)}; {again}")
+    orders = []
+    for number, (stage, order) in enumerate(zip(stages, names), 1):
+        labels = [column_name(column) for column in stage]
+        if sorted(order) != sorted(labels):
+            raise prim.LayoutError(f"cell {name}: stage {number} holds the columns {', '.join(labels)}, and the "
+                                   f"kept placement orders {', '.join(order)}; {again}")
+        indices = tuple(labels.index(label) for label in order)
+        if isinstance(stage, placer.Fixed) and indices != tuple(range(len(stage))):
+            raise prim.LayoutError(f"cell {name}: stage {number} keeps its given order, and the kept placement "
+                                   f"orders it {', '.join(order)}; {again}")
+        orders.append(indices)
+    outputs = set(circuit.outputs) if len(circuit.outputs) > 1 else set()
+    tracks = kept["tracks"]
+    if set(tracks) != outputs:
+        raise prim.LayoutError(f"cell {name}: the kept placement puts pins on tracks for "
+                               f"{', '.join(sorted(tracks)) or 'no output'}, and the circuit's outputs want "
+                               f"{', '.join(sorted(outputs)) or 'none'}; {again}")
+    stack = placer.arrange(name, circuit, stages, orders, kept["sites"], circuit.outputs,
+                           getattr(module, "STAGE_GAP", 0))
+    found = tuple(placer.rank(stack, circuit.outputs))
+    if stack.sites != kept["sites"] or found != tuple(kept["rank"]):
+        raise prim.LayoutError(f"cell {name}: the kept placement now takes {stack.sites} sites with rank {found}, "
+                               f"where it kept {kept['sites']} sites and rank {tuple(kept['rank'])}; {again}")
+    return stack, dict(tracks), again
+
+
+def well_formed(kept):
+    def names(items):
+        return isinstance(items, (tuple, list)) and all(isinstance(item, str) for item in items)
+
+    return (isinstance(kept, dict) and set(kept) == {"sites", "stages", "tracks", "rank"}
+            and isinstance(kept["sites"], int) and isinstance(kept["stages"], (tuple, list))
+            and all(names(order) for order in kept["stages"]) and isinstance(kept["tracks"], dict)
+            and all(isinstance(net, str) and isinstance(x, int) for net, x in kept["tracks"].items())
+            and isinstance(kept["rank"], (tuple, list)))
+
+
+def logic_cell(module):
+    circuit = module.circuit()
+    stages = module.stages(circuit)
+    stack, tracks, again = kept_placement(module, circuit, stages)
+    try:
+        grid, routing, shapes = route(module.NAME, stack, signal_nets(circuit), pin_nets(circuit), tracks)
+    except (router.RouteError, prim.LayoutError) as error:
+        raise type(error)(f"{error}; the kept placement no longer routes, so {again}") from None
     directions = {pin: "INPUT" for pin in circuit.inputs}
     directions.update({pin: "OUTPUT" for pin in circuit.outputs})
     directions.update({"VDD": "INOUT", "VSS": "INOUT"})
@@ -200,11 +307,29 @@ def missing_views(out, cells=None):
     return [name for name in wanted + ["lef/treslice_site.lef"] if not (out / name).is_file()]
 
 
+def report(cell, views):
+    width = views["shapes"].width
+    line = (f"build: {cell}: {width // frame.SITE_WIDTH} sites, {width / 1000:.2f} x {frame.ROW_HEIGHT / 1000:.2f} um, "
+            f"{len(views['circuit'].devices)} transistors")
+    if "metal2" in views:
+        count, length = views["metal2"]["horizontal"]
+        jumpers, rise = views["metal2"]["vertical"]
+        line += (f", horizontal Metal2 {count} pieces ({length / 1000:.2f} um), "
+                 f"Metal2 jumpers {jumpers} ({rise / 1000:.2f} um), {views['routing'].passes} routing passes")
+    return line
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m treslice.build")
     parser.add_argument("--out", default="build")
+    parser.add_argument("--search", metavar="CELL", help="search the placement of a logic cell and print it")
     parser.add_argument("cells", nargs="*")
     args = parser.parse_args(argv)
+    if args.search:
+        if args.cells:
+            parser.error("--search takes one cell and builds none")
+        return search_command(args.search)
+
     cells = args.cells or list(CELLS)
     failed = False
     for cell in cells:
@@ -215,19 +340,31 @@ def main(argv=None):
             failed = True
             continue
         write(cell, views, args.out)
-        width = views["shapes"].width
-        report = f"build: {cell}: {width // frame.SITE_WIDTH} sites, {width / 1000:.2f} x {frame.ROW_HEIGHT / 1000:.2f} um, " \
-            f"{len(views['circuit'].devices)} transistors"
-        if "metal2" in views:
-            count, length = views["metal2"]["horizontal"]
-            jumpers, rise = views["metal2"]["vertical"]
-            report += (f", horizontal Metal2 {count} pieces ({length / 1000:.2f} um), "
-                       f"Metal2 jumpers {jumpers} ({rise / 1000:.2f} um), {views['routing'].passes} routing passes")
-        print(report)
+        print(report(cell, views))
     out = Path(args.out) / "lef"
     out.mkdir(parents=True, exist_ok=True)
     (out / "treslice_site.lef").write_text(lef.site())
     return 1 if failed else 0
+
+
+def search_command(cell):
+    module = LOGIC_CELLS.get(cell)
+    if module is None:
+        print(f"build: --search {cell}: not a logic cell; the logic cells are {', '.join(LOGIC_CELLS)}",
+              file=sys.stderr)
+        return 1
+    try:
+        stack, tracks, attempts = search(module)
+    except (prim.LayoutError, router.RouteError, ValueError) as error:
+        print(f"build: --search {cell}: {error}", file=sys.stderr)
+        return 1
+    found = placement(module, stack, tracks)
+    same = found == getattr(module, "PLACEMENT", None)
+    print(f"# python -m treslice.build --search {cell}: {attempts} placements and pin choices tried, "
+          f"this one routes in {stack.sites} sites")
+    print(placement_text(found), end="")
+    print(f"# {'the same as' if same else 'not the same as'} {module.__name__}.PLACEMENT")
+    return 0
 
 
 if __name__ == "__main__":

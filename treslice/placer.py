@@ -138,16 +138,12 @@ def placements(name, circuit, stages, min_sites=1, keep=KEEP, outputs=(), stage_
     up to MAX_EXHAUSTIVE columns, else a fixed number of pairwise swaps.
     stage_gap in nm is added between neighbouring stages.
     """
-    ends = list(itertools.accumulate(len(stage) for stage in stages))[:-1]
-    widen = {end - 1: stage_gap for end in ends} if stage_gap else None
     seen = {}
 
     def evaluate(orders):
         key = tuple(orders)
         if key not in seen:
-            columns = [stage[i] for stage, order in zip(stages, orders) for i in order]
-            stack = prim.place(name, circuit, columns, min_sites, outputs, widen)
-            stack.order = key
+            stack = arrange(name, circuit, stages, key, min_sites, outputs, stage_gap)
             seen[key] = (rank(stack, outputs), key, stack)
         return seen[key]
 
@@ -163,6 +159,16 @@ def placements(name, circuit, stages, min_sites=1, keep=KEEP, outputs=(), stage_
                 current[index] = swapped(evaluate, current, index)
     ranked = sorted(seen.values())
     return [stack for _, _, stack in ranked[:keep]]
+
+
+def arrange(name, circuit, stages, orders, min_sites=1, outputs=(), stage_gap=0):
+    """The stack of the stages with their columns in the given orders, one tuple of column indices a stage."""
+    ends = list(itertools.accumulate(len(stage) for stage in stages))[:-1]
+    widen = {end - 1: stage_gap for end in ends} if stage_gap else None
+    columns = [stage[i] for stage, order in zip(stages, orders) for i in order]
+    stack = prim.place(name, circuit, columns, min_sites, outputs, widen)
+    stack.order = tuple(orders)
+    return stack
 
 
 def swapped(evaluate, current, index):

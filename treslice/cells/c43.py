@@ -14,7 +14,7 @@ FUNCTIONS = {
 NAND_NMOS = 640
 NAND_PMOS = 840
 
-# the build starts here, with room between the stages for the nets that pass them
+# the search starts here, with room between the stages for the nets that pass them
 SITES = 46
 STAGE_GAP = 480
 
@@ -81,3 +81,19 @@ def stages(cell):
         Fixed(columns(cell, (15, 14, 13, 11, 12))),
         Fixed(columns(cell, (6, 7, 8, 9, 10))),
     ]
+
+
+# chosen by `python -m treslice.build --search c43_1`; search again after any change to the circuit or its stages
+PLACEMENT = {
+    "sites": 46,
+    "stages": (
+        ("MN1", "MN2", "MN5", "MN4", "MN3"),
+        ("MN18", "MN17"),
+        ("MN19", "MN20", "MN21", "MN22"),
+        ("MN16",),
+        ("MN15", "MN14", "MN13", "MN11", "MN12"),
+        ("MN6", "MN7", "MN8", "MN9", "MN10"),
+    ),
+    "tracks": {"X3": 5280, "X2": 9120, "X1": 12960},
+    "rank": (0, 46, -1, 157, 1528),
+}

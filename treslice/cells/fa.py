@@ -4,7 +4,7 @@ from ..primitives import Column
 NAME = "fa_1"
 FUNCTIONS = {"CO": "(A & B) | (CI & (A | B))", "S": "A ^ B ^ CI"}
 
-# the build starts here: none of the first eight placements routed in 22 or 23 sites
+# the search starts here: none of the first eight placements routed in 22 or 23 sites
 SITES = 24
 
 # the widest that leave a gate pad room on the tracks at 1.32 and 2.00 um (Cnt.e)
@@ -43,3 +43,16 @@ def stages(cell):
     # both inverters at the right end: between the networks they sat under every input wire
     groups = ([1, 2, 3, 4, 5], [6, 7, 8, 9, 10, 11, 12], [13, 14])
     return [[Column(cell.device(f"MN{k}"), cell.device(f"MP{k}")) for k in group] for group in groups]
+
+
+# chosen by `python -m treslice.build --search fa_1`; search again after any change to the circuit or its stages
+PLACEMENT = {
+    "sites": 24,
+    "stages": (
+        ("MN5", "MN4", "MN3", "MN1", "MN2"),
+        ("MN6", "MN7", "MN8", "MN10", "MN11", "MN12", "MN9"),
+        ("MN13", "MN14"),
+    ),
+    "tracks": {"CO": 7200, "S": 11040},
+    "rank": (0, 24, 0, 76, 0),
+}

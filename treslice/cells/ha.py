@@ -24,3 +24,15 @@ def circuit():
 def stages(cell):
     carry = [Column(cell.device(f"MN{k}"), cell.device(f"MP{k}")) for k in (1, 2, 3)]
     return [carry, xor2.columns(cell, first=4)]
+
+
+# chosen by `python -m treslice.build --search ha_1`; search again after any change to the circuit or its stages
+PLACEMENT = {
+    "sites": 12,
+    "stages": (
+        ("MN3", "MN2", "MN1"),
+        ("MN7", "MN6", "MN4", "MN5", "MN8"),
+    ),
+    "tracks": {"CO": 480, "S": 4320},
+    "rank": (0, 12, -1, 41, 183),
+}

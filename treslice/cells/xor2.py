@@ -39,3 +39,14 @@ def columns(cell, first=1):
 
 def stages(cell):
     return [columns(cell)]
+
+
+# chosen by `python -m treslice.build --search xor2_1`; search again after any change to the circuit or its stages
+PLACEMENT = {
+    "sites": 8,
+    "stages": (
+        ("MN2", "MN1", "MN3", "MN4", "MN5"),
+    ),
+    "tracks": {},
+    "rank": (0, 8, -3, 23, 0),
+}
