@@ -913,3 +913,10 @@ from the cell's circuit and not from the layout, so LVS compares two
 independent descriptions. The CDL, LEF and Verilog are committed in ``cdl/``,
 ``lef/`` and ``verilog/``, and signoff checks that they equal the views built
 from source. The GDS is not committed.
+
+The cells are built in a pool of worker processes, one for each core that the
+process may run on and never more than the cells, or at most ``--jobs N``.
+Every worker writes the views of its own cells, and the report lines and
+messages are printed in the order of the cells, so neither depends on the
+count of workers. A cell that fails prints its message and fails the run,
+and the other cells are still built.

@@ -174,3 +174,72 @@ def test_search_command_builds_nothing(tmp_path):
     with pytest.raises(SystemExit):
         build.main(["--out", str(tmp_path), "--search", "xor2_1", "ha_1"])
     assert not (tmp_path / "gds").exists()
+
+
+# the views step's workers
+@pytest.mark.parametrize("jobs, cells, count", [
+    (None, 6, 3), (None, 3, 3), (None, 2, 2), (None, 1, 1),
+    (4, 6, 3), (3, 6, 3), (2, 6, 2), (1, 6, 1), (2, 1, 1),
+])
+def test_workers_from_the_cores(monkeypatch, jobs, cells, count):
+    monkeypatch.setattr(build.os, "sched_getaffinity", lambda pid: {0, 1, 2})
+    assert build.workers(jobs, cells) == count
+
+
+@pytest.mark.parametrize("jobs", ["0", "-1", "two"])
+def test_jobs_must_be_a_positive_count(tmp_path, jobs, capsys):
+    with pytest.raises(SystemExit):
+        build.main(["--out", str(tmp_path), "--jobs", jobs, "tap"])
+    assert "--jobs" in capsys.readouterr().err
+    assert not (tmp_path / "gds").exists()
+
+
+def crashing_case():
+    module = changed_case()
+    module.NAME = "crash_case"
+
+    def circuit():
+        raise RuntimeError("crash_case: a deliberate crash in the circuit")
+
+    module.circuit = circuit
+    return module
+
+
+def written(root):
+    return {str(path.relative_to(root)): path.read_bytes() for path in sorted(root.rglob("*")) if path.is_file()}
+
+
+def run_views(monkeypatch, capsys, out, jobs, cells):
+    monkeypatch.setattr(build.os, "sched_getaffinity", lambda pid: {0, 1})
+    monkeypatch.setitem(build.LOGIC_CELLS, "nand2_case", nand2_cell)
+    monkeypatch.setitem(build.LOGIC_CELLS, "crash_case", crashing_case())
+    status = build.main(["--out", str(out), "--jobs", str(jobs), *cells])
+    printed = capsys.readouterr()
+    return status, printed.out, printed.err, written(out)
+
+
+def test_one_and_two_workers_write_the_same(monkeypatch, capsys, tmp_path):
+    cells = ["tap", "nand2_case", "fill_1"]
+    one = run_views(monkeypatch, capsys, tmp_path / "one", 1, cells)
+    two = run_views(monkeypatch, capsys, tmp_path / "two", 2, cells)
+    assert one == two
+    status, out, err, files = one
+    assert status == 0
+    assert [line.split(":")[1].strip() for line in out.splitlines()] == cells
+    assert err == "build: nand2_case: not in treslice_typ_1p20V_25C.lib, so its Verilog has no delays\n"
+    assert len(files) == 4 * len(cells) + 1
+
+
+@pytest.mark.parametrize("jobs", [1, 2])
+def test_a_failing_cell_fails_the_run_and_the_others_build(monkeypatch, capsys, tmp_path, jobs):
+    status, out, err, files = run_views(monkeypatch, capsys, tmp_path, jobs, ["tap", "nokit", "crash_case", "fill_1"])
+    assert status == 1
+    assert out.splitlines() == ["build: tap: 1 sites, 0.48 x 3.78 um, 0 transistors",
+                                "build: fill_1: 1 sites, 0.48 x 3.78 um, 0 transistors"]
+    lines = err.splitlines()
+    assert lines[0].startswith("build: nokit: \"no cell 'nokit'; the drawn cells are xor2_1, ha_1")
+    assert lines[1] == "build: crash_case: crashed"
+    assert lines[-1] == "RuntimeError: crash_case: a deliberate crash in the circuit"
+    views = [f"{folder}/{cell}.{suffix}" for cell in ("tap", "fill_1")
+             for folder, suffix in (("gds", "gds"), ("cdl", "cdl"), ("lef", "lef"), ("verilog", "v"))]
+    assert sorted(files) == sorted(views + ["lef/treslice_site.lef"])

@@ -1,6 +1,12 @@
 import argparse
+import contextlib
+import io
+import multiprocessing
+import os
 import re
 import sys
+import traceback
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import gdstk
@@ -319,12 +325,55 @@ def report(cell, views):
     return line
 
 
+def make(cell, out):
+    """Build one cell and write its views. Returns the report line or the error, with whatever the build wrote
+    to stderr, so that the caller prints them in the cells' order."""
+    notes = io.StringIO()
+    with contextlib.redirect_stderr(notes):
+        try:
+            views = build(cell)
+        except (KeyError, prim.LayoutError, router.RouteError, liberty.LibertyError, ValueError) as error:
+            return None, str(error), notes.getvalue()
+    write(cell, views, out)
+    return report(cell, views), None, notes.getvalue()
+
+
+def workers(jobs, cells):
+    """Processes for the views step: the cores that this process may run on, no more than `jobs` where given,
+    and no more than the cells."""
+    return max(1, min(len(os.sched_getaffinity(0)), cells, jobs or cells))
+
+
+def make_all(cells, out, jobs=None):
+    """Every cell's outcome in the cells' order, from a process pool where more than one worker is allowed."""
+    count = workers(jobs, len(cells))
+    if count == 1:
+        for cell in cells:
+            yield outcome(make, cell, out)
+        return
+    # fork, so that each worker starts from this process as it is instead of importing everything again
+    with ProcessPoolExecutor(max_workers=count, mp_context=multiprocessing.get_context("fork")) as pool:
+        futures = [pool.submit(make, cell, out) for cell in cells]
+        for future in futures:
+            yield outcome(future.result)
+
+
+def outcome(call, *args):
+    try:
+        return call(*args)
+    except Exception as error:
+        return None, "crashed\n" + "".join(traceback.format_exception(error)).rstrip(), ""
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m treslice.build")
     parser.add_argument("--out", default="build")
+    parser.add_argument("--jobs", type=int, help="worker processes, at most the usable cores and the cells")
     parser.add_argument("--search", metavar="CELL", help="search the placement of a logic cell and print it")
     parser.add_argument("cells", nargs="*")
     args = parser.parse_args(argv)
+    if args.jobs is not None and args.jobs < 1:
+        parser.error(f"--jobs {args.jobs}: at least one worker is needed")
     if args.search:
         if args.cells:
             parser.error("--search takes one cell and builds none")
@@ -332,15 +381,13 @@ def main(argv=None):
 
     cells = args.cells or list(CELLS)
     failed = False
-    for cell in cells:
-        try:
-            views = build(cell)
-        except (KeyError, prim.LayoutError, router.RouteError, liberty.LibertyError, ValueError) as error:
+    for cell, (line, error, notes) in zip(cells, make_all(cells, args.out, args.jobs)):
+        sys.stderr.write(notes)
+        if error is None:
+            print(line, flush=True)
+        else:
             print(f"build: {cell}: {error}", file=sys.stderr)
             failed = True
-            continue
-        write(cell, views, args.out)
-        print(report(cell, views))
     out = Path(args.out) / "lef"
     out.mkdir(parents=True, exist_ok=True)
     (out / "treslice_site.lef").write_text(lef.site())
