@@ -1,9 +1,13 @@
+import re
+
 import gdstk
 import pytest
 
 from treslice import band, build, drawer, router
 from treslice import primitives as prim
 from treslice import template as frame
+
+from cases import nand2_cell
 
 METAL2 = (10, 0)
 METAL2_PIN = (10, 2)
@@ -211,11 +215,13 @@ def test_drawer_band_check(nets, fails):
             drawer.check_band("xor2_1", nets)
 
 
-def test_xor2_1_with_the_old_centred_pin_fails(monkeypatch):
-    views = build.build("xor2_1")
-    circuit = views["circuit"]
-    nets = sorted(net for net in circuit.nets() if net not in ("VDD", "VSS"))
-    pins = list(circuit.outputs) + list(circuit.inputs)
+def test_a_pin_with_the_old_centred_stack_fails(monkeypatch):
+    # the case's Y pin lies on the lowest slice track, where a pin centred on its Via1 reaches under the band
+    circuit = nand2_cell.circuit()
+    stack, tracks, _ = build.kept_placement(nand2_cell, circuit, nand2_cell.stages(circuit))
+    nets, pins = build.signal_nets(circuit), build.pin_nets(circuit)
+    _, _, shapes = build.route("nand2_case", stack, nets, pins, tracks)
+    assert shapes.pins["Y"] == [("metal2", (380, 430, 580, 1270))]
 
     def centred(x, y):
         via, metal1, _ = prim.via_stack(x, y)
@@ -223,12 +229,12 @@ def test_xor2_1_with_the_old_centred_pin_fails(monkeypatch):
         return [via, metal1, ("metal2", (x - frame.PIN_WIDTH // 2, y - half, x + frame.PIN_WIDTH // 2, y + half))]
 
     monkeypatch.setattr(prim, "pin_stack", centred)
-    with pytest.raises(prim.LayoutError, match=r"cell xor2_1: net X: Metal2 from \(2.780, 0.220\) to \(2.980, 1.060\) "
-                                               r"um leaves the Metal2 band from 0.430 to 3.350 um"):
-        build.route("xor2_1", views["stack"], nets, pins, {})
+    with pytest.raises(prim.LayoutError, match=r"cell nand2_case: net Y: Metal2 from \(0.380, 0.220\) to \(0.580, "
+                                               r"1.060\) um leaves the Metal2 band from 0.430 to 3.350 um"):
+        build.route("nand2_case", stack, nets, pins, tracks)
 
 
-def test_xor2_1_x_pin_in_the_band():
-    shapes = build.build("xor2_1")["shapes"]
-    [(layer, box)] = shapes.pins["X"]
-    assert (layer, box) == ("metal2", (2780, 430, 2980, 1270))
+def test_xor2_1_x_pin_in_the_band(built):
+    text = (built / "lef" / "xor2_1.lef").read_text()
+    block = re.search(r"^  PIN X$(.*?)^  END X$", text, re.S | re.M).group(1)
+    assert re.findall(r"RECT ([^;]*) ;", block) == ["2.78 0.43 2.98 1.27"]

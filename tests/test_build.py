@@ -7,6 +7,7 @@ from treslice import build, placer, router
 from treslice import primitives as prim
 
 from cases import nand2_cell
+from conftest import refuse_drawn_builds
 
 SEARCH = "python -m treslice.build --search nand2_case"
 
@@ -243,3 +244,23 @@ def test_a_failing_cell_fails_the_run_and_the_others_build(monkeypatch, capsys, 
     views = [f"{folder}/{cell}.{suffix}" for cell in ("tap", "fill_1")
              for folder, suffix in (("gds", "gds"), ("cdl", "cdl"), ("lef", "lef"), ("verilog", "v"))]
     assert sorted(files) == sorted(views + ["lef/treslice_site.lef"])
+
+
+# the guard that keeps tests from building a drawn cell under TRESLICE_BUILT
+def test_the_guard_refuses_a_drawn_cell(monkeypatch):
+    refuse_drawn_builds(monkeypatch)
+    message = "this test builds {}, which the views step has built already \\(TRESLICE_BUILT\\)"
+    with pytest.raises(pytest.fail.Exception, match=message.format("c43_1")):
+        build.build("c43_1")
+    with pytest.raises(pytest.fail.Exception, match=message.format("fa_1")):
+        build.logic_cell(build.LOGIC_CELLS["fa_1"])
+    assert build.build("tap")["shapes"].width == 480
+    assert build.logic_cell(nand2_cell)["shapes"].width == 4 * 480
+
+
+@pytest.mark.parametrize("jobs", [1, 2])
+def test_the_guard_reaches_the_workers(monkeypatch, tmp_path, jobs):
+    refuse_drawn_builds(monkeypatch)
+    monkeypatch.setattr(build.os, "sched_getaffinity", lambda pid: {0, 1})
+    with pytest.raises(pytest.fail.Exception, match="this test builds xor2_1"):
+        build.main(["--out", str(tmp_path), "--jobs", str(jobs), "tap", "xor2_1"])

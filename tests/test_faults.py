@@ -32,10 +32,11 @@ def test_fa_cont_patch_applies(tmp_path):
     assert 'carry = drawing.nets["CO"]' in (copy / "treslice" / "drawer.py").read_text()
 
 
-def test_m1_space_is_refused_by_the_generator(tmp_path):
+def test_m1_space_is_refused_by_the_generator(tmp_path, built):
+    # the views step built xor2_1 from the clean source, and only the damaged copy is built here
     copy = patched_copy(tmp_path, "m1_space.patch")
     assert 'Rule("M1.b", 175,' in (copy / "treslice" / "rules.py").read_text()
-    assert build(ROOT, tmp_path / "clean", "xor2_1").returncode == 0
+    assert (built / "gds" / "xor2_1.gds").is_file()
     damaged = build(copy, tmp_path / "damaged", "xor2_1")
     assert damaged.returncode != 0
     assert "cont space under the rule" in damaged.stderr

@@ -1,4 +1,5 @@
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -13,7 +14,8 @@ from treslice import template as frame
 from treslice.circuit import Circuit, Device
 from treslice.views import gds
 
-from cases import mirror_adder
+from cases import mirror_adder, nand2_cell
+from conftest import gds_boxes
 
 ROOT = Path(__file__).resolve().parents[1]
 RAILS = ("VDD", "VSS")
@@ -21,7 +23,7 @@ RAILS = ("VDD", "VSS")
 
 @pytest.fixture(scope="module")
 def views():
-    return build.build("xor2_1")
+    return build.logic_cell(nand2_cell)
 
 
 def columns_of(circuit):
@@ -36,20 +38,21 @@ def nets_of(circuit):
 
 
 # rail-side tracks
-def test_no_wire_beside_the_rails(views):
+@pytest.mark.parametrize("cell", build.LOGIC_CELLS)
+def test_no_wire_beside_the_rails(built, cell):
     half = frame.RAIL_WIDTH // 2
     low, high = frame.VSS_Y + half, frame.VDD_Y - half
     near = []
-    for box in views["shapes"].rects["metal1"]:
+    for box in gds_boxes(built / "gds" / f"{cell}.gds", "metal1"):
         gap = min(box[1] - low, high - box[3])
         if 0 < gap < 220:
             near.append((box, gap))
     assert near == []
 
 
-# determinism
+# determinism, on the case
 def test_same_build_twice(views, tmp_path):
-    again = build.build("xor2_1")
+    again = build.logic_cell(nand2_cell)
     assert again["shapes"] == views["shapes"]
     first = gds.write(views["shapes"], tmp_path / "first.gds").read_bytes()
     second = gds.write(again["shapes"], tmp_path / "second.gds").read_bytes()
@@ -57,8 +60,8 @@ def test_same_build_twice(views, tmp_path):
 
 
 def test_same_build_under_any_hash_seed(views, tmp_path):
-    script = ("import sys\nfrom treslice import build\nfrom treslice.views import gds\n"
-              "gds.write(build.build('xor2_1')['shapes'], sys.argv[1])\n")
+    script = ("import sys\nsys.path.insert(0, 'tests')\nfrom cases import nand2_cell\nfrom treslice import build\n"
+              "from treslice.views import gds\ngds.write(build.logic_cell(nand2_cell)['shapes'], sys.argv[1])\n")
     written = []
     for seed in ("1", "2"):
         path = tmp_path / f"seed{seed}.gds"
@@ -70,14 +73,27 @@ def test_same_build_under_any_hash_seed(views, tmp_path):
 
 
 # pins
-def test_signal_pins_on_inner_tracks(views):
-    shapes = views["shapes"]
-    sites = shapes.width // frame.SITE_WIDTH
-    pins = ["X", "A", "B"]
-    assert sorted(net for net in shapes.pins if net not in RAILS) == sorted(pins)
-    for net in pins:
-        [(layer, (x0, y0, x1, y1))] = shapes.pins[net]
-        assert layer == "metal2"
+def lef_pins(text):
+    """Each signal pin's layer and rectangles in nm, from a LEF macro."""
+    pins = {}
+    for name, block in re.findall(r"^  PIN (\S+)$(.*?)^  END \1$", text, re.S | re.M):
+        if name not in RAILS:
+            pins[name] = (re.findall(r"^ +LAYER (\S+) ;$", block, re.M),
+                          [tuple(round(float(value) * 1000) for value in rect.split())
+                           for rect in re.findall(r"RECT ([^;]*);", block)])
+    return pins
+
+
+@pytest.mark.parametrize("cell", build.LOGIC_CELLS)
+def test_signal_pins_on_inner_tracks(built, cell):
+    text = (built / "lef" / f"{cell}.lef").read_text()
+    sites = round(float(re.search(r"^  SIZE (\S+) BY", text, re.M).group(1)) * 1000) // frame.SITE_WIDTH
+    circuit = build.LOGIC_CELLS[cell].circuit()
+    pins = lef_pins(text)
+    assert sorted(pins) == sorted(circuit.outputs + circuit.inputs)
+    for net, (layers, rects) in pins.items():
+        [(x0, y0, x1, y1)] = rects
+        assert layers == ["Metal2"]
         assert x1 - x0 == 200
         assert y1 - y0 >= 840
         centre = (x0 + x1) // 2
@@ -87,11 +103,11 @@ def test_signal_pins_on_inner_tracks(views):
 def test_fixed_track_not_inner(views):
     stack = views["stack"]
     for track in (0, 240, stack.width):
-        with pytest.raises(router.RouteError, match=rf"cell xor2_1: pin X .*x = {track} nm"):
-            router.Grid("xor2_1", stack, ["A", "B", "X"], ["X", "A", "B"], {"X": track})
+        with pytest.raises(router.RouteError, match=rf"cell nand2_case: pin Y .*x = {track} nm"):
+            router.Grid("nand2_case", stack, ["A", "B", "Y"], ["Y", "A", "B"], {"Y": track})
 
 
-# negotiated congestion: the xor2_1 routing needs more than one pass
+# negotiated congestion: the case's routing needs more than one pass
 def test_passes_limit(views, monkeypatch):
     grid = views["grid"]
     needed = router.Router(grid).route().passes
@@ -104,18 +120,18 @@ def test_passes_limit(views, monkeypatch):
         router.Router(grid).route()
     message = str(error.value)
     words = message.split()
-    assert message.startswith("cell xor2_1: nets ")
+    assert message.startswith("cell nand2_case: nets ")
     assert words[3] in grid.nets and words[5] in grid.nets
     assert f"after {needed - 1} passes, near (" in message
 
 
 def test_report_counts_horizontal_metal2():
-    views = build.build("ha_1")
-    routing, grid = views["routing"], views["grid"]
-    levels = [item for items in routing.nets.values() for item in items if grid.kind[item] == "level"]
-    count, length = views["metal2"]["horizontal"]
-    assert count == len(levels)
-    assert length == count * frame.M2_PITCH
+    level = frame.M2_LEVELS[0]
+    keys = [(("m2", 480, level), ("m2", 960, level)), (("m2", 960, level), ("m2", 1440, level)),
+            (("m2", 960, 640), ("m2", 960, 980)), (("m1", 480, 640), ("m1", 960, 640))]
+    grid = SimpleNamespace(keys=keys, kind=["level", "level", "jumper", "wire"])
+    routing = router.Routing(nets={"A": {0, 2}, "B": {1, 3}})
+    assert drawer.metal2_report(grid, routing) == {"horizontal": (2, 2 * frame.M2_PITCH), "vertical": (1, 340)}
 
 
 # a drain net with terminals in both halves between two gates
@@ -191,8 +207,8 @@ def test_draw_finds_a_planted_short(views):
     planted = router.Routing(nets={net: set(items) for net, items in routing.nets.items()})
     taken = sorted(item for item in routing.nets["B"] if grid.kind[item] == "m1")
     planted.nets["A"].add(taken[0])
-    with pytest.raises(router.RouteError, match=r"cell xor2_1: nets (A and B|B and A) come closer"):
-        drawer.draw("xor2_1", views["stack"], grid, planted)
+    with pytest.raises(router.RouteError, match=r"cell nand2_case: nets (A and B|B and A) come closer"):
+        drawer.draw("nand2_case", views["stack"], grid, planted)
 
 
 # a listed miss, row router:inverters_inside_stages in signoff/pending

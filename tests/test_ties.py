@@ -5,7 +5,7 @@ from pathlib import Path
 import gdstk
 import pytest
 
-from treslice import build, rules, ties
+from treslice import rules, ties
 
 KIT_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"
 
@@ -312,11 +312,9 @@ TAP_WIDTH = 0.48
 
 
 @pytest.fixture(scope="module")
-def cells(tmp_path_factory):
-    out = tmp_path_factory.mktemp("cells")
-    assert build.main(["--out", str(out), "xor2_1", "tap"]) == 0
+def cells(built):
     return {cell.name: cell for name in ("xor2_1", "tap")
-            for cell in gdstk.read_gds(str(out / "gds" / f"{name}.gds")).cells}
+            for cell in gdstk.read_gds(str(built / "gds" / f"{name}.gds")).cells}
 
 
 def extent(cell, layer_name):

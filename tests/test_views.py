@@ -3,10 +3,14 @@ import re
 import subprocess
 import sys
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
 from treslice import build, drawer, primitives, template
+
+from cases import nand2_cell
+from conftest import gds_boxes
 
 ROOT = Path(__file__).resolve().parents[1]
 TEXT_VIEWS = ("lef", "cdl", "verilog")
@@ -69,7 +73,7 @@ def test_unknown_cell(tmp_path):
 
 
 def test_a_shape_one_step_inside_the_edge_keep_out_fails():
-    shapes = build.build("xor2_1")["shapes"]
+    shapes = build.logic_cell(nand2_cell)["shapes"]
     drawer.check_edges(shapes)
     keep = template.EDGE_METAL1
     shapes.add("metal1", keep - 5, 1000, keep + 200, 1160)
@@ -77,9 +81,14 @@ def test_a_shape_one_step_inside_the_edge_keep_out_fails():
         drawer.check_edges(shapes)
 
 
-def test_antenna_areas_against_hand_and_magic():
-    views = build.build("xor2_1")
-    areas = build.antenna_areas(views["circuit"], views["shapes"], views["stack"])
+def test_antenna_areas_against_hand_and_magic(built):
+    # the kept placement gives the terminals, and the built GDS the diffusion and poly
+    module = build.LOGIC_CELLS["xor2_1"]
+    circuit = module.circuit()
+    stack, _, _ = build.kept_placement(module, circuit, module.stages(circuit))
+    layout = built / "gds" / "xor2_1.gds"
+    shapes = SimpleNamespace(rects={name: gds_boxes(layout, name) for name in ("activ", "gatpoly")})
+    areas = build.antenna_areas(circuit, shapes, stack)
     # gate area of A by hand: (0.55 + 0.84 + 0.74 + 1.12) um x 0.13 um
     assert areas["A"] == ("GATE", pytest.approx(0.4225, abs=1e-6))
     assert areas["B"] == areas["A"]
