@@ -277,14 +277,20 @@ class Grid:
             if owner is not None and self.allowed[item] not in (None, owner):
                 self.allowed[item] = FORBIDDEN
 
-        # clashes between items, each item with itself
+        # clashes between items, each item with itself; items a rule's reach apart in x or y cannot clash
         entries = sorted((extent(shapes) + (item,) for item, shapes in enumerate(self.shapes) if shapes))
+        heights = {item: (min(b[1] for _, b in self.shapes[item]), max(b[3] for _, b in self.shapes[item]))
+                   for _, _, item in entries}
         reach = max(SPACE.values())
         self.near = [[item] if shapes else [] for item, shapes in enumerate(self.shapes)]
         for position, (left, right, item) in enumerate(entries):
+            bottom, top = heights[item]
             for other_left, _, other in entries[position + 1:]:
                 if other_left >= right + reach:
                     break
+                other_bottom, other_top = heights[other]
+                if other_bottom >= top + reach or bottom >= other_top + reach:
+                    continue
                 if clash(self.shapes[item], self.shapes[other], same_net=False):
                     self.near[item].append(other)
                     self.near[other].append(item)
@@ -368,6 +374,8 @@ class Router:
         terminals = {net: grid.terminals(net) for net in order}
         history = [0.0] * len(grid.shapes)
         users = [set() for _ in grid.shapes]
+        # for each item, the nets on every item that clashes with it, counted once for each such item
+        crowd = [0] * len(grid.shapes)
         routes = {}
         present = FIRST_PRESENT
         clashes = []
@@ -376,9 +384,13 @@ class Router:
                 if net in routes:
                     for item in routes[net]:
                         users[item].discard(net)
-                routes[net] = self._route_net(net, terminals[net], history, users, present)
+                        for other in grid.near[item]:
+                            crowd[other] -= 1
+                routes[net] = self._route_net(net, terminals[net], history, crowd, present)
                 for item in routes[net]:
                     users[item].add(net)
+                    for other in grid.near[item]:
+                        crowd[other] += 1
             clashes = self._clashes(routes, users)
             if not clashes:
                 return self._result(routes, passes)
@@ -399,7 +411,9 @@ class Router:
                             found.append((net, other_net, item, other))
         return found
 
-    def _route_net(self, net, terminals, history, users, present):
+    def _route_net(self, net, terminals, history, crowd, present):
+        """The net's tree, with every other net's route in place. The net's own route is taken out before,
+        so an item's crowd counts other nets only."""
         grid = self.grid
         memo = {}
 
@@ -408,8 +422,7 @@ class Router:
                 if not grid.usable(item, net):
                     memo[item] = None
                 else:
-                    taken = sum(len(users[other]) - (net in users[other]) for other in grid.near[item])
-                    memo[item] = (grid.cost[item] + history[item]) * (1 + present * taken)
+                    memo[item] = (grid.cost[item] + history[item]) * (1 + present * crowd[item])
             return memo[item]
 
         if len(terminals) < 2 and net not in grid.pins:
