@@ -115,7 +115,7 @@ def search(module):
 
 
 def search_sites(module, circuit):
-    """Where the search starts: the cell's SITES where it gives one, else the least that holds its pins."""
+    """Where the search starts: the least width that holds the pins, or the cell's SITES where that is wider."""
     return max(min_sites(circuit), getattr(module, "SITES", 0))
 
 
