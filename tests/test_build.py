@@ -41,7 +41,7 @@ def test_kept_placement_places_at_its_rank(cell):
     assert tracks == module.PLACEMENT["tracks"]
 
 
-# placement ranking only, because routing the search's tries takes minutes for fa_1 and c43_1
+# placement ranking only, because routing the tries of the fa_1 and c43_1 searches takes tens of seconds each
 @pytest.mark.parametrize("cell", build.LOGIC_CELLS)
 def test_search_tries_the_kept_placement_at_its_rank(cell):
     module = build.LOGIC_CELLS[cell]
