@@ -45,7 +45,7 @@ meas tran b_fall trig v(inb) val={half} fall=1 targ v(x) val={half} fall=1
 
 def delay_deck(corner, limit):
     return DELAY_DECK.format(header=corner.header, extracted=bench.EXTRACTED, vdd=corner.vdd, half=corner.vdd / 2,
-                             limit=limit, osdi=bench.PDK / "libs.tech/ngspice/osdi/psp103.osdi")
+                             limit=limit, osdi=bench.char.OSDI)
 
 
 def energy_decks(corner):
