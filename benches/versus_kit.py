@@ -12,9 +12,11 @@ import sys
 import threading
 import time
 import tomllib
+from collections import Counter
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
+from typing import NamedTuple
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
@@ -25,6 +27,7 @@ from treslice import char  # noqa: E402
 EXTRACTED = ROOT / "build" / "extracted"
 CONFIG = ROOT / "signoff" / "treslice.toml"
 BUFFER, LOAD = "sg13g2_buf_1", "sg13g2_inv_1"
+SIDES = ("ours", "kit")
 
 RAMP = 100e-12  # 0 to 100 %, so 60 ps from 20 to 80 %
 STEP = 2e-9
@@ -33,16 +36,32 @@ VECTORS = 256
 SEED = 1
 SETTLED = 0.1  # of vdd, at the end of every state
 # print step and largest time step. Energy runs let the step grow between vectors, so their ramps
-# are drawn in RAMP_PIECES pieces whose breakpoints hold the step down on every edge. Delay runs
-# keep one piece, because pieces under the 2 ps limit stopped a 514 ns run with a time step too small.
+# are drawn in RAMP_PIECES pieces whose breakpoints hold the step down on every edge. Search and delay
+# runs keep one piece, because pieces under the 2 ps limit stopped a 514 ns run with a time step too small.
+# The search lets the step grow to 100 ps where nothing switches and leaves the edges to tight truncation
+# control, which takes fewer time points than a fixed 15 ps step and errs less.
+SEARCH_TRAN = ("20p", "100p")
+SEARCH_OPTIONS = "reltol=5e-5 trtol=1"
 DELAY_TRAN = ("2p", "2p")
 ENERGY_TRAN = ("20p", "100p")
 RAMP_PIECES = 10
 
-# counted limits: transitions in one transient, ngspice runs in one corner, ngspice runs at a time
+# The search's delays lie within SEARCH_ERROR of the fine timing's over every arc of the four drawn
+# cells at both corners, so a transition searched within twice that of the slowest of its output and
+# edge may be the slowest, and is timed again with the FEW slowest; more than MOST of them fail.
+SEARCH_ERROR = 4e-12
+FEW = 2
+MOST = 12
+# Charge that earlier transitions leave on inner nodes moves a delay by up to 6 ps in c43_1, so every
+# transition is entered through the HISTORY states that the search's walk passes before it.
+HISTORY = 2
+
+# counted limits: transitions in one transient, transitions timed finely in one transient,
+# transitions times transistors in one corner
 ARCS_PER_RUN = 64
-RUNS_PER_CORNER = 80
-JOBS = 2
+TIMED_PER_RUN = 16
+WORK_PER_CORNER = 10_000_000
+JOBS = len(os.sched_getaffinity(0))
 
 ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|unable to open|"
                    r"no such (command|vector)|could not find|unknown subckt|too (few|many) parameters|"
@@ -82,10 +101,16 @@ class Run:
     kind: str
     states: tuple
     part: int = 0
+    timed: tuple = None
 
     @property
     def label(self):
         return f"{self.cell}.{self.side}.{self.kind}{self.part or ''}"
+
+    @property
+    def transitions(self):
+        """Indices of the states whose entry is timed, every one unless listed."""
+        return tuple(range(1, len(self.states))) if self.timed is None else self.timed
 
 
 # corner and netlists
@@ -178,9 +203,13 @@ def composition_spice(function, netlist, subcircuits):
 
 # stimulus
 
+def flipped(state, pin):
+    return tuple(level ^ (index == pin) for index, level in enumerate(state))
+
+
 def every_transition(count):
     """States of an Euler circuit over the directed n-cube from all zeros: each single-input transition once."""
-    exits = {state: [tuple(level ^ (index == pin) for index, level in enumerate(state)) for pin in range(count)]
+    exits = {state: [flipped(state, pin) for pin in range(count)]
              for state in itertools.product((0, 1), repeat=count)}
     stack, path = [(0,) * count], []
     while stack:
@@ -191,9 +220,42 @@ def every_transition(count):
     return path[::-1]
 
 
-def parts(states, size=ARCS_PER_RUN):
-    """Overlapping pieces of at most size transitions; each piece starts in the last state of the one before."""
-    return [tuple(states[start:start + size + 1]) for start in range(0, len(states) - 1, size)]
+def every_pair(count):
+    walk = every_transition(count)
+    return sorted(zip(walk, walk[1:]))
+
+
+def history(walk, index, depth=HISTORY):
+    """The depth states that a closed walk passes before its state at index."""
+    closed = walk[:-1]
+    return tuple(closed[(index - back) % len(closed)] for back in range(depth, 0, -1))
+
+
+def parts(walk, size=ARCS_PER_RUN, depth=HISTORY):
+    """Pieces of at most size transitions of a closed walk, each led in by the walk's own states before its first,
+    so that every transition is entered as the walk enters it."""
+    return [history(walk, start, depth) + tuple(walk[start:start + size + 1])
+            for start in range(0, len(walk) - 1, size)]
+
+
+def leads(count, depth=HISTORY):
+    """{(before, after): (place on the walk of every transition, the states that the walk passes before it)}."""
+    walk = every_transition(count)
+    return {(walk[index], walk[index + 1]): (index, history(walk, index, depth)) for index in range(len(walk) - 1)}
+
+
+def sequence(transitions):
+    """States that time each (lead-in, before, after) in turn as the search did: the lead-in states, the first
+    settled, in single-input steps to before, then the timed step to after. A transition whose lead-in ends the
+    states so far follows on from them; other moves may change several inputs and are not timed. Returns the
+    states and the timed indices."""
+    states, timed = [], []
+    for lead, before, after in transitions:
+        needed = list(lead) + [before]
+        shared = max(count for count in range(len(needed) + 1) if states[len(states) - count:] == needed[:count])
+        states += needed[shared:] + [after]
+        timed.append(len(states) - 1)
+    return tuple(states), tuple(timed)
 
 
 def vectors(count, total=VECTORS, seed=SEED):
@@ -245,11 +307,14 @@ def deck(run, corner, plan):
         for index in range(LOADS):
             load = {"A": output.lower(), "Y": f"load_{output.lower()}_{index}", "VDD": "vload", "VSS": "0"}
             lines.append(instance(f"XLOAD_{output}_{index}", subcircuits[LOAD], load))
+    if run.kind == "search":
+        lines.append(f".options {SEARCH_OPTIONS}")
     lines += [".control", "set num_threads=1", "set numdgt=10", f"pre_osdi {char.OSDI}"]
     stop = len(run.states) * STEP
     probes = " ".join(f"v({output.lower()})" for output in outputs)
-    if run.kind == "delay":
-        lines += [f"tran {DELAY_TRAN[0]} {stop:.6g} 0 {DELAY_TRAN[1]}", "set wr_singlescale", "set wr_vecnames",
+    if run.kind in ("search", "delay"):
+        step, limit = SEARCH_TRAN if run.kind == "search" else DELAY_TRAN
+        lines += [f"tran {step} {stop:.6g} 0 {limit}", "set wr_singlescale", "set wr_vecnames",
                   f"wrdata wave.txt {probes}"]
     elif run.kind == "energy":
         lines += [f"tran {ENERGY_TRAN[0]} {stop:.6g} 0 {ENERGY_TRAN[1]}", "set wr_singlescale", "set wr_vecnames",
@@ -297,10 +362,10 @@ class Slots:
 class Simulator:
     def __init__(self, out, slots):
         self.out, self.slots = Path(out), slots
-        self.runs, self.seconds = 0, 0.0
+        self.runs, self.seconds, self.spent = 0, 0.0, Counter()
         self.lock = threading.Lock()
 
-    def __call__(self, label, text):
+    def __call__(self, label, text, kind="other"):
         folder = self.out / label
         folder.mkdir(parents=True, exist_ok=True)
         (folder / "deck.sp").write_text(text)
@@ -318,6 +383,7 @@ class Simulator:
         with self.lock:
             self.runs += 1
             self.seconds += spent
+            self.spent[kind] += spent
         if done.returncode or ERROR.search(log):
             first = next((line.strip() for line in log.split("\n") if ERROR.search(line)), f"exit {done.returncode}")
             raise BenchError(f"{label}: ngspice failed ({first}); see {folder / 'ngspice.log'}")
@@ -384,14 +450,17 @@ def check_settled(label, function, states, times, waves, vdd):
                                  f"in {STEP * 1e9:g} ns")
 
 
-def arcs_of(label, function, states, wave, vdd):
-    """Every output edge of every transition, timed from the buffer input's 50 % to the output's 50 %."""
+def arcs_of(label, function, states, wave, vdd, timed=None):
+    """Every output edge of the timed transitions (all by default), from the buffer input's 50 % to the
+    output's 50 %."""
     inputs, outputs = kit.FUNCTIONS[function]
     times = wave["time"]
     waves = {output: wave[f"v({output.lower()})"] for output in outputs}
     check_settled(label, function, states, times, waves, vdd)
     found = []
-    for index in range(1, len(states)):
+    for index in range(1, len(states)) if timed is None else timed:
+        if not 0 < index < len(states):
+            raise BenchError(f"{label}: no transition into state {index} of {len(states)}")
         before, after = states[index - 1], states[index]
         changed = [pin for pin, old, new in zip(inputs, before, after) if old != new]
         if len(changed) != 1:
@@ -411,22 +480,41 @@ def arcs_of(label, function, states, wave, vdd):
     return found
 
 
+def switching(function, before, after):
+    old, new = kit.truth(function, before), kit.truth(function, after)
+    return sum(old[output] != new[output] for output in old)
+
+
 def arc_count(function):
     """Output edges over every single-input transition in every side state."""
     inputs, _ = kit.FUNCTIONS[function]
-    count = 0
-    for state in itertools.product((0, 1), repeat=len(inputs)):
-        for pin in range(len(inputs)):
-            other = tuple(level ^ (index == pin) for index, level in enumerate(state))
-            old, new = kit.truth(function, state), kit.truth(function, other)
-            count += sum(old[output] != new[output] for output in old)
-    return count
+    return sum(switching(function, state, flipped(state, pin))
+               for state in itertools.product((0, 1), repeat=len(inputs)) for pin in range(len(inputs)))
 
 
 def slowest(arcs):
     if not arcs:
         raise BenchError("no arc was timed")
     return max(arcs, key=lambda arc: arc.delay)
+
+
+def choose(label, inputs, arcs, few=FEW, error=SEARCH_ERROR, most=MOST):
+    """Transitions (before, after) to time finely: for each output and edge the few slowest of the search
+    and every other within twice the search's error of the slowest, at most `most` of them."""
+    groups = {}
+    for arc in arcs:
+        groups.setdefault((arc.output, arc.output_edge), []).append(arc)
+    chosen = set()
+    for (output, edge), group in sorted(groups.items()):
+        ranked = sorted(group, key=lambda arc: (-arc.delay, arc.pin, arc.before))
+        near = sum(arc.delay >= ranked[0].delay - 2 * error for arc in ranked)
+        if max(few, near) > most:
+            raise BenchError(f"{label}: {near} transitions to {output} {edge} lie within {2 * error * 1e12:g} ps "
+                             f"of the slowest in the search, more than the {most} that the bench times finely")
+        for arc in ranked[:max(few, near)]:
+            pin = inputs.index(arc.pin)
+            chosen.add((arc.before, flipped(arc.before, pin)))
+    return sorted(chosen)
 
 
 def energy_of(label, function, states, wave, vdd):
@@ -463,31 +551,49 @@ def leakage_of(label, states, log, vdd):
 
 # the bench
 
+class Figures(NamedTuple):
+    searched: list
+    timed: list
+    energy: tuple
+    leakage: float
+
+
 def plan_runs(cells):
+    """Search, energy and leakage runs of every cell and side; the delay runs follow from the search."""
     runs = []
     for cell in cells:
         inputs, _ = kit.FUNCTIONS[kit.function_of(cell)]
-        for side in ("ours", "kit"):
+        for side in SIDES:
             for part, states in enumerate(parts(every_transition(len(inputs)))):
-                runs.append(Run(cell, side, "delay", states, part))
+                runs.append(Run(cell, side, "search", states, part, tuple(range(HISTORY + 1, len(states)))))
             runs.append(Run(cell, side, "energy", tuple(vectors(len(inputs)))))
             runs.append(Run(cell, side, "leakage", tuple(itertools.product((0, 1), repeat=len(inputs)))))
-    if len(runs) > RUNS_PER_CORNER:
-        raise BenchError(f"{len(runs)} ngspice runs for {', '.join(cells)}, "
-                         f"over the limit of {RUNS_PER_CORNER} for one corner")
+    return runs
+
+
+def delay_runs(cell, side, transitions, depth=HISTORY):
+    """Runs that time the (before, after) transitions finely, each entered as the search entered it."""
+    if not transitions:
+        return []
+    lead = leads(len(transitions[0][0]), depth)
+    walked = sorted((lead[one][0], lead[one][1]) + one for one in transitions)
+    runs = []
+    for part, start in enumerate(range(0, len(walked), TIMED_PER_RUN)):
+        states, timed = sequence([one[1:] for one in walked[start:start + TIMED_PER_RUN]])
+        runs.append(Run(cell, side, "delay", states, part, timed))
     return runs
 
 
 def outcome(run, corner, plan, simulate):
     function = kit.function_of(run.cell)
     _, outputs = kit.FUNCTIONS[function]
-    folder, log = simulate(run.label, deck(run, corner, plan))
+    folder, log = simulate(run.label, deck(run, corner, plan), run.kind)
     if run.kind == "leakage":
         return leakage_of(run.label, run.states, log, corner.vdd)
     names = [f"v({output.lower()})" for output in outputs]
-    if run.kind == "delay":
+    if run.kind in ("search", "delay"):
         wave = read_wave(folder / "wave.txt", names)
-        found = arcs_of(run.label, function, run.states, wave, corner.vdd)
+        found = arcs_of(run.label, function, run.states, wave, corner.vdd, run.timed)
     else:
         wave = read_wave(folder / "wave.txt", names + ["i(vdd)", "i(vbuf)"])
         found = energy_of(run.label, function, run.states, wave, corner.vdd)
@@ -495,57 +601,167 @@ def outcome(run, corner, plan, simulate):
     return found
 
 
+# counted work
+
+def read_devices(text):
+    """{subcircuit in lower case: [model or subcircuit of each X and M line, in lower case]}."""
+    found, current = {}, None
+    for line in text.replace("\n+", " ").split("\n"):
+        words = [word for word in line.split() if "=" not in word]
+        if not words:
+            continue
+        head = words[0].lower()
+        if head == ".subckt" and len(words) > 1:
+            current = found.setdefault(words[1].lower(), [])
+        elif head == ".ends":
+            current = None
+        elif current is not None and head[0] in "xm":
+            current.append(words[-1].lower())
+    return found
+
+
+def transistors(name, devices, within=()):
+    """MOS devices of a subcircuit, counted through the subcircuits it holds."""
+    name = name.lower()
+    if name in within:
+        raise BenchError(f"{name} holds itself through {' '.join(within)}")
+    if name not in devices:
+        raise BenchError(f"the netlists hold no {name}")
+    count = 0
+    for callee in devices[name]:
+        if callee in devices:
+            count += transistors(callee, devices, within + (name,))
+        else:
+            count += bool(re.search(r"[np]mos$", callee))
+    return count
+
+
+def side_transistors(cell, side, devices, compositions):
+    """Transistors of one side's simulated netlist: the cell or the composition, its input buffers and its loads."""
+    function = kit.function_of(cell)
+    inputs, outputs = kit.FUNCTIONS[function]
+    core = [cell] if side == "ours" else [instance[0] for instance in compositions[function]["instances"]]
+    return sum(transistors(name, devices) for name in core + [BUFFER] * len(inputs) + [LOAD] * (LOADS * len(outputs)))
+
+
+def transitions_counted(function, every=False):
+    """Transitions that one side simulates in transients: every one in the search, each timed finely with its
+    lead-in and first state at the most that the choice allows, and the energy vectors."""
+    inputs, outputs = kit.FUNCTIONS[function]
+    search = len(inputs) * 2 ** len(inputs)
+    fine = search if every else min(search, 2 * len(outputs) * MOST)
+    return search + (HISTORY + 2) * fine + VECTORS
+
+
+def work(cells, sides, every=False):
+    """{cell: transitions times transistors over both sides} for sides {(cell, side): transistors}."""
+    return {cell: transitions_counted(kit.function_of(cell), every) * sum(sides[cell, side] for side in SIDES)
+            for cell in cells}
+
+
+def check_work(counts):
+    if (total := sum(counts.values())) > WORK_PER_CORNER:
+        each = ", ".join(f"{cell} {count:,}" for cell, count in counts.items())
+        raise BenchError(f"{total:,} transitions times transistors for {each}, over the limit of "
+                         f"{WORK_PER_CORNER:,} for one corner")
+    return total
+
+
+# figures
+
 def figures(cells, results):
-    """{cell: {side: (arcs, (cell energy, buffer energy), leakage)}} from the runs' results."""
+    """{cell: {side: Figures}} from the runs' results."""
     table = {}
     for cell in cells:
-        for side in ("ours", "kit"):
+        function = kit.function_of(cell)
+        for side in SIDES:
             def of(kind):
-                return [value for run, value in results if (run.cell, run.side, run.kind) == (cell, side, kind)]
+                return [(run, value) for run, value in results if (run.cell, run.side, run.kind) == (cell, side, kind)]
 
-            arcs, energy, leakage = [arc for value in of("delay") for arc in value], of("energy"), of("leakage")
+            searched = [arc for _, value in of("search") for arc in value]
+            timed = [arc for _, value in of("delay") for arc in value]
+            energy, leakage = of("energy"), of("leakage")
             if len(energy) != 1 or len(leakage) != 1:
                 raise BenchError(f"{cell} {side}: {len(energy)} energy and {len(leakage)} leakage results, "
                                  "expected one each")
-            if len(arcs) != (expected := arc_count(kit.function_of(cell))):
-                raise BenchError(f"{cell} {side}: {len(arcs)} arcs timed, expected {expected}")
-            table.setdefault(cell, {})[side] = (arcs, energy[0], leakage[0])
+            if len(searched) != (expected := arc_count(function)):
+                raise BenchError(f"{cell} {side}: {len(searched)} arcs searched, expected {expected}")
+            expected = sum(switching(function, run.states[index - 1], run.states[index])
+                           for run, _ in of("delay") for index in run.transitions)
+            if not timed or len(timed) != expected:
+                raise BenchError(f"{cell} {side}: {len(timed)} arcs timed finely, expected {expected or 'some'}")
+            table.setdefault(cell, {})[side] = Figures(searched, timed, energy[0][1], leakage[0][1])
     return table
+
+
+def arc_key(arc):
+    return arc.pin, arc.before, arc.output
+
+
+def differences(table):
+    """(fine less searched delay, cell, side, arc) of every arc timed both ways."""
+    found = []
+    for cell, sides in table.items():
+        for side, figure in sides.items():
+            searched = {arc_key(arc): arc for arc in figure.searched}
+            found += [(arc.delay - searched[arc_key(arc)].delay, cell, side, arc) for arc in figure.timed]
+    return found
+
+
+def check_search(table, error=SEARCH_ERROR):
+    """The choice holds only while the search lies within its error, so a larger difference fails."""
+    for difference, cell, side, arc in differences(table):
+        if abs(difference) > error:
+            inputs, _ = kit.FUNCTIONS[kit.function_of(cell)]
+            raise BenchError(f"{cell} {side}: {arc.describe(inputs)} differs by {difference * 1e12:+.2f} ps between "
+                             f"the search and the fine timing, more than the {error * 1e12:g} ps that the choice of "
+                             "transitions allows")
 
 
 def ratios(table):
     lines = []
     for cell, sides in table.items():
-        (ours_arcs, ours_energy, ours_leakage), (kit_arcs, kit_energy, kit_leakage) = sides["ours"], sides["kit"]
-        ours_delay, kit_delay = slowest(ours_arcs).delay, slowest(kit_arcs).delay
-        if min(kit_delay, sum(kit_energy), kit_leakage, ours_delay, sum(ours_energy), ours_leakage) <= 0:
+        ours, theirs = sides["ours"], sides["kit"]
+        ours_delay, kit_delay = slowest(ours.timed).delay, slowest(theirs.timed).delay
+        if min(kit_delay, sum(theirs.energy), theirs.leakage, ours_delay, sum(ours.energy), ours.leakage) <= 0:
             raise BenchError(f"{cell}: a delay, energy or leakage is not positive")
         lines += [f"{cell}_delay_ratio = {ours_delay / kit_delay:.4f}",
-                  f"{cell}_energy_ratio = {sum(ours_energy) / sum(kit_energy):.4f}",
-                  f"{cell}_leakage_ratio = {ours_leakage / kit_leakage:.4f}"]
+                  f"{cell}_energy_ratio = {sum(ours.energy) / sum(theirs.energy):.4f}",
+                  f"{cell}_leakage_ratio = {ours.leakage / theirs.leakage:.4f}"]
     return lines
 
 
 def details(table):
-    lines = ["cell | side | arcs (with more than one 50 % crossing) | worst arc | delay ps | "
-             "energy fJ per vector (cell + buffers) | leakage pW"]
+    lines = ["cell | side | transitions timed finely | arcs timed finely (with more than one 50 % crossing) | "
+             "worst arc | delay ps | energy fJ per vector (cell + buffers) | leakage pW"]
     for cell, sides in table.items():
-        inputs, _ = kit.FUNCTIONS[kit.function_of(cell)]
-        for side, (arcs, energy, leakage) in sides.items():
-            arc = slowest(arcs)
-            several = sum(one.crossings > 1 for one in arcs)
-            lines.append(f"{cell} | {side} | {len(arcs)} ({several}) | {arc.describe(inputs)} | "
-                         f"{arc.delay * 1e12:.1f} | {sum(energy) * 1e15:.3f} "
-                         f"({energy[0] * 1e15:.3f} + {energy[1] * 1e15:.3f}) | {leakage * 1e12:.1f}")
+        function = kit.function_of(cell)
+        inputs, _ = kit.FUNCTIONS[function]
+        for side, figure in sides.items():
+            arc = slowest(figure.timed)
+            several = sum(one.crossings > 1 for one in figure.timed)
+            transitions = len({(one.pin, one.before) for one in figure.timed})
+            lines.append(f"{cell} | {side} | {transitions} of {len(inputs) * 2 ** len(inputs)} | "
+                         f"{len(figure.timed)} ({several}) | {arc.describe(inputs)} | {arc.delay * 1e12:.1f} | "
+                         f"{sum(figure.energy) * 1e15:.3f} ({figure.energy[0] * 1e15:.3f} + "
+                         f"{figure.energy[1] * 1e15:.3f}) | {figure.leakage * 1e12:.1f}")
     return lines
 
 
 def every_arc(table):
-    lines = ["cell | side | arc | delay ps"]
+    lines = ["cell | side | arc | searched ps | timed finely ps"]
     for cell, sides in table.items():
         inputs, _ = kit.FUNCTIONS[kit.function_of(cell)]
-        for side, (arcs, _, _) in sides.items():
-            lines += [f"{cell} | {side} | {arc.describe(inputs)} | {arc.delay * 1e12:.1f}" for arc in arcs]
+        for side, figure in sides.items():
+            fine = {arc_key(arc): arc.delay for arc in figure.timed}
+            for arc in figure.searched:
+                timed = f"{fine[arc_key(arc)] * 1e12:.1f}" if arc_key(arc) in fine else "-"
+                lines.append(f"{cell} | {side} | {arc.describe(inputs)} | {arc.delay * 1e12:.1f} | {timed}")
+    if found := differences(table):
+        difference, cell, side, arc = max(found, key=lambda one: abs(one[0]))
+        inputs, _ = kit.FUNCTIONS[kit.function_of(cell)]
+        lines.append(f"largest difference of the fine timing from the search: {difference * 1e12:+.2f} ps, "
+                     f"{cell} {side} {arc.describe(inputs)}")
     return lines
 
 
@@ -556,7 +772,9 @@ def main(argv=None, environment=None):
     parser.add_argument("--cells", nargs="+", help="some of the drawn arithmetic cells")
     parser.add_argument("--netlist", nargs="+", help="netlist files (default SIGNOFF_NETLIST, else build/extracted/)")
     parser.add_argument("--out", help="folder for the runs (default SIGNOFF_DIR, else build/versus_kit/CORNER)")
-    parser.add_argument("--arcs", action="store_true", help="list every timed arc on stderr")
+    parser.add_argument("--arcs", action="store_true", help="list every arc, searched and timed finely, on stderr")
+    parser.add_argument("--every", action="store_true",
+                        help="time every transition finely as well, to measure the search's error")
     args = parser.parse_args(argv)
     began = time.monotonic()
     try:
@@ -576,9 +794,11 @@ def main(argv=None, environment=None):
         if missing := [str(path) for path in files if not path.is_file()]:
             hint = "" if signoff else f"; signoff extract signoff/treslice.toml {' '.join(names)} writes them"
             raise BenchError(f"missing netlist {', '.join(missing)}{hint}")
-        subcircuits = {}
+        subcircuits, devices = {}, {}
         for path in files:
-            subcircuits |= read_subcircuits(path.read_text())
+            text = path.read_text()
+            subcircuits |= read_subcircuits(text)
+            devices |= read_devices(text)
         if absent := [name for name in names if name.lower() not in subcircuits]:
             # signoff extracts only the cells that the bench lists, so name the ones it leaves out
             left_out = unlisted(cells, CONFIG) if signoff else []
@@ -587,19 +807,33 @@ def main(argv=None, environment=None):
                              f"{' '.join(names)}{hint}")
         plan = {"files": [path.resolve() for path in files], "subcircuits": subcircuits,
                 "compositions": {kit.function_of(cell): composition(kit.function_of(cell)) for cell in cells}}
+        sides = {(cell, side): side_transistors(cell, side, devices, plan["compositions"])
+                 for cell in cells for side in SIDES}
+        counted = check_work(work(cells, sides, args.every))
         out = Path(args.out or environment.get("SIGNOFF_DIR") or ROOT / "build" / "versus_kit" / corner.name)
         if signoff and not args.out:
             out = out / "runs"
         simulate = Simulator(out, Slots(ROOT / "build" / "versus_kit" / "slots"))
-        runs = plan_runs(cells)
+        runs = sorted(plan_runs(cells), key=lambda run: run.kind != "search")
         with ThreadPoolExecutor(JOBS) as pool:
             futures = [(run, pool.submit(outcome, run, corner, plan, simulate)) for run in runs]
             try:
+                # each side's delay runs join the queue once its search is in
+                for cell in cells:
+                    inputs, _ = kit.FUNCTIONS[kit.function_of(cell)]
+                    for side in SIDES:
+                        searched = [arc for run, future in futures if (run.cell, run.side, run.kind) ==
+                                    (cell, side, "search") for arc in future.result()]
+                        chosen = every_pair(len(inputs)) if args.every else choose(f"{cell} {side}", inputs, searched)
+                        futures += [(run, pool.submit(outcome, run, corner, plan, simulate))
+                                    for run in delay_runs(cell, side, chosen)]
                 results = [(run, future.result()) for run, future in futures]
             except BaseException:
                 pool.shutdown(cancel_futures=True)
                 raise
         table = figures(cells, results)
+        if not args.every:
+            check_search(table)
         lines = ratios(table)
     except (BenchError, kit.NetlistError, OSError) as error:
         print(f"versus_kit: failed: {error}", file=sys.stderr)
@@ -607,9 +841,16 @@ def main(argv=None, environment=None):
     if args.arcs:
         print("\n".join(every_arc(table)), file=sys.stderr)
     print("\n".join(details(table)), file=sys.stderr)
+    kinds = Counter(run.kind for run, _ in results)
+    fine = sum(len(run.transitions) for run, _ in results if run.kind == "delay")
+    searched = sum(len(run.transitions) for run, _ in results if run.kind == "search")
+    states = sum(len(run.states) for run, _ in results if run.kind == "delay")
     print(f"versus_kit: {corner.name} ({corner.process}, {corner.vdd:g} V, {corner.temp:g} C): "
-          f"{simulate.runs} ngspice runs, {time.monotonic() - began:.0f} s, {simulate.seconds:.0f} s in ngspice",
-          file=sys.stderr)
+          f"{fine} of {searched} transitions timed finely in {states} states; {simulate.runs} ngspice runs "
+          f"on {JOBS} slots, "
+          f"{time.monotonic() - began:.0f} s, {simulate.seconds:.0f} s in ngspice ("
+          + ", ".join(f"{kinds[kind]} {kind} {simulate.spent[kind]:.0f} s" for kind in kinds)
+          + f"); work {counted:,} of {WORK_PER_CORNER:,} transitions times transistors", file=sys.stderr)
     print("\n".join(lines))
     return 0
 

@@ -57,8 +57,8 @@ def test_slowest_side_state_either_order(order):
 
 @pytest.mark.parametrize("ours", [[390e-12, 420e-12], [420e-12, 390e-12]])
 def test_ratio_takes_the_slowest_state(ours):
-    table = {"xor2_1": {"ours": ([arc(delay) for delay in ours], (1.0, 1.0), 1.0),
-                        "kit": ([arc(400e-12), arc(380e-12)], (1.0, 1.0), 1.0)}}
+    table = {"xor2_1": {"ours": bench.Figures([], [arc(delay) for delay in ours], (1.0, 1.0), 1.0),
+                        "kit": bench.Figures([], [arc(400e-12), arc(380e-12)], (1.0, 1.0), 1.0)}}
     assert "xor2_1_delay_ratio = 1.0500" in bench.ratios(table)
 
 
@@ -91,31 +91,286 @@ def test_slowest_of_three_outputs_either_order(order):
     assert {arc.output for arc in arcs if arc.delay > 300e-12} == {"X3", "X2", "X1"}
 
 
+# search and fine timing
+def searched(function, delay):
+    """Arcs of every single-input transition of the function, each given delay(pin, before, output)."""
+    inputs, _ = kit.FUNCTIONS[function]
+    found = []
+    for before in itertools.product((0, 1), repeat=len(inputs)):
+        for index, pin in enumerate(inputs):
+            after = bench.flipped(before, index)
+            old, new = kit.truth(function, before), kit.truth(function, after)
+            found += [bench.Arc(pin, "rise" if after[index] else "fall", before, output,
+                                "rise" if new[output] else "fall", delay(pin, before, output))
+                      for output in old if old[output] != new[output]]
+    return found
+
+
+def transition(function, pin, before):
+    inputs, _ = kit.FUNCTIONS[function]
+    return before, bench.flipped(before, inputs.index(pin))
+
+
+def timed_transitions(runs):
+    return sorted((run.states[index - 1], run.states[index]) for run in runs for index in run.transitions)
+
+
+@pytest.mark.parametrize("order", [(390e-12, 420e-12), (420e-12, 390e-12)])
+def test_choice_takes_the_slowest_of_the_search_either_order(order):
+    # B rising with A low and A rising with B low both make X rise, 30 ps apart in either order
+    delays = {("B", (0, 0)): order[0], ("A", (0, 0)): order[1]}
+    arcs = searched("xor2", lambda pin, before, output: delays.get((pin, before), 100e-12))
+    chosen = bench.choose("case", ("A", "B"), arcs, few=1)
+    slower = "B" if order[0] > order[1] else "A"
+    faster = "A" if slower == "B" else "B"
+    assert transition("xor2", slower, (0, 0)) in chosen
+    assert transition("xor2", faster, (0, 0)) not in chosen
+    # the four transitions that make X fall tie at 100 ps, so all of them are kept
+    assert len(chosen) == 5
+
+
+def test_transition_just_outside_the_error_is_not_timed_finely():
+    # X1 of the 4-3 rises on 32 transitions; after the FEW slowest, one lies at exactly twice the search's
+    # error below the slowest and one just past it
+    error = bench.SEARCH_ERROR
+    inside, outside = transition("c43", "I0", (0, 0, 0, 0)), transition("c43", "I1", (0, 0, 0, 0))
+    top = [transition("c43", pin, (0, 0, 1, 1)) for pin in ("I0", "I1")][:bench.FEW]
+
+    pairs = bench.every_pair(4)
+
+    def delay(pin, before, output):
+        one = transition("c43", pin, before)
+        if output == "X1" and one in top:
+            return 300e-12
+        if output == "X1" and one in (inside, outside):
+            return 300e-12 - 2 * error - (0.01e-12 if one == outside else 0)
+        # every other transition 3 ps from the next, so none ties
+        return 10e-12 + 3e-12 * pairs.index(one)
+
+    arcs = searched("c43", delay)
+    chosen = bench.choose("case", kit.FUNCTIONS["c43"][0], arcs)
+    assert inside in chosen and outside not in chosen
+    assert all(one in chosen for one in top)
+    runs = bench.delay_runs("c43_1", "ours", chosen)
+    assert timed_transitions(runs) == sorted(chosen)
+    assert outside not in timed_transitions(runs)
+
+
+def test_more_tied_transitions_than_the_bench_times_fail():
+    # every X1 edge of the 4-3 at one delay: 32 rising transitions tie
+    arcs = searched("c43", lambda pin, before, output: 200e-12)
+    within = f"{2 * bench.SEARCH_ERROR * 1e12:g}"
+    with pytest.raises(bench.BenchError, match=f"case: 32 transitions to X1 fall lie within {within} ps"):
+        bench.choose("case", kit.FUNCTIONS["c43"][0], arcs)
+    assert bench.choose("case", kit.FUNCTIONS["c43"][0], arcs, most=32)
+
+
+def test_fine_runs_enter_each_transition_as_the_search_did():
+    walk = bench.every_transition(4)
+    lead = bench.leads(4, depth=2)
+    # two transitions that follow each other on the walk, the walk's first, whose lead-in closes the walk,
+    # and one elsewhere
+    chosen = sorted([(walk[5], walk[6]), (walk[6], walk[7]), (walk[0], walk[1]), (walk[30], walk[31])])
+    assert lead[walk[0], walk[1]] == (0, (walk[-3], walk[-2])) and lead[walk[6], walk[7]] == (6, (walk[4], walk[5]))
+    (run,) = bench.delay_runs("c43_1", "ours", chosen, depth=2)
+    states, timed = run.states, run.transitions
+    assert sorted((states[index - 1], states[index]) for index in timed) == chosen
+    for index in timed:
+        assert states[index - 3:index - 1] == lead[states[index - 1], states[index]][1]
+        assert all(sum(old != new for old, new in zip(*pair)) == 1
+                   for pair in zip(states[index - 3:index], states[index - 2:index]))
+    # the two neighbours on the walk share their states, so four transitions take 13 states, not 16
+    assert len(states) == 13
+
+
+def test_fine_transitions_just_past_one_run():
+    pairs = bench.every_pair(4)
+    assert [len(run.transitions) for run in bench.delay_runs("c43_1", "kit", pairs[:bench.TIMED_PER_RUN])] == \
+        [bench.TIMED_PER_RUN]
+    runs = bench.delay_runs("c43_1", "kit", pairs[:bench.TIMED_PER_RUN + 1])
+    assert [len(run.transitions) for run in runs] == [bench.TIMED_PER_RUN, 1]
+    assert [run.label for run in runs] == ["c43_1.kit.delay", "c43_1.kit.delay1"]
+    assert timed_transitions(runs) == pairs[:bench.TIMED_PER_RUN + 1]
+
+
+def test_moves_between_timed_transitions_are_not_timed():
+    states = ((0, 0), (0, 1), (1, 0), (1, 1))
+    delays = [100e-12, 120e-12, 140e-12]
+    # the move from 01 to 10 changes both inputs, so only the first and last entries can be timed
+    wave = wave_of(states, delays)
+    arcs = bench.arcs_of("case", "xor2", states, wave, VDD, timed=(1, 3))
+    assert [(arc.pin, arc.before) for arc in arcs] == [("B", (0, 0)), ("B", (1, 0))]
+    assert [arc.delay for arc in arcs] == pytest.approx([100e-12, 140e-12], abs=0.5e-12)
+    with pytest.raises(bench.BenchError, match="state 2 changes 2 inputs"):
+        bench.arcs_of("case", "xor2", states, wave, VDD, timed=(2,))
+    with pytest.raises(bench.BenchError, match="no transition into state 4 of 4"):
+        bench.arcs_of("case", "xor2", states, wave, VDD, timed=(4,))
+
+
+def results_of(function, cell, search_delay, fine_delay, chosen):
+    """Run results of one cell as the bench collects them, with the fine timing of the chosen transitions."""
+    inputs, _ = kit.FUNCTIONS[function]
+    results = []
+    for side in bench.SIDES:
+        states = bench.every_transition(len(inputs))
+        results.append((bench.Run(cell, side, "search", tuple(states)), searched(function, search_delay)))
+        for run in bench.delay_runs(cell, side, chosen):
+            found = []
+            for index in run.transitions:
+                before, after = run.states[index - 1], run.states[index]
+                pin = inputs[[old != new for old, new in zip(before, after)].index(True)]
+                found += [arc for arc in searched(function, fine_delay) if (arc.pin, arc.before) == (pin, before)]
+            results.append((run, found))
+        results += [(bench.Run(cell, side, "energy", ()), (1e-15, 1e-15)),
+                    (bench.Run(cell, side, "leakage", ()), 1e-10)]
+    return results
+
+
+@pytest.mark.parametrize("order", [(400e-12, 380e-12), (380e-12, 400e-12)])
+def test_worst_arc_comes_from_the_fine_timing(order):
+    # the search puts B rising with A low first; the fine timing puts whichever is slower there
+    search = {("B", (0, 0)): 401e-12, ("A", (0, 0)): 400e-12}
+    fine = {("B", (0, 0)): order[0], ("A", (0, 0)): order[1]}
+    arcs = searched("xor2", lambda pin, before, output: search.get((pin, before), 100e-12))
+    chosen = bench.choose("case", ("A", "B"), arcs)
+    results = results_of("xor2", "xor2_1", lambda pin, before, output: search.get((pin, before), 100e-12),
+                         lambda pin, before, output: fine.get((pin, before), 100e-12), chosen)
+    table = bench.figures(["xor2_1"], results)
+    worst = bench.slowest(table["xor2_1"]["ours"].timed)
+    assert worst.delay == max(order) and worst.pin == ("B" if order[0] > order[1] else "A")
+    assert "xor2_1_delay_ratio = 1.0000" in bench.ratios(table)
+    assert bench.figures(["xor2_1"], results[::-1]) == table
+
+
+def test_fine_timing_that_misses_an_arc_fails():
+    arcs = searched("xor2", lambda pin, before, output: 100e-12)
+    chosen = bench.choose("case", ("A", "B"), arcs)
+    results = results_of("xor2", "xor2_1", lambda *_: 100e-12, lambda *_: 100e-12, chosen)
+    run, found = next((run, found) for run, found in results if run.kind == "delay")
+    results[results.index((run, found))] = (run, found[1:])
+    with pytest.raises(bench.BenchError, match="xor2_1 ours: 7 arcs timed finely, expected 8"):
+        bench.figures(["xor2_1"], results)
+    with pytest.raises(bench.BenchError, match="xor2_1 ours: 0 arcs timed finely, expected some"):
+        bench.figures(["xor2_1"], [(run, found) for run, found in results if run.kind != "delay"])
+
+
+def test_search_past_its_error_fails():
+    error = bench.SEARCH_ERROR
+    for difference, fails in ((error - 0.01e-12, False), (error + 0.01e-12, True), (-error - 0.01e-12, True)):
+        arcs = searched("xor2", lambda *_: 100e-12)
+        chosen = bench.choose("case", ("A", "B"), arcs)
+        results = results_of("xor2", "xor2_1", lambda *_: 100e-12, lambda *_: 100e-12 + difference, chosen)
+        table = bench.figures(["xor2_1"], results)
+        if fails:
+            with pytest.raises(bench.BenchError, match="between the search and the fine timing"):
+                bench.check_search(table)
+        else:
+            bench.check_search(table)
+
+
 # counted limits
 def test_transitions_just_past_one_run():
-    states = bench.every_transition(7)
-    pieces = bench.parts(states[:bench.ARCS_PER_RUN + 1])
-    assert len(pieces) == 1
-    pieces = bench.parts(states[:bench.ARCS_PER_RUN + 2])
-    assert [len(piece) - 1 for piece in pieces] == [bench.ARCS_PER_RUN, 1]
-    assert pieces[1][0] == pieces[0][-1]
-    assert sum(len(piece) - 1 for piece in bench.parts(states)) == len(states) - 1
+    walk = bench.every_transition(3)
+    assert [len(piece) - 2 for piece in bench.parts(walk, size=24, depth=1)] == [24]
+    pieces = bench.parts(walk, size=23, depth=1)
+    assert [len(piece) - 2 for piece in pieces] == [23, 1]
+    # each piece is led in by the states that the walk passes before its first
+    assert pieces[0][:2] == (walk[-2], walk[0]) and pieces[1][:2] == (walk[22], walk[23])
+    assert sorted(pair for piece in pieces for pair in zip(piece[1:], piece[2:])) == bench.every_pair(3)
+    assert bench.parts(walk, size=23, depth=3)[1][:4] == tuple(walk[20:24])
+    lead_in = bench.HISTORY + 1
+    assert [len(piece) - lead_in for piece in bench.parts(bench.every_transition(7))] == [bench.ARCS_PER_RUN] * 14
 
 
-def test_runs_just_past_the_limit(monkeypatch):
-    cells = ["xor2_1", "ha_1", "fa_1"]
-    monkeypatch.setattr(bench, "RUNS_PER_CORNER", 18)
-    assert len(bench.plan_runs(cells)) == 18
-    monkeypatch.setattr(bench, "RUNS_PER_CORNER", 17)
-    with pytest.raises(bench.BenchError, match="18 ngspice runs .* over the limit of 17"):
-        bench.plan_runs(cells)
+def kit_devices():
+    return bench.read_devices((KIT / "spice" / "sg13g2_stdcell.spice").read_text())
 
 
-def test_a_counter_takes_one_delay_run_a_side():
+def test_transistors_of_each_side():
+    from treslice.cells import c43, xor2
+    devices = kit_devices() | bench.read_devices(xor2.circuit().schematic() + c43.circuit().schematic())
+    compositions = {function: bench.composition(function) for function in ("xor2", "c43")}
+    assert bench.transistors("sg13g2_xor2_1", devices) == 10
+    # the cell or composition, a buffer of four on each input, four inverters of two on each output
+    assert bench.side_transistors("xor2_1", "ours", devices, compositions) == 10 + 2 * 4 + 4 * 2
+    assert bench.side_transistors("xor2_1", "kit", devices, compositions) == 10 + 2 * 4 + 4 * 2
+    assert bench.side_transistors("c43_1", "ours", devices, compositions) == 44 + 4 * 4 + 3 * 4 * 2
+    assert bench.side_transistors("c43_1", "kit", devices, compositions) == 62 + 4 * 4 + 3 * 4 * 2
+
+
+def test_transistors_through_subcircuits():
+    text = (".subckt inner A Y VDD VSS\nXN Y A VSS VSS sg13_lv_nmos w=1u\nMP Y A VDD VDD sg13_lv_pmos w=1u\n"
+            "C1 Y VSS 1f\n.ends\n.subckt outer A Y VDD VSS\nX1 A m VDD VSS inner\nX2 m Y\n+ VDD VSS inner\n.ends\n")
+    assert bench.transistors("OUTER", bench.read_devices(text)) == 4
+
+
+def test_transistors_of_a_missing_or_looping_subcircuit_fail():
+    with pytest.raises(bench.BenchError, match="the netlists hold no nokit"):
+        bench.transistors("nokit", kit_devices())
+    looping = ".subckt one A\nX1 A two\n.ends\n.subckt two A\nX1 A one\n.ends\n"
+    with pytest.raises(bench.BenchError, match="one holds itself through one two"):
+        bench.transistors("one", bench.read_devices(looping))
+
+
+def test_transitions_counted():
+    # searched, each timed finely with its lead-in and first state at the most allowed, energy vectors
+    fine = bench.HISTORY + 2
+    assert bench.transitions_counted("xor2") == 8 + fine * 8 + bench.VECTORS
+    assert bench.transitions_counted("c73") == 896 + fine * 2 * 3 * bench.MOST + bench.VECTORS
+    assert bench.transitions_counted("c73", every=True) == (1 + fine) * 896 + bench.VECTORS
+
+
+def test_work_just_past_the_limit(monkeypatch):
+    sides = {("fa_1", "ours"): 56, ("fa_1", "kit"): 62, ("c43_1", "ours"): 84, ("c43_1", "kit"): 102}
+    counts = bench.work(["fa_1", "c43_1"], sides)
+    assert counts == {"fa_1": bench.transitions_counted("fa") * 118, "c43_1": bench.transitions_counted("c43") * 186}
+    total = sum(counts.values())
+    monkeypatch.setattr(bench, "WORK_PER_CORNER", total)
+    assert bench.check_work(counts) == total
+    monkeypatch.setattr(bench, "WORK_PER_CORNER", total - 1)
+    with pytest.raises(bench.BenchError, match=f"{total:,} transitions times transistors for fa_1 "
+                                               f"{counts['fa_1']:,}, c43_1 {counts['c43_1']:,}, over the limit"):
+        bench.check_work(counts)
+
+
+def test_work_past_the_limit_fails_before_any_run(tmp_path, capsys, monkeypatch):
+    from treslice.cells import xor2
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text((KIT / "spice" / "sg13g2_stdcell.spice").read_text() + xor2.circuit().schematic())
+    monkeypatch.setattr(bench, "WORK_PER_CORNER", 1)
+    code = bench.main(["--corner", "typ_1p20V_25C", "--cells", "xor2_1", "--netlist", str(netlist),
+                       "--out", str(tmp_path / "runs")], environment={})
+    assert code == 1
+    assert f"for xor2_1 {bench.transitions_counted('xor2') * 52:,}, over the limit of 1 for one corner" in \
+        capsys.readouterr().err
+    assert not (tmp_path / "runs").exists()
+
+
+def test_whole_library_within_the_work_limit():
+    # c53_1 and c73_1 as their stand-ins, fa_2 as fa_1, the kit's compositions from its own netlists
+    from cases import counter_standins
+    from treslice.cells import c43, fa, ha, xor2
+    circuits = {"xor2_1": xor2.circuit(), "ha_1": ha.circuit(), "fa_1": fa.circuit(), "c43_1": c43.circuit(),
+                "c53_1": counter_standins.c53()[0], "c73_1": counter_standins.c73()[0]}
+    text = "".join(circuit.schematic().replace(f".subckt {circuit.name} ", f".subckt {cell} ")
+                   for cell, circuit in circuits.items())
+    devices = kit_devices() | bench.read_devices(text)
+    devices["fa_2"] = devices["fa_1"]
+    cells = ["xor2_1", "ha_1", "fa_1", "fa_2", "c43_1", "c53_1", "c73_1"]
+    compositions = {function: bench.composition(function) for function in kit.FUNCTIONS}
+    sides = {(cell, side): bench.side_transistors(cell, side, devices, compositions)
+             for cell in cells for side in bench.SIDES}
+    assert (sides["c53_1", "ours"], sides["c73_1", "ours"]) == (88 + 20 + 24, 126 + 28 + 24)
+    assert bench.check_work(bench.work(cells, sides)) <= bench.WORK_PER_CORNER
+
+
+def test_a_counter_takes_one_search_run_a_side():
     runs = bench.plan_runs(["c43_1"])
     assert [(run.side, run.kind) for run in runs] == [(side, kind) for side in ("ours", "kit")
-                                                      for kind in ("delay", "energy", "leakage")]
-    assert len(runs[0].states) == bench.ARCS_PER_RUN + 1 and len(runs[2].states) == 16
+                                                      for kind in ("search", "energy", "leakage")]
+    lead_in = bench.HISTORY + 1
+    assert len(runs[0].states) == bench.ARCS_PER_RUN + lead_in and len(runs[2].states) == 16
+    assert runs[0].transitions == tuple(range(lead_in, bench.ARCS_PER_RUN + lead_in))
 
 
 def test_bench_lists_every_netlist_it_needs(tmp_path):
@@ -140,10 +395,6 @@ def test_bench_list_that_cannot_be_read_fails(tmp_path):
         bench.unlisted(["xor2_1"], other)
 
 
-def test_whole_library_within_the_run_limit():
-    assert len(bench.plan_runs(["xor2_1", "ha_1", "fa_1", "fa_2", "c43_1", "c53_1", "c73_1"])) <= bench.RUNS_PER_CORNER
-
-
 def test_vectors_are_counted_and_fixed():
     first, second = bench.vectors(3), bench.vectors(3)
     assert first == second and len(first) == bench.VECTORS + 1
@@ -151,13 +402,18 @@ def test_vectors_are_counted_and_fixed():
     assert len(bench.vectors(3, total=bench.VECTORS + 1)) == bench.VECTORS + 2
 
 
-def test_third_ngspice_run_waits(tmp_path):
-    slots = bench.Slots(tmp_path, count=bench.JOBS)
+def test_run_past_the_slots_waits(tmp_path):
+    slots = bench.Slots(tmp_path)
     held = [slots.take() for _ in range(bench.JOBS)]
     assert None not in held
     assert slots.take() is None
     held[0].close()
     assert slots.take() is not None
+
+
+def test_slots_are_the_cores_this_process_may_use(tmp_path):
+    assert bench.JOBS == len(os.sched_getaffinity(0))
+    assert len(bench.Slots(tmp_path).paths) == bench.JOBS
 
 
 # runs that can't give a figure
