@@ -39,9 +39,9 @@ SETTLED = 0.1  # of vdd, at the end of every state
 # are drawn in RAMP_PIECES pieces whose breakpoints hold the step down on every edge. Search and delay
 # runs keep one piece, because pieces under the 2 ps limit stopped a 514 ns run with a time step too small.
 # The search lets the step grow to 100 ps where nothing switches and leaves the edges to tight truncation
-# control, which takes fewer time points than a fixed 15 ps step and errs less.
+# control, which takes under half the time points of a fixed 10 ps step for a like error.
 SEARCH_TRAN = ("20p", "100p")
-SEARCH_OPTIONS = "reltol=5e-5 trtol=1"
+SEARCH_OPTIONS = "reltol=3e-5 trtol=1"
 DELAY_TRAN = ("2p", "2p")
 ENERGY_TRAN = ("20p", "100p")
 RAMP_PIECES = 10
@@ -49,12 +49,13 @@ RAMP_PIECES = 10
 # The search's delays lie within SEARCH_ERROR of the fine timing's over every arc of the four drawn
 # cells at both corners, so a transition searched within twice that of the slowest of its output and
 # edge may be the slowest, and is timed again with the FEW slowest; more than MOST of them fail.
-SEARCH_ERROR = 4e-12
+SEARCH_ERROR = 2e-12
 FEW = 2
-MOST = 12
-# Charge that earlier transitions leave on inner nodes moves a delay by up to 6 ps in c43_1, so every
-# transition is entered through the HISTORY states that the search's walk passes before it.
-HISTORY = 2
+MOST = 16
+# Charge that earlier transitions leave on inner nodes moves a delay by up to 6.5 ps in c43_1, so every
+# transition is entered through the HISTORY states that the search's walk passes before it; two left
+# 3.4 ps between the search and the fine timing.
+HISTORY = 4
 
 # counted limits: transitions in one transient, transitions timed finely in one transient,
 # transitions times transistors in one corner
