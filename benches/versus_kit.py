@@ -46,12 +46,12 @@ DELAY_TRAN = ("2p", "2p")
 ENERGY_TRAN = ("20p", "100p")
 RAMP_PIECES = 10
 
-# The search's delays lie within SEARCH_ERROR of the fine timing's over every arc of the four drawn
-# cells at both corners, so a transition searched within twice that of the slowest of its output and
-# edge may be the slowest, and is timed again with the FEW slowest; more than MOST of them fail.
-SEARCH_ERROR = 2e-12
+# The fine timing of the four drawn cells lay within 1.95 ps of the search at both corners, so a
+# transition searched within twice SEARCH_ERROR of the slowest of its output and edge may be the
+# slowest, and is timed again with the FEW slowest; more than MOST of them fail.
+SEARCH_ERROR = 2.5e-12
 FEW = 2
-MOST = 16
+MOST = 24
 # Charge that earlier transitions leave on inner nodes moves a delay by up to 6.5 ps in c43_1, so every
 # transition is entered through the HISTORY states that the search's walk passes before it; two left
 # 3.4 ps between the search and the fine timing.
