@@ -61,7 +61,7 @@ HISTORY = 4
 # transitions times transistors in one corner
 ARCS_PER_RUN = 64
 TIMED_PER_RUN = 16
-WORK_PER_CORNER = 10_000_000
+WORK_PER_CORNER = 480_000
 JOBS = len(os.sched_getaffinity(0))
 
 ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|unable to open|"
