@@ -1,107 +1,286 @@
 Budget
 ======
 
-CI must end within 60 minutes on two cores. The table gives the time of every
-step of ``.ci/run`` in two runs of commit 3d58a8a on clean clones with an
-empty HOME, started together on 2026-12-21, as ``scripts/timed`` and
-``.ci/run`` printed them. One ran under ``taskset -c 0,1`` (two cores), the
-other under ``taskset -c 2-7`` (the machine's other six cores), so neither
-took cores from the other. Characterisation runs its two corners at once, one
-ngspice thread each, ``versus_kit`` runs at most two ngspice runs at a time,
-and the block's flow runs with two threads. Every other step of the project
-uses one core, and signoff runs its checks side by side. The two runs of
-commit c7c3aca, with c43_1 and the earlier characterisation, were started
-together in the same way and are in the last columns.
+CI must end within 60 minutes on two cores. ``make test`` runs the steps that
+do not wait for each other side by side on the cores that it may use: the
+views are built over those cores, then pytest runs on all but two of them
+(one worker on two cores) beside extraction and characterisation, whose two
+corners take one core each. The block's flow follows characterisation with
+two threads, and signoff follows the block and runs its checks side by side.
+``versus_kit`` runs as many ngspice runs at a time as the cores that it may
+use.
+
+Whole runs
+----------
+
+The table gives every step of ``.ci/run`` as ``scripts/timed`` and
+``.ci/run`` printed them, in two pairs of runs on clean clones with an empty
+HOME, each pair started together on 2026-12-21: one run under
+``taskset -c 0,1`` (two cores) and one under ``taskset -c 2-7`` (the other
+six). The first pair is commit 672cc2f of this change, the second commit
+ebedf54, before it, when every step but characterisation ran on one core
+and pytest, the views and each cell's placement search ran one after the
+other. Steps of the first pair overlap, so its step times do not add up to
+its total.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 10 10 10 10 38
+   :widths: 24 10 10 10 10 36
 
    * - step
-     - 2 cores (s)
-     - 6 cores (s)
-     - c7c3aca, 2 cores
-     - c7c3aca, 6 cores
+     - 672cc2f, 2 cores (s)
+     - 672cc2f, 6 cores (s)
+     - ebedf54, 2 cores (s)
+     - ebedf54, 6 cores (s)
      - contents
    * - venv and pip
-     - 16
      - 15
-     - 25
-     - 25
+     - 15
+     - 17
+     - 17
      - the virtual environment, ``requirements.txt``
-   * - pytest
-     - 343
-     - 332
-     - 651
-     - 660
-     - 583 tests and one listed miss, with builds of every cell
-   * - kit
-     - 1
-     - 2
-     - 2
-     - 2
-     - the kit references mapped again and compared
    * - netlist and views
-     - 195
-     - 192
-     - 381
-     - 377
-     - the block's netlist, then GDS, CDL, LEF and Verilog of every drawn
-       cell
-   * - contacts, band, extract
-     - 4
-     - 3
      - 6
-     - 3
-     - the contact rule and the Metal2 band on every GDS, ``signoff
-       extract`` of the drawn cells
-   * - char
-     - 322
-     - 327
-     - 756
-     - 746
-     - both corners, 954 and 979 runs (320 s and 314 s on two cores)
-   * - block flow
-     - 83
-     - 83
+     - 5
+     - 220
+     - 218
+     - the block's netlist, then GDS, CDL, LEF and Verilog of every drawn
+       cell, each from the placement that its module keeps
+   * - pytest
+     - 63 (1 worker)
+     - 24 (4 workers)
      - 126
-     - 130
+     - 124
+     - 669 tests and one listed miss (583 and one before), on the views
+       step's cells
+   * - kit, contacts, band, extract
+     - 6
+     - 7
+     - 5
+     - 4
+     - the kit references mapped again, the contact rule and the Metal2 band
+       on every GDS, ``signoff extract`` of the drawn cells
+   * - char
+     - 349
+     - 324
+     - 327
+     - 309
+     - both corners at once, 954 and 979 runs
+   * - block flow
+     - 86
+     - 84
+     - 82
+     - 85
      - ORFS from the netlist to the final GDS, two threads
    * - block checks
+     - 5
+     - 4
      - 6
      - 6
-     - 11
-     - 11
      - cell count, 65,536 products and the wrong copy, tie distance, timing
        and power report
    * - signoff
-     - 742
-     - 598
-     - 1156
-     - 951
-     - every check; of the checks run side by side, ``spec`` (the
-       versus_kit bench at both corners) took 566 s and 493 s, ``faults``
-       96 s and 104 s
+     - 517
+     - 394
+     - 703
+     - 562
+     - every check, side by side (below)
    * - all of ``.ci/run``
-     - 1712
-     - 1560
-     - 3115
-     - 2906
+     - 984
+     - 832
+     - 1486
+     - 1326
      -
 
-A whole CI run takes 29 minutes on two cores, against the 60 minutes allowed,
-and 26 minutes on six. Characterisation took 322 s against 756 s, with the
-procedure of :doc:`characterisation`. The steps that this change did not touch
-took about half the time that they took in the runs of c7c3aca, so the machine
-itself ran faster on this day, and only the same-machine comparison in
-Characterisation throughput below measures the change in characterisation.
+A whole CI run took 16.4 minutes on two cores against 24.8 before, and 13.9
+minutes on six against 22.1. On two cores the run is the chain of views,
+extraction, characterisation, block and signoff, and pytest runs beside
+characterisation on one worker, so it adds nothing to the total. The pair
+of commit ebedf54 was taken from the closing runs of the characterisation
+throughput issue.
 
-The steps of the plan's budget compare as follows on two cores. pytest took
-5.7 minutes against 5 for the whole library, and cells, views and extraction
-3.3 minutes against 5. Characterisation took 5.4 minutes for both corners at
-once, within the 12 minutes for each corner. The block's flow and checks took
-1.5 minutes against the 8 planned for the block and the shuttle steps, of
-which the shuttle steps are not built. signoff took 12.4 minutes against 25.
+signoff's checks as its report gives them, each its own time while the
+others ran beside it:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 14 14 14 14 24
+
+   * - check
+     - 672cc2f, 2 cores (s)
+     - 672cc2f, 6 cores (s)
+     - ebedf54, 2 cores (s)
+     - ebedf54, 6 cores (s)
+     - alone on 2 cores (s)
+   * - drc
+     - 18
+     - 24
+     - 43
+     - 10
+     - 31
+   * - abutment
+     - 424
+     - 108
+     - 54
+     - 42
+     - 40
+   * - routed
+     - 427
+     - 49
+     - 462
+     - 32
+     -
+   * - logic
+     - 447
+     - 67
+     - 492
+     - 51
+     - 34
+   * - arcs
+     - 509
+     - 205
+     - 609
+     - 63
+     - 190
+   * - spec
+     - 438
+     - 386
+     - 543
+     - 460
+     -
+   * - faults
+     - 7
+     - 7
+     - 93
+     - 102
+     - 18
+   * - the others
+     - 5 or less each
+     - 3 or less each
+     - 4 or less each
+     - 2 or less each
+     - 5 or less each
+
+The last column is one ``signoff run signoff/treslice.toml --only CHECK``
+for each check in turn, under ``taskset -c 6,7`` on 2026-12-21 on the cells
+of commit 73b9ff7 (faults on commit 2886c78, with the cells built from their
+kept placements). On two cores the checks share the cores, so each one's
+time in the whole run is about the time of all of them: every check that
+simulates waits on the others. spec is the ``versus_kit`` bench at both
+corners. On two cores it now took 388 and 355 s a corner, with 421 and 375 s
+in ngspice on its two slots (earlier 400 to 444 s a corner, with 777 to
+875 s in ngspice); on six cores it ran on six slots beside arcs, logic and
+abutment, and its runs took 2.5 times their two-core time in ngspice (1115
+and 860 s), so it gained little from the cores. faults took 7 s against 93,
+because each fault's cell builds in seconds.
+
+Projection of the whole library
+-------------------------------
+
+The whole library adds c53_1, c73_1, fa_2, inv_1, buf_4 and tiehilo. Each
+step is projected from what this project measured of today's cells and of
+the counter stand-ins, and signoff's checks from their times alone on two
+cores above, scaled by what each check repeats for each cell. All figures
+are seconds on two cores.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 44 14
+
+   * - step
+     - basis
+     - seconds
+   * - venv and pip
+     - as measured
+     - 15
+   * - views
+     - today's six cells take 1 to 4 s each on one core (``python -m
+       treslice.build``, one cell at a time, on 2026-12-21), and c53_1 and
+       c73_1 are held to 30 s each; c73_1 alone sets the step on two cores
+     - 40
+   * - pytest
+     - beside characterisation, so not on the chain
+     - 0
+   * - extraction
+     - twice today's
+     - 8
+   * - characterisation
+     - both corners side by side, 3690 s a corner from the stand-ins
+       (Characterisation throughput below)
+     - 3690
+   * - block and shuttle
+     - the plan's budget, as the shuttle steps are not built
+     - 480
+   * - signoff
+     - the sum of the checks alone below, 13,520 s, and two thirds of it,
+       as today's checks alone add up to 766 s against the 517 s that the
+       whole run took
+     - 9,010 to 13,520
+   * - all of ``.ci/run``
+     -
+     - 13,250 to 17,750, 3.7 to 4.9 hours
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 56 14
+
+   * - signoff check
+     - basis, from its time alone on two cores
+     - seconds
+   * - arcs
+     - It searches the side states of every arc at each corner, the two
+       corners side by side. Today c43_1 takes 113 s a corner for 32 side
+       states (182 and 184 transients, 0.62 s each), fa_1 about 55 s, ha_1
+       7 s and xor2_1 4 s. c53_1 has 80 side states and c73_1 448; at the
+       same 5.7 transients a side state, and at 2.4 and 4.7 times c43_1's
+       cost a run (the stand-ins' seconds a run in characterisation), c53_1
+       takes about 680 s and c73_1 about 7440 s a corner. fa_2 is taken as
+       fa_1, and inv_1, buf_4 and tiehilo as 5 s.
+     - 8,360
+   * - logic
+     - One transient a cell and corner, as long as a walk through every
+       single-input transition: c43_1 takes 31 s a corner, fa_1 4.5 s, ha_1
+       and xor2_1 1 s. c53_1 has 160 transitions (2.5 times c43_1's 64) and
+       c73_1 896 (14 times), at 2.4 and 4.7 times the cost: about 186 and
+       2040 s a corner. This assumes that signoff does not sample a 7-input
+       cell's vectors.
+     - 2,270
+   * - spec
+     - ``versus_kit``'s count of transitions times transistors for the
+       whole library, 1,343,232 a corner, at the 1.88 ms a unit that the
+       drawn cells took at typ; both corners on two slots
+     - 2,525
+   * - abutment
+     - every pair of row cells in every flip, 500 junctions at most: from
+       144 junctions today to the 500 of twelve row cells
+     - 140
+   * - routed
+     - the block with the larger counters, a fifth more than today's 49 s
+     - 60
+   * - drc
+     - twice today's, for twice the cells
+     - 62
+   * - faults
+     - c53_pins and c73_inner each build one cell and run lvs on it, as
+       fa_cont does
+     - 67
+   * - the others
+     - twice today's
+     - 34
+   * - all
+     -
+     - 13,520
+
+With the whole library CI would take about 3.7 to 4.9 hours on two cores,
+against 60 minutes and the plan's 55. signoff's own checks break the
+projection by themselves: arcs and logic, which the project cannot make
+cheaper, come to about 10,630 s alone on two cores, 177 minutes, of which
+c73_1 makes 9,480 s because signoff searches its 448 side states at each
+corner and walks its 896 transitions. Characterisation adds 62 minutes
+(the row ``budget:characterisation``) and ``versus_kit`` 42 minutes, which
+is over its own counted limit (:doc:`comparison`). Within the project's own
+steps the views, pytest and the block fit their budgets. The row
+``budget:ci_projection`` of ``signoff/pending`` holds these figures.
 
 Characterisation with the counters
 ----------------------------------

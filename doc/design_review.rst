@@ -502,8 +502,8 @@ c43_1 added 27 minutes to the two-core CI run, and the plan's
 *Characterisation* section was changed to state a budget for the whole
 library, a cap on kept states and an accuracy bar against a converged
 reference. A reviewer recomputed the budget and ran ngspice's ``alter`` on a
-small circuit in shared mode. The rows below keep that review's numbering,
-and R2 belongs to the comparison bench.
+small circuit in shared mode. The rows below keep that review's numbering;
+R2 is the comparison bench's, built with the build throughput issue.
 
 .. list-table::
    :header-rows: 1
@@ -531,6 +531,26 @@ and R2 belongs to the comparison bench.
      - The runs of :doc:`budget` (``python -m treslice.char`` beside the
        earlier procedure, ``benches/char_standins.py``) and the row
        ``budget:characterisation`` in ``signoff/pending``.
+   * - R2
+     - ``versus_kit`` timed every single-input transition of both sides at
+       a 2 ps step: 896 for c73_1 on each side, about 128 minutes on the
+       bench's two slots, longer than CI's whole budget.
+     - blocks sign-off
+     - The bench searches every transition of both sides under tight
+       truncation control (``SEARCH_TRAN``, ``SEARCH_OPTIONS``), each
+       entered through the states that the search's walk passes before it,
+       and times again at 2 ps only the transitions within twice the
+       search's error bound of the slowest of each output and edge, at most
+       ``MOST`` of them; the worst arc comes from the fine timing. Its work
+       is counted before any run as transitions times transistors a corner
+       against ``WORK_PER_CORNER``. The ratios of the four drawn cells
+       moved by less than 0.2 % at both corners (:doc:`comparison`). The
+       whole library counts 1,343,232 against the limit of 480,000, about
+       42 minutes of two cores, and stays open.
+     - tests/test_versus_kit.py (the choice with unequal delays in both
+       orders, a transition just outside the error, work just past the
+       limit, the whole library as a listed miss); the before and after
+       runs of :doc:`comparison`; the row ``budget:versus_kit_work``
    * - R3
      - Holding a new procedure within 1 % of the old one fails a better
        procedure, because the old one is itself up to 1.4 % under a finer
