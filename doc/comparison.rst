@@ -72,6 +72,231 @@ than the table says.
      - 221.357
      - 22
 
+Search and fine timing
+----------------------
+
+The delay of each side is found in two passes. The search runs every
+single-input transition once (n times 2 to the n, 64 for c43_1 and 896 for
+c73_1), in a closed walk over the input states that starts with every input
+low, cut into transients of at most 64 transitions. Each transient is led in
+by the four states that the walk passes before its first transition, so that
+every transition is entered from the same states wherever the cut falls. In
+the search ngspice's step may grow to 100 ps where nothing switches, and
+truncation-error control with ``reltol`` 3e-5 and ``trtol`` 1 holds the
+edges.
+
+For each output and edge the bench then takes the two slowest transitions of
+the search and every other whose searched delay lies within 5 ps of the
+slowest, twice the bound of 2.5 ps on the search's error, and times them again
+at a fixed step of 2 ps, the step at which the earlier bench timed every
+transition. Each of them is entered as in the search: the first of its four
+states of lead-in is reached from wherever the run stands and settles, the
+others follow in single-input steps along the walk, and then the transition
+itself is timed. The chosen transitions are visited in the walk's order, at
+most 16 in one transient, and one whose lead-in ends where the run stands
+follows on without moves. Every state of every transient must settle within
+its 2 ns. The worst arc and the delay ratio come from the fine timing alone,
+and the bench prints how many transitions it timed finely.
+
+The lead-in is needed because a delay depends on what went before it. Inner
+nodes keep charge from earlier states, so the same transition timed after
+another sequence of states moved by up to 6.5 ps in c43_1. The earlier bench
+timed each transition where its walk put it, and the first transition of each
+transient from the operating point.
+
+The bench fails when more than 24 transitions of one output and edge lie
+within the 5 ps, and when an arc timed finely differs from its search by more
+than 2.5 ps, because the choice no longer holds then. ``--every`` times every
+transition finely, and ``--arcs`` lists both delays of every arc and the
+largest difference.
+
+The search's settings were chosen on the earlier bench's own transients of
+commit 73b9ff7, with only the ``tran`` line changed and, in the last two rows,
+an ``.options`` line added, against that bench's 2 ps timing of the same arcs
+(``--arcs``) on 2026-12-21. The table gives the
+largest difference over the 320 arcs of the four drawn cells and their
+compositions at each corner, and the time points of c43_1's own transient
+of 64 transitions at typ, which the time of a run follows. At 2 ps that
+transient takes 65,392 points.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - search step
+     - typ (ps)
+     - slow (ps)
+     - time points
+   * - fixed 5 ps
+     - 0.29
+     - 0.18
+     - 26,392
+   * - fixed 10 ps
+     - 1.22
+     - 0.82
+     - 13,392
+   * - fixed 15 ps
+     - 3.27
+     - 2.07
+     - 9,102
+   * - fixed 20 ps
+     - 5.11
+     - 3.69
+     - 6,892
+   * - fixed 30 ps
+     - 13.94
+     - 7.26
+     - 4,683
+   * - up to 100 ps, ``reltol`` 5e-5, ``trtol`` 1
+     - 1.21
+     - 1.86
+     - 5,195
+   * - up to 100 ps, ``reltol`` 3e-5, ``trtol`` 1, fa_1 and c43_1 only
+     - 0.78
+     - 1.29
+     - 6,005
+
+A fixed step of 50 ps put arcs up to 30 ps off. Truncation-error control at
+ngspice's default ``reltol`` of 1e-3 and a 100 ps limit put them up to 69 ps
+off, because it lets the step grow on the edges as well.
+
+The bound of 2.5 ps covers the search together with the lead-in. Entering
+each transition after a move of several inputs, with no lead-in, moved
+c43_1's arcs by up to 6.5 ps against the earlier bench. The runs below give
+the largest difference between the fine timing and the search of the same
+arc, ``--every`` over every arc and the normal run over the arcs that it
+times finely.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 16 16
+
+   * - run
+     - typ (ps)
+     - slow (ps)
+     - arc
+   * - two states of lead-in, ``reltol`` 5e-5, ``--every`` (c0f9334)
+     - 2.44
+     - 3.35
+     - c43_1, I0 rising with the rest high, to X2
+   * - four states, ``reltol`` 3e-5, ``--every`` (a063290)
+     - 0.72
+     - 1.33
+     - c43_1 and its composition, to X1
+   * - four states, ``reltol`` 3e-5, normal run (57aabee)
+     - 1.83
+     - 1.95
+     - composition of c43_1, I1 falling with the rest high
+
+Work and slots
+~~~~~~~~~~~~~~
+
+Before any run the bench counts its work for the corner: for each side, the
+transitions that it simulates times the transistors of its netlist. The
+transitions are every searched one, six for each transition that may be
+timed finely (its lead-in, its first state and itself, at most 24 for each
+output and edge) and the 256 energy vectors. The transistors are those of
+the cell or the composition, its input buffers and its load inverters, counted
+from the netlists that the bench reads. The bench fails naming every cell's
+count when the sum passes ``WORK_PER_CORNER``. Leakage runs are not counted,
+because they hold no transient.
+
+The limit is 480,000. The plan gives the sign-off step 25 minutes on two
+cores, and the bench is given 15 of them, so the two corners that signoff
+runs side by side may take 1,800 ngspice seconds between them, 900 for each.
+The drawn cells took 417 ngspice seconds at typ for their 222,160 units, and
+319 at slow, in the run of commit 57aabee in Before and after the search
+below, so a unit costs 1.88 ms and 900 seconds buy 480,000 units. c53_1 and c73_1 are counted from their
+schematic stand-ins in ``tests/cases/counter_standins.py`` and from the
+kit's netlists of their compositions, and fa_2 as fa_1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 16 16 14 14
+
+   * - cell
+     - transistors, ours / kit
+     - transitions a side
+     - work
+     - seconds at 1.88 ms
+     - seconds measured at typ
+   * - xor2_1
+     - 26 / 26
+     - 312
+     - 16,224
+     - 30
+     - 35
+   * - ha_1
+     - 40 / 40
+     - 312
+     - 24,960
+     - 47
+     - 47
+   * - fa_1
+     - 56 / 62
+     - 424
+     - 50,032
+     - 94
+     - 102
+   * - c43_1
+     - 84 / 102
+     - 704
+     - 130,944
+     - 246
+     - 234
+   * - the four drawn cells
+     - 
+     - 
+     - 222,160
+     - 417
+     - 417
+   * - fa_2
+     - 56 / 62
+     - 424
+     - 50,032
+     - 94
+     - 
+   * - c53_1, stand-in
+     - 132 / 122
+     - 1,280
+     - 325,120
+     - 610
+     - 514
+   * - c73_1, stand-in
+     - 178 / 192
+     - 2,016
+     - 745,920
+     - 1,400
+     - 2,734
+   * - the whole library
+     - 
+     - 
+     - 1,343,232
+     - 2,521
+     - 
+
+The whole library comes to 1,343,232 units, 2.8 times the limit, so it does
+not fit the bench's share, and ``test_whole_library_within_the_work_limit``
+is a listed miss. With c53_1 alone the drawn cells come to 547,280, also
+over the limit. The count is an upper bound: it counts six states for every
+transition that may be timed finely, 24 for each output and edge, where the
+drawn cells timed 58 to 62 transitions in 155 to 158 states. The stand-ins were run through the bench
+itself at typ on 2026-12-21 (commit 57aabee, three slots, with the cap of 24
+lifted to see how many transitions tie): c53_1 took 514 ngspice seconds and
+c73_1 2,734, of which 1,451 went to the search and 1,061 to the 2 ps timing
+of 64 transitions. So c73_1 costs about twice its count at 1.88 ms a unit,
+as the cost of a transient grows faster than its transistors, and the whole
+library would take about 3,800 ngspice seconds a corner, about an hour of
+two cores for both corners. In that run 24 of c73_1's transitions to X2
+falling lay within 5 ps of the slowest, exactly the cap, and one arc of
+c73_1 lay 2.37 ps from its search, within the bound of 2.5 ps.
+
+At most as many ngspice runs as the cores that the process may use run at a
+time, also across the two corners that signoff runs side by side, which take
+their turns through lock files under ``build/versus_kit/slots``. Each run has
+its own folder and deck and one ngspice thread, so the figures do not depend
+on the count.
+
 Results
 -------
 
@@ -141,8 +366,9 @@ layouts of all three cells. The worst arc of xor2_1 is B rising with A low
 B rising with A low to S (217.8 ps against 212.8 ps), and that of fa_1, the
 mirror adder, B falling with A low and CI high to S (353.3 ps against the
 composition's 350.4 ps for CI rising to S). The rows that are not met stand
-in ``signoff/pending`` with these figures. The bench runs 18 ngspice runs for
-each corner, at most two at a time, and took 52 to 75 s for each corner.
+in ``signoff/pending`` with these figures. That bench timed every transition
+at 2 ps in 18 ngspice runs for each corner, at most two at a time, and took 52
+to 75 s for each corner.
 
 c43_1 is compared with its kit composition of ten cells (sg13g2_inv_1,
 and2_1, xor2_1, a21oi_1, xnor2_1, nor3_1, o21ai_1 and nor2b_1, all in the
@@ -186,7 +412,151 @@ rising with the other inputs high, to X2 falling (617.8 ps and 966.4 ps).
 The mean energy over the 256
 vectors is 61.77 fJ against 75.33 fJ at typ and 49.23 fJ against 59.68 fJ at
 slow, and the mean leakage 818.7 pW against 1139.2 pW at typ. Both sides
-search all 104 side states of their arcs. Before the layout existed the
+were timed at 2 ps over all 104 side states of their arcs. Before the layout existed the
 bench ran once on a schematic netlist of the first 54-transistor circuit
 (no wiring capacitance) and gave 0.651 and 0.641 in delay, 0.815 and 0.816
 in energy.
+
+Before and after the search
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The bench before the search (``python benches/versus_kit.py --corner CORNER``
+at commit 73b9ff7) and the bench with it (the same command with ``--arcs`` at
+commit 57aabee) ran on 2026-12-21 from 13:07 to 13:21 UTC, old and new in turn
+at each corner, on the same two cores (``taskset -c 5,6``, so two ngspice slots
+each) and on the same netlists: the drawn cells as extracted for the main
+build and the kit cells from ``signoff extract signoff/treslice.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - ratio
+     - typ, before
+     - typ, after
+     - slow, before
+     - slow, after
+   * - xor2_1 delay
+     - 1.0117
+     - 1.0121
+     - 1.0125
+     - 1.0131
+   * - xor2_1 energy
+     - 1.0181
+     - 1.0181
+     - 1.0208
+     - 1.0208
+   * - xor2_1 leakage
+     - 0.9698
+     - 0.9698
+     - 0.9433
+     - 0.9433
+   * - ha_1 delay
+     - 1.0236
+     - 1.0241
+     - 1.0254
+     - 1.0259
+   * - ha_1 energy
+     - 1.0332
+     - 1.0332
+     - 1.0358
+     - 1.0358
+   * - ha_1 leakage
+     - 0.9827
+     - 0.9827
+     - 0.9674
+     - 0.9674
+   * - fa_1 delay
+     - 1.0081
+     - 1.0067
+     - 1.0209
+     - 1.0194
+   * - fa_1 energy
+     - 0.8800
+     - 0.8800
+     - 0.8766
+     - 0.8766
+   * - fa_1 leakage
+     - 0.6926
+     - 0.6926
+     - 0.6157
+     - 0.6157
+   * - c43_1 delay
+     - 0.7279
+     - 0.7279
+     - 0.7336
+     - 0.7336
+   * - c43_1 energy
+     - 0.8201
+     - 0.8201
+     - 0.8249
+     - 0.8249
+   * - c43_1 leakage
+     - 0.7186
+     - 0.7186
+     - 0.6685
+     - 0.6685
+
+Energy and leakage do not move, because their runs are the same. Every delay
+ratio moves by less than 0.2 %. The delays that move are those of the walk's
+first transitions, which the earlier bench timed from the operating point and
+the bench now enters through the walk's own states. B rising with A low, the
+worst arc of xor2_1 and ha_1 on both sides, is the walk's first transition of
+a 2-input function (xor2_1 205.3 against 205.4 ps at typ, ha_1 217.8 against
+218.3 ps and its composition 212.8 against 213.2 ps), and CI rising with A and
+B low, the worst arc of the fa composition, that of a 3-input one (350.4
+against 350.9 ps). The worst arcs themselves are the same as before.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - run
+     - typ, before
+     - typ, after
+     - slow, before
+     - slow, after
+   * - ngspice runs
+     - 24
+     - 32
+     - 24
+     - 32
+   * - transitions timed at 2 ps
+     - 208
+     - 62
+     - 208
+     - 58
+   * - states simulated at 2 ps
+     - 216
+     - 158
+     - 216
+     - 155
+   * - wall seconds
+     - 216
+     - 216
+     - 202
+     - 165
+   * - ngspice seconds
+     - 422
+     - 417
+     - 384
+     - 319
+   * - of them search, energy, leakage, 2 ps
+     -
+     - 59, 171, 7, 179
+     -
+     - 50, 127, 6, 136
+
+On these four cells the search saves little: the 2 ps runs hold 158 states
+against 216, and the search and the lead-in take most of the difference back.
+The energy runs, which are the same on both, take 40 % of the time. The saving
+grows with the inputs, because the search costs about a quarter of the 2 ps
+timing for each transition (17 to 25 s for the 64 transitions of a side of
+c43_1, against 75 to 97 s at 2 ps) and the transitions timed finely grow far
+more slowly than the n times 2 to the n that the search runs.
+
+``signoff run signoff/treslice.toml --only spec`` at commit a063290, both
+corners side by side on three cores with three slots between them, printed
+the same twelve ratios at each corner as the runs above on two slots, and its
+``spec`` check took 290 s.
+
