@@ -1,4 +1,5 @@
-"""usage: python benches/versus_kit.py [--corner NAME] [--cells CELL ...] [--netlist FILE ...] [--out DIR]"""
+"""usage: python benches/versus_kit.py [--corner NAME] [--cells CELL ...] [--netlist FILE ...] [--out DIR]
+          [--arcs] [--every]"""
 
 import argparse
 import bisect
