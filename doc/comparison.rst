@@ -280,9 +280,10 @@ not fit the bench's share, and ``test_whole_library_within_the_work_limit``
 is a listed miss. With c53_1 alone the drawn cells come to 547,280, also
 over the limit. The count is an upper bound: it counts six states for every
 transition that may be timed finely, 24 for each output and edge, where the
-drawn cells timed 58 to 62 transitions in 155 to 158 states. The stand-ins were run through the bench
-itself at typ on 2026-12-21 (commit 57aabee, three slots, with the cap of 24
-lifted to see how many transitions tie): c53_1 took 514 ngspice seconds and
+drawn cells timed 58 to 62 transitions in 155 to 158 states. The stand-ins were run through the bench's
+own functions at typ on 2026-12-21 (commit 57aabee, three slots), from a
+driver outside the project that lifted the cap of 24 to see how many
+transitions tie: c53_1 took 514 ngspice seconds and
 c73_1 2,734, of which 1,451 went to the search and 1,061 to the 2 ps timing
 of 64 transitions. So c73_1 costs about twice its count at 1.88 ms a unit,
 as the cost of a transient grows faster than its transistors, and the whole
