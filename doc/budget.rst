@@ -17,25 +17,26 @@ The table gives every step of ``.ci/run`` as ``scripts/timed`` and
 ``.ci/run`` printed them, in two pairs of runs on clean clones with an empty
 HOME, each pair started together on 2026-12-21: one run under
 ``taskset -c 0,1`` (two cores) and one under ``taskset -c 2-7`` (the other
-six). The first pair is commit 672cc2f of this change, the second commit
-ebedf54, before it, when every step but characterisation ran on one core
-and pytest, the views and each cell's placement search ran one after the
-other. Steps of the first pair overlap, so its step times do not add up to
-its total.
+six). The first pair is commit 090eef2 of this change, whose six-core run
+had a ``PATH`` on which ``python3`` is the system's 3.13; the second is
+commit ebedf54, before it, when every step but characterisation ran on one
+core and pytest, the views and each cell's placement search ran one after
+the other. Steps of the first pair overlap, so its step times do not add up
+to its total.
 
 .. list-table::
    :header-rows: 1
    :widths: 24 10 10 10 10 36
 
    * - step
-     - 672cc2f, 2 cores (s)
-     - 672cc2f, 6 cores (s)
+     - 090eef2, 2 cores (s)
+     - 090eef2, 6 cores (s)
      - ebedf54, 2 cores (s)
      - ebedf54, 6 cores (s)
      - contents
    * - venv and pip
-     - 15
-     - 15
+     - 17
+     - 14
      - 17
      - 17
      - the virtual environment, ``requirements.txt``
@@ -47,56 +48,58 @@ its total.
      - the block's netlist, then GDS, CDL, LEF and Verilog of every drawn
        cell, each from the placement that its module keeps
    * - pytest
-     - 63 (1 worker)
-     - 24 (4 workers)
+     - 67 (1 worker)
+     - 30 (4 workers)
      - 126
      - 124
-     - 669 tests and one listed miss (583 and one before), on the views
+     - 669 tests and two listed misses (583 and one before), on the views
        step's cells
    * - kit, contacts, band, extract
-     - 6
+     - 4
      - 7
      - 5
      - 4
      - the kit references mapped again, the contact rule and the Metal2 band
        on every GDS, ``signoff extract`` of the drawn cells
    * - char
-     - 349
-     - 324
+     - 355
+     - 334
      - 327
      - 309
      - both corners at once, 954 and 979 runs
    * - block flow
-     - 86
-     - 84
+     - 80
+     - 83
      - 82
      - 85
      - ORFS from the netlist to the final GDS, two threads
    * - block checks
-     - 5
-     - 4
+     - 6
+     - 6
      - 6
      - 6
      - cell count, 65,536 products and the wrong copy, tie distance, timing
        and power report
    * - signoff
-     - 517
-     - 394
+     - 609
+     - 248
      - 703
      - 562
      - every check, side by side (below)
    * - all of ``.ci/run``
-     - 984
-     - 832
+     - 1077
+     - 696
      - 1486
      - 1326
      -
 
-A whole CI run took 16.4 minutes on two cores against 24.8 before, and 13.9
+A whole CI run took 18.0 minutes on two cores against 24.8 before, and 11.6
 minutes on six against 22.1. On two cores the run is the chain of views,
 extraction, characterisation, block and signoff, and pytest runs beside
-characterisation on one worker, so it adds nothing to the total. The pair
-of commit ebedf54 was taken from the closing runs of the characterisation
+characterisation on one worker, so it adds nothing to the total. An earlier
+pair at commit 672cc2f, whose bench chose fewer transitions for its fine
+timing, took 984 and 832 s, beside another bench run on the machine. The
+pair of commit ebedf54 is from the closing runs of the characterisation
 throughput issue.
 
 signoff's checks as its report gives them, each its own time while the
@@ -107,56 +110,56 @@ others ran beside it:
    :widths: 20 14 14 14 14 24
 
    * - check
-     - 672cc2f, 2 cores (s)
-     - 672cc2f, 6 cores (s)
+     - 090eef2, 2 cores (s)
+     - 090eef2, 6 cores (s)
      - ebedf54, 2 cores (s)
      - ebedf54, 6 cores (s)
      - alone on 2 cores (s)
    * - drc
-     - 18
-     - 24
+     - 462
+     - 10
      - 43
      - 10
      - 31
    * - abutment
-     - 424
-     - 108
+     - 506
+     - 66
      - 54
      - 42
      - 40
    * - routed
-     - 427
-     - 49
+     - 494
+     - 19
      - 462
      - 32
      -
    * - logic
-     - 447
-     - 67
+     - 526
+     - 74
      - 492
      - 51
      - 34
    * - arcs
-     - 509
-     - 205
+     - 600
+     - 101
      - 609
      - 63
      - 190
    * - spec
-     - 438
-     - 386
+     - 482
+     - 239
      - 543
      - 460
      -
    * - faults
-     - 7
+     - 8
      - 7
      - 93
      - 102
      - 18
    * - the others
      - 5 or less each
-     - 3 or less each
+     - 2 or less each
      - 4 or less each
      - 2 or less each
      - 5 or less each
@@ -167,12 +170,14 @@ of commit 73b9ff7 (faults on commit 2886c78, with the cells built from their
 kept placements). On two cores the checks share the cores, so each one's
 time in the whole run is about the time of all of them: every check that
 simulates waits on the others. spec is the ``versus_kit`` bench at both
-corners. On two cores it now took 388 and 355 s a corner, with 421 and 375 s
-in ngspice on its two slots (earlier 400 to 444 s a corner, with 777 to
-875 s in ngspice); on six cores it ran on six slots beside arcs, logic and
-abutment, and its runs took 2.5 times their two-core time in ngspice (1115
-and 860 s), so it gained little from the cores. faults took 7 s against 93,
-because each fault's cell builds in seconds.
+corners. On two cores it took 412 and 459 s a corner, with 440 and 444 s in
+ngspice on its two slots; on six it took 169 and 155 s on six slots, with
+481 and 663 s in ngspice. On today's cells the search saves little: in the
+same-time comparison of :doc:`comparison` the bench took 417 and 319 s of
+ngspice a corner against 422 and 384 s before, because its energy runs are
+about 40 % of the time and c43_1 has only 64 transitions; the saving is in
+the wider counters. faults took 7 s against 93, because each fault's cell
+builds in seconds.
 
 Projection of the whole library
 -------------------------------
@@ -212,13 +217,13 @@ are seconds on two cores.
      - the plan's budget, as the shuttle steps are not built
      - 480
    * - signoff
-     - the sum of the checks alone below, 13,520 s, and two thirds of it,
-       as today's checks alone add up to 766 s against the 517 s that the
-       whole run took
-     - 9,010 to 13,520
+     - the sum of the checks alone below, 14,760 s, and two thirds of it,
+       as today's checks alone add up to about 770 s against the 517 to
+       609 s that the whole two-core runs took
+     - 9,840 to 14,760
    * - all of ``.ci/run``
      -
-     - 13,250 to 17,750, 3.7 to 4.9 hours
+     - 14,070 to 18,990, 3.9 to 5.3 hours
 
 .. list-table::
    :header-rows: 1
@@ -246,10 +251,14 @@ are seconds on two cores.
        cell's vectors.
      - 2,270
    * - spec
-     - ``versus_kit``'s count of transitions times transistors for the
-       whole library, 1,343,232 a corner, at the 1.88 ms a unit that the
-       drawn cells took at typ; both corners on two slots
-     - 2,525
+     - ``versus_kit`` at typ took 417 s of ngspice for the drawn cells, and
+       514 and 2734 s for the stand-ins of c53_1 and c73_1 run through the
+       bench's own code (:doc:`comparison`, Work and slots), about 3760 s a
+       corner with fa_2 as fa_1; both corners on two slots. Its count of
+       transitions times transistors, 1,343,232 a corner, at the 1.88 ms a
+       unit of the drawn cells would give 2521 s, but c73_1 costs twice that
+       a unit
+     - 3,760
    * - abutment
      - every pair of row cells in every flip, 500 junctions at most: from
        144 junctions today to the 500 of twelve row cells
@@ -269,16 +278,16 @@ are seconds on two cores.
      - 34
    * - all
      -
-     - 13,520
+     - 14,760
 
-With the whole library CI would take about 3.7 to 4.9 hours on two cores,
+With the whole library CI would take about 3.9 to 5.3 hours on two cores,
 against 60 minutes and the plan's 55. signoff's own checks break the
 projection by themselves: arcs and logic, which the project cannot make
 cheaper, come to about 10,630 s alone on two cores, 177 minutes, of which
 c73_1 makes 9,480 s because signoff searches its 448 side states at each
 corner and walks its 896 transitions. Characterisation adds 62 minutes
-(the row ``budget:characterisation``) and ``versus_kit`` 42 minutes, which
-is over its own counted limit (:doc:`comparison`). Within the project's own
+(the row ``budget:characterisation``) and ``versus_kit`` 63 minutes, whose
+count is over its own limit (:doc:`comparison`). Within the project's own
 steps the views, pytest and the block fit their budgets. The row
 ``budget:ci_projection`` of ``signoff/pending`` holds these figures.
 
