@@ -98,7 +98,11 @@ minutes on six against 22.1. On two cores the run is the chain of views,
 extraction, characterisation, block and signoff, and pytest runs beside
 characterisation on one worker, so it adds nothing to the total. An earlier
 pair at commit 672cc2f, whose bench chose fewer transitions for its fine
-timing, took 984 and 832 s, beside another bench run on the machine. The
+timing, took 984 and 832 s, beside another bench run on the machine. A
+later pair at commit 22c1c90, which changed only documents and the reasons
+of pending rows, took 1065 and 666 s, and a run of 22c1c90 alone on all
+eight cores took 615 s (10.3 minutes: views 5 s, pytest 14 s on six
+workers, characterisation 332 s, block flow 81 s, signoff 171 s). The
 pair of commit ebedf54 is from the closing runs of the characterisation
 throughput issue.
 
