@@ -15,7 +15,7 @@ views: netlist
 	$(TIMED) views $(PYTHON) -m treslice.build --out build $(CELLS)
 
 # the block's counters are the drawn ones; the spare group holds one of each drawn arithmetic cell
-BLOCK_COUNTERS = c43,fa,ha
+BLOCK_COUNTERS = c53,c43,fa,ha
 BLOCK_SPARES = xor2_1,ha_1,fa_1
 BLOCK_WORK = $(CURDIR)/build/block
 BLOCK_RESULTS = $(BLOCK_WORK)/results/ihp-sg13g2/mult8/base

@@ -3,7 +3,7 @@ import itertools
 import pytest
 
 from treslice import build
-from treslice.cells import c43, xor2
+from treslice.cells import c43, c53, xor2
 from treslice.circuit import Circuit, CircuitError, Device
 
 
@@ -105,6 +105,46 @@ def test_counter_weight_two(counter):
         assert c1 + c2 + t < 3 and not (t and (c1 or c2))
         seen.add((c1, c2, t))
     assert seen == {(0, 0, 0), (1, 0, 0), (0, 1, 0), (0, 0, 1), (1, 1, 0)}
+
+
+
+# c53_1
+COUNTER53_INPUTS = ("I0", "I1", "I2", "I3", "I4")
+
+
+@pytest.fixture(scope="module")
+def counter53():
+    return c53.circuit()
+
+
+@pytest.mark.parametrize("bits", list(itertools.product((0, 1), repeat=5)))
+def test_c53_counts(counter53, bits):
+    driven = levels(counter53, dict(zip(COUNTER53_INPUTS, bits)))
+    ones = sum(bits)
+    assert (driven["X3"], driven["X2"], driven["X1"]) == ({ones >> 2 & 1}, {ones >> 1 & 1}, {ones & 1})
+    assert all(len(driven[device.gate]) == 1 for device in counter53.devices)
+
+
+def test_c53_functions():
+    for bits in itertools.product((0, 1), repeat=5):
+        values = dict(zip(COUNTER53_INPUTS, bits))
+        ones = sum(bits)
+        assert [eval(c53.FUNCTIONS[pin], {}, values) for pin in ("X3", "X2", "X1")] == \
+            [ones >> 2 & 1, ones >> 1 & 1, ones & 1]
+
+
+def test_c53_weight_two(counter53):
+    """u = c1 | t is the sum of the half adder's carry c1 and t = s1 & s2 only because the two are never
+    high together; all 32 input vectors show it, reach every other combination and give ub = !u."""
+    seen = set()
+    for bits in itertools.product((0, 1), repeat=5):
+        driven = levels(counter53, dict(zip(COUNTER53_INPUTS, bits)))
+        c1, c2 = 1 - next(iter(driven["c1b"])), 1 - next(iter(driven["c2b"]))
+        t = (1 - next(iter(driven["s1b"]))) & (1 - next(iter(driven["s2b"])))
+        assert not (c1 and t)
+        assert driven["ub"] == {1 - (c1 | t)}
+        seen.add((c1, c2, t))
+    assert seen == {(0, 0, 0), (1, 0, 0), (0, 1, 0), (0, 0, 1), (1, 1, 0), (0, 1, 1)}
 
 
 def test_levels_of_a_fight_and_a_floating_net():

@@ -21,7 +21,7 @@ def build(root, out, cell):
                           capture_output=True, text=True)
 
 
-@pytest.mark.parametrize("patch", ["m1_space.patch", "fa_cont.patch"])
+@pytest.mark.parametrize("patch", ["m1_space.patch", "fa_cont.patch", "c53_pins.patch"])
 def test_patch_says_it_is_a_test_bug(patch):
     first = (ROOT / "tests" / "faults" / patch).read_text().splitlines()[0]
     assert first.startswith("This is a deliberate test bug")
@@ -40,3 +40,19 @@ def test_m1_space_is_refused_by_the_generator(tmp_path, built):
     damaged = build(copy, tmp_path / "damaged", "xor2_1")
     assert damaged.returncode != 0
     assert "cont space under the rule" in damaged.stderr
+
+
+def test_c53_pins_exchanges_the_labels(tmp_path, built):
+    # the damaged copy draws the X1 label where the clean build has X3 and the other way round
+    import gdstk
+
+    copy = patched_copy(tmp_path, "c53_pins.patch")
+    damaged = build(copy, tmp_path / "damaged", "c53_1")
+    assert damaged.returncode == 0, damaged.stderr
+
+    def labels(path):
+        cell = gdstk.read_gds(str(path)).top_level()[0]
+        return {label.text: label.origin for label in cell.labels if label.text in ("X1", "X2", "X3")}
+
+    clean, swapped = labels(built / "gds" / "c53_1.gds"), labels(tmp_path / "damaged" / "gds" / "c53_1.gds")
+    assert swapped == {"X1": clean["X3"], "X2": clean["X2"], "X3": clean["X1"]}

@@ -225,11 +225,11 @@ def test_missing_models(tmp_path, monkeypatch, capsys):
 def test_undrawn_counters_through_further_models(tmp_path):
     folder = tmp_path / "counters"
     folder.mkdir()
-    # c53_1 is not drawn, so its model comes from the planner; c43_1 is drawn and comes from verilog/
-    (folder / "c53_1.v").write_text(tree.model("c53"))
-    path = write(tmp_path, tree.verilog(tree.plan(6, "compressor", ("c53", "c43", "fa", "ha"))))
-    assert "c53_1 " in path.read_text() and "c43_1 " in path.read_text()
+    # c73_1 is not drawn, so its model comes from the planner; c43_1 is drawn and comes from verilog/
+    (folder / "c73_1.v").write_text(tree.model("c73"))
+    path = write(tmp_path, tree.verilog(tree.plan(8, "compressor", ("c73", "c43", "fa", "ha"))))
+    assert "c73_1 " in path.read_text() and "c43_1 " in path.read_text()
     with pytest.raises(gatesim.GatesimError, match="iverilog failed"):
-        gatesim.run(path, "mult6", 6)
-    result = gatesim.run(path, "mult6", 6, [folder])
-    assert (result.checked, result.wrong, result.passed) == (4096, 0, True)
+        gatesim.run(path, "mult8", 8)
+    result = gatesim.run(path, "mult8", 8, [folder])
+    assert (result.checked, result.wrong, result.passed) == (65536, 0, True)

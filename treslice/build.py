@@ -15,7 +15,7 @@ from . import primitives as prim
 from . import drawer, liberty, placer, router
 from . import template as frame
 from .circuit import Circuit
-from .cells import c43, fa, ha, xor2
+from .cells import c43, c53, fa, ha, xor2
 from .views import gds, lef, verilog
 
 GENERATOR = "treslice.build"
@@ -23,7 +23,7 @@ ROOT = Path(__file__).resolve().parents[1]
 # the Verilog delays: the typical Liberty at its second slew and second load index
 TYPICAL = liberty.TYPICAL
 DELAY_POINT = (1, 1)
-LOGIC_CELLS = {"xor2_1": xor2, "ha_1": ha, "fa_1": fa, "c43_1": c43}
+LOGIC_CELLS = {"xor2_1": xor2, "ha_1": ha, "fa_1": fa, "c43_1": c43, "c53_1": c53}
 SUPPORT_CELLS = ("tap", "fill_1")
 CELLS = tuple(LOGIC_CELLS) + SUPPORT_CELLS
 PLACEMENT_TRIES = 8

@@ -11,7 +11,7 @@ export SYNTH_NETLIST_FILES = $(TRESLICE_ROOT)/build/block/mult8.v
 export VERILOG_FILES = $(SYNTH_NETLIST_FILES)
 
 # the kit's technology LEF already defines CoreSite, so the library's site LEF stays out
-TRESLICE_CELLS = xor2_1 ha_1 fa_1 c43_1 tap fill_1
+TRESLICE_CELLS = xor2_1 ha_1 fa_1 c43_1 c53_1 tap fill_1
 export ADDITIONAL_LEFS = $(foreach cell,$(TRESLICE_CELLS),$(TRESLICE_ROOT)/build/lef/$(cell).lef)
 export ADDITIONAL_GDS = $(foreach cell,$(TRESLICE_CELLS),$(TRESLICE_ROOT)/build/gds/$(cell).gds)
 
