@@ -1,9 +1,10 @@
 Cells
 =====
 
-The drawn cells are four logic cells, xor2_1, ha_1, fa_1 and c43_1, and the two
-cells that complete a row, tap and fill_1. All five use the slice frame, and
-the logic cells are placed and routed as :doc:`generation` describes.
+The drawn cells are five logic cells, xor2_1, ha_1, fa_1, c43_1 and c53_1, and
+the two cells that complete a row, tap and fill_1. All seven use the slice
+frame, and the logic cells are placed and routed as :doc:`generation`
+describes.
 
 xor2_1
 ------
@@ -873,6 +874,120 @@ the stretch goal of 0.8 for delay (see :doc:`comparison`).
      - input
      - Metal2
      - 20.16, 20.64
+   * - VDD
+     - inout
+     - Metal1
+     - top rail
+   * - VSS
+     - inout
+     - Metal1
+     - bottom rail
+
+c53_1
+-----
+
+c53_1 counts the ones among I0 to I4 into X3 X2 X1, the most significant
+first, so five ones give 101 as in Table II of *A 1.2-ns 16 x 16-Bit Binary
+Multiplier Using High Speed Compressors*, section III
+(``treslice/cells/c53.py``, 60 transistors). It is drawn as a half adder on
+I0 and I1, a full adder on I2, I3 and I4, and a parallel-add stage. The half
+adder is c43_1's NAND2 and OAI21 (c1b, s1b). The full adder is fa_1's mirror
+adder without its output inverters, so it gives c2b and s2b inverted. Every
+gate is static CMOS, inputs reach gates only, and every node that leaves a
+gate is restored.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 28 34 18
+
+   * - stage
+     - devices
+     - function
+     - widths NMOS / PMOS (um)
+   * - half adder
+     - MN1 to MN5, MP1 to MP5
+     - c1b = not(I0·I1), s1b = not((I0 + I1)·c1b)
+     - NAND2 0.64 / 0.84, OAI21 0.74 / 1.12
+   * - full adder
+     - MN6 to MN17, MP6 to MP17
+     - c2b = not maj(I2, I3, I4), s2b = not(I2 xor I3 xor I4)
+     - 0.62 / 1.08
+   * - weight 1
+     - MN18 to MN22, MP18 to MP22
+     - the NOR2 and AOI21 of xor2_1 on s2b and s1b: t = s1·s2 and
+       X1 = s1 xor s2
+     - 0.55 / 0.84, 0.74 / 1.12
+   * - weight 2
+     - MN23 to MN30, MP23 to MP30
+     - c1 = not c1b, ub = not(c1 + t), X3 = not(ub + c2b),
+       X2 = not(X3 + ub·c2b)
+     - 0.74 / 1.12
+
+The weight-2 stage of the plan is a full adder on the carries c1 and c2 and
+on t, the carry of the weight-1 half adder. t needs s1 high, and a carry
+clears its own half adder's sum, so c1 and t are never high together. Their
+sum u = c1 + t then carries no overflow, and the full adder reduces to a half
+adder on u and c2: X3 = u·c2 and X2 = u xor c2 = (u + c2)·not X3, which are the
+NOR2 and AOI21 above on ub = not u. ``test_c53_weight_two`` in
+``tests/test_circuit.py`` runs all 32 input vectors through the switch-level
+model, finds (c1, c2, t) only in the six states 000, 100, 010, 001, 110 and
+011, and checks ub in each. ``test_c53_counts`` checks X3 X2 X1 for every
+vector.
+
+A first circuit took X3 = not(c2b + c1b·tb) as an AOI21 and X2 as c43_1's
+AOI31 on X3, c1b, c2b and tb. Both weight-2 gates then read c1b, c2b and tb,
+five nets passed between them, and none of 216 placements and pin choices
+routed in 60 to 68 sites, nor 16 further tries of other stage orders in 60
+and 64 sites. With ub formed once beside the xor2, the weight-2 gates read
+only ub, c2b and X3.
+
+The cell is one slice of 56 sites (26.88 x 3.78 um, 101.606 um² of placement
+area), under the specification's limit of 67 sites (121.5648 um², the kit
+composition) and over the stretch goal of 33.5 sites (60.7824 um²). It is
+narrower than 32 um, so it carries no tie column. The stages are placed in
+this order: the full adder's carry and sum networks in fa_1's order, the two
+weight-2 gates in one stage, the NOR2 of ub, the weight-1 xor2, the inverter
+of c1 and the half adder. With the full adder at the left, its carry and sum
+leave towards the middle as they leave towards fa_1's inverters. The router
+uses 24 pieces of horizontal Metal2 (11.52 um) on the two levels and 49 steps
+of Metal2 jumpers (16.66 um). The placement search
+(``python -m treslice.build --search c53_1``) tried 22 placements and pin
+choices in 56 sites and took 93 s on one core, and the build from the kept
+placement takes 5.7 s. In trial runs of 24 tries at each width, none routed in
+50, 52 or 54 sites.
+
+``signoff run --only drc,lvs,lef,original,pex,abutment`` on this layout
+(commit e3cfe93) passed every c53_1 item and measured 29.40 fF of extracted
+wiring.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 40
+
+   * - pin
+     - direction
+     - layer
+     - track x (um)
+   * - X3
+     - output
+     - Metal2
+     - 9.60 (track t = 20)
+   * - X2
+     - output
+     - Metal2
+     - 13.44 (track t + 8)
+   * - X1
+     - output
+     - Metal2
+     - 17.28 (track t + 16)
+   * - I3, I2, I4
+     - input
+     - Metal2
+     - 0.48, 0.96, 1.92
+   * - I0, I1
+     - input
+     - Metal2
+     - 23.52, 25.44
    * - VDD
      - inout
      - Metal1

@@ -13,6 +13,7 @@ module mult8 (a, b, p);
   ha_1 u_s1 (.A(a[1]), .B(b[0]), .S(x), .CO(p[3]));
   xor2_1 u_spare_xor2_1 (.A(x), .B(x), .X());
   c43_1 u_spare_c43_1 (.I0(x), .I1(x), .I2(x), .I3(x), .X1(), .X2(), .X3());
+  c53_1 u_spare_c53_1 (.I0(x), .I1(x), .I2(x), .I3(x), .I4(x), .X1(), .X2(), .X3());
   assign p[3] = x;
 endmodule
 """
@@ -29,12 +30,14 @@ FINAL = """module mult8 (a,
  ha_1 u_s1 (.A(a[1]), .B(b[0]), .S(x), .CO(p[3]));
  xor2_1 u_spare_xor2_1 (.A(x), .B(x), .X());
  c43_1 u_spare_c43_1 (.I0(x), .I1(x), .I2(x), .I3(x), .X1(), .X2(), .X3());
+ c53_1 u_spare_c53_1 (.I0(x), .I1(x), .I2(x), .I3(x), .I4(x), .X1(), .X2(), .X3());
  assign p[3] = x;
 endmodule
 """
 
 PLACED = {"input1": "sg13g2_buf_1", "u_pp_0_0": "sg13g2_and2_1", "u_s0": "fa_1", "u_s1": "ha_1",
-          "u_spare_xor2_1": "xor2_1", "u_spare_c43_1": "c43_1", "TAP_1": "tap", "FILLER_0_1": "fill_1"}
+          "u_spare_xor2_1": "xor2_1", "u_spare_c43_1": "c43_1",
+          "u_spare_c53_1": "c53_1", "TAP_1": "tap", "FILLER_0_1": "fill_1"}
 
 
 def def_text(placed):
@@ -85,8 +88,8 @@ def test_garbled_netlists_fail(text, message):
 def test_garbled_def_fails():
     with pytest.raises(census.CensusError, match="no COMPONENTS"):
         census.components("DESIGN mult8 ;\nEND DESIGN\n")
-    with pytest.raises(census.CensusError, match="declares 9 and lists 8"):
-        census.components(def_text(PLACED).replace("COMPONENTS 8", "COMPONENTS 9"))
+    with pytest.raises(census.CensusError, match="declares 10 and lists 9"):
+        census.components(def_text(PLACED).replace("COMPONENTS 9", "COMPONENTS 10"))
     with pytest.raises(census.CensusError, match="cannot read the component"):
         census.components(def_text(PLACED).replace("- u_s0 fa_1", "u_s0 fa_1"))
 

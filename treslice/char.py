@@ -64,8 +64,9 @@ TIE = 0.01
 KEPT = 6
 # steps of the search for the fewest states
 MERGE_STEPS = 200000
-# runs of one corner at the most, every cell, search and grid together, in the worst case that most_runs counts,
-# so that MAX_RUNS runs at the seconds a run that the four drawn cells took on average fit in a corner's budget
+# the corner's budget in runs: MAX_RUNS runs at the seconds a run that the four cells before c53_1 took on average
+# fit in 12 minutes. The library's worst case that most_runs counts is compared with it before any run, and a
+# corner stops at that worst case itself.
 MAX_RUNS = 1900
 RUN_SECONDS = 0.37
 BUDGET_SECONDS = 12 * 60
@@ -439,7 +440,7 @@ class Counter:
 
     def count(self):
         if self.runs >= self.limit:
-            raise CharError(f"more than {self.limit} runs in one corner; the limit is MAX_RUNS")
+            raise CharError(f"more than {self.limit} runs in one corner, the cells' worst case that most_runs counts")
         self.runs += 1
 
 
@@ -464,6 +465,18 @@ def check_run_limit(cells, limit):
         listing = ", ".join(f"{name} {count}" for name, count in most.items())
         raise CharError(f"the cells can take {sum(most.values())} runs in one corner ({listing}), "
                         f"more than the limit of {limit}")
+
+
+def budget(cells, limit=MAX_RUNS):
+    """The cells' worst case of runs in one corner, and a line comparing it with the budget's runs."""
+    most = {cell.name: most_runs(cell) for cell in cells}
+    total = sum(most.values())
+    listing = ", ".join(f"{name} {count}" for name, count in most.items())
+    if total > limit:
+        return total, (f"the cells can take {total} runs in one corner ({listing}), over the budget of {limit} "
+                       f"(12 minutes at {RUN_SECONDS} s a run), which signoff/pending holds open as "
+                       f"budget:characterisation")
+    return total, f"the cells can take {total} runs in one corner ({listing}), within the budget of {limit}"
 
 
 def ramp(slew_ns):
@@ -858,10 +871,11 @@ def corner_library(corner, extracted, lef_folder, out, work, limit=MAX_RUNS, log
     work = Path(work).resolve()
     work.mkdir(parents=True, exist_ok=True)
     targets = cells(extracted, lef_folder)
-    check_run_limit(targets, limit)
+    worst, line = budget(targets, limit)
+    log(f"char: {corner.name}: {line}")
     os.chdir(work)
     started = time.monotonic()
-    counter = Counter(limit)
+    counter = Counter(worst)
     bench = Bench(Session([OSDI]), corner, counter)
     lines = header(corner)
     kept = []

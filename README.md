@@ -1,6 +1,6 @@
 # treslice
 
-treslice generates pitch-matched counter and compressor slices (xor2, half and full adders, 4-3, 5-3 and 7-3 counters and their support cells) for the reduction trees of multipliers on IHP SG13G2. Each cell is drawn by the project's own Python code from a rule table on a frame of the kit's CoreSite, so slices abut each other and the kit's cells. The drawn cells so far are xor2_1, ha_1, fa_1, c43_1, tap and fill_1, and `signoff/pending` lists everything else of the specification.
+treslice generates pitch-matched counter and compressor slices (xor2, half and full adders, 4-3, 5-3 and 7-3 counters and their support cells) for the reduction trees of multipliers on IHP SG13G2. Each cell is drawn by the project's own Python code from a rule table on a frame of the kit's CoreSite, so slices abut each other and the kit's cells. The drawn cells so far are xor2_1, ha_1, fa_1, c43_1, c53_1, tap and fill_1, and `signoff/pending` lists everything else of the specification.
 
 ## Setting up and running
 
@@ -42,7 +42,7 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. `make test` fails un
 | `benches/` | ngspice benches and their scripts: `versus_kit.py` is the sign-off bench that compares every drawn arithmetic cell with its kit reference, `kit_compositions.py` maps each function onto the kit's cells with Yosys into `benches/kit/`, `versus_kit_check.py` and `char_check.py` repeat figures of the bench and of the Liberty by other means, `char_reference.py` compares characterisation runs with converged ones and two Liberty files with each other, `char_standins.py` times the characterisation of the 5-3 and 7-3 stand-ins in `tests/cases/`, and `xor2_sizing.py` chose the NOR2 widths of xor2_1 |
 | `signoff/` | sign-off configuration, locked limits and the open items |
 | `tests/` | pytest; own inputs in `tests/cases/`, fault patches in `tests/faults/` |
-| `block/mult8/` | the block's ORFS configuration, floorplan, tap and track scripts, constraints and netlist, the last written by `make netlist` (`python -m treslice.tree --width 8 --counters c43,fa,ha --buffer sg13g2_buf_4 --spares xor2_1,ha_1,fa_1`). The planner prints the stages, counters, counter area and critical-path estimate of both strategies. `--counters c53,c43,fa,ha` restricts the compressor plan's counters, and `--liberty` names the Liberty of the estimate (the committed typical one by default) |
+| `block/mult8/` | the block's ORFS configuration, floorplan, tap and track scripts, constraints and netlist, the last written by `make netlist` (`python -m treslice.tree --width 8 --counters c53,c43,fa,ha --buffer sg13g2_buf_4 --spares xor2_1,ha_1,fa_1`). The planner prints the stages, counters, counter area and critical-path estimate of both strategies. `--counters c53,c43,fa,ha` restricts the compressor plan's counters, and `--liberty` names the Liberty of the estimate (the committed typical one by default) |
 | `doc/` | reference manual |
 
 GDS, extraction and sign-off results are built into `build/` and never committed.
