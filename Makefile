@@ -17,13 +17,15 @@ views: netlist
 # the block's counters are the drawn ones; the spare group holds one of each drawn arithmetic cell
 BLOCK_COUNTERS = c43,fa,ha
 BLOCK_SPARES = xor2_1,ha_1,fa_1
+# another counter set builds in a work area of its own, e.g. BLOCK_COUNTERS=fa,ha BLOCK_WORK=build/block_faha
 BLOCK_WORK = $(CURDIR)/build/block
+BLOCK_NETLIST = $(BLOCK_WORK)/mult8.v
 BLOCK_RESULTS = $(BLOCK_WORK)/results/ihp-sg13g2/mult8/base
 
 # the block's netlist from the planner, compared with block/mult8/mult8.v by signoff's rebuilt
 netlist:
 	$(TIMED) netlist $(PYTHON) -m treslice.tree --width 8 --counters $(BLOCK_COUNTERS) --buffer sg13g2_buf_4 \
-		--spares $(BLOCK_SPARES) --out build/block/mult8.v
+		--spares $(BLOCK_SPARES) --out $(BLOCK_NETLIST)
 
 # copies the built LEF, CDL and Verilog to their committed places
 update-views: views
@@ -60,18 +62,19 @@ contacts: views
 band: views
 	$(TIMED) band $(PYTHON) -m treslice.band build/gds/*.gds
 
-# ORFS from $$FLOW_HOME on two threads, all work in build/block/
+# ORFS from $$FLOW_HOME on two threads, all work in BLOCK_WORK
 block-flow: lib
 	@test -d "$(FLOW_HOME)/platforms/ihp-sg13g2" || { echo "FLOW_HOME does not hold ORFS with ihp-sg13g2" >&2; exit 1; }
 	rm -rf $(BLOCK_WORK)/objects $(BLOCK_WORK)/results $(BLOCK_WORK)/logs $(BLOCK_WORK)/reports
 	start=$$(date +%s); TMPDIR=/tmp $(MAKE) -j1 -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/block/mult8/config.mk \
-		TRESLICE_ROOT=$(CURDIR) WORK_HOME=$(BLOCK_WORK) NUM_CORES=2 finish; status=$$?; \
+		TRESLICE_ROOT=$(CURDIR) WORK_HOME=$(abspath $(BLOCK_WORK)) BLOCK_NETLIST=$(abspath $(BLOCK_NETLIST)) \
+		NUM_CORES=2 finish; status=$$?; \
 	echo "[time] block-flow: $$(( $$(date +%s) - start )) s (exit $$status)" | tee $(BLOCK_WORK)/run_time.txt; \
 	exit $$status
 
 # the routed block against the plan, at gate level, and its ties
 block: block-flow
-	$(TIMED) census $(PYTHON) -m treslice.census --plan build/block/mult8.v --netlist $(BLOCK_RESULTS)/6_final.v \
+	$(TIMED) census $(PYTHON) -m treslice.census --plan $(BLOCK_NETLIST) --netlist $(BLOCK_RESULTS)/6_final.v \
 		--def $(BLOCK_RESULTS)/6_final.def
 	$(TIMED) gatesim $(PYTHON) -m treslice.gatesim $(BLOCK_RESULTS)/6_final.v --top mult8 --width 8
 	$(TIMED) wrong-product $(PYTHON) tests/block/wrong_product.py $(BLOCK_RESULTS)/6_final.v
@@ -79,8 +82,8 @@ block: block-flow
 	$(TIMED) block-report $(PYTHON) -m treslice.block_report --work $(BLOCK_WORK) \
 		--extra-typ build/lib/treslice_typ_1p20V_25C.lib --extra-slow build/lib/treslice_slow_1p08V_125C.lib \
 		--title "mult8 from the planner's netlist (block/mult8/config.mk), placed and routed by ORFS with the library's cells" \
-		--command "make block" --out build/block/report.txt
-	cat build/block/report.txt
+		--command "make block" --out $(BLOCK_WORK)/report.txt
+	cat $(BLOCK_WORK)/report.txt
 
 # copies the last block report to its committed place
 update-block-report:
@@ -115,6 +118,6 @@ kit-block:
 	exit $$status
 
 kit-block-report:
-	$(TIMED) kit-block-report $(PYTHON) -m treslice.block_report --work $(KIT_BLOCK) \
+	$(TIMED) kit-block-report $(PYTHON) -m treslice.block_report --work $(KIT_BLOCK) --no-tree \
 	--title "mult8 from assign p = a * b, built by the stock ORFS flow with the kit's cells alone (block/mult8_kit/config.mk)" \
 	--command "make kit-block-report" --out block/mult8_kit/report.txt

@@ -1,4 +1,4 @@
-# usage: CORNER=typ|slow NETLIST=6_final.v SPEF=6_final.spef SDC=constraint.sdc [EXTRA_LIBERTY="a.lib ..."] [DESIGN=mult8] sta -no_splash -exit block/report.tcl
+# usage: CORNER=typ|slow NETLIST=6_final.v SPEF=6_final.spef SDC=constraint.sdc [EXTRA_LIBERTY="a.lib ..."] [DESIGN=mult8] [ADDER=regexp] sta -no_splash -exit block/report.tcl
 
 # every primary input toggles on half of the cycles of the SDC's clock, the
 # activity the figures of both blocks are compared at
@@ -11,6 +11,28 @@ proc required {name} {
     error "report: $name is not set"
   }
   return $::env($name)
+}
+
+# instance, cell and delay of every cell that a path passes, up to its point at `last` if given
+proc path_cells {points {last ""}} {
+  set found {}
+  set previous 0.0
+  foreach point $points {
+    set pin [get_property $point pin]
+    set arrival [get_property $point arrival]
+    if {[get_property $pin direction] eq "output" && [get_property $pin is_port] == 0} {
+      set cell [get_cells -of_objects $pin]
+      lappend found [list [get_full_name $cell] [get_property $cell ref_name] [expr {$arrival - $previous}]]
+    }
+    set previous $arrival
+    if {[get_full_name $pin] eq $last} {
+      return [list $found $arrival]
+    }
+  }
+  if {$last ne ""} {
+    error "report: the path does not pass $last"
+  }
+  return [list $found $previous]
 }
 
 proc readable {name file} {
@@ -120,8 +142,71 @@ foreach candidate $path_ends {
   }
 }
 set worst_slack [get_property $path_end slack]
-set points [get_property $path_end points]
-set path_delay [get_property [lindex $points end] arrival]
+# the next find_timing_paths frees these paths, so they are read at once
+lassign [path_cells [get_property $path_end points]] critical_cells path_delay
+
+# latest arrival at the ripple adder's inputs, the instances whose names match ADDER; an input driven by
+# another adder instance is the carry chain and is left out. The arrivals are read only after
+# find_timing_paths, because sta 3.1.0 crashes on an arrival read before the timing is updated.
+set tree_pin ""
+if {[info exists ::env(ADDER)] && $::env(ADDER) ne ""} {
+  set adder_pattern $::env(ADDER)
+  set adders [dict create]
+  foreach cell $cells {
+    if {[regexp -- $adder_pattern [get_full_name $cell]]} {
+      dict set adders [get_full_name $cell] $cell
+    }
+  }
+  if {[dict size $adders] == 0} {
+    error "report: no ripple-adder instance in $design matches $adder_pattern"
+  }
+  set tree_inputs 0
+  foreach name [lsort -dictionary [dict keys $adders]] {
+    foreach pin [get_pins -of_objects [dict get $adders $name] -filter "direction == input"] {
+      set net [get_nets -quiet -of_objects $pin]
+      if {$net eq ""} {
+        error "report: adder input [get_full_name $pin] is on no net"
+      }
+      set chained 0
+      foreach driver [get_pins -quiet -of_objects $net -filter "direction == output"] {
+        if {[dict exists $adders [get_full_name [get_cells -of_objects $driver]]]} {
+          set chained 1
+        }
+      }
+      if {$chained} {
+        continue
+      }
+      incr tree_inputs
+      foreach edge {rise fall} {
+        # an input that no timed path reaches reads -INF
+        set arrival [get_property $pin arrival_max_$edge]
+        if {![regexp {^-?[0-9]+(\.[0-9]*)?([eE][-+]?[0-9]+)?$} $arrival]} {
+          error "report: adder input [get_full_name $pin] has no $edge arrival ($arrival)"
+        }
+        if {$tree_pin eq "" || $arrival > $tree_arrival} {
+          set tree_pin $pin
+          set tree_edge $edge
+          set tree_arrival $arrival
+        }
+      }
+    }
+  }
+  if {$tree_pin eq ""} {
+    error "report: every input of the ripple adder in $design is driven by the adder itself"
+  }
+
+  # the worst path through the pin at that edge arrives there on the pin's latest arrival, because the
+  # slews after the pin do not depend on the path before it
+  set tree_ends [find_timing_paths -${tree_edge}_through $tree_pin -path_delay max -group_path_count 1 \
+    -endpoint_path_count 1]
+  if {[llength $tree_ends] == 0} {
+    error "report: no constrained path through [get_full_name $tree_pin]"
+  }
+  lassign [path_cells [get_property [lindex $tree_ends 0] points] [get_full_name $tree_pin]] tree_cells reached
+  if {abs($reached - $tree_arrival) > 1e-6} {
+    error "report: the path through [get_full_name $tree_pin] arrives at $reached, not at $tree_arrival"
+  }
+}
 
 set clocks [get_clocks *]
 if {[llength $clocks] != 1} {
@@ -156,17 +241,21 @@ puts [format "leakage_power_w %.4e" $leakage]
 puts [format "total_power_w %.4e" $total]
 
 # the critical path, one line for each cell it passes
-set previous 0.0
-foreach point $points {
-  set pin [get_property $point pin]
-  set arrival [get_property $point arrival]
-  if {[get_property $pin direction] eq "output" && [get_property $pin is_port] == 0} {
-    set cell [get_cells -of_objects $pin]
-    puts [format "path_cell %s %s %.4f" [get_full_name $cell] [get_property $cell ref_name] \
-      [expr {$arrival - $previous}]]
+foreach row $critical_cells {
+  puts [format "path_cell %s %s %.4f" {*}$row]
+}
+
+if {$tree_pin ne ""} {
+  puts [format "tree_arrival_ns %.4f" $tree_arrival]
+  puts "tree_inputs $tree_inputs"
+  puts "tree_input [get_full_name $tree_pin] $tree_edge"
+  foreach row $tree_cells {
+    puts [format "tree_cell %s %s %.4f" {*}$row]
   }
-  set previous $arrival
 }
 
 report_checks -path_delay max -group_path_count 1 -format full_clock_expanded -fields {input_pin net capacitance slew fanout} -digits 4
+if {$tree_pin ne ""} {
+  report_path -max -fields {input_pin net capacitance slew fanout} -digits 4 [get_full_name $tree_pin] $tree_edge
+}
 report_power -digits 4

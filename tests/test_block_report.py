@@ -6,7 +6,9 @@ from pathlib import Path
 
 import pytest
 
+from treslice import tree
 from treslice.block_report import (
+    ADDER_PATTERN,
     ReportError,
     elapsed_seconds,
     flow_metrics,
@@ -38,6 +40,14 @@ switching_power_w 4.3660e-06
 leakage_power_w 2.5201e-10
 total_power_w 5.0775e-06
 path_cell u1 sg13g2_inv_1 0.0334
+"""
+
+TREE_LINES = STA_LINES + """\
+tree_arrival_ns 0.0611
+tree_inputs 3
+tree_input u_add_1/A rise
+tree_cell u1 sg13g2_inv_1 0.0312
+tree_cell u2 sg13g2_inv_1 0.0251
 """
 
 
@@ -213,6 +223,54 @@ def test_sta_figures():
     assert figures["path_cells"] == [("u1", "sg13g2_inv_1", 0.0334)]
 
 
+def test_sta_figures_tree():
+    figures = sta_figures(TREE_LINES, tree=True)
+    assert figures["tree_arrival_ns"] == 0.0611
+    assert figures["tree_inputs"] == 3
+    assert figures["tree_input"] == ("u_add_1/A", "rise")
+    assert figures["tree_cells"] == [("u1", "sg13g2_inv_1", 0.0312), ("u2", "sg13g2_inv_1", 0.0251)]
+
+
+@pytest.mark.parametrize(
+    "text",
+    [
+        STA_LINES,
+        TREE_LINES.replace("tree_arrival_ns 0.0611\n", ""),
+        TREE_LINES.replace("tree_input u_add_1/A rise\n", ""),
+        TREE_LINES.replace("tree_arrival_ns 0.0611", "tree_arrival_ns -INF"),
+        TREE_LINES.replace("tree_arrival_ns 0.0611", "tree_arrival_ns soon"),
+        TREE_LINES.replace("tree_arrival_ns 0.0611", "tree_arrival_ns 0.0611 ns"),
+        TREE_LINES.replace("u_add_1/A rise", "u_add_1/A sideways"),
+        TREE_LINES.replace("tree_inputs 3", "tree_inputs 0"),
+        TREE_LINES.replace("tree_cell u2 sg13g2_inv_1 0.0251", "tree_cell u2 sg13g2_inv_1"),
+        TREE_LINES.replace("tree_cell u2 sg13g2_inv_1 0.0251", "tree_cell u2 sg13g2_inv_1 0.0451"),
+        TREE_LINES + "tree_arrival_ns 0.0700\n",
+        TREE_LINES + "tree_depth 4\n",
+    ],
+    ids=["no tree", "no arrival", "no input", "arrival -INF", "garbled arrival", "arrival with unit", "no edge",
+         "no inputs", "garbled cell", "cells longer than arrival", "two arrivals", "unknown tree line"],
+)
+def test_sta_figures_tree_fails(text):
+    with pytest.raises(ReportError):
+        sta_figures(text, tree=True)
+
+
+def test_sta_figures_tree_not_asked_for():
+    with pytest.raises(ReportError, match="without a tree"):
+        sta_figures(TREE_LINES)
+
+
+# the planner's ripple adder is exactly what ADDER_PATTERN finds in its netlist
+
+def test_adder_pattern():
+    result = tree.plan(8, counters="c43,fa,ha")
+    adder = {part.name for part in tree.final_adder(result) if isinstance(part, tree.Instance)}
+    text = tree.verilog(result, buffer="sg13g2_buf_4", spares=["xor2_1", "ha_1", "fa_1"])
+    names = re.findall(r"^  \S+ (\S+) \(", text, re.MULTILINE)
+    assert len(names) > len(adder) > 1
+    assert {name for name in names if re.match(ADDER_PATTERN, name)} == adder
+
+
 @pytest.mark.parametrize(
     "text",
     [
@@ -253,6 +311,14 @@ def test_run_time_fails(tmp_path, text):
 # each net from its driver to its one load; SPEF files are not committed, so
 # the parasitics are written here
 NETS = {
+    "adder_first": [("a", "a", "u1:A"), ("n1", "u1:Y", "u2:A"), ("n2", "u2:Y", "u_add_1:A"),
+                    ("b", "b", "u_add_1:B"), ("carry", "u_add_1:X", "u_add_2:A"), ("c", "c", "u_add_2:B"),
+                    ("p", "u_add_2:X", "p")],
+    "adder_second": [("a", "a", "u_add_1:A"), ("b", "b", "u_add_1:B"), ("carry", "u_add_1:X", "u_add_2:A"),
+                     ("c", "c", "u1:A"), ("n1", "u1:Y", "u2:A"), ("n2", "u2:Y", "u_add_2:B"),
+                     ("p", "u_add_2:X", "p")],
+    "adder_tied": [("a", "a", "u1:A"), ("n1", "u1:Y", "u_add_1:A"), ("low", "u_tie:L_LO", "u_add_1:B"),
+                   ("carry", "u_add_1:X", "u_add_2:A"), ("c", "c", "u_add_2:B"), ("p", "u_add_2:X", "p")],
     "long_first": [("a", "a", "u1:A"), ("n1", "u1:Y", "u2:A"), ("n2", "u2:Y", "u3:A"),
                    ("p", "u3:Y", "p"), ("b", "b", "u4:A"), ("q", "u4:Y", "q")],
     "long_second": [("a", "a", "u1:A"), ("p", "u1:Y", "p"), ("b", "b", "u2:A"),
@@ -264,7 +330,9 @@ def spef_text(nets):
     lines = ['*SPEF "IEEE 1481-1998"', '*DESIGN "chain"', '*DATE "none"', '*VENDOR "treslice"',
              '*PROGRAM "tests"', '*VERSION "1"', '*DESIGN_FLOW "NETLIST_TYPE_VERILOG"', "*DIVIDER /",
              "*DELIMITER :", "*BUS_DELIMITER [ ]", "*T_UNIT 1 NS", "*C_UNIT 1 PF", "*R_UNIT 1 OHM",
-             "*L_UNIT 1 HENRY", "", "*PORTS", "a I", "b I", "p O", "q O", ""]
+             "*L_UNIT 1 HENRY", "", "*PORTS"]
+    lines += [f"{driver} I" for _, driver, _ in nets if ":" not in driver]
+    lines += [f"{load} O" for _, _, load in nets if ":" not in load] + [""]
     for net, driver, load in nets:
         driver_line = f"*I {driver} O" if ":" in driver else f"*P {driver} I"
         load_line = f"*I {load} I" if ":" in load else f"*P {load} O"
@@ -289,6 +357,7 @@ def report(tmp_path, name, spef="whole", **environment):
         SDC=str(CASES / "chain.sdc"),
         DESIGN="chain",
         EXTRA_LIBERTY="",
+        ADDER="",
     )
     variables.update(environment)
     return subprocess.run(
@@ -318,11 +387,11 @@ def test_report_worst_path(tmp_path, name, cells):
 def test_report_accepts_only_an_unloaded_driver_without_parasitics(tmp_path):
     path = tmp_path / "unloaded.spef"
     nets = NETS["long_first"] + [("c", "c", "u5:A")]
-    path.write_text(spef_text(nets).replace("\nq O\n", "\nq O\nc I\n"))
+    path.write_text(spef_text(nets))
     result = report(tmp_path, "long_first", NETLIST=str(CASES / "unloaded.v"), SPEF=str(path))
     assert result.returncode == 0, result.stdout + result.stderr
     assert "unloaded_drivers 1" in result.stdout
-    path.write_text(spef_text([net for net in nets if net[0] != "n2"]).replace("\nq O\n", "\nq O\nc I\n"))
+    path.write_text(spef_text([net for net in nets if net[0] != "n2"]))
     result = report(tmp_path, "long_first", NETLIST=str(CASES / "unloaded.v"), SPEF=str(path))
     assert result.returncode != 0
     assert "2 drivers without and 0 with partial parasitics" in result.stdout + result.stderr
@@ -364,6 +433,44 @@ def test_report_extra_liberty(tmp_path, corner, tag):
     assert liberty == [f"liberty {KIT_LIB / f'sg13g2_stdcell_{tag}.lib'} {extra}"]
 
 
+# the latest arrival at the adder's inputs, u_add_2/A on the carry left out
+
+@pytest.mark.parametrize(
+    "name, pin, critical",
+    [
+        ("adder_first", "u_add_1/A", ["u1", "u2", "u_add_1", "u_add_2"]),
+        ("adder_second", "u_add_2/B", ["u_add_1", "u_add_2"]),
+    ],
+)
+def test_report_tree_arrival(tmp_path, name, pin, critical):
+    result = report(tmp_path, name, ADDER=ADDER_PATTERN)
+    assert result.returncode == 0, result.stdout + result.stderr
+    figures = sta_figures(result.stdout, tree=True)
+    assert figures["tree_input"][0] == pin
+    assert figures["tree_inputs"] == 3
+    assert [cell for cell, _, _ in figures["tree_cells"]] == ["u1", "u2"]
+    assert [cell for cell, _, _ in figures["path_cells"]] == critical
+    assert 0 < figures["tree_arrival_ns"] < figures["critical_path_delay_ns"]
+    assert figures["tree_arrival_ns"] >= sum(delay for _, _, delay in figures["tree_cells"])
+
+
+def test_report_tree_slow_is_slower(tmp_path):
+    typical = sta_figures(report(tmp_path, "adder_first", ADDER=ADDER_PATTERN).stdout, tree=True)
+    slow = sta_figures(report(tmp_path, "adder_first", CORNER="slow", ADDER=ADDER_PATTERN).stdout, tree=True)
+    assert slow["tree_arrival_ns"] > typical["tree_arrival_ns"]
+
+
+@pytest.mark.parametrize(
+    "name, message",
+    [("long_first", "no ripple-adder instance"), ("adder_tied", "u_add_1/B has no rise arrival")],
+    ids=["no adder", "tied input"],
+)
+def test_report_tree_fails(tmp_path, name, message):
+    result = report(tmp_path, name, ADDER=ADDER_PATTERN)
+    assert result.returncode != 0
+    assert message in result.stdout + result.stderr
+
+
 def test_report_needs_flow_home(tmp_path):
     result = report(tmp_path, "long_first", FLOW_HOME="")
     assert result.returncode != 0
@@ -372,13 +479,13 @@ def test_report_needs_flow_home(tmp_path):
 
 # the whole report on a work area made of the four-inverter case
 
-def work_area(tmp_path):
+def work_area(tmp_path, name="long_second"):
     results = tmp_path / "results" / "ihp-sg13g2" / "chain" / "base"
     logs = tmp_path / "logs" / "ihp-sg13g2" / "chain" / "base"
     results.mkdir(parents=True)
     logs.mkdir(parents=True)
-    (results / "6_final.v").write_text((CASES / "long_second.v").read_text())
-    (results / "6_final.spef").write_text(spef_text(NETS["long_second"]))
+    (results / "6_final.v").write_text((CASES / f"{name}.v").read_text())
+    (results / "6_final.spef").write_text(spef_text(NETS[name]))
     for name in ["1_2_yosys", "2_1_floorplan", "3_3_place_gp", "4_1_cts", "5_1_grt", "6_report"]:
         (logs / f"{name}.log").write_text("Elapsed time: 0:02.00[h:]min:sec.\n")
     (logs / "5_2_route.log").write_text(route_log([12, 0]) + "Elapsed time: 1:00.00[h:]min:sec.\n")
@@ -387,9 +494,10 @@ def work_area(tmp_path):
     return tmp_path
 
 
-def write_report(work, out):
+def write_report(work, out, tree=False):
     return main(["--work", str(work), "--design", "chain", "--sdc", str(CASES / "chain.sdc"),
-                 "--title", "four inverters", "--command", "pytest", "--out", str(out)])
+                 "--title", "four inverters", "--command", "pytest", "--out", str(out)]
+                + ([] if tree else ["--no-tree"]))
 
 
 def test_main_writes_report(tmp_path):
@@ -415,3 +523,19 @@ def test_main_missing_input(tmp_path, missing, capsys):
     assert write_report(work, out) == 1
     assert not out.exists()
     assert "block_report:" in capsys.readouterr().err
+
+
+def test_main_writes_tree_arrival(tmp_path):
+    out = tmp_path / "report.txt"
+    assert write_report(work_area(tmp_path, "adder_second"), out, tree=True) == 0
+    lines = out.read_text().splitlines()
+    rows = [line.split() for line in lines if line.endswith(("u_add_2/B rise", "u_add_2/B fall"))]
+    assert [row[0] for row in rows] == ["typ_1p20V_25C", "slow_1p08V_125C"]
+    assert float(rows[1][1]) > float(rows[0][1]) > 0
+
+
+def test_main_without_adder(tmp_path, capsys):
+    out = tmp_path / "report.txt"
+    assert write_report(work_area(tmp_path), out, tree=True) == 1
+    assert not out.exists()
+    assert "no ripple-adder instance" in capsys.readouterr().err

@@ -1,11 +1,14 @@
 import argparse
 import datetime
 import json
+import math
 import os
 import re
 import subprocess
 import sys
 from pathlib import Path
+
+from .tree import ADDER
 
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "block" / "report.tcl"
@@ -24,6 +27,9 @@ FIGURES = (
     "leakage_power_w",
     "total_power_w",
 )
+TREE_FIGURES = ("tree_arrival_ns", "tree_inputs", "tree_input")
+# the ripple adder's instances in the planner's netlist
+ADDER_PATTERN = f"^{ADDER}[0-9]+$"
 
 
 class ReportError(Exception):
@@ -129,9 +135,17 @@ def flow_metrics(path):
     return figures
 
 
-def sta_figures(text):
-    """The figure lines that block/report.tcl prints."""
-    figures = {"cell_kind": {}, "path_cells": []}
+def finite(word):
+    value = float(word)
+    if not math.isfinite(value):
+        raise ValueError(word)
+    return value
+
+
+def sta_figures(text, tree=False):
+    """The figure lines that block/report.tcl prints; with `tree`, also the latest arrival at the ripple
+    adder's inputs and its path."""
+    figures = {"cell_kind": {}, "path_cells": [], "tree_cells": []}
     for line in text.splitlines():
         words = line.split()
         try:
@@ -143,19 +157,37 @@ def sta_figures(text):
                 if words[0] in figures:
                     raise ReportError(f"the timing report gives {words[0]} twice")
                 figures[words[0]] = words[1] if words[0] == "corner" else float(words[1])
+            elif words and words[0].startswith("tree_"):
+                if not tree:
+                    raise ReportError(f"the timing report gives {words[0]} for a block without a tree")
+                if words[0] == "tree_cell" and len(words) == 4:
+                    figures["tree_cells"].append((words[1], words[2], finite(words[3])))
+                    continue
+                if words[0] in figures:
+                    raise ReportError(f"the timing report gives {words[0]} twice")
+                if words[0] == "tree_arrival_ns" and len(words) == 2:
+                    figures[words[0]] = finite(words[1])
+                elif words[0] == "tree_inputs" and len(words) == 2 and int(words[1]) > 0:
+                    figures[words[0]] = int(words[1])
+                elif words[0] == "tree_input" and len(words) == 3 and words[2] in ("rise", "fall"):
+                    figures[words[0]] = (words[1], words[2])
+                else:
+                    raise ValueError(line)
         except ValueError:
             raise ReportError(f"the timing report line {line!r} is not understood") from None
-    missing = [name for name in FIGURES if name not in figures]
+    missing = [name for name in FIGURES + (TREE_FIGURES if tree else ()) if name not in figures]
     if missing:
         raise ReportError(f"the timing report lacks {', '.join(missing)}")
     if not figures["cell_kind"] or not figures["path_cells"]:
         raise ReportError("the timing report lacks the cell kinds or the critical path")
     if sum(count for count, _ in figures["cell_kind"].values()) != figures["cells"]:
         raise ReportError("the cell kinds do not add up to the cell count")
+    if tree and sum(delay for _, _, delay in figures["tree_cells"]) > figures["tree_arrival_ns"] + 1e-3:
+        raise ReportError("the cells of the tree's path take longer than its arrival")
     return figures
 
 
-def run_sta(corner, design, results, sdc, extra_liberty, output):
+def run_sta(corner, design, results, sdc, extra_liberty, output, tree=True):
     environment = dict(
         os.environ,
         CORNER=corner,
@@ -164,6 +196,7 @@ def run_sta(corner, design, results, sdc, extra_liberty, output):
         SPEF=str(results / "6_final.spef"),
         SDC=str(sdc),
         EXTRA_LIBERTY=" ".join(str(path) for path in extra_liberty),
+        ADDER=ADDER_PATTERN if tree else "",
     )
     command = ["sta", "-no_splash", "-exit", str(SCRIPT)]
     try:
@@ -174,7 +207,7 @@ def run_sta(corner, design, results, sdc, extra_liberty, output):
     if result.returncode != 0:
         tail = (result.stdout + result.stderr).strip().splitlines()[-1:] or ["no output"]
         raise ReportError(f"sta at {corner} exit code {result.returncode}: {tail[0]}")
-    return sta_figures(result.stdout)
+    return sta_figures(result.stdout, tree)
 
 
 def run_time(path):
@@ -238,6 +271,16 @@ def render(command, commit, date, title, timing, metrics, violations, wiring, st
     rows = [(instance, kind, f"{delay:.4f}") for instance, kind, delay in typical["path_cells"]]
     lines += table(["instance", "cell", "delay ns"], rows)
 
+    if "tree_arrival_ns" in typical:
+        lines += ["", f"latest arrival at the ripple adder's inputs ({typical['tree_inputs']} inputs "
+                      f"not driven by the adder itself)"]
+        rows = [(timing[corner]["corner"], f"{timing[corner]['tree_arrival_ns']:.4f}",
+                 " ".join(timing[corner]["tree_input"])) for corner in CORNERS]
+        lines += table(["corner", "tree arrival ns", "input"], rows)
+        lines += ["", f"path to {' '.join(typical['tree_input'])} at {typical['corner']}"]
+        rows = [(instance, kind, f"{delay:.4f}") for instance, kind, delay in typical["tree_cells"]]
+        lines += table(["instance", "cell", "delay ns"], rows)
+
     lines += [
         "",
         f"power at {typical['corner']}, every input at activity {typical['input_activity']:g} "
@@ -272,6 +315,8 @@ def main(argv=None):
     parser.add_argument("--sdc", default=str(ROOT / "block" / "mult8" / "constraint.sdc"))
     parser.add_argument("--extra-typ", nargs="*", default=[], help="Liberty files added at typ")
     parser.add_argument("--extra-slow", nargs="*", default=[], help="Liberty files added at slow")
+    parser.add_argument("--no-tree", action="store_true",
+                        help="the block holds no ripple adder of the planner (the kit-only block)")
     parser.add_argument("--title", required=True, help="second line of the report")
     parser.add_argument("--command", required=True, help="the command named on the first line")
     parser.add_argument("--out", required=True)
@@ -282,7 +327,8 @@ def main(argv=None):
     logs = work / "logs" / args.platform / args.design / "base"
     extras = {"typ": args.extra_typ, "slow": args.extra_slow}
     try:
-        timing = {corner: run_sta(corner, args.design, results, args.sdc, extras[corner], work / f"report_{corner}.txt")
+        timing = {corner: run_sta(corner, args.design, results, args.sdc, extras[corner], work / f"report_{corner}.txt",
+                                  not args.no_tree)
                   for corner in CORNERS}
         route_log = logs / "5_2_route.log"
         try:

@@ -327,6 +327,9 @@ PORTS = {
     "c73": (tuple(f"I{k}" for k in range(7)), ("X1", "X2", "X3")),
 }
 AND = "sg13g2_and2_1"
+# a ripple adder instance is named with this prefix and its column's weight; the block report finds the
+# adder in the routed netlist by it
+ADDER = "u_add_"
 TIELO = ("sg13g2_tielo", "L_LO")
 # a buffer is named with its input and output pins; only kit buffers are known until buf_4 is drawn
 BUFFERS = {"sg13g2_buf_1": ("A", "X"), "sg13g2_buf_2": ("A", "X"), "sg13g2_buf_4": ("A", "X"),
@@ -393,12 +396,12 @@ def final_adder(result):
             carry = None
         elif weight == top and len(bits) == 2:
             # the product has 2 * width bits, so the last carry is always 0
-            parts.append(Instance("xor2_1", f"u_add_{weight}", list(zip(("A", "B"), bits)), [("X", output)]))
+            parts.append(Instance("xor2_1", f"{ADDER}{weight}", list(zip(("A", "B"), bits)), [("X", output)]))
             carry = None
         else:
             carry = f"carry_{weight}"
             pins = ("A", "B") if len(bits) == 2 else ("A", "B", "CI")
-            parts.append(Instance("ha_1" if len(bits) == 2 else "fa_1", f"u_add_{weight}", list(zip(pins, bits)),
+            parts.append(Instance("ha_1" if len(bits) == 2 else "fa_1", f"{ADDER}{weight}", list(zip(pins, bits)),
                                   [("S", output), ("CO", carry)]))
     return parts
 

@@ -7,7 +7,8 @@ export DESIGN_NICKNAME = mult8
 export PLATFORM = ihp-sg13g2
 
 # the planner's netlist skips synthesis, which would purge the spare group and the buffers
-export SYNTH_NETLIST_FILES = $(TRESLICE_ROOT)/build/block/mult8.v
+BLOCK_NETLIST ?= $(TRESLICE_ROOT)/build/block/mult8.v
+export SYNTH_NETLIST_FILES = $(BLOCK_NETLIST)
 export VERILOG_FILES = $(SYNTH_NETLIST_FILES)
 
 # the kit's technology LEF already defines CoreSite, so the library's site LEF stays out
