@@ -55,7 +55,11 @@ Flow
 
 ``make block`` runs ``make -C $FLOW_HOME ... finish`` on the platform
 ihp-sg13g2 with two threads and ``WORK_HOME=build/block``. The files in
-``block/mult8/`` set the flow up.
+``block/mult8/`` set the flow up. ``BLOCK_COUNTERS`` and ``BLOCK_WORK`` build
+the block of another counter set in a work area of its own, netlist and
+report included, for example ``make block BLOCK_COUNTERS=fa,ha
+BLOCK_WORK=build/block_faha``. The census of such a block stops at the
+drawn row cell that it leaves out (c43_1 here), as it must.
 
 .. list-table::
    :header-rows: 1
@@ -125,7 +129,8 @@ non-zero on a finding or on an input it cannot read.
      - every device of ``6_final.gds`` within 18 um of a tie of its kind
        (see :doc:`ties`)
    * - ``python -m treslice.block_report``
-     - writes ``build/block/report.txt`` with the figures below, timed by
+     - writes ``build/block/report.txt`` with the figures below and the
+       tree's arrival at the ripple adder (Tree delay below), timed by
        ``block/report.tcl`` at both corners (see :doc:`kit_block`);
        ``make update-block-report`` copies it to
        ``block/mult8/report.txt``
@@ -302,3 +307,162 @@ the two blocks and are not a prediction of either. The kit-only block routed
 on the platform's 0.42 um Metal2 tracks and the library's block on the
 0.48 um tracks of ``tracks.tcl``, and the kit-only block's routing took most
 of its run, mostly in pin access.
+
+Tree delay
+----------
+
+The port-to-port critical path runs mostly through the ripple adder, so the
+block report also gives the latest arrival at the adder's inputs. That figure
+covers the operand buffers, the partial products and the reduction tree, and
+none of the adder. ``block/report.tcl`` finds the adder in the routed netlist
+as the instances that the planner names ``u_add_`` and a column weight. An
+input driven by another adder instance belongs to the carry chain and is left
+out, which leaves 29 inputs with c43 and 28 with fa and ha alone. The figure
+is the greatest rise or fall arrival over those inputs, timed by OpenSTA on
+``6_final.v`` with the flow's ``6_final.spef``, the parasitics of the critical
+path. The report names the input and edge and lists the cells of the worst
+path to it. A netlist without adder instances, an input that no timed path
+reaches and an unreadable figure line stop the report with a message.
+``--no-tree`` leaves the figure out of the kit-only block's report.
+
+The figures of the table come from three runs. Both library blocks were built
+at commit 7efc284 without building the views and Liberty again (``-o lib``),
+and the Liberty in ``build/lib/`` was the same as the committed ``lib/``. The
+block with c43 came from ``make -o lib netlist block``. The block with fa and
+ha alone came from ``make -o lib netlist block BLOCK_COUNTERS=fa,ha
+BLOCK_WORK=build/block_faha``, whose census stopped at the missing c43_1. Its
+gate-level run, tie check and report followed from ``make -i -o lib -o
+block-flow block`` with the same variables. The kit-only block's critical path
+is that of ``block/mult8_kit/report.txt`` (``make kit-block`` at ce029e7,
+``make kit-block-report`` at f2497b9). That block is synthesised from
+``a * b``, so it has no tree figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 13 13 26
+
+   * - block
+     - critical path typ (ns)
+     - critical path slow (ns)
+     - tree arrival typ (ns)
+     - tree arrival slow (ns)
+     - latest adder input
+   * - c43, fa, ha
+     - 3.0763
+     - 4.9294
+     - 1.4263
+     - 2.2962
+     - ``u_add_9/B``, falling
+   * - fa, ha
+     - 2.8726
+     - 4.5905
+     - 1.2866
+     - 2.0697
+     - ``u_add_7/B``, rising
+   * - kit-only
+     - 2.8963
+     - 4.5617
+     -
+     -
+     -
+
+With c43 the tree delivers its last bit 0.1397 ns later at typ and
+0.2265 ns later at slow, and the critical path is 0.2037 ns and 0.3389 ns
+longer. The latest path of the block with c43 runs from ``b[7]`` through
+``u_buf_b_7``, ``u_pp_1_7``, the c43_1 ``u_s1_w8_c0`` (0.3870 ns from I0 to
+X2) and three full adders. That of the block with fa and ha alone runs from
+``b[7]`` through ``u_buf_b_7``, ``u_pp_0_7`` and four full adders, the first
+taking 0.2545 ns. The critical paths of this run with c43 are 3 to 4 ps
+longer than those of the Results section, from a route that ended its passes
+with 22, 5, 8 and 0 violations.
+
+The typ tree figure of the block with c43 was checked by hand. Each cell's
+delay was taken from its cell_rise or cell_fall table, in the library's
+typical Liberty or the kit's for the sg13g2 cells, at the input slew and the
+total output load that ``report_path`` lists for the path in
+``build/block/report_typ.txt``. The tables were interpolated bilinearly, and
+only the timing groups whose timing_sense fits the input and output edges
+were used, the greatest where more than one fits. The lookup used
+``treslice.liberty`` from a few lines of Python that are not part of the
+project. The last column gives the same arcs' table of the other output edge,
+which a swapped edge would have read.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 15 14 10 10 12 12 12
+
+   * - instance
+     - cell
+     - arc
+     - input slew (ns)
+     - load (pF)
+     - sta (ns)
+     - Liberty (ns)
+     - other edge (ns)
+   * - ``u_buf_b_7``
+     - sg13g2_buf_4
+     - A rise to X rise
+     - 0.0326
+     - 0.0347
+     - 0.1046
+     - 0.1059
+     - 0.0926
+   * - ``u_pp_1_7``
+     - sg13g2_and2_1
+     - B rise to X rise
+     - 0.0504
+     - 0.0081
+     - 0.1051
+     - 0.1054
+     - 0.0942
+   * - ``u_s1_w8_c0``
+     - c43_1
+     - I0 rise to X2 rise
+     - 0.0453
+     - 0.0129
+     - 0.3870
+     - 0.3872
+     - 0.3645
+   * - ``u_s2_w9_c0``
+     - fa_1
+     - A rise to S fall
+     - 0.1511
+     - 0.0117
+     - 0.2887
+     - 0.2894
+     - 0.2984
+   * - ``u_s3_w9_c0``
+     - fa_1
+     - B fall to S rise
+     - 0.0650
+     - 0.0110
+     - 0.2690
+     - 0.2691
+     - 0.2473
+   * - ``u_s4_w9_c0``
+     - fa_1
+     - B rise to S fall
+     - 0.0690
+     - 0.0111
+     - 0.2492
+     - 0.2492
+     - 0.2706
+   * - cells
+     -
+     -
+     -
+     -
+     - 1.4036
+     - 1.4062
+     -
+
+The drive of ``b[7]`` by the SDC's sg13g2_buf_1 (0.0175 ns) and the wires
+(0.0051 ns), both as sta gives them, bring the hand figure to 1.4288 ns
+against the reported 1.4263 ns, 0.18 % high. Every cell agrees within 1.3 %,
+while the other output edge lies 3.4 % to 11.5 % away from sta's delay. The
+greatest difference is on the operand buffer, which drives eight partial
+products. sta times each routed net with an effective capacitance below the
+total load used here, so a hand figure at the total load comes out slightly
+high. The same lookup on the slow path of the block with c43 and the typ path
+of the block with fa and ha alone came within 0.08 % and 0.09 % of their
+reported arrivals.
