@@ -12,11 +12,11 @@ Netlist
 -------
 
 ``make netlist`` writes the netlist with
-``python -m treslice.tree --width 8 --counters c43,fa,ha --buffer sg13g2_buf_4
---spares xor2_1,ha_1,fa_1``, and ``block/mult8/mult8.v`` is the committed
-copy that signoff's ``rebuilt`` compares with it. The counter set holds the
-counters that are drawn, and the compressor plan with them takes 4 stages and
-42 counters, as Dadda's does (see :doc:`tree`). The cells that the plan's
+``python -m treslice.tree --width 8 --counters c53,c43,fa,ha --buffer
+sg13g2_buf_4 --spares xor2_1,ha_1,fa_1``, and ``block/mult8/mult8.v`` is the
+committed copy that signoff's ``rebuilt`` compares with it. The counter set
+holds the counters that are drawn, and the compressor plan with them takes 3
+stages and 31 counters, where Dadda's takes 4 (see :doc:`tree`). The cells that the plan's
 block needs and that are not drawn yet have stand-ins from the kit.
 
 .. list-table::
@@ -33,8 +33,8 @@ block needs and that are not drawn yet have stand-ins from the kit.
      - 64 sg13g2_and2_1
      -
    * - reduction tree
-     - 3 c43_1, 31 fa_1 and 8 ha_1 in 4 stages
-     - c73_1 and c53_1 of the compressor plan
+     - 8 c53_1, 5 c43_1, 13 fa_1 and 5 ha_1 in 3 stages
+     - c73_1 of the compressor plan
    * - final adder
      - 1 ha_1, 13 fa_1 and the xor2_1 of column 15 as a ripple adder;
        ``p[0]`` is wired
@@ -47,8 +47,9 @@ block needs and that are not drawn yet have stand-ins from the kit.
      - ``tap`` from the tap script, ``fill_1`` in every gap
      -
 
-With c43 in the set, column 15 of the plan holds two bits, so the ripple
-adder ends in an xor2_1. The spare group keeps its xor2_1, ha_1 and fa_1.
+Column 15 of the plan holds two bits, so the ripple adder ends in an xor2_1.
+The plan places both c53_1 and c43_1, so the spare group keeps its xor2_1,
+ha_1 and fa_1 alone.
 
 Flow
 ----
@@ -115,7 +116,7 @@ non-zero on a finding or on an input it cannot read.
      - every instance of the planner's netlist is in the final netlist under
        its own name and cell and is placed as that cell in the final DEF, no
        library cell was added, and every drawn row cell (xor2_1, ha_1, fa_1,
-       c43_1, tap, fill_1) is in the block. The kit's cells that the flow adds are
+       c43_1, c53_1, tap, fill_1) is in the block. The kit's cells that the flow adds are
        allowed.
    * - ``python -m treslice.gatesim``
      - every one of the 65,536 operand pairs on the routed netlist
@@ -143,10 +144,9 @@ yet (design review B1), so the block's drc and lvs gate CI.
 Results
 -------
 
-The figures come from ``make block`` at commit 657dea9 with the views and
-Liberty of this issue on 2026-12-21 (``build/block/report.txt``, committed as
-``block/mult8/report.txt``), and from ``signoff run`` in the clean-clone CI
-run named in :doc:`budget`, which gave the same report.
+The figures come from ``make -o lib -o views netlist block`` at commit
+d112147 with the views and Liberty of c53_1 on 2026-12-21
+(``build/block/report.txt``, committed as ``block/mult8/report.txt``).
 
 .. list-table::
    :header-rows: 1
@@ -156,18 +156,22 @@ run named in :doc:`budget`, which gave the same report.
      - plan
      - final netlist
      - placed
+   * - c53_1
+     - 8
+     - 8
+     - 8
    * - c43_1
-     - 3
-     - 3
-     - 3
+     - 5
+     - 5
+     - 5
    * - fa_1
-     - 45
-     - 45
-     - 45
+     - 27
+     - 27
+     - 27
    * - ha_1
-     - 10
-     - 10
-     - 10
+     - 7
+     - 7
+     - 7
    * - xor2_1
      - 2
      - 2
@@ -179,7 +183,7 @@ run named in :doc:`budget`, which gave the same report.
    * - fill_1
      -
      -
-     - 1615
+     - 1543
    * - sg13g2_and2_1
      - 64
      - 64
@@ -193,15 +197,17 @@ run named in :doc:`budget`, which gave the same report.
      - 3
      - 3
 
-The 143 cells of the netlist cover 3291.3 um² of the 6401.2 um² core
-(51.4 %), and the flow reports 54.2 % with the taps. The detailed router
-ended its passes with 20, 6, 8 and 0 violations and laid 3970 um of wire with
-711 vias. The gate-level run gave 65,536 products with none wrong, and the
+The 132 cells of the netlist cover 3422.0 um² of the 6401.2 um² core
+(53.5 %), and the flow reports 56.3 % with the taps. The detailed router
+ended its passes with 13, 2 and 0 violations and laid 4714 um of wire with
+705 vias. The gate-level run gave 65,536 products with none wrong, and the
 copy with one partial product tied low gave 16,384 wrong. The worst tie
 distance was 7.28 um for an NMOS and 7.35 um for a PMOS, both in c43_1
-instances. The block with fa and ha alone (commit f9422d9) had
-142 cells on 3178.8 um², 3788 um of wire and 663 vias, and routed with 20,
-2, 7 and 0 violations.
+instances. The block with c43, fa and ha (commit 657dea9) had 143 cells on
+3291.3 um², 3970 um of wire and 711 vias, and routed with 20, 6, 8 and 0
+violations. The block with fa and ha alone (commit f9422d9) had 142 cells on
+3178.8 um², 3788 um of wire and 663 vias, and routed with 20, 2, 7 and 0
+violations.
 
 Before xor2_1's X pin was moved into the Metal2 band, the first routed block
 showed one DRC finding, M2.b at (32.64, 56.88) um, between the spare
@@ -216,23 +222,25 @@ review P1). With the pin in the band that finding is gone.
      - typ_1p20V_25C
      - slow_1p08V_125C
    * - worst slack (ns)
-     - 1.927
-     - 0.074
+     - 2.053
+     - 0.289
    * - critical path (ns)
-     - 3.073
-     - 4.926
+     - 2.947
+     - 4.711
 
-The critical path at typ runs from ``b[5]`` through its sg13g2_buf_4, the
-partial product ``u_pp_1_5``, the c43_1 ``u_s1_w6_c0`` (0.356 ns), three
-full adders of the tree and the final adder's carry chain from ``u_add_6`` to
-``u_add_14`` into the xor2_1 ``u_add_15`` and ``p[15]``, 16 cells in all.
-The cell delays that ``report_checks`` lists add up to 3.049 ns of the
-3.073 ns arrival, and the rest is wire and input delay. With fa and ha alone
-the path was 2.892 ns at typ and 4.613 ns at slow, so c43_1 in the tree's
-first stage costs 0.18 ns at typ and 0.31 ns at slow, and the planner's
-estimate ranks the two plans the same way (3637.5 ps against 3400.1 ps, see
-:doc:`tree`). Power at typ with every input at activity 0.5 is 1822.4 uW,
-against 1717.3 uW with fa and ha alone.
+The critical path at typ runs from ``b[3]`` through its sg13g2_buf_4, the
+partial product ``u_pp_1_3``, the c43_1 ``u_s2_w4_c0`` (0.366 ns) and the
+full adder ``u_s3_w4_c0`` of the tree's last two stages, then the final
+adder's carry chain from ``u_add_4`` to ``u_add_14`` into the xor2_1
+``u_add_15`` and ``p[15]``, 16 cells in all. The cell delays that
+``report_checks`` lists add up to 2.910 ns of the 2.947 ns arrival, and the
+rest is wire and input delay. The block with c43, fa and ha gave 3.073 ns at
+typ and 4.926 ns at slow, and the block with fa and ha alone 2.892 and
+4.613 ns. The block with c53 has one stage fewer, but its critical path
+still starts low in the tree and runs along 12 cells of the carry chain, so
+the tree's own delay (below) tells more about the counters. Power at typ with
+every input at activity 0.5 is 1748.5 uW, against 1822.4 uW with c43, fa and
+ha and 1717.3 uW with fa and ha alone.
 
 .. list-table::
    :header-rows: 1
@@ -241,19 +249,19 @@ against 1717.3 uW with fa and ha alone.
    * - flow stage
      - elapsed (s)
    * - synthesis (the netlist copied)
-     - 1.4
+     - 0.9
    * - floorplan, taps and power grid
-     - 2.9
+     - 1.8
    * - placement
-     - 4.8
+     - 3.0
    * - clock tree (nothing to build)
-     - 6.4
+     - 4.8
    * - routing
-     - 49.6
+     - 26.9
    * - finish
-     - 8.9
+     - 5.8
    * - whole run of the flow, with its start-up
-     - 127
+     - 81
 
 Comparison with the kit-only block
 ----------------------------------
@@ -271,37 +279,37 @@ SDC. Its figures come from ``make kit-block`` at commit ce029e7 and
      - library block
      - kit-only block
    * - cells
-     - 143
+     - 132
      - 524
    * - cell area (um²)
-     - 3291.3
+     - 3422.0
      - 5170.2
    * - utilisation of the same core
-     - 51.4 %
+     - 53.5 %
      - 80.8 %
    * - detailed route violations per pass
-     - 20, 6, 8, 0
+     - 13, 2, 0
      - 291, 106, 104, 0
    * - wire length, vias
-     - 3970 um, 711
+     - 4714 um, 705
      - 8658 um, 3148
    * - critical path at typ (ns)
-     - 3.073
+     - 2.947
      - 2.896
    * - critical path at slow (ns)
-     - 4.926
+     - 4.711
      - 4.562
    * - total power at typ, input activity 0.5 (uW)
-     - 1822.4
+     - 1748.5
      - 2327.5
    * - whole flow (s)
-     - 127
+     - 81
      - 489
 
-The library's block takes 64 % of the kit-only block's cell area and 78 % of
-its power, and is 6.1 % slower at typ and 8.0 % slower at slow. With fa and
-ha alone it was as fast as the kit-only block at typ (2.892 against
-2.896 ns). The power figures come from OpenSTA's propagated activity, which
+The library's block takes 66 % of the kit-only block's cell area and 75 % of
+its power, and is 1.8 % slower at typ and 3.3 % slower at slow. With c43, fa
+and ha it was 6.1 % and 8.0 % slower, and with fa and ha alone it was as fast
+as the kit-only block at typ (2.892 against 2.896 ns). The power figures come from OpenSTA's propagated activity, which
 counts every glitch as a full transition (see :doc:`kit_block`), so they rank
 the two blocks and are not a prediction of either. The kit-only block routed
 on the platform's 0.42 um Metal2 tracks and the library's block on the
@@ -317,7 +325,8 @@ covers the operand buffers, the partial products and the reduction tree, and
 none of the adder. ``block/report.tcl`` finds the adder in the routed netlist
 as the instances that the planner names ``u_add_`` and a column weight. An
 input driven by another adder instance belongs to the carry chain and is left
-out, which leaves 29 inputs with c43 and 28 with fa and ha alone. The figure
+out, which leaves 29 inputs with c53 and c43, 29 with c43 alone and 28 with
+fa and ha alone. The figure
 is the greatest rise or fall arrival over those inputs, timed by OpenSTA on
 ``6_final.v`` with the flow's ``6_final.spef``, the parasitics of the critical
 path. The report names the input and edge and lists the cells of the worst
@@ -325,7 +334,8 @@ path to it. A netlist without adder instances, an input that no timed path
 reaches and an unreadable figure line stop the report with a message.
 ``--no-tree`` leaves the figure out of the kit-only block's report.
 
-The figures of the table come from three runs. Both library blocks were built
+The block with c53, c43, fa and ha is that of the Results section. The other
+figures of the table come from three runs. Both other library blocks were built
 at commit 7efc284 without building the views and Liberty again (``-o lib``),
 and the Liberty in ``build/lib/`` was the same as the committed ``lib/``. The
 block with c43 came from ``make -o lib netlist block``. The block with fa and
@@ -347,6 +357,12 @@ is that of ``block/mult8_kit/report.txt`` (``make kit-block`` at ce029e7,
      - tree arrival typ (ns)
      - tree arrival slow (ns)
      - latest adder input
+   * - c53, c43, fa, ha
+     - 2.9470
+     - 4.7107
+     - 1.5773
+     - 2.5500
+     - ``u_add_10/B``, falling
    * - c43, fa, ha
      - 3.0763
      - 4.9294
@@ -366,7 +382,16 @@ is that of ``block/mult8_kit/report.txt`` (``make kit-block`` at ce029e7,
      -
      -
 
-With c43 the tree delivers its last bit 0.1397 ns later at typ and
+With c53 the tree takes 3 stages instead of 4 and still delivers its last bit
+0.2907 ns later than with fa and ha alone at typ and 0.4803 ns later at slow.
+Its latest path runs from ``a[4]`` through ``u_buf_a_4``, ``u_pp_4_4``, the
+c53_1 ``u_s1_w8_c0`` (0.5641 ns from I3 to X2), the c53_1 ``u_s2_w9_c0``
+(0.4750 ns from I1 to X2) and the full adder ``u_s3_w10_c0``. Each c53_1 is
+slower than two full adders of the fa and ha block's path (0.2545 ns and
+about 0.27 ns each), because its X2 passes five gates from I3 (the full
+adder's sum, the xor2's NOR2, the NOR2 of ub, X3 and the AOI21 of X2) and the
+mirror adder's three-transistor stacks drive the first of them. With c43 the
+tree delivers its last bit 0.1397 ns later than with fa and ha at typ and
 0.2265 ns later at slow, and the critical path is 0.2037 ns and 0.3389 ns
 longer. The latest path of the block with c43 runs from ``b[7]`` through
 ``u_buf_b_7``, ``u_pp_1_7``, the c43_1 ``u_s1_w8_c0`` (0.3870 ns from I0 to
@@ -376,7 +401,10 @@ taking 0.2545 ns. The critical paths of this run with c43 are 3 to 4 ps
 longer than those of the Results section, from a route that ended its passes
 with 22, 5, 8 and 0 violations.
 
-The typ tree figure of the block with c43 was checked by hand. Each cell's
+The same lookup on the typ tree path of the block with c53 gave 1.5929 ns
+against the reported 1.5773 ns (+0.99 %), each cell within 2.3 % (c53_1's I3
+to X2 at 0.5771 ns against 0.5641 ns). The typ tree figure of the block with
+c43 was checked by hand. Each cell's
 delay was taken from its cell_rise or cell_fall table, in the library's
 typical Liberty or the kit's for the sg13g2 cells, at the input slew and the
 total output load that ``report_path`` lists for the path in

@@ -143,9 +143,9 @@ of the same counters. The longest path is counted in counters.
      - 3
      - 3
      - 31 (8 c53, 5 c43, 13 fa, 5 ha)
-     - open
+     - 1905.1
      - 2222.6
-     - open
+     - 3442.8
    * - 16 x 16
      - conventional
      - 6
@@ -175,9 +175,9 @@ of the same counters. The longest path is counted in counters.
      - 5
      - 5
      - 149 (58 c53, 8 c43, 70 fa, 13 ha)
-     - open
+     - 9892.1
      - 11668.4
-     - open
+     - 7082.9
 
 The reference reports 5 stages for its compressor multiplier and 7 for its
 conventional one at 16 x 16. Its compressor tree also uses a 6-3 counter,
@@ -187,10 +187,14 @@ reference's because Dadda's rule with full and half adders is used in place
 of chained 4-2 compressors. The reference's stage count is compared and not
 required.
 
-What is not estimated, and why: c53_1 and c73_1 are not drawn, so they have
-neither LEF nor Liberty, and the compressor plans with every counter and
-without c73 use them. Their placement area and critical path stay open
-(pending row ``tree:counter_estimates``). With c43, fa and ha the compressor
+What is not estimated, and why: c73_1 is not drawn, so it has neither LEF nor
+Liberty, and the compressor plans with every counter use it. Their placement
+area and critical path stay open (pending row ``tree:counter_estimates``). The
+plans without c73 are estimated from c53_1's LEF and Liberty (``python -m
+treslice.tree`` at commit d112147): at 8 x 8 their critical path is 43 ps
+longer than the conventional plan's in one stage fewer, and at 16 x 16 it is
+140 ps shorter, because c53_1's input-to-X2 delay (about 0.5 ns) is close to
+that of two full adders. With c43, fa and ha the compressor
 plan takes as many stages as Dadda's for 8 x 8 and 16 x 16, and its counters
 cover more placement area and give a longer critical path than the
 conventional plan's, because c43_1 (83.46 um²) is larger than the full and
