@@ -801,3 +801,57 @@ about 7 x 6 x 25 = 1050 grid runs, about 28 minutes a corner. Characterisation
 runs its corners side by side on CI's two cores, so with c53_1 in and nothing
 else changed CI's characterisation step would take about 17 minutes, and
 with c73_1 about an hour.
+
+c53_1
+~~~~~
+
+The drawn c53_1 has 60 transistors against the stand-in's 88, and it keeps at
+most six states an input. The five drawn cells were characterised on
+2026-12-21 at commit e3cfe93, both corners at once on cores 2 and 3 beside
+other runs, through ``corner_library`` called from a driver outside the
+project with the run limit at the library's worst case, which the change
+below made the default.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 14 16 16 16 14
+
+   * - cell
+     - transistors
+     - kept states, typ / slow
+     - runs, typ / slow
+     - seconds, typ / slow
+     - s a run
+   * - xor2_1, ha_1, fa_1, c43_1
+     - 98
+     - 35 / 36
+     - 954 / 979
+     - 270 / 292
+     - 0.28 / 0.30
+   * - c53_1
+     - 60
+     - 27 / 26 (6, 6, 6, 4, 5 / 6, 5, 6, 4, 5 of 16 an input)
+     - 764 / 739
+     - 530 / 504
+     - 0.69 / 0.68
+   * - all five
+     -
+     -
+     - 1718 / 1718
+     - 800 / 796
+     -
+
+c53_1 costs 0.69 s a run, two thirds of the stand-in's 1.01 to 1.05 s, and
+the five cells take 13.3 minutes a corner against the budget of 12. The worst
+case that ``most_runs`` counts is 2212 runs (c53_1 997 of them), over
+``MAX_RUNS`` (1900), so characterisation as it stood failed before its first
+run. ``MAX_RUNS`` is no longer the corner's stop: each corner compares the
+library's worst case with it before any run and prints the result, and stops
+at that worst case itself, which for the four cells before c53_1 was 1215
+runs. The overrun stays open in ``signoff/pending`` as
+``budget:characterisation``, a test fails when that row is missing while the
+worst case is over ``MAX_RUNS``, and the check of the library against
+``MAX_RUNS`` stays as a listed miss (``test_library_within_the_budget_runs``,
+strict xfail). With c73_1's stand-in scaled as above, fa_2 as fa_1 and the
+small cells, the whole library is projected at about 3470 s, 58 minutes a
+corner.

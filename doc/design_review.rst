@@ -577,10 +577,17 @@ R2 is the comparison bench's, built with the build throughput issue.
        c53_1 stand-in 7 or 8 states at three or four of its inputs and the
        c73_1 stand-in 7 to 10 at five or six, so counters of that structure
        fail the cap by name, and the library's worst case (4095 runs) is over
-       ``MAX_RUNS`` (row ``budget:kept_states``).
+       ``MAX_RUNS`` (row ``budget:kept_states``). The drawn c53_1 keeps at
+       most six, but with it the library's worst case is 2212 runs, so a
+       corner now compares that worst case with ``MAX_RUNS`` before any run,
+       prints the overrun and stops at the worst case itself; the overrun is
+       open as ``budget:characterisation`` (:doc:`budget`, c53_1).
      - ``test_merge_just_past_the_cap_names_the_input``,
        ``test_run_limit_of_the_cells_just_past``,
        ``test_most_runs_of_the_library_within_the_limit``,
+       ``test_budget_line_just_past_and_at_the_limit``,
+       ``test_budget_overrun_is_open_in_pending``,
+       ``test_library_within_the_budget_runs`` (a listed miss),
        ``test_most_runs_of_the_counter_stand_ins_with_the_cap``, and the
        stand-in run of :doc:`budget`.
    * - R5

@@ -436,7 +436,8 @@ def test_committed_liberty_estimates_the_conventional_plan():
     estimate = tree.critical_path(tree.plan(8, "conventional"))
     assert estimate.delay is not None and estimate.output == "p[14]"
     assert estimate.delay == pytest.approx(sum(step[4] for step in estimate.path))
-    assert tree.critical_path(tree.plan(8, "compressor")).reason.startswith("c53_1, c73_1 are not in")
+    assert tree.critical_path(tree.plan(8, "compressor")).reason.startswith("c73_1 is not in")
+    assert tree.critical_path(tree.plan(8, "compressor", ("c53", "c43", "fa", "ha"))).delay is not None
 
 
 # counter area from the LEF
