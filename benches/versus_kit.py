@@ -58,10 +58,12 @@ MOST = 24
 # 3.4 ps between the search and the fine timing.
 HISTORY = 4
 
-# counted limits: transitions in one transient, transitions timed finely in one transient,
-# transitions times transistors in one corner
+# counted limits: transitions in one transient, transitions timed finely in one transient and on one
+# side, transitions times transistors in one corner. The stand-in of c73_1 chose 50 transitions on its
+# own side at typ, the most of any side measured, and 64 is four runs of TIMED_PER_RUN.
 ARCS_PER_RUN = 64
 TIMED_PER_RUN = 16
+TIMED_PER_SIDE = 64
 WORK_PER_CORNER = 480_000
 JOBS = len(os.sched_getaffinity(0))
 
@@ -500,9 +502,10 @@ def slowest(arcs):
     return max(arcs, key=lambda arc: arc.delay)
 
 
-def choose(label, inputs, arcs, few=FEW, error=SEARCH_ERROR, most=MOST):
+def choose(label, inputs, arcs, few=FEW, error=SEARCH_ERROR, most=MOST, per_side=TIMED_PER_SIDE):
     """Transitions (before, after) to time finely: for each output and edge the few slowest of the search
-    and every other within twice the search's error of the slowest, at most `most` of them."""
+    and every other within twice the search's error of the slowest, at most `most` of them, and at most
+    `per_side` over every output and edge."""
     groups = {}
     for arc in arcs:
         groups.setdefault((arc.output, arc.output_edge), []).append(arc)
@@ -516,6 +519,9 @@ def choose(label, inputs, arcs, few=FEW, error=SEARCH_ERROR, most=MOST):
         for arc in ranked[:max(few, near)]:
             pin = inputs.index(arc.pin)
             chosen.add((arc.before, flipped(arc.before, pin)))
+    if len(chosen) > per_side:
+        raise BenchError(f"{label}: the search chose {len(chosen)} transitions to time finely, more than the "
+                         f"{per_side} that the bench times on one side")
     return sorted(chosen)
 
 
@@ -651,7 +657,7 @@ def transitions_counted(function, every=False):
     lead-in and first state at the most that the choice allows, and the energy vectors."""
     inputs, outputs = kit.FUNCTIONS[function]
     search = len(inputs) * 2 ** len(inputs)
-    fine = search if every else min(search, 2 * len(outputs) * MOST)
+    fine = search if every else min(search, 2 * len(outputs) * MOST, TIMED_PER_SIDE)
     return search + (HISTORY + 2) * fine + VECTORS
 
 

@@ -165,6 +165,40 @@ def test_more_tied_transitions_than_the_bench_times_fail():
     assert bench.choose("case", kit.FUNCTIONS["c43"][0], arcs, most=32)
 
 
+def tied_in_c53(ties):
+    """Arcs of every transition of the 5-3 where, for each (output, edge) of ties, that many transitions tie
+    for the slowest, no transition in two ties, and every other arc lies 3 ps from the next."""
+    pairs = bench.every_pair(5)
+    slowest = set()
+    for (output, edge), count in ties.items():
+        for before, after in pairs:
+            old, new = kit.truth("c53", before)[output], kit.truth("c53", after)[output]
+            if count and old != new and new == (edge == "rise") and (before, after) not in {one for one, _ in slowest}:
+                slowest.add(((before, after), output))
+                count -= 1
+        assert count == 0
+
+    def delay(pin, before, output):
+        one = transition("c53", pin, before)
+        return 600e-12 if (one, output) in slowest else 10e-12 + 3e-12 * pairs.index(one)
+
+    return searched("c53", delay)
+
+
+def test_transitions_just_past_one_side():
+    # 64 transitions over six outputs and edges, none more than 24, then one more
+    ties = {("X1", "rise"): 24, ("X1", "fall"): 24, ("X2", "rise"): 8, ("X2", "fall"): 4, ("X3", "rise"): 2,
+            ("X3", "fall"): 2}
+    inputs, _ = kit.FUNCTIONS["c53"]
+    assert bench.TIMED_PER_SIDE == 64
+    assert len(bench.choose("case", inputs, tied_in_c53(ties))) == 64
+    ties["X2", "fall"] += 1
+    with pytest.raises(bench.BenchError, match="case: the search chose 65 transitions to time finely, more than "
+                                               "the 64 that the bench times on one side"):
+        bench.choose("case", inputs, tied_in_c53(ties))
+    assert len(bench.choose("case", inputs, tied_in_c53(ties), per_side=65)) == 65
+
+
 def test_fine_runs_enter_each_transition_as_the_search_did():
     walk = bench.every_transition(4)
     lead = bench.leads(4, depth=2)
@@ -316,8 +350,18 @@ def test_transitions_counted():
     # searched, each timed finely with its lead-in and first state at the most allowed, energy vectors
     fine = bench.HISTORY + 2
     assert bench.transitions_counted("xor2") == 8 + fine * 8 + bench.VECTORS
-    assert bench.transitions_counted("c73") == 896 + fine * 2 * 3 * bench.MOST + bench.VECTORS
+    assert bench.transitions_counted("c43") == 64 + fine * 64 + bench.VECTORS
+    assert bench.transitions_counted("c53") == 160 + fine * bench.TIMED_PER_SIDE + bench.VECTORS
+    assert bench.transitions_counted("c73") == 896 + fine * bench.TIMED_PER_SIDE + bench.VECTORS
     assert bench.transitions_counted("c73", every=True) == (1 + fine) * 896 + bench.VECTORS
+
+
+@pytest.mark.parametrize("most, per_side, least", [(8, 64, 48), (24, 40, 40), (30, 170, 160), (24, 200, 144)])
+def test_transitions_counted_takes_the_least_bound(monkeypatch, most, per_side, least):
+    # the 5-3's search (160), its outputs and edges (6 times most) and the side's cap, each the least in turn
+    monkeypatch.setattr(bench, "MOST", most)
+    monkeypatch.setattr(bench, "TIMED_PER_SIDE", per_side)
+    assert bench.transitions_counted("c53") == 160 + (bench.HISTORY + 2) * least + bench.VECTORS
 
 
 def test_work_just_past_the_limit(monkeypatch):
@@ -367,9 +411,16 @@ def test_drawn_cells_within_the_work_limit():
     assert bench.check_work(bench.work(cells, library_sides(cells))) == 222_160
 
 
+def test_drawn_cells_and_c53_within_the_work_limit():
+    cells = ["xor2_1", "ha_1", "fa_1", "c43_1", "c53_1"]
+    counts = bench.work(cells, library_sides(cells))
+    assert counts["c53_1"] == (160 + 6 * 64 + 256) * (132 + 122)
+    assert bench.check_work(counts) == 425_360
+
+
 @pytest.mark.xfail(strict=True, raises=bench.BenchError,
-                   reason="c53_1 and c73_1 take the library's work to 1,343,232 against the 480,000 that the bench's "
-                          "share of CI allows (Comparison with the kit, Work and slots)")
+                   reason="c73_1 takes the library's work to 1,043,712 against the 480,000 that the bench's share of "
+                          "CI allows (Comparison with the kit, Work and slots)")
 def test_whole_library_within_the_work_limit():
     cells = ["xor2_1", "ha_1", "fa_1", "fa_2", "c43_1", "c53_1", "c73_1"]
     sides = library_sides(cells)
