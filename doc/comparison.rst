@@ -105,10 +105,10 @@ timed each transition where its walk put it, and the first transition of each
 transient from the operating point.
 
 The bench fails when more than 24 transitions of one output and edge lie
-within the 5 ps, and when an arc timed finely differs from its search by more
-than 2.5 ps, because the choice no longer holds then. ``--every`` times every
-transition finely, and ``--arcs`` lists both delays of every arc and the
-largest difference.
+within the 5 ps, when one side chooses more than 64 transitions in all, and
+when an arc timed finely differs from its search by more than 2.5 ps, because
+the choice no longer holds then. ``--every`` times every transition finely,
+and ``--arcs`` lists both delays of every arc and the largest difference.
 
 The search's settings were chosen on the earlier bench's own transients of
 commit 73b9ff7, with only the ``tran`` line changed and, in the last two rows,
@@ -194,103 +194,231 @@ Work and slots
 Before any run the bench counts its work for the corner: for each side, the
 transitions that it simulates times the transistors of its netlist. The
 transitions are every searched one, six for each transition that may be
-timed finely (its lead-in, its first state and itself, at most 24 for each
-output and edge) and the 256 energy vectors. The transistors are those of
-the cell or the composition, its input buffers and its load inverters, counted
-from the netlists that the bench reads. The bench fails naming every cell's
-count when the sum passes ``WORK_PER_CORNER``. Leakage runs are not counted,
-because they hold no transient.
+timed finely (its lead-in, its first state and itself) and the 256 energy
+vectors. The transistors are those of the cell or the composition, its input
+buffers and its load inverters, counted from the netlists that the bench
+reads. The bench fails naming every cell's count when the sum passes
+``WORK_PER_CORNER``. Leakage runs are not counted, because they hold no
+transient.
+
+The transitions that may be timed finely on one side are the fewest of three
+bounds: the transitions of the search, 24 for each output and edge, and 64
+(``TIMED_PER_SIDE``). The choice fails a side that chooses more than 64, as
+it fails an output and edge with more than 24 within 5 ps, so the count, which
+is checked before any run, bounds the fine runs. Without the cap of 64 a
+counter of three outputs was counted at 144 transitions a side, where the
+sides measured below chose 4 to 16 and c73_1's stand-in 50, and c53_1 alone
+took the drawn cells over the limit. The cap lies above those 50, the most
+of any side measured, and is four delay runs of 16 transitions. It never
+binds a cell of four inputs or fewer, whose search holds at most 64
+transitions, so today's cells count as before. A cap of 32 would count
+c53_1 at 154,432 in place of 203,200, but it would fail c73_1's stand-in.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 19 19 19 19
+
+   * - cell
+     - chosen, ours / kit, typ
+     - chosen, ours / kit, slow
+     - most tied, ours / kit, typ
+     - most tied, ours / kit, slow
+   * - xor2_1
+     - 4 / 4
+     - 4 / 4
+     - 2 / 2
+     - 2 / 2
+   * - ha_1
+     - 8 / 8
+     - 8 / 8
+     - 2 / 2
+     - 2 / 2
+   * - fa_1
+     - 7 / 8
+     - 7 / 7
+     - 4 / 3
+     - 4 / 2
+   * - c43_1
+     - 13 / 10
+     - 10 / 10
+     - 4 / 2
+     - 2 / 1
+   * - c53_1, stand-in
+     - 16 / 12
+     - 14 / 10
+     - 6 / 4
+     - 4 / 2
+   * - c73_1, stand-in
+     - 50 / 14
+     - not run
+     - 24 / 4
+     - not run
+
+*Chosen* is the count of transitions that a side timed finely, as the bench
+printed it. *Most tied* is the largest count of one output and edge's
+transitions within 5 ps of its slowest, the slowest included, taken from the
+delays that ``--arcs`` listed to 0.1 ps. The drawn cells ran as
+``python benches/versus_kit.py --corner CORNER --arcs`` at commit 2d4443d,
+before the cap, on 2026-12-21 under ``taskset -c 6,7`` (two slots), on the
+cells as extracted for the main build and the kit cells from ``signoff
+extract signoff/treslice.toml``. The stand-ins ran through the bench's own
+functions at the same commit from a driver outside the project, which lifted
+the cap of 24 and the work limit and reported the search's error in place of
+checking it. Their largest differences between the fine timing and the search
+were 0.76 ps (c53_1, typ), 1.34 ps (c53_1, slow) and 2.37 ps (c73_1, typ),
+within the 2.5 ps.
+
+c73_1's stand-in chose 50 transitions on its own side at typ, 14 under the
+cap, and by the listed delays 24 of its transitions to X2 falling tied
+within 5 ps, exactly the cap of 24. Chosen again from the delays listed to
+0.1 ps, its side takes 54, so at least four more of its transitions lie
+within 0.1 ps of the 5 ps. Its slow corner was not run, so whether it stays
+within 64 there is open. If it does not, the cap moves the problem to c73_1.
+c73_1 counts 568,320 by itself, over the limit with no other cell, so the
+whole library still does not fit and
+``test_whole_library_within_the_work_limit`` stays a listed miss.
 
 The limit is 480,000. The plan gives the sign-off step 25 minutes on two
 cores, and the bench is given 15 of them, so the two corners that signoff
 runs side by side may take 1,800 ngspice seconds between them, 900 for each.
 The drawn cells took 417 ngspice seconds at typ for their 222,160 units, and
 319 at slow, in the run of commit 57aabee in Before and after the search
-below, so a unit costs 1.88 ms and 900 seconds buy 480,000 units. c53_1 and c73_1 are counted from their
-schematic stand-ins in ``tests/cases/counter_standins.py`` and from the
-kit's netlists of their compositions, and fa_2 as fa_1.
+below, so a unit costs 1.88 ms and 900 seconds buy 480,000 units. c53_1 and
+c73_1 are counted from their schematic stand-ins in
+``tests/cases/counter_standins.py`` and from the kit's netlists of their
+compositions, and fa_2 as fa_1. The drawn c53_1 has 60 transistors against
+its stand-in's 88.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 20 16 16 14 14
+   :widths: 32 20 16 16 16
 
    * - cell
      - transistors, ours / kit
      - transitions a side
      - work
      - seconds at 1.88 ms
-     - seconds measured at typ
    * - xor2_1
      - 26 / 26
      - 312
      - 16,224
      - 30
-     - 35
    * - ha_1
      - 40 / 40
      - 312
      - 24,960
-     - 47
      - 47
    * - fa_1
      - 56 / 62
      - 424
      - 50,032
      - 94
-     - 102
    * - c43_1
      - 84 / 102
      - 704
      - 130,944
      - 246
-     - 234
    * - the four drawn cells
-     - 
-     - 
+     -
+     -
      - 222,160
      - 417
-     - 417
+   * - c53_1, stand-in
+     - 132 / 122
+     - 800
+     - 203,200
+     - 381
+   * - the four drawn cells and c53_1's stand-in
+     -
+     -
+     - 425,360
+     - 798
+   * - c53_1, drawn
+     - 104 / 122
+     - 800
+     - 180,800
+     - 339
    * - fa_2
      - 56 / 62
      - 424
      - 50,032
      - 94
-     - 
-   * - c53_1, stand-in
-     - 132 / 122
-     - 1,280
-     - 325,120
-     - 610
-     - 514
    * - c73_1, stand-in
      - 178 / 192
-     - 2,016
-     - 745,920
-     - 1,400
-     - 2,734
+     - 1,536
+     - 568,320
+     - 1,067
    * - the whole library
-     - 
-     - 
-     - 1,343,232
-     - 2,521
-     - 
+     -
+     -
+     - 1,043,712
+     - 1,959
 
-The whole library comes to 1,343,232 units, 2.8 times the limit, so it does
-not fit the bench's share, and ``test_whole_library_within_the_work_limit``
-is a listed miss. With c53_1 alone the drawn cells come to 547,280, also
-over the limit. The count is an upper bound: it counts six states for every
-transition that may be timed finely, 24 for each output and edge, where the
-drawn cells timed 58 to 62 transitions in 155 to 158 states. The stand-ins were run through the bench's
-own functions at typ on 2026-12-21 (commit 57aabee, three slots), from a
-driver outside the project that lifted the cap of 24 to see how many
-transitions tie: c53_1 took 514 ngspice seconds and
-c73_1 2,734, of which 1,451 went to the search and 1,061 to the 2 ps timing
-of 64 transitions. So c73_1 costs about twice its count at 1.88 ms a unit,
-as the cost of a transient grows faster than its transistors, and the whole
-library would take about 3,800 ngspice seconds a corner, about an hour of
-two cores for both corners. In that run 24 of c73_1's transitions to X2
-falling lay within 5 ps of the slowest, exactly the cap, and one arc of
-c73_1 lay 2.37 ps from its search, within the bound of 2.5 ps.
+The counts come from the bench's own ``transitions_counted`` and
+``side_transistors``, as ``tests/test_versus_kit.py`` checks them. The row of
+the drawn c53_1 takes its 60 transistors with the same buffers and loads. With
+it the five cells count 402,960, and with c53_1's stand-in and fa_2 the
+library without c73_1 counts 475,392. No run printed these three. The count
+is still an upper bound. It allows the four drawn cells 208
+transitions timed finely in 1,248 states, where they timed 58 to 62 in 155 to
+158.
+
+The bench printed the work of its runs on 2026-12-21 under ``taskset -c
+6,7``, all on two slots. The runs at commit 731adcd are the bench with the
+cap of 64. In the last row the driver ran the four drawn cells and c53_1's
+stand-in through the bench's own checks and limits and changed nothing but
+the list of cells and the netlist, as the bench will run once c53_1 is
+drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 18 14 14 14
+
+   * - run
+     - cells
+     - work printed
+     - ngspice s, typ
+     - ngspice s, slow
+   * - 2d4443d, ``--arcs``
+     - the four drawn
+     - 222,160
+     - 325
+     - 278
+   * - 731adcd, ``--arcs``
+     - the four drawn
+     - 222,160
+     - 399
+     - 358
+   * - 2d4443d, driver, caps lifted
+     - c53_1, stand-in
+     - 325,120
+     - 456
+     - 417
+   * - 2d4443d, driver, caps lifted
+     - c73_1, stand-in
+     - 745,920
+     - 2,467
+     - not run
+   * - 731adcd, driver, as the bench
+     - the four drawn and c53_1's stand-in
+     - 425,360
+     - 878
+     - 873
+
+At commit 731adcd the four drawn cells gave the same twelve ratios as at
+commit 2d4443d at both corners, and the same searched and fine delay of every
+arc, because the cap does not bind them. With c53_1's stand-in in, they gave
+those ratios again and c53_1's stand-in the same three as in its run alone.
+The seconds of the same runs grew by 23 and 29 % between the two commits
+with the load of the machine. c53_1 costs more a unit than the drawn cells:
+its stand-in took 456 s at typ for 203,200 units, 2.2 ms a unit, and 219 s of
+them went to the 2 ps timing of 28 transitions in 107 states. With it in, the
+bench took 878 s at typ and 873 s at slow, within the 900 s of a corner by 22
+and 27 s. c73_1's stand-in took 2,467 s at typ, 1,379 s of it in the search
+and 875 s in the 2 ps timing of 64 transitions, 4.3 ms a unit of its count
+with the cap. An
+earlier run of the stand-ins at commit 57aabee on three slots took 514 s for
+c53_1 and 2,734 s for c73_1, and :doc:`budget` projects from that run.
 
 At most as many ngspice runs as the cores that the process may use run at a
 time, also across the two corners that signoff runs side by side, which take

@@ -541,15 +541,17 @@ R2 is the comparison bench's, built with the build throughput issue.
        entered through the states that the search's walk passes before it,
        and times again at 2 ps only the transitions within twice the
        search's error bound of the slowest of each output and edge, at most
-       ``MOST`` of them; the worst arc comes from the fine timing. Its work
-       is counted before any run as transitions times transistors a corner
-       against ``WORK_PER_CORNER``. The ratios of the four drawn cells
-       moved by less than 0.2 % at both corners (:doc:`comparison`). The
-       whole library counts 1,343,232 against the limit of 480,000, about
-       42 minutes of two cores, and stays open.
+       ``MOST`` of them and ``TIMED_PER_SIDE`` on one side; the worst arc
+       comes from the fine timing. Its work is counted before any run as
+       transitions times transistors a corner against ``WORK_PER_CORNER``.
+       The ratios of the four drawn cells moved by less than 0.2 % at both
+       corners (:doc:`comparison`). The drawn cells with c53_1's stand-in
+       count 425,360, within the limit of 480,000. The whole library counts
+       1,043,712, 568,320 of it for c73_1, and stays open.
      - tests/test_versus_kit.py (the choice with unequal delays in both
-       orders, a transition just outside the error, work just past the
-       limit, the whole library as a listed miss); the before and after
+       orders, a transition just outside the error, a side just past its 64
+       transitions, work just past the limit, the whole library as a listed
+       miss); the before and after
        runs of :doc:`comparison`; the row ``budget:versus_kit_work``
    * - R3
      - Holding a new procedure within 1 % of the old one fails a better
