@@ -934,13 +934,6 @@ model, finds (c1, c2, t) only in the six states 000, 100, 010, 001, 110 and
 011, and checks ub in each. ``test_c53_counts`` checks X3 X2 X1 for every
 vector.
 
-A first circuit took X3 = not(c2b + c1b·tb) as an AOI21 and X2 as c43_1's
-AOI31 on X3, c1b, c2b and tb. Both weight-2 gates then read c1b, c2b and tb,
-five nets passed between them, and none of 216 placements and pin choices
-routed in 60 to 68 sites, nor 16 further tries of other stage orders in 60
-and 64 sites. With ub formed once beside the xor2, the weight-2 gates read
-only ub, c2b and X3.
-
 The cell is one slice of 56 sites (26.88 x 3.78 um, 101.606 um² of placement
 area), under the specification's limit of 67 sites (121.5648 um², the kit
 composition) and over the stretch goal of 33.5 sites (60.7824 um²). It is
@@ -953,12 +946,44 @@ uses 24 pieces of horizontal Metal2 (11.52 um) on the two levels and 49 steps
 of Metal2 jumpers (16.66 um). The placement search
 (``python -m treslice.build --search c53_1``) tried 22 placements and pin
 choices in 56 sites and took 93 s on one core, and the build from the kept
-placement takes 5.7 s. In trial runs of 24 tries at each width, none routed in
-50, 52 or 54 sites.
+placement takes 5.7 s. In trial runs of 24 tries at each width, none routed
+in 50, 52 or 54 sites.
 
 ``signoff run --only drc,lvs,lef,original,pex,abutment`` on this layout
 (commit e3cfe93) passed every c53_1 item and measured 29.40 fF of extracted
-wiring.
+wiring, and ``--only faults`` caught the c53_pins fault in lvs.
+
+c53_1 is slower than its kit composition. X2 waits for X3, and the worst arc
+(I2 rising with I1, I3 and I4 high, to X2 falling, 667.5 ps at typ against
+the composition's 591.8 ps) runs through the full adder's sum, the xor2's
+NOR2, the NOR2 of ub, X3 and X2, five gates. Measured on the extracted netlist
+through the bench's buffer and loads, the sum takes 147 ps, the NOR2 118 ps,
+ub 68 ps, X3 126 ps and X2 123 ps.
+
+A faster circuit of 66 transistors was drawn and is not adopted. It forms u
+from one OAI21, u = not(c1b·(s1b + s2b)), with ub from an inverter, and X2 as
+an AOI22 on both senses of u and c2, X2 = not(ub·c2b + u·c2), so that X3 and
+X2 are each one gate after u or ub. It routed in 62 sites (112.493 um²,
+commit ef78741), passed drc, lvs, lef, original, pex, abutment and the
+c53_pins fault, and versus_kit gave delay ratios of 0.950 at typ and 0.954
+at slow, energy ratios of 0.873 and 0.891 and leakage ratios of 0.752 and
+0.720 (signoff's ``spec`` check in a clone of that commit). Its worst arc was
+I3 falling with I1 high and I0, I2 and I4 low, to X2 falling (562.2 ps). But
+characterisation refused it: with at most six side states an input, the
+merge stopped at I1 at typ and at I0 at slow. Timed with the cap raised to
+16 for a study alone (``benches/char_standins.py``'s corner run, on the
+extracted netlist), it kept 6, 7, 7, 5 and 5 states at typ and 7, 6, 6, 4
+and 4 at slow, and took 0.84 s a run. The cap is the plan's bound on runs
+(design review R4), so the circuit waits in ``signoff/pending``
+(``treslice:spec:c53_1_delay_ratio``). Its trial runs found no route in 58,
+60 or 61 sites, and with the OAI21 of u left of the xor2 none in 58 to 66.
+
+A first circuit took X3 = not(c2b + c1b·tb) as an AOI21 and X2 as c43_1's
+AOI31 on X3, c1b, c2b and tb. Both weight-2 gates then read c1b, c2b and tb,
+five nets passed between them, and none of 216 placements and pin choices
+routed in 60 to 68 sites, nor 16 further tries of other stage orders in 60
+and 64 sites. The trial runs and the delay breakdown came from scripts
+outside the project, which were not kept.
 
 .. list-table::
    :header-rows: 1

@@ -131,13 +131,16 @@ input's from the straight line, because a source is piecewise linear.
 Every limit is a count. An input keeps at most ``KEPT`` (6) side states, the
 search for the fewest states takes at most ``MERGE_STEPS`` (200,000) steps,
 at most ``RERUNS`` (10) inner points of a cell run again with the full tail,
-and a corner takes at most ``MAX_RUNS`` runs. Before any run, ``most_runs``
-counts each cell's worst case: its leakage points, its searches, the points
-run again, and for each input ``KEPT`` states at the 21 inner points and, at
-the 4 corners, the states of the first merge and one more for each arc and
-edge of more than one state (all of an input's states where it has fewer).
-Characterisation fails at once if the cells' worst cases add up to more than
-``MAX_RUNS``. A run past the count, more points run again than ``RERUNS``,
+and a corner takes at most the runs of the cells' worst case. Before any run,
+``most_runs`` counts each cell's worst case: its leakage points, its
+searches, the points run again, and for each input ``KEPT`` states at the 21
+inner points and, at the 4 corners, the states of the first merge and one
+more for each arc and edge of more than one state (all of an input's states
+where it has fewer). Each corner prints that count beside ``MAX_RUNS``
+(1900), the runs of the 12-minute budget at the measured 0.37 s a run. With
+c53_1 the count is 2212, over the budget, which ``signoff/pending`` holds
+open (``budget:characterisation``, and :doc:`budget`, c53_1). A run past the
+count, more points run again than ``RERUNS``,
 an ngspice error, a missing vector, an input or a load that did not take its
 value, an output that does not cross 50 % or does not settle in its window,
 and a netlist that does not hold the cell each fail characterisation with a

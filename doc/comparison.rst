@@ -546,6 +546,54 @@ bench ran once on a schematic netlist of the first 54-transistor circuit
 (no wiring capacitance) and gave 0.651 and 0.641 in delay, 0.815 and 0.816
 in energy.
 
+c53_1 is compared with its kit composition of thirteen cells (sg13g2_inv_1,
+and2_1, two xor2_1, two a21oi_1, two xnor2_1, two nor2_1, nand2_1 and
+nand2b_1, all in the bench's cell list). The figures below come from
+signoff's ``spec`` check on 2026-12-21 in a clone of commit 5aec5b6 with
+c53_1 as drawn in 56 sites (:doc:`cells`) and extracted by ``signoff
+extract``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - c53_1
+     - typ
+     - slow
+     - limit
+     - result
+   * - delay ratio
+     - 1.128
+     - 1.140
+     - 1.0
+     - not met
+   * - energy ratio
+     - 0.795
+     - 0.810
+     - 1.0
+     - met
+   * - leakage ratio
+     - 0.679
+     - 0.649
+     - stretch
+     - met
+   * - delay ratio against the goal
+     - 1.128
+     - 1.140
+     - 0.8 (stretch)
+     - not met
+
+The worst arc of c53_1 is I2 rising with I1, I3 and I4 high to X2 falling at
+typ (667.5 ps) and I3 rising with I0, I2 and I4 high to X2 falling at slow
+(1058.4 ps). That of the composition is I0 falling with I1, I2 and I3 high to
+X2 rising at both corners (591.8 ps and 928.3 ps). The mean energy over the
+256 vectors is 84.56 fJ against 106.41 fJ at typ and 67.34 fJ against
+83.10 fJ at slow, and the mean leakage 985.4 pW against 1452.4 pW at typ.
+The bench timed 16 and 14 transitions of c53_1 finely, and 12 and 10 of the
+composition. The delay row stands in ``signoff/pending``, and :doc:`cells`
+gives the path and a faster circuit that characterisation's cap on kept
+states refused (0.950 and 0.954).
+
 Before and after the search
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

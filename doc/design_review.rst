@@ -580,7 +580,9 @@ R2 is the comparison bench's, built with the build throughput issue.
        c73_1 stand-in 7 to 10 at five or six, so counters of that structure
        fail the cap by name, and the library's worst case (4095 runs) is over
        ``MAX_RUNS`` (row ``budget:kept_states``). The drawn c53_1 keeps at
-       most six, but with it the library's worst case is 2212 runs, so a
+       most six (a faster circuit of 66 transistors needed seven at three
+       inputs and waits, :doc:`cells`), but with it the library's worst case
+       is 2212 runs, so a
        corner now compares that worst case with ``MAX_RUNS`` before any run,
        prints the overrun and stops at the worst case itself; the overrun is
        open as ``budget:characterisation`` (:doc:`budget`, c53_1).

@@ -10,8 +10,8 @@ FUNCTIONS = {
     "X3": "((I2 & I3) | (I4 & (I2 | I3))) & ((I0 & I1) | ((I0 ^ I1) & (I2 ^ I3 ^ I4)))",
 }
 
-# the search starts here: of 24 placements and pin choices tried at each width, none routed in 58, 60 or 61 sites
-SITES = 62
+# the search starts here: of 24 placements and pin choices tried at each width, none routed in 50, 52 or 54 sites
+SITES = 56
 STAGE_GAP = 480
 
 
@@ -41,35 +41,28 @@ def full_adder(a, b, c, first):
 def devices():
     found = c43.half_adder("I0", "I1", 1, "1") + full_adder("I2", "I3", "I4", 6)
 
-    # weight 1: X1 = s1 ^ s2 from the inverted sums
+    # weight 1: X1 = s1 ^ s2 from the inverted sums; the xor's nor2 gives t = s1 & s2
     found += xor2.devices("X1", first=18, inputs=("s2b", "s1b"))
 
-    # weight 2: t = s1 & s2 needs s1, which excludes the half adder's carry c1, so c1 and t are never both high
-    # and u = c1 | t = !(c1b & (s1b | s2b)) is their sum; then X3 = u & c2 and X2 = u ^ c2, both one gate after u
+    # weight 2: t needs s1, which excludes the half adder's carry c1, so c1 and t are never both high and
+    # u = c1 | t is their sum; then X3 = u & c2 and X2 = u ^ c2 = !(X3 | !u & !c2), with ub = !u
     found += [
-        Device("MN23", "nmos", "c2", "c2b", "VSS", 740),
-        Device("MP23", "pmos", "c2", "c2b", "VDD", 1120),
-        Device("MN24", "nmos", "u", "s1b", "nu", 740),
-        Device("MN25", "nmos", "u", "s2b", "nu", 740),
-        Device("MN26", "nmos", "nu", "c1b", "VSS", 740),
-        Device("MP24", "pmos", "pu", "s1b", "VDD", 1120),
-        Device("MP25", "pmos", "u", "s2b", "pu", 1120),
-        Device("MP26", "pmos", "u", "c1b", "VDD", 1120),
-        Device("MN27", "nmos", "ub", "u", "VSS", 740),
-        Device("MP27", "pmos", "ub", "u", "VDD", 1120),
-        Device("MN28", "nmos", "X3", "ub", "VSS", 740),
-        Device("MN29", "nmos", "X3", "c2b", "VSS", 740),
-        Device("MP28", "pmos", "px3", "ub", "VDD", 1120),
-        Device("MP29", "pmos", "X3", "c2b", "px3", 1120),
-        # X2 = !(ub & c2b | u & c2), an AOI22 on both senses of u and c2
-        Device("MN30", "nmos", "X2", "ub", "na", 740),
-        Device("MN31", "nmos", "na", "c2b", "VSS", 740),
-        Device("MN32", "nmos", "X2", "u", "nb", 740),
-        Device("MN33", "nmos", "nb", "c2", "VSS", 740),
-        Device("MP30", "pmos", "pa", "ub", "VDD", 1120),
-        Device("MP31", "pmos", "pa", "c2b", "VDD", 1120),
-        Device("MP32", "pmos", "X2", "u", "pa", 1120),
-        Device("MP33", "pmos", "X2", "c2", "pa", 1120),
+        Device("MN23", "nmos", "c1", "c1b", "VSS", 740),
+        Device("MP23", "pmos", "c1", "c1b", "VDD", 1120),
+        Device("MN24", "nmos", "ub", "c1", "VSS", 740),
+        Device("MN25", "nmos", "ub", "nor", "VSS", 740),
+        Device("MP24", "pmos", "pub", "c1", "VDD", 1120),
+        Device("MP25", "pmos", "ub", "nor", "pub", 1120),
+        Device("MN26", "nmos", "X3", "ub", "VSS", 740),
+        Device("MN27", "nmos", "X3", "c2b", "VSS", 740),
+        Device("MP26", "pmos", "px3", "ub", "VDD", 1120),
+        Device("MP27", "pmos", "X3", "c2b", "px3", 1120),
+        Device("MN28", "nmos", "X2", "X3", "VSS", 740),
+        Device("MN29", "nmos", "X2", "ub", "nx2", 740),
+        Device("MN30", "nmos", "nx2", "c2b", "VSS", 740),
+        Device("MP28", "pmos", "X2", "X3", "px2", 1120),
+        Device("MP29", "pmos", "px2", "ub", "VDD", 1120),
+        Device("MP30", "pmos", "px2", "c2b", "VDD", 1120),
     ]
     return found
 
@@ -81,32 +74,30 @@ def circuit():
 
 def stages(cell):
     # the full adder at the left in fa_1's order, so its sum and carry leave to the right as in fa_1, and the
-    # half adder at the right end, with the OAI21 of u between it and the xor2
+    # half adder at the right end; the two weight-2 gates share one stage
     return [
         Fixed(c43.columns(cell, (10, 9, 8, 6, 7))),
         Fixed(c43.columns(cell, (11, 12, 13, 15, 16, 17, 14))),
-        c43.columns(cell, (23,)),
-        c43.columns(cell, (28, 29, 30, 31, 32, 33)),
-        c43.columns(cell, (27,)),
+        c43.columns(cell, (26, 27, 28, 29, 30)),
+        c43.columns(cell, (24, 25)),
         Fixed(c43.columns(cell, (22, 21, 20, 18, 19))),
-        c43.columns(cell, (24, 25, 26)),
+        c43.columns(cell, (23,)),
         Fixed(c43.columns(cell, (1, 2, 3, 4, 5))),
     ]
 
 
 # chosen by `python -m treslice.build --search c53_1`; search again after any change to the circuit or its stages
 PLACEMENT = {
-    "sites": 62,
+    "sites": 56,
     "stages": (
         ("MN10", "MN9", "MN8", "MN6", "MN7"),
         ("MN11", "MN12", "MN13", "MN15", "MN16", "MN17", "MN14"),
-        ("MN23",),
-        ("MN29", "MN28", "MN33", "MN32", "MN30", "MN31"),
-        ("MN27",),
+        ("MN26", "MN27", "MN30", "MN29", "MN28"),
+        ("MN24", "MN25"),
         ("MN22", "MN21", "MN20", "MN18", "MN19"),
-        ("MN25", "MN24", "MN26"),
+        ("MN23",),
         ("MN1", "MN2", "MN3", "MN4", "MN5"),
     ),
-    "tracks": {"X3": 10560, "X2": 14400, "X1": 18240},
-    "rank": (0, 62, 0, 237, 930),
+    "tracks": {"X3": 9600, "X2": 13440, "X1": 17280},
+    "rank": (0, 56, 0, 212, 150),
 }
