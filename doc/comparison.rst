@@ -546,7 +546,7 @@ bench ran once on a schematic netlist of the first 54-transistor circuit
 (no wiring capacitance) and gave 0.651 and 0.641 in delay, 0.815 and 0.816
 in energy.
 
-c53_1 is compared with its kit composition of thirteen cells (sg13g2_inv_1,
+c53_1 is compared with its kit composition of twelve cells (sg13g2_inv_1,
 and2_1, two xor2_1, two a21oi_1, two xnor2_1, two nor2_1, nand2_1 and
 nand2b_1, all in the bench's cell list). The figures below come from
 signoff's ``spec`` check on 2026-12-21 in a clone of commit 5aec5b6 with
