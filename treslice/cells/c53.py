@@ -15,31 +15,11 @@ SITES = 56
 STAGE_GAP = 480
 
 
-def full_adder(a, b, c, first):
-    # the mirror adder of fa_1 without its output inverters: c2b = !maj(a, b, c), s2b = !(a ^ b ^ c)
-    found = []
-    for kind, width, rail, row, inner in (("nmos", fa.INNER_NMOS, "VSS", "MN", "nf"),
-                                          ("pmos", fa.INNER_PMOS, "VDD", "MP", "pf")):
-        name = lambda k: f"{row}{first + k}"
-        found += [
-            Device(name(0), kind, "c2b", a, f"{inner}1", width),
-            Device(name(1), kind, f"{inner}1", b, rail, width),
-            Device(name(2), kind, "c2b", c, f"{inner}2", width),
-            Device(name(3), kind, f"{inner}2", a, rail, width),
-            Device(name(4), kind, f"{inner}2", b, rail, width),
-            Device(name(5), kind, "s2b", a, f"{inner}3", width),
-            Device(name(6), kind, f"{inner}3", b, f"{inner}4", width),
-            Device(name(7), kind, f"{inner}4", c, rail, width),
-            Device(name(8), kind, "s2b", "c2b", f"{inner}5", width),
-            Device(name(9), kind, f"{inner}5", a, rail, width),
-            Device(name(10), kind, f"{inner}5", b, rail, width),
-            Device(name(11), kind, f"{inner}5", c, rail, width),
-        ]
-    return found
-
-
 def devices():
-    found = c43.half_adder("I0", "I1", 1, "1") + full_adder("I2", "I3", "I4", 6)
+    # the full adder is fa_1's mirror adder without its output inverters: c2b and s2b come out inverted
+    found = c43.half_adder("I0", "I1", 1, "1")
+    found += fa.mirror("nmos", "I2", "I3", "I4", "c2b", "s2b", 6, "nf")
+    found += fa.mirror("pmos", "I2", "I3", "I4", "c2b", "s2b", 6, "pf")
 
     # weight 1: X1 = s1 ^ s2 from the inverted sums; the xor's nor2 gives t = s1 & s2
     found += xor2.devices("X1", first=18, inputs=("s2b", "s1b"))

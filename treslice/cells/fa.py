@@ -12,27 +12,36 @@ INNER_NMOS = 620
 INNER_PMOS = 1080
 
 
+def mirror(kind, a, b, c, carry, total, first=1, inner=None):
+    """One half of the mirror adder: carry = not maj(a, b, c), total = not(a xor b xor c), devices numbered
+    from first and inner nets named inner1 to inner5."""
+    width, rail, row = (INNER_NMOS, "VSS", "MN") if kind == "nmos" else (INNER_PMOS, "VDD", "MP")
+    inner = inner or kind[0]
+    name = lambda k: f"{row}{first + k}"
+    return [
+        # carry: cob = not(a·b + ci·(a + b))
+        Device(name(0), kind, carry, a, f"{inner}1", width),
+        Device(name(1), kind, f"{inner}1", b, rail, width),
+        Device(name(2), kind, carry, c, f"{inner}2", width),
+        Device(name(3), kind, f"{inner}2", a, rail, width),
+        Device(name(4), kind, f"{inner}2", b, rail, width),
+        # sum: sb = not(a·b·ci + cob·(a + b + ci)), cob nearest the output because it comes last
+        Device(name(5), kind, total, a, f"{inner}3", width),
+        Device(name(6), kind, f"{inner}3", b, f"{inner}4", width),
+        Device(name(7), kind, f"{inner}4", c, rail, width),
+        Device(name(8), kind, total, carry, f"{inner}5", width),
+        Device(name(9), kind, f"{inner}5", a, rail, width),
+        Device(name(10), kind, f"{inner}5", b, rail, width),
+        Device(name(11), kind, f"{inner}5", c, rail, width),
+    ]
+
+
 def circuit():
     devices = []
-    for kind, width, output_width, rail, prefix in (("nmos", INNER_NMOS, 740, "VSS", "N"),
-                                                     ("pmos", INNER_PMOS, 1120, "VDD", "P")):
-        inner = "n" if kind == "nmos" else "p"
+    for kind, output_width, rail, prefix in (("nmos", 740, "VSS", "N"), ("pmos", 1120, "VDD", "P")):
+        devices += mirror(kind, "A", "B", "CI", "cob", "sb")
+        # output inverters at the _1 drive
         devices += [
-            # carry: cob = not(a·b + ci·(a + b))
-            Device(f"M{prefix}1", kind, "cob", "A", f"{inner}1", width),
-            Device(f"M{prefix}2", kind, f"{inner}1", "B", rail, width),
-            Device(f"M{prefix}3", kind, "cob", "CI", f"{inner}2", width),
-            Device(f"M{prefix}4", kind, f"{inner}2", "A", rail, width),
-            Device(f"M{prefix}5", kind, f"{inner}2", "B", rail, width),
-            # sum: sb = not(a·b·ci + cob·(a + b + ci)), cob nearest the output because it comes last
-            Device(f"M{prefix}6", kind, "sb", "A", f"{inner}3", width),
-            Device(f"M{prefix}7", kind, f"{inner}3", "B", f"{inner}4", width),
-            Device(f"M{prefix}8", kind, f"{inner}4", "CI", rail, width),
-            Device(f"M{prefix}9", kind, "sb", "cob", f"{inner}5", width),
-            Device(f"M{prefix}10", kind, f"{inner}5", "A", rail, width),
-            Device(f"M{prefix}11", kind, f"{inner}5", "B", rail, width),
-            Device(f"M{prefix}12", kind, f"{inner}5", "CI", rail, width),
-            # output inverters at the _1 drive
             Device(f"M{prefix}13", kind, "CO", "cob", rail, output_width),
             Device(f"M{prefix}14", kind, "S", "sb", rail, output_width),
         ]
