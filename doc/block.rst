@@ -403,7 +403,8 @@ with 22, 5, 8 and 0 violations.
 
 The same lookup on the typ tree path of the block with c53 gave 1.5929 ns
 against the reported 1.5773 ns (+0.99 %), each cell within 2.3 % (c53_1's I3
-to X2 at 0.5771 ns against 0.5641 ns). The typ tree figure of the block with
+to X2 at 0.5771 ns against 0.5641 ns). The two c53_1 on that path drive
+0.0115 and 0.0121 pF. The typ tree figure of the block with
 c43 was checked by hand. Each cell's
 delay was taken from its cell_rise or cell_fall table, in the library's
 typical Liberty or the kit's for the sg13g2 cells, at the input slew and the

@@ -13,6 +13,70 @@ use.
 Whole runs
 ----------
 
+With c53_1 in the library, the block and the sign-off run, two clean clones
+with an empty HOME ran ``.ci/run`` on 2026-12-21: commit afd6e3b under
+``taskset -c 0,1`` and commit 22909a8, whose views are byte-identical, under
+``taskset -c 2-7`` with a ``PATH`` on which ``python3`` is the system's 3.13.
+The six-core run started 44 s after the two-core one. Both ended in
+``SIGNOFF FAIL`` on three X1 arcs of c53_1 (:doc:`characterisation`, c53_1),
+which ``signoff/pending`` now holds, so these runs time every step but are
+not the passing runs of the closing note.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 42
+
+   * - step
+     - afd6e3b, 2 cores (s)
+     - 22909a8, 6 cores (s)
+     - contents
+   * - venv and pip
+     - 16
+     - 12
+     -
+   * - netlist and views
+     - 11
+     - 8
+     - c53_1 from its kept placement
+   * - pytest
+     - 119 (1 worker)
+     - 27 (4 workers)
+     - 741 tests and three listed misses, beside characterisation
+   * - kit, contacts, band, extract
+     - 7
+     - 5
+     -
+   * - char
+     - 917
+     - 861
+     - both corners at once, 1718 runs each; c53_1 took 601 and 541 s on
+       two cores
+   * - block flow and checks
+     - 89
+     - 92
+     - the block with c53, c43, fa and ha
+   * - signoff
+     - 1034
+     - 387
+     - arcs 1013 and 267 s, logic 832 and 99 s, spec 773 and 371 s
+   * - all of ``.ci/run``
+     - 2074 (34.6 minutes)
+     - 1363 (22.7 minutes)
+     -
+
+On two cores c53_1 added 997 s to the 1077 s of the run before it: 562 s of
+characterisation (917 against 355 s) and 425 s of signoff (1034 against
+609 s), where arcs, logic and spec share the two cores and end together. The
+comparison bench counted 402,960 of its 480,000 transitions times
+transistors a corner and took 737 and 688 s on its two slots, against 412
+and 459 s for the four cells before. The run stays within CI's 60 minutes on
+two cores. The projection below was made before c53_1 existed, and c53_1
+measured below its share there: 601 s of characterisation a corner against
+740 s, and 737 s for the whole bench a corner against 3760 s for the whole
+library.
+
+The runs of the build throughput issue follow.
+
 The table gives every step of ``.ci/run`` as ``scripts/timed`` and
 ``.ci/run`` printed them, in two pairs of runs on clean clones with an empty
 HOME, each pair started together on 2026-12-21: one run under

@@ -344,6 +344,55 @@ update-views``). signoff's ``liberty``, ``arcs`` and ``rebuilt`` pass on it
 (``signoff run signoff/treslice.toml --only liberty,arcs,rebuilt``, every
 other item open on a pending row of a cell not drawn yet).
 
+c53_1
+-----
+
+c53_1 keeps 6, 6, 6, 4 and 5 side states at typ and 6, 5, 6, 4 and 5 at slow,
+at the cap on three inputs. signoff's ``arcs`` check in both clean-clone CI
+runs of this change (commits afd6e3b and 22909a8) found three points where
+its Liberty lies under the slowest side state:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 16 16 16 16
+
+   * - arc, falling output
+     - corner
+     - slew, load
+     - Liberty (ps)
+     - signoff (ps)
+     - side state
+   * - I2 to X1
+     - typ
+     - 1.263 ns, 0.3 pF
+     - 1372
+     - 1806
+     - I0, I1 high
+   * - I3 to X1
+     - typ
+     - 0.3294 ns, 0.18 pF
+     - 906.4
+     - 1098
+     - I0, I1 high
+   * - I3 to X1
+     - slow
+     - 0.0186 ns, 0.3 pF
+     - 1752
+     - 2465
+     - I0, I1 high
+
+With I0 and I1 high the half adder's s1b is high, and X1 falls through the
+two series NMOS of the xor2's AOI21. With s1b low it falls through one NMOS
+driven by the NOR2. The merge keeps the states that are slowest at the middle point and at the
+corners among the chosen states and one more for each arc and edge, and the
+series-NMOS state is not among them. Timed again with every state of each arc
+at the grid's corners (the runs that ``most_runs`` already counts for c53_1),
+from a copy of ``char.py`` outside the project, the merge of I2 needs more
+than six states at both corners. So the cap on kept states cannot hold c53_1's
+X1 arcs, and the three points stand open in ``signoff/pending``
+(``treslice:arcs:c53_1``). On the block's tree path c53_1's outputs drive
+0.0115 to 0.0121 pF (the hand check of :doc:`block`), far from these points.
+
 Verilog delays
 --------------
 

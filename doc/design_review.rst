@@ -138,8 +138,12 @@ the plan that will cover it.
      - ``tests/test_versus_kit.py`` (390 against 420 ps in both orders gives
        1.050 either way) and ``tests/test_char.py``
        (``test_slowest_state_in_both_orders``, ``test_merge_in_both_orders``);
-       every arc of the Liberty passes signoff's ``arcs`` check at both
-       corners.
+       signoff's ``arcs`` check at both corners. Every arc of xor2_1, ha_1,
+       fa_1 and c43_1 passes it. Three X1 arcs of c53_1 do not: the slowest
+       state at a heavy load is neither kept nor among the few re-timed at
+       the corners, and re-timing every state there makes the merge need
+       more than six states (rows ``treslice:arcs:c53_1`` and
+       ``budget:kept_states``, :doc:`characterisation`).
 
 Review of the in-slice Metal2 levels
 ------------------------------------
