@@ -75,6 +75,12 @@ measured below its share there: 601 s of characterisation a corner against
 740 s, and 737 s for the whole bench a corner against 3760 s for the whole
 library.
 
+After the three arcs went into ``signoff/pending``, the same pair on commit
+b6e3037 passed: 2057 s (34.3 minutes) on two cores and 1342 s (22.4 minutes)
+on six, both ``SIGNOFF OPEN`` with the faults caught 3 of 3. On two cores
+characterisation took 773 s and signoff 1168 s (arcs 1145 s). The six-core
+run shared two of its cores with ``benches/char_reference.py``.
+
 The runs of the build throughput issue follow.
 
 The table gives every step of ``.ci/run`` as ``scripts/timed`` and
