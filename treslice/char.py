@@ -458,25 +458,28 @@ def most_runs(cell):
     return runs
 
 
+def worst_case(cells):
+    """The cells' runs in one corner at the most, and a sentence that lists them."""
+    most = {cell.name: most_runs(cell) for cell in cells}
+    total = sum(most.values())
+    listing = ", ".join(f"{name} {count}" for name, count in most.items())
+    return total, f"the cells can take {total} runs in one corner ({listing})"
+
+
 def check_run_limit(cells, limit):
     """Fails before any run where the cells could take more runs than the limit."""
-    most = {cell.name: most_runs(cell) for cell in cells}
-    if sum(most.values()) > limit:
-        listing = ", ".join(f"{name} {count}" for name, count in most.items())
-        raise CharError(f"the cells can take {sum(most.values())} runs in one corner ({listing}), "
-                        f"more than the limit of {limit}")
+    total, text = worst_case(cells)
+    if total > limit:
+        raise CharError(f"{text}, more than the limit of {limit}")
 
 
 def budget(cells, limit=MAX_RUNS):
     """The cells' worst case of runs in one corner, and a line comparing it with the budget's runs."""
-    most = {cell.name: most_runs(cell) for cell in cells}
-    total = sum(most.values())
-    listing = ", ".join(f"{name} {count}" for name, count in most.items())
+    total, text = worst_case(cells)
     if total > limit:
-        return total, (f"the cells can take {total} runs in one corner ({listing}), over the budget of {limit} "
-                       f"(12 minutes at {RUN_SECONDS} s a run), which signoff/pending holds open as "
-                       f"budget:characterisation")
-    return total, f"the cells can take {total} runs in one corner ({listing}), within the budget of {limit}"
+        return total, (f"{text}, over the budget of {limit} (12 minutes at {RUN_SECONDS} s a run), which "
+                       f"signoff/pending holds open as budget:characterisation")
+    return total, f"{text}, within the budget of {limit}"
 
 
 def ramp(slew_ns):
