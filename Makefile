@@ -7,7 +7,7 @@ DRAWN = $(shell $(PYTHON) -c "from treslice.build import CELLS; print(*CELLS)")
 CORES := $(shell nproc)
 TEST_WORKERS ?= $(shell echo $$(( $(CORES) > 3 ? $(CORES) - 2 : 1 )))
 
-.PHONY: all views update-views pytest extract lib update-lib kit netlist contacts band block block-flow update-block-report signoff pending test checks clean
+.PHONY: all views update-views pytest extract lib update-lib loads kit netlist contacts band block block-flow update-block-report signoff pending test checks clean
 
 all: views
 
@@ -46,6 +46,10 @@ lib: extract
 
 update-lib: lib
 	cp build/lib/*.lib lib/
+
+# the X2 arcs of c43_1 and c53_1 with X3 and X2 loaded unequally, against the built Liberty
+loads: lib
+	$(TIMED) loads $(PYTHON) benches/output_loads.py --lib build/lib --extracted build/extracted
 
 signoff: lib block
 	$(TIMED) signoff $(PYTHON) -m treslice.verdict signoff run $(CONFIG); status=$$?; \
@@ -97,7 +101,7 @@ pending:
 test:
 	$(MAKE) -j$(CORES) --output-sync=target checks
 
-checks: pytest kit contacts band signoff
+checks: pytest kit contacts band loads signoff
 
 clean:
 	rm -rf build

@@ -372,8 +372,8 @@ class Bench:
             lines.append(f"V{name} in_{name} 0 PWL({pwl_text(wave, vdd)})")
         lines.append(f"XDUT {' '.join(f'out_{n}' for n in cell.outputs)} "
                      f"{' '.join(f'in_{n}' for n in cell.inputs)} vdd vss {cell.name}")
-        for name in cell.outputs:
-            lines.append(f"CL{name} out_{name} 0 {load_pf}p")
+        for name, load in loads_of(cell, load_pf).items():
+            lines.append(f"CL{name} out_{name} 0 {load}p")
         return lines + [f".save {' '.join(self.saved(cell))}", ".end"]
 
     def load(self, cell):
@@ -381,17 +381,20 @@ class Bench:
             self.session.load(self.deck(cell), (self.token, cell.name))
 
     def transient(self, cell, waves, slew_ns, load_pf, stop):
+        """One transient; load_pf is every output's load, or a load for each output by name."""
         self.counter.count()
         vdd = self.corner.vdd
+        loads = loads_of(cell, load_pf)
         if all(len(pwl_text(wave, vdd)) <= ALTER_CHARACTERS for wave in waves.values()):
             self.load(cell)
             for name in cell.inputs:
                 self.session.command(f"alter @v{name.lower()}[pwl] = [ {pwl_text(waves[name], vdd)} ]")
-            for name in cell.outputs:
-                self.session.command(f"alter @cl{name.lower()}[capacitance] = {load_pf * 1e-12:.6g}")
+            for name, load in loads.items():
+                self.session.command(f"alter @cl{name.lower()}[capacitance] = {load * 1e-12:.6g}")
         else:
             self.session.load(self.deck(cell, waves, load_pf))
-        vectors = self.session.analyse(f"tran {stop * FIRST_STEP:.4g} {stop:.9g} 0 {self.step(slew_ns, load_pf):.4g}",
+        step = self.step(slew_ns, max(loads.values()))
+        vectors = self.session.analyse(f"tran {stop * FIRST_STEP:.4g} {stop:.9g} 0 {step:.4g}",
                                        ["time"] + self.saved(cell))
         self.taken(cell, vectors, waves, load_pf)
         return vectors
@@ -409,10 +412,10 @@ class Bench:
                 if abs(seen - level * vdd) > TAKEN * vdd:
                     raise CharError(f"{cell.name}: input {name} is at {seen:.4g} V at {moment * 1e9:.4g} ns, "
                                     f"where its source should be at {level * vdd:.4g} V")
-        for name in cell.outputs:
+        for name, load in loads_of(cell, load_pf).items():
             value = self.session.value(f"@cl{name.lower()}[capacitance]")
-            if abs(value - load_pf * 1e-12) > 1e-6 * load_pf * 1e-12:
-                raise CharError(f"{cell.name}: the load of {name} is {value * 1e12:.6g} pF, not {load_pf:.6g} pF")
+            if abs(value - load * 1e-12) > 1e-6 * load * 1e-12:
+                raise CharError(f"{cell.name}: the load of {name} is {value * 1e12:.6g} pF, not {load:.6g} pF")
 
     def leakage(self, cell, state):
         # an op keeps the DC value that the last alter gave, so every point sets each input itself
@@ -427,6 +430,18 @@ class Bench:
                 raise CharError(f"{cell.name}: input {name} is at {found[f'v(in_{name})'][0]:.4g} V in the "
                                 f"operating point of {key_text(state)}")
         return -found["i(vdd)"][0] * vdd
+
+
+def loads_of(cell, load_pf):
+    """Each output's load in pF, from one load for all of them or from a load for each by name."""
+    if not isinstance(load_pf, dict):
+        return {name: load_pf for name in cell.outputs}
+    if sorted(load_pf) != sorted(cell.outputs):
+        raise CharError(f"{cell.name}: loads for {', '.join(sorted(load_pf)) or 'no output'}, "
+                        f"outputs {', '.join(sorted(cell.outputs))}")
+    if not all(isinstance(load, (int, float)) and 0 < load for load in load_pf.values()):
+        raise CharError(f"{cell.name}: loads {load_pf} are not all positive numbers of pF")
+    return {name: float(load_pf[name]) for name in cell.outputs}
 
 
 def pwl_text(wave, vdd):

@@ -65,11 +65,16 @@ def parse(text):
         position += 1
         return value
 
+    def peek():
+        if position >= len(stream):
+            raise LibertyError("the text ends inside a group")
+        return stream[position][1]
+
     def arguments():
         nonlocal position
         take("(")
         values = []
-        while stream[position][1] != ")":
+        while peek() != ")":
             value = take()
             if value != ",":
                 values.append(value)
@@ -81,13 +86,13 @@ def parse(text):
         names = arguments()
         result = Group(kind, names[0] if names else "")
         take("{")
-        while stream[position][1] != "}":
+        while peek() != "}":
             key = take()
-            if stream[position][1] == ":":
+            if peek() == ":":
                 take(":")
                 result.attributes[key] = take()
                 take(";")
-            elif stream[position][1] == "(":
+            elif peek() == "(":
                 start = position
                 values = arguments()
                 if position < len(stream) and stream[position][1] == "{":
