@@ -329,8 +329,8 @@ are seconds on two cores.
        514 and 2734 s for the stand-ins of c53_1 and c73_1 run through the
        bench's own code (:doc:`comparison`, Work and slots), about 3760 s a
        corner with fa_2 as fa_1; both corners on two slots. Its count of
-       transitions times transistors, 1,043,712 a corner, at the 1.88 ms a
-       unit of the drawn cells would give 1959 s, but c73_1 costs more than
+       transitions times transistors, 1,052,672 a corner, at the 1.88 ms a
+       unit of the drawn cells would give 1979 s, but c73_1 costs more than
        twice that a unit
      - 3,760
    * - abutment

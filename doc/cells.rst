@@ -770,7 +770,7 @@ c43_1
 -----
 
 c43_1 counts the ones among I0 to I3 into X3 X2 X1, the most significant
-first, so four ones give 100 (``treslice/cells/c43.py``, 44 transistors). It
+first, so four ones give 100 (``treslice/cells/c43.py``, 48 transistors). It
 is drawn as two half adders and a parallel-add stage. Each half adder keeps
 its carry and sum inverted: a NAND2 gives c1b = not(I0·I1), and an OAI21 on
 I0, I1 and c1b gives s1b = not((I0 + I1)·c1b), which is the inverted sum.
@@ -796,8 +796,9 @@ gate is restored.
        and X1 = s1 xor s2
      - 0.55 / 0.84, 0.74 / 1.12
    * - weight 2
-     - MN16 to MN22, MP16 to MP22
-     - tb = not t, X3 = not(c1b + c2b), X2 = not(X3 + c1b·c2b·tb)
+     - MN16 to MN24, MP16 to MP24
+     - tb = not t, X3 = not(c1b + c2b), its copy x3i from a NOR2 of its own
+       (MN23, MN24), X2 = not(x3i + c1b·c2b·tb)
      - 0.74 / 1.12
 
 The weight-2 stage of the plan is a full adder on the two carries c1 and c2
@@ -805,7 +806,10 @@ and on t, the carry of the weight-1 half adder. Its three inputs never hold
 three ones, because c1 and c2 both high means four ones and s1 = s2 = 0, and
 t is never high with a carry, because a carry clears its own half adder's sum.
 So the full adder reduces to X3 = c1·c2 and X2 = (c1 + c2 + t)·not X3, which
-is the AOI31 above with X3 as one of its inputs. ``test_counter_weight_two``
+is the AOI31 above on x3i, a copy of X3. X2 reads the copy and not the X3
+pin, so X2's delay does not depend on the load that X3 drives, and no output
+of the cell drives a gate inside it (``Circuit.check`` refuses a circuit
+where one does). ``test_counter_weight_two``
 in ``tests/test_circuit.py`` runs all 16 input vectors through the switch-level
 model and finds (c1, c2, t) only in the five states 000, 100, 010, 001 and
 110, and ``test_counter_counts`` checks X3 X2 X1 for each of them.
@@ -813,23 +817,25 @@ model and finds (c1, c2, t) only in the five states 000, 100, 010, 001 and
 The cell is one slice of 46 sites (22.08 x 3.78 um, 83.462 um² of placement
 area), under the specification's limit of 52 sites (94.3488 um², the kit
 composition) and over the stretch goal of 26 sites (47.1744 um²). Its stages
-are placed in this order: the first half adder, the NOR2 of X3, the AOI31 of
-X2, the inverter of tb, the weight-1 xor2 and the second half adder. The half
+are placed in this order: the first half adder, the NOR2 of X3, the NOR2 of
+x3i, the AOI31 of X2, the inverter of tb, the weight-1 xor2 and the second
+half adder. The half
 adders and the xor2 keep orders given by the cell module, because the
 orders that the placer picks did not route. Each half adder's order is one
 that routed on its own in 9 sites with its carry and sum on the two tracks
 next to the middle of the cell, and the xor2 has X1's drain at its left, next
 to X2. There is 0.48 um of room between stages (``STAGE_GAP``). The router
-uses 26 pieces of horizontal Metal2 (12.48 um) on the two levels and 29 steps
-of Metal2 jumpers (9.86 um), and the build takes about two minutes.
+uses 48 pieces of horizontal Metal2 (23.04 um) on the two levels and 28 steps
+of Metal2 jumpers (9.52 um). The placement search tried 15 placements and pin
+choices in 46 sites.
 
 The arrangement was found by trial runs of the placer and router from scripts
 outside the product, which were not kept. A first circuit of 54 transistors,
 with the half adders of ha_1 and a NAND2 and AOI31 for X2, failed in all 136
 placements and pin choices tried, in 37 to 53 sites. A second of 44
 transistors, with X2 from one five-input gate on X3, c1b, c2b, s1b and s2b,
-failed in all 559, in 29 to 46 sites. With the circuit above, 150 tries
-failed while output pins were centred on their Via1, among them cells built
+failed in all 559, in 29 to 46 sites. With the circuit above, before X2
+read a copy of X3, 150 tries failed while output pins were centred on their Via1, among them cells built
 of parts that were routed on their own and then joined by the router, an
 approach that was not kept. In almost every failure two nets still clashed
 after 50 passes, either in the first half adder (I0, I1, c1b and s1b) or at
@@ -839,12 +845,13 @@ they no longer did (see :doc:`generation`), 114 further tries of cells built
 of parts still failed, and of 67 tries of the whole cell 2 routed, both in
 46 sites with the orders above.
 
-``signoff run`` on this layout (commit 657dea9) passed drc, lvs, lef,
-original, pex and abutment, and measured 24.14 fF of extracted wiring. The
-versus_kit bench gives a delay ratio of 0.728 at typ and 0.734 at slow, an
-energy ratio of 0.820 and 0.825 and a leakage ratio of 0.719 and 0.669
-against the kit composition, so c43_1 meets the delay and energy limits and
-the stretch goal of 0.8 for delay (see :doc:`comparison`).
+``signoff run`` on this layout (2026-12-22, the working tree of the change
+that gave X2 a copy of X3) passed drc, lvs, lef, original, pex and
+abutment, and measured 25.00 fF of extracted wiring. The versus_kit bench
+gives a delay ratio of 0.701 at typ and 0.704 at slow, an energy ratio of
+0.840 and 0.844 and a leakage ratio of 0.781 and 0.734 against the kit
+composition, so c43_1 meets the delay and energy limits and the stretch goal
+of 0.8 for delay (see :doc:`comparison`).
 
 .. list-table::
    :header-rows: 1
@@ -857,19 +864,19 @@ the stretch goal of 0.8 for delay (see :doc:`comparison`).
    * - X3
      - output
      - Metal2
-     - 5.28 (track t = 11)
+     - 5.76 (track t = 12)
    * - X2
      - output
      - Metal2
-     - 9.12 (track t + 8)
+     - 9.60 (track t + 8)
    * - X1
      - output
      - Metal2
-     - 12.96 (track t + 16)
+     - 13.44 (track t + 16)
    * - I0, I1
      - input
      - Metal2
-     - 0.48, 1.44
+     - 0.96, 1.44
    * - I2, I3
      - input
      - Metal2
@@ -889,7 +896,7 @@ c53_1
 c53_1 counts the ones among I0 to I4 into X3 X2 X1, the most significant
 first, so five ones give 101 as in Table II of *A 1.2-ns 16 x 16-Bit Binary
 Multiplier Using High Speed Compressors*, section III
-(``treslice/cells/c53.py``, 60 transistors). It is drawn as a half adder on
+(``treslice/cells/c53.py``, 64 transistors). It is drawn as a half adder on
 I0 and I1, a full adder on I2, I3 and I4, and a parallel-add stage. The half
 adder is c43_1's NAND2 and OAI21 (c1b, s1b). The full adder is fa_1's mirror
 adder without its output inverters, so it gives c2b and s2b inverted. Every
@@ -918,9 +925,9 @@ gate is restored.
        X1 = s1 xor s2
      - 0.55 / 0.84, 0.74 / 1.12
    * - weight 2
-     - MN23 to MN30, MP23 to MP30
-     - c1 = not c1b, ub = not(c1 + t), X3 = not(ub + c2b),
-       X2 = not(X3 + ub·c2b)
+     - MN23 to MN32, MP23 to MP32
+     - c1 = not c1b, ub = not(c1 + t), X3 = not(ub + c2b), its copy x3i
+       from a NOR2 of its own (MN31, MN32), X2 = not(x3i + ub·c2b)
      - 0.74 / 1.12
 
 The weight-2 stage of the plan is a full adder on the carries c1 and c2 and
@@ -928,39 +935,41 @@ on t, the carry of the weight-1 half adder. t needs s1 high, and a carry
 clears its own half adder's sum, so c1 and t are never high together. Their
 sum u = c1 + t then carries no overflow, and the full adder reduces to a half
 adder on u and c2: X3 = u·c2 and X2 = u xor c2 = (u + c2)·not X3, which are the
-NOR2 and AOI21 above on ub = not u. ``test_c53_weight_two`` in
+NOR2 and AOI21 above on ub = not u. As in c43_1, X2 reads the copy x3i and not
+the X3 pin, so its delay does not depend on X3's load. ``test_c53_weight_two`` in
 ``tests/test_circuit.py`` runs all 32 input vectors through the switch-level
 model, finds (c1, c2, t) only in the six states 000, 100, 010, 001, 110 and
 011, and checks ub in each. ``test_c53_counts`` checks X3 X2 X1 for every
 vector.
 
-The cell is one slice of 56 sites (26.88 x 3.78 um, 101.606 um² of placement
+The cell is one slice of 57 sites (27.36 x 3.78 um, 103.421 um² of placement
 area), under the specification's limit of 67 sites (121.5648 um², the kit
 composition) and over the stretch goal of 33.5 sites (60.7824 um²). It is
 narrower than 32 um, so it carries no tie column. The stages are placed in
-this order: the full adder's carry and sum networks in fa_1's order, the two
-weight-2 gates in one stage, the NOR2 of ub, the weight-1 xor2, the inverter
-of c1 and the half adder. With the full adder at the left, its carry and sum
-leave towards the middle as they leave towards fa_1's inverters. The router
-uses 24 pieces of horizontal Metal2 (11.52 um) on the two levels and 49 steps
-of Metal2 jumpers (16.66 um). The placement search
-(``python -m treslice.build --search c53_1``) tried 22 placements and pin
-choices in 56 sites and took 93 s on one core, and the build from the kept
-placement takes 5.7 s. In trial runs of 24 tries at each width, none routed
-in 50, 52 or 54 sites.
+this order: the full adder's carry and sum networks in fa_1's order, the
+gates of X3 and X2 in one stage, the NOR2 of x3i, the NOR2 of ub, the
+weight-1 xor2, the inverter of c1 and the half adder. With the full adder at
+the left, its carry and sum leave towards the middle as they leave towards
+fa_1's inverters. The router uses 47 pieces of horizontal Metal2 (22.56 um)
+on the two levels and 52 steps of Metal2 jumpers (17.68 um). The placement
+search (``python -m treslice.build --search c53_1``) tried 48 placements and
+pin choices, none of the 24 in 56 sites routed, and it took under five
+minutes on one core.
 
-``signoff run --only drc,lvs,lef,original,pex,abutment`` on this layout
-(commit e3cfe93) passed every c53_1 item and measured 29.40 fF of extracted
-wiring, and ``--only faults`` caught the c53_pins fault in lvs.
+The NOR2 of x3i drives two gates only and takes the half adder's NAND2
+widths (0.64 and 0.84 um), which also load ub and c2b less.
 
-c53_1 is slower than its kit composition. X2 waits for X3, and the worst arc
-(I2 rising with I1, I3 and I4 high, to X2 falling, 667.5 ps at typ against
-the composition's 591.8 ps) runs through the full adder's sum, the xor2's
-NOR2, the NOR2 of ub, X3 and X2, five gates. Measured on the extracted netlist
-through the bench's buffer and loads, the sum takes 147 ps, the NOR2 118 ps,
-ub 68 ps, X3 126 ps and X2 123 ps.
+``signoff run`` on this layout (2026-12-22, the same working tree as
+c43_1's) passed every c53_1 item of drc, lvs, lef, original, pex and
+abutment, measured 31.37 fF of extracted wiring, and caught the c53_pins
+fault in lvs. The versus_kit bench gives a delay ratio of 0.970 at typ and
+0.986 at slow, an energy ratio of 0.841 and 0.854 and a leakage ratio of
+0.721 and 0.696 against the kit composition, so c53_1 meets the delay and
+energy limits and misses the stretch goal of 0.8 for delay (see
+:doc:`comparison`). Its worst arc at typ is I3 falling with I1 high, to X2
+falling (574.1 ps against the composition's 591.8 ps).
 
-A faster circuit of 66 transistors was drawn and is not adopted. It forms u
+A circuit of 66 transistors was also drawn and is not adopted. It forms u
 from one OAI21, u = not(c1b·(s1b + s2b)), with ub from an inverter, and X2 as
 an AOI22 on both senses of u and c2, X2 = not(ub·c2b + u·c2), so that X3 and
 X2 are each one gate after u or ub. It routed in 62 sites (112.493 um²,
@@ -974,9 +983,7 @@ merge stopped at I1 at typ and at I0 at slow. Timed with the cap raised to
 16 for a study alone (``benches/char_standins.py``'s corner run, on the
 extracted netlist), it kept 6, 7, 7, 5 and 5 states at typ and 7, 6, 6, 4
 and 4 at slow, and took 0.84 s a run. The cap is the plan's bound on runs
-(design review R4), so the circuit waits in ``signoff/pending``
-(``treslice:spec:c53_1_delay_ratio``). Its trial runs found no route in 58,
-60 or 61 sites, and with the OAI21 of u left of the xor2 none in 58 to 66.
+(design review R4). Its trial runs found no route in 58, 60 or 61 sites, and with the OAI21 of u left of the xor2 none in 58 to 66.
 
 A first circuit took X3 = not(c2b + c1b·tb) as an AOI21 and X2 as c43_1's
 AOI31 on X3, c1b, c2b and tb. Both weight-2 gates then read c1b, c2b and tb,
@@ -1012,7 +1019,7 @@ outside the project, which were not kept.
    * - I0, I1
      - input
      - Metal2
-     - 23.52, 25.44
+     - 24.00, 25.44
    * - VDD
      - inout
      - Metal1

@@ -219,8 +219,13 @@ the middle point of the grid twice, once as characterisation runs it and
 once as the converged reference: the same run with a step limit of a
 sixtieth of 0.03 ns plus 10 ns for each pF and ``reltol`` 1e-4. The bar is
 0.5 % or 1 ps in delay and slew, and 1 % or 0.5 fJ in internal energy. Both
-corners ran on 2026-12-21 on the working tree of this change, 260 runs each,
-and no figure lies outside the bar.
+corners ran for xor2_1, ha_1 and fa_1 on 2026-12-21, 260 runs each with the
+c43_1 of that day, and no figure of the three lay outside the bar or above
+0.72 of it. The drawn c43_1 ran again on 2026-12-22 (``--cells c43_1``, 160
+runs a corner, on the extracted netlist of its 48-transistor circuit). Its
+largest differences are below. Four energies at typ lie outside the bar, all
+at the fastest slew and heaviest load, and stand open in ``signoff/pending``
+(``char:reference_c43_1``).
 
 .. list-table::
    :header-rows: 1
@@ -234,40 +239,45 @@ and no figure lies outside the bar.
      - share of the bar
    * - typ
      - delay
-     - c43_1 I1 to X1 falling, I0 and I3 high, at (0, 4)
-     - 1026.97 ps
-     - 1023.28 ps
-     - 0.72
+     - c43_1 I0 to X1 falling, I1 and I2 high, at (0, 4)
+     - 995.21 ps
+     - 992.23 ps
+     - 0.60
    * - typ
      - slew
      - c43_1 I2 to X1 falling, I0 and I1 high, at (4, 0)
-     - 86.71 ps
-     - 87.14 ps
-     - 0.43
+     - 84.57 ps
+     - 85.02 ps
+     - 0.45
    * - typ
      - energy
-     - c43_1 I1 rising, I0 and I3 high, at (0, 4)
-     - 36.96 fJ
-     - 36.61 fJ
-     - 0.69
+     - c43_1 I2 falling, I0 and I3 high, at (0, 4)
+     - 60.85 fJ
+     - 60.20 fJ
+     - 1.08
    * - slow
      - delay
-     - c43_1 I3 to X1 falling, I1 and I2 high, at (0, 4)
-     - 1625.89 ps
-     - 1623.38 ps
-     - 0.31
+     - c43_1 I1 to X1 falling, I0 and I3 high, at (0, 4)
+     - 1636.50 ps
+     - 1633.30 ps
+     - 0.39
    * - slow
      - slew
-     - c43_1 I2 to X1 falling, I0 and I1 high, at (4, 0)
-     - 120.59 ps
-     - 121.19 ps
-     - 0.60
+     - c43_1 I3 to X1 falling, I0 and I1 high, at (4, 0)
+     - 126.31 ps
+     - 126.96 ps
+     - 0.65
    * - slow
      - energy
-     - c43_1 I3 falling, the other inputs high, at (4, 4)
-     - 27.27 fJ
-     - 26.96 fJ
-     - 0.62
+     - c43_1 I3 falling, I0 and I2 high, at (0, 4)
+     - 51.66 fJ
+     - 51.44 fJ
+     - 0.43
+
+The four energies outside the bar at typ are I2 falling under I0 and I3 high
+or I1 and I3 high (60.20 fJ against 60.85 fJ) and I0 rising under I1 and I2
+high or I1 and I3 high (33.80 fJ against 34.33 fJ), 1.07 and 1.08 of the
+bar.
 
 Points are given as (slew index, load index). Before the step limit took an
 eighth of the time a pF adds to an edge, three energies of c43_1 at the slow
@@ -348,9 +358,9 @@ c53_1
 -----
 
 c53_1 keeps 6, 6, 6, 4 and 5 side states at typ and 6, 5, 6, 4 and 5 at slow,
-at the cap on three inputs. signoff's ``arcs`` check in both clean-clone CI
-runs of this change (commits afd6e3b and 22909a8) found three points where
-its Liberty lies under the slowest side state:
+at the cap on three inputs. signoff's ``arcs`` check (run of 2026-12-22 on
+the 64-transistor circuit) finds three points where its Liberty lies under
+the slowest side state:
 
 .. list-table::
    :header-rows: 1
@@ -365,33 +375,34 @@ its Liberty lies under the slowest side state:
    * - I2 to X1
      - typ
      - 1.263 ns, 0.3 pF
-     - 1372
-     - 1806
+     - 1433
+     - 1811
      - I0, I1 high
    * - I3 to X1
      - typ
      - 0.3294 ns, 0.18 pF
-     - 906.4
-     - 1098
-     - I0, I1 high
+     - 946
+     - 1102
+     - all low
    * - I3 to X1
      - slow
      - 0.0186 ns, 0.3 pF
-     - 1752
-     - 2465
-     - I0, I1 high
+     - 1812
+     - 2472
+     - all low
 
-With I0 and I1 high the half adder's s1b is high, and X1 falls through the
+With I0 and I1 equal the half adder's s1b is high, and X1 falls through the
 two series NMOS of the xor2's AOI21. With s1b low it falls through one NMOS
 driven by the NOR2. The merge keeps the states that are slowest at the middle point and at the
 corners among the chosen states and one more for each arc and edge, and the
 series-NMOS state is not among them. Timed again with every state of each arc
 at the grid's corners (the runs that ``most_runs`` already counts for c53_1),
-from a copy of ``char.py`` outside the project, the merge of I2 needs more
-than six states at both corners. So the cap on kept states cannot hold c53_1's
-X1 arcs, and the three points stand open in ``signoff/pending``
-(``treslice:arcs:c53_1``). On the block's tree path c53_1's outputs drive
-0.0115 to 0.0121 pF (the hand check of :doc:`block`), far from these points.
+from a copy of ``char.py`` outside the project on the 60-transistor circuit
+before X2 read a copy of X3, the merge of I2 needed more than six states at
+both corners. So the cap on kept states cannot hold c53_1's X1 arcs, and the
+three points stand open in ``signoff/pending`` (``treslice:arcs:c53_1``). On
+the block's tree path c53_1's outputs drive 0.0115 to 0.0121 pF (the hand
+check of :doc:`block`), far from these points.
 
 ``python benches/char_reference.py --corner CORNER --cells c53_1`` ran every
 input of c53_1 under every side state at the grid's corners and middle point
@@ -406,6 +417,60 @@ other inputs high at (4, 4), 61.59 fJ against 57.80 fJ at typ (6.55 of the
 bar) and 45.22 fJ against 44.15 fJ at slow (2.13). The cause was not
 studied. The points stand open in
 ``signoff/pending`` (``char:reference_c53_1``).
+
+Unequal output loads
+--------------------
+
+A timer reads each output's table at that output's own load, whatever the
+cell's other outputs drive, and every output of a drawn cell allows up to
+0.3 pF (``max_capacitance``). A table therefore holds only where no output
+drives a gate inside the cell, and ``Circuit.check`` refuses a circuit in
+which one does. In c43_1 and c53_1, X2 reads x3i, a copy of X3 from a NOR2 of
+its own, and not the X3 pin (:doc:`cells`).
+
+``benches/output_loads.py`` (``make loads``, part of ``make test``) times
+the X2 arcs of c43_1 and c53_1 from every state in which the count crosses
+three and four, the states of X2's negative-unate ``when`` group (one state
+for each input of c43_1, four for each input of c53_1), on the extracted
+netlists at both corners. The
+input slew is 0.0966 ns and the outputs carry three pairs of loads:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 40
+
+   * - X3
+     - X2
+     - X1
+     - case
+   * - 0.3 pF
+     - 0.0234 pF
+     - 0.0234 pF
+     - X3 at the grid's heaviest load
+   * - 31 fF
+     - 5 fF
+     - 5 fF
+     - X3 on a c53_1 sum input and 20 fF of wire, X2 on a light net
+   * - 1 fF
+     - 0.3 pF
+     - 1 fF
+     - X2 heavy and X3 light
+
+The slowest state of each arc and edge is compared with the Liberty table
+read at X2's load, by interpolation between index points as a timer reads
+it, against 5 % or 2 ps. The step fails where a cell lies outside the bar
+and ``signoff/pending`` has no row ``loads:CELL``, and where a cell lies
+within it and the row is still there. It takes 72 runs a corner, 34 and 39 s
+on one core.
+
+On the Liberty and netlists of this library (run of 2026-12-22), all 48
+rows of c43_1 and all 60 of c53_1 lie within the bar at both corners. The
+largest is 0.19 of the bar for c43_1 (I2 falling under I0, I1 and I3 high,
+X2 rising, X3 at 31 fF: 331.9 ps simulated against 335.0 ps in the table
+at slow) and 0.29 for c53_1 (I1 rising under I2, I3 and I4 high, X2
+falling, X2 at 0.3 pF: 1039.3 ps against 1024.1 ps at typ). The bench's
+figure at c43_1's I0 under the other inputs high is repeated by a second
+simulation in *Study*.
 
 Verilog delays
 --------------
@@ -430,8 +495,11 @@ CORNER`` runs batch ngspice decks of their own (the model section read by
 step of 1 ps for the delays) for xor2_1 at the middle point with B low, and
 for c43_1's I0 to X3 with the other inputs high at 0.0966 ns and 0.18 pF, an
 inner point of the grid, where X3 rises and falls in more than twice the time
-in one sense than in the other. The figures below are from its runs on
-2026-12-21 on the new Liberty.
+in one sense than in the other. It also times c43_1's I0 to X2 under the same
+state with X3 at 31 fF and X2 and X1 at 5 fF, a point of
+``benches/output_loads.py`` (see *Unequal output loads*), beside the table
+read at X2's load and beside that bench's own figure. The figures below are
+from its runs on 2026-12-22 on the Liberty of the 48-transistor c43_1.
 
 .. list-table::
    :header-rows: 1
@@ -454,21 +522,29 @@ in one sense than in the other. The figures below are from its runs on
      - 3.822 / 3.094
      - 1.002 / 1.002
    * - c43_1 I0 to X3 rise delay (ps)
-     - 1229.74 / 1926.76
-     - 1229.78 / 1926.94
-     - 1.0000 / 0.9999
+     - 1224.47 / 1917.54
+     - 1224.62 / 1917.77
+     - 0.9999 / 0.9999
    * - c43_1 I0 to X3 fall delay (ps)
-     - 564.67 / 899.71
-     - 564.75 / 899.90
+     - 566.25 / 900.34
+     - 566.29 / 900.51
      - 0.9999 / 0.9998
    * - c43_1 X3 rise slew (ps)
-     - 1500.31 / 2326.84
-     - 1500.11 / 2326.63
-     - 1.0001 / 1.0001
+     - 1473.27 / 2286.20
+     - 1473.23 / 2286.12
+     - 1.0000 / 1.0000
    * - c43_1 X3 fall slew (ps)
-     - 562.09 / 932.14
-     - 561.97 / 931.97
-     - 1.0002 / 1.0002
+     - 551.45 / 914.43
+     - 551.23 / 914.14
+     - 1.0004 / 1.0003
+   * - c43_1 I0 to X2 rise delay, X3 at 31 fF, X2 at 5 fF (ps)
+     - 228.35 / 339.21
+     - 226.54 / 336.31 (output_loads: 226.6 / 336.1)
+     - 1.0080 / 1.0086
+   * - c43_1 I0 to X2 fall delay, X3 at 31 fF, X2 at 5 fF (ps)
+     - 241.46 / 373.08
+     - 242.33 / 373.90 (output_loads: 242.2 / 373.6)
+     - 0.9964 / 0.9978
 
 As a hand check of the capacitance, the four gates on A (0.55 and 0.74 um
 NMOS, 0.84 and 1.12 um PMOS, 0.13 um long) hold 0.42 um² of gate, about

@@ -274,7 +274,7 @@ within 5 ps, exactly the cap of 24. Chosen again from the delays listed to
 0.1 ps, its side takes 54, so at least four more of its transitions lie
 within 0.1 ps of the 5 ps. Its slow corner was not run, so whether it stays
 within 64 there is open. If it does not, the cap moves the problem to c73_1.
-c73_1 counts 568,320 by itself, over the limit with no other cell, so the
+c73_1 counts 574,464 by itself, over the limit with no other cell, so the
 whole library still does not fit and
 ``test_whole_library_within_the_work_limit`` stays a listed miss.
 
@@ -286,7 +286,7 @@ The drawn cells took 417 ngspice seconds at typ for their 222,160 units, and
 below, so a unit costs 1.88 ms and 900 seconds buy 480,000 units. c53_1 and
 c73_1 are counted from their schematic stand-ins in
 ``tests/cases/counter_standins.py`` and from the kit's netlists of their
-compositions, and fa_2 as fa_1. The drawn c53_1 has 60 transistors against
+compositions, and fa_2 as fa_1. The drawn c53_1 has 64 transistors against
 its stand-in's 88.
 
 .. list-table::
@@ -314,15 +314,15 @@ its stand-in's 88.
      - 50,032
      - 94
    * - c43_1
-     - 84 / 102
+     - 88 / 102
      - 704
-     - 130,944
-     - 246
+     - 133,760
+     - 251
    * - the four drawn cells
      -
      -
-     - 222,160
-     - 417
+     - 224,976
+     - 423
    * - c53_1, stand-in
      - 132 / 122
      - 800
@@ -331,35 +331,35 @@ its stand-in's 88.
    * - the four drawn cells and c53_1's stand-in
      -
      -
-     - 425,360
-     - 798
+     - 428,176
+     - 805
    * - c53_1, drawn
-     - 104 / 122
+     - 108 / 122
      - 800
-     - 180,800
-     - 339
+     - 184,000
+     - 346
    * - fa_2
      - 56 / 62
      - 424
      - 50,032
      - 94
    * - c73_1, stand-in
-     - 178 / 192
+     - 182 / 192
      - 1,536
-     - 568,320
-     - 1,067
+     - 574,464
+     - 1,080
    * - the whole library
      -
      -
-     - 1,043,712
-     - 1,959
+     - 1,052,672
+     - 1,979
 
 The counts come from the bench's own ``transitions_counted`` and
 ``side_transistors``, as ``tests/test_versus_kit.py`` checks them. The row of
-the drawn c53_1 takes its 60 transistors with the same buffers and loads. With
-it the five cells count 402,960, and with c53_1's stand-in and fa_2 the
-library without c73_1 counts 475,392. No run printed these three. The count
-is still an upper bound. It allows the four drawn cells 208
+the drawn c53_1 takes its 64 transistors with the same buffers and loads. With
+it the five cells count 408,976, as signoff's versus_kit run of 2026-12-22
+printed, and with c53_1's stand-in and fa_2 the library without c73_1 counts
+478,208, which no run printed. The count is still an upper bound. It allows the four drawn cells 208
 transitions timed finely in 1,248 states, where they timed 58 to 62 in 155 to
 158.
 
@@ -502,8 +502,9 @@ to 75 s for each corner.
 c43_1 is compared with its kit composition of ten cells (sg13g2_inv_1,
 and2_1, xor2_1, a21oi_1, xnor2_1, nor3_1, o21ai_1 and nor2b_1, all in the
 bench's cell list). The figures below come from signoff's ``spec`` check on
-2026-12-21 at commit 657dea9, with c43_1 as drawn in 46 sites and extracted
-by ``signoff extract``.
+2026-12-22 on the working tree of the change that gave X2 a copy of X3, with
+c43_1 drawn in 46 sites (48 transistors) and extracted by ``signoff
+extract``.
 
 .. list-table::
    :header-rows: 1
@@ -515,43 +516,42 @@ by ``signoff extract``.
      - limit
      - result
    * - delay ratio
-     - 0.728
-     - 0.734
+     - 0.701
+     - 0.704
      - 1.0
      - met
    * - energy ratio
-     - 0.820
-     - 0.825
+     - 0.840
+     - 0.844
      - 1.0
      - met
    * - leakage ratio
-     - 0.719
-     - 0.669
+     - 0.781
+     - 0.734
      - stretch
      - met
    * - delay ratio against the goal
-     - 0.728
-     - 0.734
+     - 0.701
+     - 0.704
      - 0.8 (stretch)
      - met
 
 The worst arc of c43_1 is I1 falling with I0 and I2 high and I3 low, to X1
-falling (449.7 ps at typ, 708.9 ps at slow). That of the composition is I0
+falling (433.2 ps at typ, 679.9 ps at slow). That of the composition is I0
 rising with the other inputs high, to X2 falling (617.8 ps and 966.4 ps).
-The mean energy over the 256
-vectors is 61.77 fJ against 75.33 fJ at typ and 49.23 fJ against 59.68 fJ at
-slow, and the mean leakage 818.7 pW against 1139.2 pW at typ. Both sides
-were timed at 2 ps over all 104 side states of their arcs. Before the layout existed the
-bench ran once on a schematic netlist of the first 54-transistor circuit
-(no wiring capacitance) and gave 0.651 and 0.641 in delay, 0.815 and 0.816
-in energy.
+The mean energy over the 256 vectors is 63.29 fJ against 75.33 fJ at typ and
+50.34 fJ against 59.68 fJ at slow, and the mean leakage 889.5 pW against
+1139.2 pW at typ. The bench timed 14 and 12 transitions of c43_1 finely, and
+10 of the composition at each corner. Before the layout existed the bench
+ran once on a schematic netlist of the first 54-transistor circuit (no
+wiring capacitance) and gave 0.651 and 0.641 in delay, 0.815 and 0.816 in
+energy.
 
 c53_1 is compared with its kit composition of twelve cells (sg13g2_inv_1,
 and2_1, two xor2_1, two a21oi_1, two xnor2_1, two nor2_1, nand2_1 and
-nand2b_1, all in the bench's cell list). The figures below come from
-signoff's ``spec`` check on 2026-12-21 in a clone of commit 5aec5b6 with
-c53_1 as drawn in 56 sites (:doc:`cells`) and extracted by ``signoff
-extract``.
+nand2b_1, all in the bench's cell list). The figures below come from the
+same ``spec`` check, with c53_1 drawn in 57 sites (64 transistors,
+:doc:`cells`).
 
 .. list-table::
    :header-rows: 1
@@ -563,36 +563,35 @@ extract``.
      - limit
      - result
    * - delay ratio
-     - 1.128
-     - 1.140
+     - 0.970
+     - 0.986
      - 1.0
-     - not met
+     - met
    * - energy ratio
-     - 0.795
-     - 0.810
+     - 0.841
+     - 0.854
      - 1.0
      - met
    * - leakage ratio
-     - 0.679
-     - 0.649
+     - 0.721
+     - 0.696
      - stretch
      - met
    * - delay ratio against the goal
-     - 1.128
-     - 1.140
+     - 0.970
+     - 0.986
      - 0.8 (stretch)
      - not met
 
-The worst arc of c53_1 is I2 rising with I1, I3 and I4 high to X2 falling at
-typ (667.5 ps) and I3 rising with I0, I2 and I4 high to X2 falling at slow
-(1058.4 ps). That of the composition is I0 falling with I1, I2 and I3 high to
-X2 rising at both corners (591.8 ps and 928.3 ps). The mean energy over the
-256 vectors is 84.56 fJ against 106.41 fJ at typ and 67.34 fJ against
-83.10 fJ at slow, and the mean leakage 985.4 pW against 1452.4 pW at typ.
-The bench timed 16 and 14 transitions of c53_1 finely, and 12 and 10 of the
-composition. The delay row stands in ``signoff/pending``, and :doc:`cells`
-gives the path and a faster circuit that characterisation's cap on kept
-states refused (0.950 and 0.954).
+The worst arc of c53_1 is I3 falling with I1 high and I0, I2 and I4 low, to X2
+falling at typ (574.1 ps), and I3 rising with I0, I2 and I4 high and I1 low,
+to X2 falling at slow (915.3 ps). That of the composition is I0 falling with
+I1, I2 and I3 high to X2 rising at both corners (591.8 ps and 928.3 ps). The
+mean energy over the 256 vectors is 89.46 fJ against 106.41 fJ at typ and
+70.98 fJ against 83.10 fJ at slow, and the mean leakage 1047.3 pW against
+1452.4 pW at typ. The bench timed 18 and 14 transitions of c53_1 finely, and
+12 and 10 of the composition. The work of the five drawn cells was 408,976
+transitions times transistors a corner, against the limit of 480,000.
 
 Before and after the search
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -550,8 +550,8 @@ R2 is the comparison bench's, built with the build throughput issue.
        transitions times transistors a corner against ``WORK_PER_CORNER``.
        The ratios of the four drawn cells moved by less than 0.2 % at both
        corners (:doc:`comparison`). The drawn cells with c53_1's stand-in
-       count 425,360, within the limit of 480,000. The whole library counts
-       1,043,712, 568,320 of it for c73_1, and stays open.
+       count 428,176, within the limit of 480,000. The whole library counts
+       1,052,672, 574,464 of it for c73_1, and stays open.
      - tests/test_versus_kit.py (the choice with unequal delays in both
        orders, a transition just outside the error, a side just past its 64
        transitions, work just past the limit, the whole library as a listed
@@ -607,3 +607,23 @@ R2 is the comparison bench's, built with the build throughput issue.
        in use.
      - :doc:`budget` (Characterisation throughput) and
        ``tests/test_standins.py``.
+
+Output loads
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 11 29 22
+
+   * - no.
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - L1
+     - c43_1's and c53_1's X2 read the X3 pin, so X2's tables were up to 42 %
+       fast when X3 carried more load.
+     - wrong result
+     - X2 reads a NOR2 copy of X3, and ``Circuit.check`` refuses an output on
+       a gate.
+     - ``make loads`` (``benches/output_loads.py``)

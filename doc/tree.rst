@@ -97,7 +97,8 @@ Study
 -----
 
 The figures below are from ``python -m treslice.tree --width N --counters
-SET`` on the committed LEF and typical Liberty of this version. Counter area
+SET`` on the committed LEF and typical Liberty, run on 2026-12-22 with the
+48-transistor c43_1 and the 64-transistor c53_1. Counter area
 is the placement area of the tree's counters from their LEF and leaves out
 the ripple adder, and the kit compositions column adds the composition areas
 of the same counters. The longest path is counted in counters.
@@ -121,7 +122,7 @@ of the same counters. The longest path is counted in counters.
      - 42 (35 fa, 7 ha)
      - 1676.5
      - 1943.2
-     - 3400.1
+     - 3398.8
    * - 8 x 8
      - compressor with c43, fa and ha (the block's set)
      - 4
@@ -129,7 +130,7 @@ of the same counters. The longest path is counted in counters.
      - 42 (3 c43, 31 fa, 8 ha)
      - 1774.5
      - 2046.6
-     - 3637.5
+     - 3636.6
    * - 8 x 8
      - compressor, every counter
      - 3
@@ -143,9 +144,9 @@ of the same counters. The longest path is counted in counters.
      - 3
      - 3
      - 31 (8 c53, 5 c43, 13 fa, 5 ha)
-     - 1905.1
+     - 1919.6
      - 2222.6
-     - 3442.8
+     - 3440.8
    * - 16 x 16
      - conventional
      - 6
@@ -153,7 +154,7 @@ of the same counters. The longest path is counted in counters.
      - 210 (195 fa, 15 ha)
      - 8818.0
      - 10260.4
-     - 6943.3
+     - 6941.0
    * - 16 x 16
      - compressor with c43, fa and ha
      - 6
@@ -161,7 +162,7 @@ of the same counters. The longest path is counted in counters.
      - 204 (23 c43, 171 fa, 10 ha)
      - 9583.7
      - 11093.2
-     - 7183.3
+     - 7178.8
    * - 16 x 16
      - compressor, every counter
      - 4
@@ -175,9 +176,9 @@ of the same counters. The longest path is counted in counters.
      - 5
      - 5
      - 149 (58 c53, 8 c43, 70 fa, 13 ha)
-     - 9892.1
+     - 9997.3
      - 11668.4
-     - 7082.9
+     - 7080.9
 
 The reference reports 5 stages for its compressor multiplier and 7 for its
 conventional one at 16 x 16. Its compressor tree also uses a 6-3 counter,
@@ -190,11 +191,10 @@ required.
 What is not estimated, and why: c73_1 is not drawn, so it has neither LEF nor
 Liberty, and the compressor plans with every counter use it. Their placement
 area and critical path stay open (pending row ``tree:counter_estimates``). The
-plans without c73 are estimated from c53_1's LEF and Liberty (``python -m
-treslice.tree`` at commit d112147): at 8 x 8 their critical path is 43 ps
-longer than the conventional plan's in one stage fewer, and at 16 x 16 it is
-140 ps shorter, because c53_1's input-to-X2 delay (about 0.5 ns) is close to
-that of two full adders. With c43, fa and ha the compressor
+plans without c73 are estimated from c53_1's LEF and Liberty: at 8 x 8 their
+critical path is 42 ps longer than the conventional plan's in one stage
+fewer, and at 16 x 16 it is 140 ps longer in one stage fewer, because c53_1's
+input-to-X2 delay (about 0.5 ns) is close to that of two full adders. With c43, fa and ha the compressor
 plan takes as many stages as Dadda's for 8 x 8 and 16 x 16, and its counters
 cover more placement area and give a longer critical path than the
 conventional plan's, because c43_1 (83.46 um²) is larger than the full and

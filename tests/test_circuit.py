@@ -64,6 +64,15 @@ def test_nmos_on_vdd():
         cell.check()
 
 
+def test_output_on_a_gate():
+    # a buffer whose second stage reads the output of its first, which is also a port
+    cell = Circuit("buf_1", inputs=["A"], outputs=["Y", "Z"], devices=[
+        Device("MN1", "nmos", "Y", "A", "VSS", 740), Device("MP1", "pmos", "Y", "A", "VDD", 1120),
+        Device("MN2", "nmos", "Z", "Y", "VSS", 740), Device("MP2", "pmos", "Z", "Y", "VDD", 1120)])
+    with pytest.raises(CircuitError, match=r"cell buf_1: output Y drives the gate of MN2"):
+        cell.check()
+
+
 def test_unknown_kind():
     with pytest.raises(CircuitError, match=r"device MN1: kind 'nfet'"):
         Device("MN1", "nfet", "Y", "A", "VSS", 740)

@@ -39,7 +39,7 @@ def test_ports_and_check(standin):
 
 def test_transistor_counts():
     assert len(counter_standins.c53()[0].devices) == 88
-    assert len(counter_standins.c73()[0].devices) == 126
+    assert len(counter_standins.c73()[0].devices) == 130
 
 
 @pytest.mark.parametrize("name, parts", [

@@ -328,7 +328,7 @@ def test_transistors_of_each_side():
     # the cell or composition, a buffer of four on each input, four inverters of two on each output
     assert bench.side_transistors("xor2_1", "ours", devices, compositions) == 10 + 2 * 4 + 4 * 2
     assert bench.side_transistors("xor2_1", "kit", devices, compositions) == 10 + 2 * 4 + 4 * 2
-    assert bench.side_transistors("c43_1", "ours", devices, compositions) == 44 + 4 * 4 + 3 * 4 * 2
+    assert bench.side_transistors("c43_1", "ours", devices, compositions) == 48 + 4 * 4 + 3 * 4 * 2
     assert bench.side_transistors("c43_1", "kit", devices, compositions) == 62 + 4 * 4 + 3 * 4 * 2
 
 
@@ -408,23 +408,23 @@ def library_sides(cells):
 
 def test_drawn_cells_within_the_work_limit():
     cells = ["xor2_1", "ha_1", "fa_1", "c43_1"]
-    assert bench.check_work(bench.work(cells, library_sides(cells))) == 222_160
+    assert bench.check_work(bench.work(cells, library_sides(cells))) == 224_976
 
 
 def test_drawn_cells_and_c53_within_the_work_limit():
     cells = ["xor2_1", "ha_1", "fa_1", "c43_1", "c53_1"]
     counts = bench.work(cells, library_sides(cells))
     assert counts["c53_1"] == (160 + 6 * 64 + 256) * (132 + 122)
-    assert bench.check_work(counts) == 425_360
+    assert bench.check_work(counts) == 428_176
 
 
 @pytest.mark.xfail(strict=True, raises=bench.BenchError,
-                   reason="c73_1 takes the library's work to 1,043,712 against the 480,000 that the bench's share of "
+                   reason="c73_1 takes the library's work to 1,052,672 against the 480,000 that the bench's share of "
                           "CI allows (Comparison with the kit, Work and slots)")
 def test_whole_library_within_the_work_limit():
     cells = ["xor2_1", "ha_1", "fa_1", "fa_2", "c43_1", "c53_1", "c73_1"]
     sides = library_sides(cells)
-    assert (sides["c53_1", "ours"], sides["c73_1", "ours"]) == (88 + 20 + 24, 126 + 28 + 24)
+    assert (sides["c53_1", "ours"], sides["c73_1", "ours"]) == (88 + 20 + 24, 130 + 28 + 24)
     bench.check_work(bench.work(cells, sides))
 
 

@@ -72,6 +72,12 @@ class Circuit:
             for net in (device.drain, device.source):
                 if device.kind == "nmos" and net == "VDD" or device.kind == "pmos" and net == "VSS":
                     raise CircuitError(f"cell {self.name}: {device.name} ties a {device.kind} to {net}")
+        # a gate on an output would make one output's delay depend on another output's load, which the
+        # Liberty tables, taken at one load for every output, do not hold
+        for device in self.devices:
+            if device.gate in self.outputs:
+                raise CircuitError(f"cell {self.name}: output {device.gate} drives the gate of {device.name}; "
+                                   "an output pin may drive no gate inside the cell")
         return self
 
     def levels(self, inputs):

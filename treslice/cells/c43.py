@@ -45,17 +45,22 @@ def devices():
     found += [Device("MN16", "nmos", "tb", "nor", "VSS", 740), Device("MP16", "pmos", "tb", "nor", "VDD", 1120)]
 
     # weight 2: the carries c1, c2 and t are never all three high, and t never with either carry,
-    # so X3 = c1 & c2 and X2 = (c1 | c2 | t) & !X3 = !(X3 | c1b & c2b & tb)
+    # so X3 = c1 & c2 and X2 = (c1 | c2 | t) & !X3 = !(X3 | c1b & c2b & tb). X2 reads a copy of X3 from a
+    # nor2 of its own, so that its delay does not depend on the load on X3
     found += [
         Device("MN17", "nmos", "X3", "c1b", "VSS", 740),
         Device("MN18", "nmos", "X3", "c2b", "VSS", 740),
         Device("MP17", "pmos", "x3p", "c1b", "VDD", 1120),
         Device("MP18", "pmos", "X3", "c2b", "x3p", 1120),
-        Device("MN19", "nmos", "X2", "X3", "VSS", 740),
+        Device("MN23", "nmos", "x3i", "c1b", "VSS", 740),
+        Device("MN24", "nmos", "x3i", "c2b", "VSS", 740),
+        Device("MP23", "pmos", "x3ip", "c1b", "VDD", 1120),
+        Device("MP24", "pmos", "x3i", "c2b", "x3ip", 1120),
+        Device("MN19", "nmos", "X2", "x3i", "VSS", 740),
         Device("MN20", "nmos", "X2", "c1b", "x2n1", 740),
         Device("MN21", "nmos", "x2n1", "c2b", "x2n2", 740),
         Device("MN22", "nmos", "x2n2", "tb", "VSS", 740),
-        Device("MP19", "pmos", "X2", "X3", "x2p", 1120),
+        Device("MP19", "pmos", "X2", "x3i", "x2p", 1120),
         Device("MP20", "pmos", "x2p", "c1b", "VDD", 1120),
         Device("MP21", "pmos", "x2p", "c2b", "VDD", 1120),
         Device("MP22", "pmos", "x2p", "tb", "VDD", 1120),
@@ -76,6 +81,7 @@ def stages(cell):
     return [
         Fixed(columns(cell, (1, 2, 5, 4, 3))),
         columns(cell, (17, 18)),
+        columns(cell, (23, 24)),
         columns(cell, (19, 20, 21, 22)),
         columns(cell, (16,)),
         Fixed(columns(cell, (15, 14, 13, 11, 12))),
@@ -89,11 +95,12 @@ PLACEMENT = {
     "stages": (
         ("MN1", "MN2", "MN5", "MN4", "MN3"),
         ("MN18", "MN17"),
-        ("MN19", "MN20", "MN21", "MN22"),
+        ("MN23", "MN24"),
+        ("MN20", "MN21", "MN22", "MN19"),
         ("MN16",),
         ("MN15", "MN14", "MN13", "MN11", "MN12"),
         ("MN6", "MN7", "MN8", "MN9", "MN10"),
     ),
-    "tracks": {"X3": 5280, "X2": 9120, "X1": 12960},
-    "rank": (0, 46, -1, 157, 1528),
+    "tracks": {"X3": 5760, "X2": 9600, "X1": 13440},
+    "rank": (0, 46, 0, 170, 1500),
 }

@@ -1,6 +1,7 @@
 from ..circuit import Circuit, Device
 from ..placer import Fixed
 from . import c43, fa, xor2
+from .c43 import NAND_NMOS, NAND_PMOS
 
 NAME = "c53_1"
 # & and | stay inside parentheses next to ^, because Liberty binds ^ before & where Python and Verilog bind it after
@@ -10,8 +11,8 @@ FUNCTIONS = {
     "X3": "((I2 & I3) | (I4 & (I2 | I3))) & ((I0 & I1) | ((I0 ^ I1) & (I2 ^ I3 ^ I4)))",
 }
 
-# the search starts here: of 24 placements and pin choices tried at each width, none routed in 50, 52 or 54 sites
-SITES = 56
+# the search starts here: none of the 24 placements and pin choices tried in 56 sites routed
+SITES = 57
 STAGE_GAP = 480
 
 
@@ -25,7 +26,9 @@ def devices():
     found += xor2.devices("X1", first=18, inputs=("s2b", "s1b"))
 
     # weight 2: t needs s1, which excludes the half adder's carry c1, so c1 and t are never both high and
-    # u = c1 | t is their sum; then X3 = u & c2 and X2 = u ^ c2 = !(X3 | !u & !c2), with ub = !u
+    # u = c1 | t is their sum; then X3 = u & c2 and X2 = u ^ c2 = !(X3 | !u & !c2), with ub = !u. X2 reads
+    # a copy of X3 from a nor2 of its own, so that its delay does not depend on the load on X3; the copy
+    # drives two gates only and takes the half adder's nand2 widths
     found += [
         Device("MN23", "nmos", "c1", "c1b", "VSS", 740),
         Device("MP23", "pmos", "c1", "c1b", "VDD", 1120),
@@ -37,10 +40,14 @@ def devices():
         Device("MN27", "nmos", "X3", "c2b", "VSS", 740),
         Device("MP26", "pmos", "px3", "ub", "VDD", 1120),
         Device("MP27", "pmos", "X3", "c2b", "px3", 1120),
-        Device("MN28", "nmos", "X2", "X3", "VSS", 740),
+        Device("MN31", "nmos", "x3i", "ub", "VSS", NAND_NMOS),
+        Device("MN32", "nmos", "x3i", "c2b", "VSS", NAND_NMOS),
+        Device("MP31", "pmos", "px3i", "ub", "VDD", NAND_PMOS),
+        Device("MP32", "pmos", "x3i", "c2b", "px3i", NAND_PMOS),
+        Device("MN28", "nmos", "X2", "x3i", "VSS", 740),
         Device("MN29", "nmos", "X2", "ub", "nx2", 740),
         Device("MN30", "nmos", "nx2", "c2b", "VSS", 740),
-        Device("MP28", "pmos", "X2", "X3", "px2", 1120),
+        Device("MP28", "pmos", "X2", "x3i", "px2", 1120),
         Device("MP29", "pmos", "px2", "ub", "VDD", 1120),
         Device("MP30", "pmos", "px2", "c2b", "VDD", 1120),
     ]
@@ -59,6 +66,7 @@ def stages(cell):
         Fixed(c43.columns(cell, (10, 9, 8, 6, 7))),
         Fixed(c43.columns(cell, (11, 12, 13, 15, 16, 17, 14))),
         c43.columns(cell, (26, 27, 28, 29, 30)),
+        c43.columns(cell, (31, 32)),
         c43.columns(cell, (24, 25)),
         Fixed(c43.columns(cell, (22, 21, 20, 18, 19))),
         c43.columns(cell, (23,)),
@@ -68,16 +76,17 @@ def stages(cell):
 
 # chosen by `python -m treslice.build --search c53_1`; search again after any change to the circuit or its stages
 PLACEMENT = {
-    "sites": 56,
+    "sites": 57,
     "stages": (
         ("MN10", "MN9", "MN8", "MN6", "MN7"),
         ("MN11", "MN12", "MN13", "MN15", "MN16", "MN17", "MN14"),
-        ("MN26", "MN27", "MN30", "MN29", "MN28"),
+        ("MN27", "MN26", "MN30", "MN29", "MN28"),
+        ("MN31", "MN32"),
         ("MN24", "MN25"),
         ("MN22", "MN21", "MN20", "MN18", "MN19"),
         ("MN23",),
         ("MN1", "MN2", "MN3", "MN4", "MN5"),
     ),
     "tracks": {"X3": 9600, "X2": 13440, "X1": 17280},
-    "rank": (0, 56, 0, 212, 150),
+    "rank": (0, 57, 0, 229, 2055),
 }
