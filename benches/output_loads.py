@@ -29,7 +29,7 @@ LOADS = (
     {"X3": 0.031, "X2": 0.005, "X1": 0.005},
     {"X3": 0.001, "X2": 0.3, "X1": 0.001},
 )
-# the Liberty rule of the brief
+# the bar of signoff's arcs check
 SHARE = 0.05
 FLOOR = 2e-12
 

@@ -144,9 +144,10 @@ yet (design review B1), so the block's drc and lvs gate CI.
 Results
 -------
 
-The figures come from ``make -o lib -o views netlist block`` at commit
-d112147 with the views and Liberty of c53_1 on 2026-12-21
-(``build/block/report.txt``, committed as ``block/mult8/report.txt``).
+The figures come from ``make -o lib -o views -o extract -o netlist block``
+at commit 0549d91 on 2026-12-22, with the views and Liberty of the c43_1 and
+c53_1 whose X2 reads a copy of X3 (``build/block/report.txt``, committed as
+``block/mult8/report.txt``).
 
 .. list-table::
    :header-rows: 1
@@ -183,7 +184,7 @@ d112147 with the views and Liberty of c53_1 on 2026-12-21
    * - fill_1
      -
      -
-     - 1543
+     - 1535
    * - sg13g2_and2_1
      - 64
      - 64
@@ -197,12 +198,12 @@ d112147 with the views and Liberty of c53_1 on 2026-12-21
      - 3
      - 3
 
-The 132 cells of the netlist cover 3422.0 um² of the 6401.2 um² core
-(53.5 %), and the flow reports 56.3 % with the taps. The detailed router
-ended its passes with 13, 2 and 0 violations and laid 4714 um of wire with
-705 vias. The gate-level run gave 65,536 products with none wrong, and the
-copy with one partial product tied low gave 16,384 wrong. The worst tie
-distance was 7.28 um for an NMOS and 7.35 um for a PMOS, both in c43_1
+The 132 cells of the netlist cover 3436.5 um² of the 6401.2 um² core
+(53.7 %), and the flow reports 56.5 % with the taps. The detailed router
+ended its passes with 14, 4, 1 and 0 violations and laid 4624 um of wire
+with 766 vias. The gate-level run gave 65,536 products with none wrong, and
+the copy with one partial product tied low gave 16,384 wrong. The worst tie
+distance was 7.28 um for an NMOS and 7.35 um for a PMOS, both in fa_1
 instances. The block with c43, fa and ha (commit 657dea9) had 143 cells on
 3291.3 um², 3970 um of wire and 711 vias, and routed with 20, 6, 8 and 0
 violations. The block with fa and ha alone (commit f9422d9) had 142 cells on
@@ -222,24 +223,24 @@ review P1). With the pin in the band that finding is gone.
      - typ_1p20V_25C
      - slow_1p08V_125C
    * - worst slack (ns)
-     - 2.053
-     - 0.289
+     - 2.073
+     - 0.324
    * - critical path (ns)
-     - 2.947
-     - 4.711
+     - 2.927
+     - 4.676
 
-The critical path at typ runs from ``b[3]`` through its sg13g2_buf_4, the
-partial product ``u_pp_1_3``, the c43_1 ``u_s2_w4_c0`` (0.366 ns) and the
+The critical path at typ runs from ``a[3]`` through its sg13g2_buf_4, the
+partial product ``u_pp_3_1``, the c43_1 ``u_s2_w4_c0`` (0.348 ns) and the
 full adder ``u_s3_w4_c0`` of the tree's last two stages, then the final
 adder's carry chain from ``u_add_4`` to ``u_add_14`` into the xor2_1
 ``u_add_15`` and ``p[15]``, 16 cells in all. The cell delays that
-``report_checks`` lists add up to 2.910 ns of the 2.947 ns arrival, and the
+``report_checks`` lists add up to 2.888 ns of the 2.927 ns arrival, and the
 rest is wire and input delay. The block with c43, fa and ha gave 3.073 ns at
 typ and 4.926 ns at slow, and the block with fa and ha alone 2.892 and
 4.613 ns. The block with c53 has one stage fewer, but its critical path
 still starts low in the tree and runs along 12 cells of the carry chain, so
 the tree's own delay (below) tells more about the counters. Power at typ with
-every input at activity 0.5 is 1748.5 uW, against 1822.4 uW with c43, fa and
+every input at activity 0.5 is 1781.4 uW, against 1822.4 uW with c43, fa and
 ha and 1717.3 uW with fa and ha alone.
 
 .. list-table::
@@ -249,19 +250,19 @@ ha and 1717.3 uW with fa and ha alone.
    * - flow stage
      - elapsed (s)
    * - synthesis (the netlist copied)
-     - 0.9
+     - 0.8
    * - floorplan, taps and power grid
-     - 1.8
+     - 1.3
    * - placement
-     - 3.0
+     - 1.9
    * - clock tree (nothing to build)
-     - 4.8
+     - 2.5
    * - routing
-     - 26.9
+     - 27.5
    * - finish
-     - 5.8
+     - 3.9
    * - whole run of the flow, with its start-up
-     - 81
+     - 68
 
 Comparison with the kit-only block
 ----------------------------------
@@ -282,32 +283,32 @@ SDC. Its figures come from ``make kit-block`` at commit ce029e7 and
      - 132
      - 524
    * - cell area (um²)
-     - 3422.0
+     - 3436.5
      - 5170.2
    * - utilisation of the same core
-     - 53.5 %
+     - 53.7 %
      - 80.8 %
    * - detailed route violations per pass
-     - 13, 2, 0
+     - 14, 4, 1, 0
      - 291, 106, 104, 0
    * - wire length, vias
-     - 4714 um, 705
+     - 4624 um, 766
      - 8658 um, 3148
    * - critical path at typ (ns)
-     - 2.947
+     - 2.927
      - 2.896
    * - critical path at slow (ns)
-     - 4.711
+     - 4.676
      - 4.562
    * - total power at typ, input activity 0.5 (uW)
-     - 1748.5
+     - 1781.4
      - 2327.5
    * - whole flow (s)
-     - 81
+     - 68
      - 489
 
-The library's block takes 66 % of the kit-only block's cell area and 75 % of
-its power, and is 1.8 % slower at typ and 3.3 % slower at slow. With c43, fa
+The library's block takes 66 % of the kit-only block's cell area and 77 % of
+its power, and is 1.0 % slower at typ and 2.5 % slower at slow. With c43, fa
 and ha it was 6.1 % and 8.0 % slower, and with fa and ha alone it was as fast
 as the kit-only block at typ (2.892 against 2.896 ns). The power figures come from OpenSTA's propagated activity, which
 counts every glitch as a full transition (see :doc:`kit_block`), so they rank
@@ -358,11 +359,11 @@ is that of ``block/mult8_kit/report.txt`` (``make kit-block`` at ce029e7,
      - tree arrival slow (ns)
      - latest adder input
    * - c53, c43, fa, ha
-     - 2.9470
-     - 4.7107
-     - 1.5773
-     - 2.5500
-     - ``u_add_10/B``, falling
+     - 2.9267
+     - 4.6757
+     - 1.5336
+     - 2.4681
+     - ``u_add_9/B``, rising
    * - c43, fa, ha
      - 3.0763
      - 4.9294
@@ -383,14 +384,14 @@ is that of ``block/mult8_kit/report.txt`` (``make kit-block`` at ce029e7,
      -
 
 With c53 the tree takes 3 stages instead of 4 and still delivers its last bit
-0.2907 ns later than with fa and ha alone at typ and 0.4803 ns later at slow.
-Its latest path runs from ``a[4]`` through ``u_buf_a_4``, ``u_pp_4_4``, the
-c53_1 ``u_s1_w8_c0`` (0.5641 ns from I3 to X2), the c53_1 ``u_s2_w9_c0``
-(0.4750 ns from I1 to X2) and the full adder ``u_s3_w10_c0``. Each c53_1 is
-slower than two full adders of the fa and ha block's path (0.2545 ns and
-about 0.27 ns each), because its X2 passes five gates from I3 (the full
-adder's sum, the xor2's NOR2, the NOR2 of ub, X3 and the AOI21 of X2) and the
-mirror adder's three-transistor stacks drive the first of them. With c43 the
+0.2470 ns later than with fa and ha alone at typ and 0.3984 ns later at slow.
+Its latest path runs from ``a[3]`` through ``u_buf_a_3``, ``u_pp_3_5``, the
+c53_1 ``u_s1_w8_c0`` (0.4720 ns from I2 to X1), the c53_1 ``u_s2_w8_c0``
+(0.5146 ns from I2 to X2) and the full adder ``u_s3_w9_c0``. Each c53_1 takes
+about as long as the two full adders of the fa and ha block's path (0.2545 ns
+and about 0.27 ns each), because I2 first passes the mirror adder's sum,
+whose three-transistor stacks are slow, and then the xor2 to X1, or the
+xor2's NOR2, the NOR2 of ub, the NOR2 of x3i and the AOI21 of X2. With c43 the
 tree delivers its last bit 0.1397 ns later than with fa and ha at typ and
 0.2265 ns later at slow, and the critical path is 0.2037 ns and 0.3389 ns
 longer. The latest path of the block with c43 runs from ``b[7]`` through
@@ -401,10 +402,11 @@ taking 0.2545 ns. The critical paths of this run with c43 are 3 to 4 ps
 longer than those of the Results section, from a route that ended its passes
 with 22, 5, 8 and 0 violations.
 
-The same lookup on the typ tree path of the block with c53 gave 1.5929 ns
-against the reported 1.5773 ns (+0.99 %), each cell within 2.3 % (c53_1's I3
-to X2 at 0.5771 ns against 0.5641 ns). The two c53_1 on that path drive
-0.0115 and 0.0121 pF. The typ tree figure of the block with
+The same lookup on the typ tree path of the block with c53 (the run of the
+Results section) gave 1.5356 ns against the reported 1.5336 ns (+0.13 %),
+each cell within 1.0 % (the kit's sg13g2_buf_4 at 0.1200 ns against
+0.1188 ns), and the other output edge of c53_1's I2 to X2 reads 0.4791 ns
+against 0.5146 ns. The two c53_1 on that path drive 0.0131 and 0.0109 pF. The typ tree figure of the block with
 c43 was checked by hand. Each cell's
 delay was taken from its cell_rise or cell_fall table, in the library's
 typical Liberty or the kit's for the sg13g2 cells, at the input slew and the

@@ -13,7 +13,60 @@ use.
 Whole runs
 ----------
 
-With c53_1 in the library, the block and the sign-off run, two clean clones
+With X2 of c43_1 and c53_1 reading a copy of X3 and the step ``make loads``
+added, two clean clones of commit 0549d91 with an empty HOME ran
+``.ci/run`` on 2026-12-22, started 20 s apart: one under ``taskset -c 0,1``
+and one under ``taskset -c 2-5`` (four cores). Two other cores ran
+``benches/char_reference.py`` at the same time. Both ended in ``SIGNOFF
+OPEN`` with the faults caught 3 of 3 and exited 0.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 42
+
+   * - step
+     - 2 cores (s)
+     - 4 cores (s)
+     - contents
+   * - venv and pip
+     - 12
+     - 10
+     -
+   * - netlist and views
+     - 9
+     - 9
+     -
+   * - pytest
+     - 82 (1 worker)
+     - 30 (2 workers)
+     - 752 tests and three listed misses, beside characterisation
+   * - kit, contacts, band, extract
+     - 5
+     - 3
+     -
+   * - char
+     - 697
+     - 684
+     - both corners at once, 1743 and 1668 runs; c53_1 took 443 and 396 s
+       on two cores
+   * - loads
+     - 89
+     - 80
+     - beside the block's flow, 72 runs a corner
+   * - block flow and checks
+     - 129
+     - 82
+     - the block with c53, c43, fa and ha
+   * - signoff
+     - 885
+     - 469
+     - arcs 867 and 338 s, spec 727 and 458 s, logic 667 and 80 s
+   * - all of ``.ci/run``
+     - 1736 (28.9 minutes)
+     - 1256 (20.9 minutes)
+     -
+
+The runs of the c53_1 issue follow. With c53_1 in the library, the block and the sign-off run, two clean clones
 with an empty HOME ran ``.ci/run`` on 2026-12-21: commit afd6e3b under
 ``taskset -c 0,1`` and commit 22909a8, whose views are byte-identical, under
 ``taskset -c 2-7`` with a ``PATH`` on which ``python3`` is the system's 3.13.
@@ -875,8 +928,8 @@ with c73_1 about an hour.
 c53_1
 ~~~~~
 
-The drawn c53_1 has 60 transistors against the stand-in's 88, and it keeps at
-most six states an input. The five drawn cells were characterised on
+The c53_1 of commit e3cfe93 had 60 transistors against the stand-in's 88,
+and it kept at most six states an input. The five drawn cells were characterised on
 2026-12-21 at commit e3cfe93, both corners at once on cores 2 and 3 beside
 other runs, through ``corner_library`` called from a driver outside the
 project with the run limit at the library's worst case, which the change
@@ -925,3 +978,46 @@ worst case is over ``MAX_RUNS``, and the check of the library against
 strict xfail). With c73_1's stand-in scaled as above, fa_2 as fa_1 and the
 small cells, the whole library is projected at about 3470 s, 58 minutes a
 corner.
+
+X2 from a copy of X3
+~~~~~~~~~~~~~~~~~~~~
+
+With X2 reading a copy of X3, c43_1 has 48 transistors and c53_1 64. The five
+cells were characterised on 2026-12-22 on the working tree of that change
+(``python -m treslice.char --out build/lib``, both corners at once on an
+eight-core machine with two other runs beside them). The worst case that
+``most_runs`` counts is unchanged at 2212 runs, because it depends on the
+inputs and arcs alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 14 16 16 16 14
+
+   * - cell
+     - transistors
+     - kept states, typ / slow
+     - runs, typ / slow
+     - seconds, typ / slow
+     - s a run
+   * - c43_1
+     - 48
+     - 18 / 16
+     - 486 / 444
+     - 181 / 170
+     - 0.37 / 0.38
+   * - c53_1
+     - 64
+     - 27 / 26 (6, 6, 6, 4, 5 / 6, 5, 6, 4, 5 of 16 an input)
+     - 776 / 743
+     - 435 / 399
+     - 0.56 / 0.54
+   * - all five
+     -
+     -
+     - 1743 / 1668
+     - 680 / 632
+     -
+
+``make loads`` adds 72 runs a corner on one core after characterisation, 34
+and 39 s on the same machine.
+

@@ -401,22 +401,22 @@ from a copy of ``char.py`` outside the project on the 60-transistor circuit
 before X2 read a copy of X3, the merge of I2 needed more than six states at
 both corners. So the cap on kept states cannot hold c53_1's X1 arcs, and the
 three points stand open in ``signoff/pending`` (``treslice:arcs:c53_1``). On
-the block's tree path c53_1's outputs drive 0.0115 to 0.0121 pF (the hand
+the block's tree path c53_1's outputs drive 0.0109 and 0.0131 pF (the hand
 check of :doc:`block`), far from these points.
 
 ``python benches/char_reference.py --corner CORNER --cells c53_1`` ran every
 input of c53_1 under every side state at the grid's corners and middle point
-against the converged reference, on the extracted netlist of commit e3cfe93,
-on 2026-12-21 (400 runs a corner, 338 and 328 s by the procedure in use,
-2002 and 2052 s for the reference). Delay and slew lie within the bar at both
-corners (0.59 and 0.41 of it at typ, 0.59 and 0.60 at slow, the largest
--4.34 ps of 1462.9 ps for I1 to X3 falling at (0, 4)). Internal energy does
-not: 8 points at typ and 9 at slow lie outside 1 % or 0.5 fJ, all on I0 or
-I1 falling, at (4, 4) and once at (0, 4). The largest is I1 falling with the
-other inputs high at (4, 4), 61.59 fJ against 57.80 fJ at typ (6.55 of the
-bar) and 45.22 fJ against 44.15 fJ at slow (2.13). The cause was not
-studied. The points stand open in
-``signoff/pending`` (``char:reference_c53_1``).
+against the converged reference, on the extracted netlist of the 64-transistor
+circuit, on 2026-12-22 (400 runs a corner, 260 and 249 s by the procedure in
+use, 1543 and 1557 s for the reference). Delay and slew lie within the bar at
+both corners (0.52 and 0.39 of it at typ, 0.49 and 0.56 at slow, the largest
+-3.66 ps of 1488.0 ps for I1 to X3 falling at (0, 4) at slow). Internal
+energy does not: 8 points at typ and 5 at slow lie outside 1 % or 0.5 fJ,
+all on I0 or I1 falling at (4, 4), the slowest slew and heaviest load, and
+ours above the reference. The largest is I1 falling with the other inputs
+high, 64.73 fJ against 59.91 fJ at typ (8.04 of the bar) and 46.91 fJ
+against 45.62 fJ at slow (2.59). The cause was not studied. The points stand
+open in ``signoff/pending`` (``char:reference_c53_1``).
 
 Unequal output loads
 --------------------

@@ -137,3 +137,35 @@ def test_one_load_for_each_output():
         char.loads_of(two, {"X2": 0.01})
     with pytest.raises(char.CharError, match="not all positive"):
         char.loads_of(two, {"X2": 0.01, "X1": 0.0})
+
+
+TWO_INVERTERS = """* two inverters on one input, for the load of each output
+.subckt two_case Y Z A VDD VSS
+XMN1 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+XMP1 Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
+XMN2 Z A VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+XMP2 Z A VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
+.ends
+"""
+
+
+def test_each_output_takes_its_own_load(tmp_path, monkeypatch):
+    from treslice.spice import Session
+    netlist = tmp_path / "two_case.spice"
+    netlist.write_text(TWO_INVERTERS)
+    two = char.Cell("two_case", ["A"], ["Y", "Z"], {"Y": "1 ^ A", "Z": "1 ^ A"}, 1.0, netlist)
+    bench = char.Bench(Session([char.OSDI]), char.CORNERS["typ_1p20V_25C"], char.Counter(10))
+    slews = []
+    for loads in ({"Y": 0.3, "Z": 0.001}, {"Y": 0.001, "Z": 0.3}):
+        waves, windows, stop = char.pulse_waves(two, "A", {}, char.SLEWS[0], 0.3)
+        vectors = bench.transient(two, waves, char.SLEWS[0], loads, stop)
+        found = char.measure_pulse(two, vectors, "A", {}, windows, bench.corner.vdd, "two inverters")
+        slews.append((found[("Y", False)].slew, found[("Z", False)].slew))
+    assert slews[0][0] > 10 * slews[0][1] and slews[1][1] > 10 * slews[1][0]
+    assert slews[0][0] == pytest.approx(slews[1][1], rel=1e-3)
+
+    # an alter of Z's load that does not reach ngspice fails the run
+    command = bench.session.command
+    monkeypatch.setattr(bench.session, "command", lambda text: None if text.startswith("alter @clz") else command(text))
+    with pytest.raises(char.CharError, match="the load of Z is 0.3 pF, not 0.001 pF"):
+        bench.transient(two, waves, char.SLEWS[0], {"Y": 0.3, "Z": 0.001}, stop)
