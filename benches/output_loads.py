@@ -1,4 +1,4 @@
-"""usage: python benches/output_loads.py [--lib DIR] [--extracted DIR] [--lef DIR] [--pending FILE]
+"""usage: python benches/output_loads.py [--lib DIR] [--extracted DIR] [--lef DIR] [--pending FILE] [--work DIR]
 
 Times the X2 arcs of c43_1 and c53_1 from every state in which the count crosses three and four, with X3
 and X2 loaded unequally, on the extracted netlists at both corners, and compares the slowest state of each
