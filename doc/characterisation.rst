@@ -104,14 +104,16 @@ Runs
 ----
 
 Each cell's netlist is loaded once in a corner's session, with the kit's model
-section, its input sources, a load on every output and ``.options reltol=1e-5
-trtol=1``. Between runs only the sources' waves (``alter`` of each PWL), the
-loads (``alter`` of each capacitance) and the analysis change. ngspice's
-``alter`` reads about 1000 characters of a vector and drops or garbles the
-rest without an error, so a wave longer than ``ALTER_CHARACTERS`` (800), such
-as a search wave, goes into a deck of its own, and the next run loads the
-cell's deck again. An operating point keeps the DC value that the last
-``alter`` gave a source, so every leakage point sets each input itself.
+section, its input sources, a load on every output (in every transient each
+output carries the grid point's load, the outputs that a table does not
+measure as well as the one it does) and ``.options reltol=1e-5 trtol=1``.
+Between runs only the sources' waves (``alter`` of each PWL), the loads
+(``alter`` of each capacitance) and the analysis change. ngspice's ``alter``
+reads about 1000 characters of a vector and drops or garbles the rest without
+an error, so a wave longer than ``ALTER_CHARACTERS`` (800), such as a search
+wave, goes into a deck of its own, and the next run loads the cell's deck
+again. An operating point keeps the DC value that the last ``alter`` gave a
+source, so every leakage point sets each input itself.
 
 After each run every input is compared with its wave at each of the wave's
 corners, within 0.1 % of the supply, and every load's capacitance is read
